@@ -1,0 +1,85 @@
+=======================================
+olax-ratio design review findings
+=======================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work began, for ordinary operation, for limits and mode changes, and for budgets. A second review of the plan added case C1. Each finding below is stated in the project's terms with its fix and the test or run that covers it. Where that test does not exist yet, the entry names the step that will add it, and signoff/pending carries the open part.
+
+The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The SNM code of the dissertation's Appendix C takes global extremes of the rotated curves without dividing by √2. It reads an ideal pair at more than 2 V against a true 1.65 V, passes a read-disturbed pair with a true 0.77 V, and gives a monostable pair a positive figure.
+     - The gap is taken at equal rotated abscissa, divided by √2, and searched only between consecutive crossings. Fewer than three crossings give a negative SNM.
+     - tests/snm_test.tcl runs the hold bench on ideal, skewed, read-disturbed and monostable behavioural pairs with the smaller lobe on either side, two cases 10 mV either side of the 0.9 V row, and three inputs that must fail. The engine's own tests come with the load-line engine (todo:engine).
+   * - R2
+     - high
+     - A write sweep that starts in write mode with both bitlines high settles at the metastable point at sf, -40 °C, so it never trips or reports 3.3 V. The leakage bench has the same hole.
+     - The state is set in hold with a nodeset before the mode switch, one run per side, and the run fails unless the first point shows the state and exactly one crossing follows.
+     - The write and leakage benches and a wrong-state bench test (todo:bench-write, todo:bench-leakage).
+   * - R3
+     - high
+     - The budget missed 176 runs, because a sampled row runs at all three typical corners and a spec fault reruns its row at 15 corners.
+     - Run counts follow the locked file as the sign-off reads it, and measured minutes are recorded per part.
+     - runs/ci-minutes.md, which holds the parts built so far.
+   * - R4
+     - high
+     - The 8x8 array at 15 corners costs 21 to 42 minutes on two cores.
+     - array_pattern runs at tt_27 and the four stressing corners, and its cycle and step come from a timed ss_m40 run.
+     - The array bench and its timed run (todo:bench-array).
+   * - R5
+     - high
+     - I-V tables as Tcl objects need 5 to 8 GB, and re-reading them per candidate costs about two hours.
+     - Tables are packed doubles, one corner is held at a time, and point counts are fixed in the input.
+     - A timed sizing run with its peak memory (todo:sweep, todo:size).
+   * - R6
+     - medium
+     - Leakage is predicted without junctions, and about 0.4 nA of junction leakage after extraction pushes ff_150 past 2 nA.
+     - Sweeps carry the layout's diffusion areas and perimeters, PR is bounded by leakage and retention, and short benches at the three worst corners run before sizes are committed.
+     - The leakage bench on the extracted cell at the five 150 °C corners (todo:bench-leakage).
+   * - R7
+     - medium
+     - Under a layout fault only nets labelled in the top cell keep their names, so a bench that drives QL or QR could drive a node that no longer exists.
+     - QL and QR are labelled on metal as plain labels in the top cell.
+     - tests/labels_test.py finds both labels in the built GDS and fails on a copy without the QR label. The shrink_pulldown fault run comes with the read bench (todo:fault-shrink_pulldown).
+   * - R8
+     - medium
+     - With VDD2 at a cell edge, the mirrored row merges VDD2 of two rows, which single-cell DRC and LVS cannot see.
+     - Only VDD, VSS and the bitlines may sit at an edge, and olax_array8x8 is tiled by a script and signed off as a cell.
+     - DRC and LVS of olax_array8x8 and the array bench (todo:olax_array8x8).
+   * - R9
+     - medium
+     - At sf, -40 °C the default gmin carries more current than the off pull-ups, so the retention figure is set by the simulator.
+     - The retention deck runs at gmin 1e-17 S and is accepted only if a tenfold smaller gmin moves it by less than one 10 mV step.
+     - The retention bench at sf_m40 at two gmin values (todo:bench-retention).
+   * - R10
+     - medium
+     - CR and PR stop at the first ratio that meets target plus guard band, while the prediction may be 60 mV off, and the write trip is never compared.
+     - Guard bands are at least the largest measured prediction error, and the write trip is compared too.
+     - olax compare over hold SNM, read SNM and write trip at 15 corners (todo:compare, proof:prediction).
+   * - R11
+     - medium
+     - A one-step mismatch of the sense pair on the 5 nm grid moves the offset by only 1.4 to 3.4 mV, so sense_pair_mismatch can never trip the ±15 mV row.
+     - The grid steps of the input pair are at least 4 % of its width, size-sense prints the one-step offset, and a fault that cannot trip is listed as a miss.
+     - The sense_pair_mismatch fault run (todo:fault-sense_pair_mismatch).
+   * - R12
+     - low
+     - The sense amplifier was drawn before it was sized, so CI drew old sizes.
+     - size-sense runs before layout, and its sizes file is reproduced exactly in CI.
+     - The reproduction test of both sizes files (todo:size-sense).
+   * - C1
+     - medium
+     - The column model marks a write with VDD2 on as illegal, but the required order restores VDD2 before the wordlines fall, so a correct write reads back X. The forbidden order, with VDD2 dropped before the wordlines rise, passes.
+     - The model judges the whole wordline pulse. It gives X only when the final data was never driven while VDD2 was low, and X whenever VDD2 is low without both WL1 and WL2 high.
+     - The column model's testbench, with a case in each order (todo:column-model).

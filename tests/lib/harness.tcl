@@ -1,0 +1,66 @@
+# ============================================================================
+# harness.tcl    case bookkeeping and listed misses for test suites
+# ============================================================================
+
+namespace eval harness {
+    variable results {}
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc harness::record {suite name ok detail} {
+    variable results
+    lappend results [list $suite $name $ok $detail]
+    puts [format "%-4s %s/%s  %s" [expr {$ok ? "ok" : "FAIL"}] $suite $name $detail]
+}
+
+# Rows `miss:SUITE/CASE` of signoff/pending name cases that fail and stay in.
+proc harness::listed_misses {} {
+    variable root
+    set path [file join $root signoff pending]
+    if {![file exists $path]} {
+        error "signoff/pending is missing"
+    }
+    set channel [open $path]
+    set misses {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^miss:(\S+)} $line -> key]} {
+            lappend misses $key
+        }
+    }
+    close $channel
+    return $misses
+}
+
+# Prints the closing line; exits 1 on an unlisted failure or a listed miss
+# that now passes, because its pending row would then be stale.
+proc harness::finish {suite} {
+    variable results
+    set misses [listed_misses]
+    set passed 0
+    set failed 0
+    set broken {}
+    foreach result $results {
+        lassign $result group name ok
+        set key $group/$name
+        set listed [expr {$key in $misses}]
+        if {$ok} {
+            incr passed
+            if {$listed} {
+                lappend broken "$key passes but is listed as a miss"
+            }
+        } else {
+            incr failed
+            if {!$listed} {
+                lappend broken "$key fails and is not listed as a miss"
+            }
+        }
+    }
+    if {$passed + $failed == 0} {
+        lappend broken "no case ran"
+    }
+    foreach line $broken {
+        puts "error: $line"
+    }
+    puts "$suite: $passed passed, $failed failed"
+    exit [expr {[llength $broken] > 0}]
+}
