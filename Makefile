@@ -10,6 +10,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
 CELLS   := olax_bitcell
 GDS     := $(CELLS:%=build/layout/%.gds)
+LEF     := $(CELLS:%=build/lef/%.lef)
 
 .PHONY: all layout signoff test unit layout-test pending clean
 
@@ -18,11 +19,12 @@ GDS     := $(CELLS:%=build/layout/%.gds)
 # ----------------------------------------------------------------------------
 all: signoff
 
-layout: $(GDS)
+layout: $(GDS) $(LEF)
 
-build/layout/olax_bitcell.gds: layout/olax_bitcell.tcl design/olax_bitcell.sizes.tcl
+build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.tcl design/olax_bitcell.sizes.tcl
 	$(MAGIC) layout/olax_bitcell.tcl </dev/null
-	test -s $@
+	test -s build/layout/olax_bitcell.gds
+	test -s build/lef/olax_bitcell.lef
 
 signoff: layout
 	signoff run signoff/olax.toml
@@ -30,7 +32,7 @@ signoff: layout
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: unit layout layout-test signoff pending
+test: unit layout layout-test pending signoff
 
 unit:
 	tclsh tests/snm_test.tcl

@@ -1,0 +1,456 @@
+# ============================================================================
+# olax_bitcell.tcl    Magic layout of the tunable 10T bit cell
+# ============================================================================
+
+source design/olax_bitcell.sizes.tcl
+
+# ----------------------------------------------------------------------------
+# Sizes (nm)
+# ----------------------------------------------------------------------------
+
+proc on_grid {value} {
+    expr {int(round($value / 5.0)) * 5}
+}
+
+foreach device {Q1 Q2 Q3 Q4 Q5} {
+    set index [string index $device 1]
+    set w$index [on_grid [expr {1000.0 * [dict get $olax_bitcell_sizes $device w]}]]
+    set l$index [on_grid [expr {1000.0 * [dict get $olax_bitcell_sizes $device l]}]]
+}
+
+# ----------------------------------------------------------------------------
+# Rules (nm)
+# ----------------------------------------------------------------------------
+
+set cut          170    ;# licon and mcon
+set cut_space    170
+set cut_gate      60
+set cut_end       60
+set diff_cut      40
+set sd_end       [expr {$cut_gate + $cut + $cut_end}]
+set mv_space     300
+set mv_width     290
+set ndiff_ptap   370
+set hvntm_space  700
+set ptap_h       [expr {$hvntm_space - $ndiff_ptap}]
+set tap_cut      120
+set ntap_pdiff   270
+set poly_ext     130
+set poly_diff     75
+set pc_ndiff     190
+set pc_pdiff     235
+set pc_poly       50
+set pc_poly_end   80
+set li_space     170
+set li_ext        80
+set li_pad        85    ;# pads one step over the minimum area
+set m1_space     140
+set m1_cut        30
+set via           260
+set via_pad      160
+set nwell_pdiff  330
+set nwell_ndiff  340
+set nwell_ntap   330
+set diff_edge    185    ;# HVI grows this far past mv diffusion
+set poly_edge    105
+set m1_edge       70
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc um {value} {
+    format %.3fum [expr {$value / 1000.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Paint a rectangle of the left half and its image in the right half.
+proc pair {layer x1 y1 x2 y2} {
+    global width
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
+}
+
+# Bottom edges of the contacts centred in a diffusion span.
+proc cuts {bottom top} {
+    global cut cut_space diff_cut
+    set count [expr {max(1, ($top - $bottom - 2 * $diff_cut - $cut) / ($cut + $cut_space) + 1)}]
+    set span  [expr {$count * $cut + ($count - 1) * $cut_space}]
+    set first [on_grid [expr {$bottom + ($top - $bottom - $span) / 2.0}]]
+    set edges {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend edges [expr {$first + $i * ($cut + $cut_space)}]
+    }
+    return $edges
+}
+
+proc middle {edges} {
+    lindex $edges [expr {[llength $edges] / 2}]
+}
+
+# Diffusion strip of two gates sharing the middle region. A step in width
+# stays one poly space clear of the narrower gate's end cap.
+proc strip {layer y left gate_a middle right width_a width_b} {
+    global poly_diff
+    set narrow [expr {min($width_a, $width_b)}]
+    pair $layer $left $y $gate_a [expr {$y + $width_a}]
+    pair $layer $middle $y $right [expr {$y + $width_b}]
+    pair $layer $gate_a $y $middle [expr {$y + $narrow}]
+    if {$width_a > $width_b} {
+        pair $layer $gate_a $y [expr {$middle - $poly_diff}] [expr {$y + $width_a}]
+    } elseif {$width_b > $width_a} {
+        pair $layer [expr {$gate_a + $poly_diff}] $y $middle [expr {$y + $width_b}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Floor plan, x
+# ----------------------------------------------------------------------------
+# xm is the storage node column of the left half; gate A lies outside it,
+# gate B towards the cell centre.
+
+set mid_p [expr {$w2 == $w3 ? $sd_end / 2 : ($poly_diff + $mv_width + 5) / 2}]
+set mid_a [expr {$w4 == $w5 ? $sd_end / 2 : ($poly_diff + $mv_width + 5) / 2}]
+set mid_n [expr {$sd_end / 2}]
+
+set xm [expr {max($nwell_pdiff + $sd_end + $l2 + $mid_p,
+                  $diff_edge + $sd_end + $l1 + $mid_n,
+                  $diff_edge + $sd_end + $l4 + $mid_a)}]
+set centre [expr {max($xm + $mid_p + $l3 + $cut / 2 + $cut_gate,
+                      $xm + $mid_a + $l5 + $sd_end + $mv_space / 2,
+                      $xm + $mid_n + $mv_space / 2)}]
+set width [expr {2 * $centre}]
+
+set p_a_right [expr {$xm - $mid_p}]
+set p_a_left  [expr {$p_a_right - $l2}]
+set p_b_left  [expr {$xm + $mid_p}]
+set p_b_right [expr {$p_b_left + $l3}]
+set p_out     [expr {$p_a_left - $sd_end}]
+
+set n_a_right [expr {$xm - $mid_n}]
+set n_a_left  [expr {$n_a_right - $l1}]
+set n_out     [expr {$n_a_left - $sd_end}]
+
+set a_a_right [expr {$xm - $mid_a}]
+set a_a_left  [expr {$a_a_right - $l4}]
+set a_b_left  [expr {$xm + $mid_a}]
+set a_b_right [expr {$a_b_left + $l5}]
+set a_out     [expr {$a_a_left - $sd_end}]
+set a_in      [expr {$a_b_right + $sd_end}]
+
+set p_out_cut [expr {$p_out + $cut_end}]
+set n_out_cut [expr {$n_out + $cut_end}]
+set a_out_cut [expr {$a_out + $cut_end}]
+set a_in_cut  [expr {$a_b_right + $cut_gate}]
+set mid_cut   [expr {$xm - $cut / 2}]
+set centre_cut [expr {$centre - $cut / 2}]
+
+# Gate contacts of the cross coupling sit at the inner end of gate B.
+set gate_cut [expr {$p_b_right - $pc_poly_end - $cut}]
+set wl1_cut  [on_grid [expr {($a_a_left + $a_a_right - $cut) / 2.0}]]
+set wl2_cut  [on_grid [expr {($a_b_left + $a_b_right - $cut) / 2.0}]]
+
+# The p-tap stays inside the rows' outline; a step of the thick-oxide area
+# there grows a sliver of HVI past the cell edge.
+set ptap_cut [expr {max($a_out, $n_out) + $tap_cut}]
+
+# ----------------------------------------------------------------------------
+# Floor plan, y
+# ----------------------------------------------------------------------------
+
+set band        [expr {$cut + 2 * $m1_cut}]
+set wl1_y       [expr {max($m1_edge, $poly_edge + $pc_poly - $m1_cut)}]
+set wl2_y       [expr {$wl1_y + $band + $m1_space}]
+
+set a_height    [expr {max($w4, $w5)}]
+set a_out_cuts  [cuts 0 $w4]
+set a_mid_cuts  [cuts 0 [expr {min($w4, $w5)}]]
+set a_in_cuts   [cuts 0 $w5]
+set a_pad_low   [expr {min([middle $a_out_cuts], [middle $a_in_cuts]) + $cut / 2 - $via_pad + $m1_cut / 2}]
+set a_y [expr {max($wl2_y + $m1_cut + $cut + $pc_ndiff,
+                   $wl2_y + $band + $m1_space - $a_pad_low)}]
+
+set ptap_y      [expr {$a_y + $a_height + $ndiff_ptap}]
+set ptap_cut_y  [expr {$ptap_y + ($ptap_h - $cut) / 2}]
+
+set n_y         [expr {$ptap_y + $ptap_h + $ndiff_ptap}]
+set n_top       [expr {$n_y + $w1}]
+set n_cuts      [cuts $n_y $n_top]
+set n_li_top    [expr {[lindex $n_cuts end] + $cut + $li_ext}]
+
+set low         [expr {max($n_top + $pc_ndiff, $n_li_top + $li_space)}]
+set p_y         [expr {max($n_top + $nwell_ndiff + $nwell_pdiff, $low + $cut + $pc_pdiff)}]
+set gate_cut_y  [on_grid [expr {($low + $p_y - $pc_pdiff - $cut) / 2.0}]]
+
+set p_height    [expr {max($w2, $w3)}]
+set p_top       [expr {$p_y + $p_height}]
+set p_out_cuts  [cuts $p_y [expr {$p_y + $w2}]]
+set p_mid_cuts  [cuts $p_y [expr {$p_y + min($w2, $w3)}]]
+set p_in_cuts   [cuts $p_y [expr {$p_y + $w3}]]
+set p_li_top    [expr {max([lindex $p_mid_cuts end], [lindex $p_in_cuts end]) + $cut + $li_pad}]
+
+set node_cut_y  [expr {max($p_top + $pc_pdiff, $p_li_top + $li_space)}]
+set ntap_y      [expr {max($node_cut_y + $cut + $pc_ndiff, $p_top + $ntap_pdiff)}]
+set height      [expr {$ntap_y + $cut + $nwell_ntap}]
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+drc off
+random seed 1
+cellname create olax_bitcell
+load olax_bitcell
+
+# ----------------------------------------------------------------------------
+# Wells and taps
+# ----------------------------------------------------------------------------
+
+rect nwell 0 [expr {$p_y - $nwell_pdiff}] $width $height
+
+# n-tap under the VDD rail
+set ntap_left [expr {$nwell_ntap}]
+rect mvnsd $ntap_left $ntap_y [expr {$width - $ntap_left}] [expr {$ntap_y + $cut}]
+set run   [expr {$width - 2 * ($ntap_left + $tap_cut) - $cut}]
+set count [expr {$run / 480 + 1}]
+set ntap_cuts {}
+for {set i 0} {$i < $count} {incr i} {
+    set x [on_grid [expr {$ntap_left + $tap_cut + $i * $run / double(max(1, $count - 1))}]]
+    lappend ntap_cuts $x
+    rect mvnsc $x $ntap_y [expr {$x + $cut}] [expr {$ntap_y + $cut}]
+}
+
+# p-tap under the VSS rail
+rect mvpsd [expr {$ptap_cut - $tap_cut}] $ptap_y [expr {$width - $ptap_cut + $tap_cut}] [expr {$ptap_y + $ptap_h}]
+set ptap_cuts [list $ptap_cut $centre_cut [expr {$width - $ptap_cut - $cut}]]
+foreach x $ptap_cuts {
+    rect mvpsc $x $ptap_cut_y [expr {$x + $cut}] [expr {$ptap_cut_y + $cut}]
+}
+
+# ----------------------------------------------------------------------------
+# Diffusion
+# ----------------------------------------------------------------------------
+
+# access pair: BL | WL1 | Q | WL2 | BL
+strip mvndiff $a_y $a_out $a_a_right $a_b_left $a_in $w4 $w5
+
+# pull-down: VSS | Q' | Q
+pair mvndiff $n_out $n_y [expr {$xm + $mid_n}] $n_top
+
+# pull-up pair: VDD | Q' | Q | Q' | VDD2, one strip across the cell
+strip mvpdiff $p_y $p_out $p_a_right $p_b_left [expr {$width - $p_b_left}] $w2 $w3
+
+# ----------------------------------------------------------------------------
+# Poly
+# ----------------------------------------------------------------------------
+
+set bar_low   [expr {$gate_cut_y - $pc_poly}]
+set bar_high  [expr {$gate_cut_y + $cut + $pc_poly}]
+set top_low   [expr {$node_cut_y - $pc_poly}]
+set top_high  [expr {$node_cut_y + $cut + $pc_poly}]
+set a_ends    [expr {$a_y - $pc_ndiff - $cut - $pc_poly}]
+
+# word line gates, down to their straps
+pair poly $a_a_left [expr {$wl1_y + $m1_cut - $pc_poly}] $a_a_right [expr {$a_y + $w4 + $poly_ext}]
+pair poly $a_b_left [expr {$wl2_y + $m1_cut - $pc_poly}] $a_b_right [expr {$a_y + $w5 + $poly_ext}]
+foreach {x y} [list $wl1_cut $wl1_y $wl2_cut $wl2_y] {
+    pair poly [expr {$x - $pc_poly_end}] [expr {$y + $m1_cut - $pc_poly}] \
+        [expr {$x + $cut + $pc_poly_end}] [expr {$y + $m1_cut + $cut + $pc_poly}]
+}
+
+# pull-down gates, up into the pull-up gates
+pair poly $n_a_left [expr {$n_y - $poly_ext}] $n_a_right $bar_high
+
+# Left half: gates strapped below the pull-ups, ends capped above.
+rect poly $p_a_left $bar_low $p_a_right [expr {$p_y + $w2 + $poly_ext}]
+rect poly $p_b_left $bar_low $p_b_right [expr {$p_y + $w3 + $poly_ext}]
+rect poly [expr {min($n_a_left, $p_a_left)}] $bar_low $p_b_right $bar_high
+
+# Right half: gates strapped above the pull-ups, clear of the left strap.
+set mirror_a_left  [expr {$width - $p_a_right}]
+set mirror_a_right [expr {$width - $p_a_left}]
+set mirror_b_left  [expr {$width - $p_b_right}]
+set mirror_b_right [expr {$width - $p_b_left}]
+rect poly $mirror_a_left $bar_low $mirror_a_right $top_high
+rect poly $mirror_b_left [expr {$p_y - $poly_ext}] $mirror_b_right $top_high
+rect poly $mirror_b_left $top_low [expr {$width - min($n_a_left, $p_a_left)}] $top_high
+
+# ----------------------------------------------------------------------------
+# Contacts
+# ----------------------------------------------------------------------------
+
+proc column {type x edges} {
+    global cut
+    foreach y $edges {
+        pair $type $x $y [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+proc shift {edges offset} {
+    lmap edge $edges {expr {$edge + $offset}}
+}
+
+column mvndc $a_out_cut [shift $a_out_cuts $a_y]
+column mvndc $mid_cut   [shift $a_mid_cuts $a_y]
+column mvndc $a_in_cut  [shift $a_in_cuts $a_y]
+
+column mvndc $n_out_cut $n_cuts
+column mvndc $mid_cut   $n_cuts
+
+column mvpdc $p_out_cut $p_out_cuts
+column mvpdc $mid_cut   $p_mid_cuts
+foreach y $p_in_cuts {
+    rect mvpdc $centre_cut $y [expr {$centre_cut + $cut}] [expr {$y + $cut}]
+}
+
+# word line and cross-coupling gate contacts
+column pc $wl1_cut [list [expr {$wl1_y + $m1_cut}]]
+column pc $wl2_cut [list [expr {$wl2_y + $m1_cut}]]
+rect pc $gate_cut $gate_cut_y [expr {$gate_cut + $cut}] [expr {$gate_cut_y + $cut}]
+set mirror_cut [expr {$width - $gate_cut - $cut}]
+rect pc $mirror_cut $node_cut_y [expr {$mirror_cut + $cut}] [expr {$node_cut_y + $cut}]
+
+# ----------------------------------------------------------------------------
+# Local interconnect
+# ----------------------------------------------------------------------------
+
+proc span {edges} {
+    global cut li_pad
+    list [expr {[lindex $edges 0] - $li_pad}] [expr {[lindex $edges end] + $cut + $li_pad}]
+}
+
+# word line contact pads
+foreach {x y} [list $wl1_cut $wl1_y $wl2_cut $wl2_y] {
+    pair li [expr {$x - $li_pad}] [expr {$y + $m1_cut}] [expr {$x + $cut + $li_pad}] [expr {$y + $m1_cut + $cut}]
+}
+
+# bit line contact pads
+lassign [span [shift $a_out_cuts $a_y]] low high
+pair li $a_out_cut $low [expr {$a_out_cut + $cut}] $high
+lassign [span [shift $a_in_cuts $a_y]] low high
+pair li $a_in_cut $low [expr {$a_in_cut + $cut}] $high
+
+# storage nodes: QL runs up to the strap above the pull-ups, QR stops at the
+# strap below them
+set node_low [expr {$a_y + [lindex $a_mid_cuts 0] - $li_pad}]
+set node_top [expr {[lindex $p_mid_cuts end] + $cut + $li_pad}]
+rect li $mid_cut $node_low [expr {$mid_cut + $cut}] [expr {$node_cut_y + $cut}]
+rect li [expr {$width - $mid_cut - $cut}] $node_low [expr {$width - $mid_cut}] $node_top
+
+# cross coupling
+rect li [expr {$gate_cut - $li_pad}] $gate_cut_y [expr {$width - $mid_cut}] [expr {$gate_cut_y + $cut}]
+rect li $mid_cut $node_cut_y [expr {$mirror_cut + $cut + $li_pad}] [expr {$node_cut_y + $cut}]
+
+# VSS: pull-down sources down to the p-tap
+set vss_high [expr {[lindex $n_cuts end] + $cut + $li_ext}]
+pair li $n_out_cut [expr {$ptap_cut_y - $li_ext}] [expr {$n_out_cut + $cut}] $vss_high
+pair li [expr {min($n_out_cut, $ptap_cut)}] [expr {$ptap_cut_y - $li_ext}] \
+    [expr {max($n_out_cut, $ptap_cut) + $cut}] [expr {$ptap_cut_y + $cut + $li_ext}]
+rect li $centre_cut [expr {$ptap_cut_y - $li_pad}] [expr {$centre_cut + $cut}] [expr {$ptap_cut_y + $cut + $li_pad}]
+
+# VDD: pull-up sources up to the n-tap
+pair li $p_out_cut [expr {[lindex $p_out_cuts 0] - $li_ext}] [expr {$p_out_cut + $cut}] [expr {$ntap_y + $cut}]
+rect li [expr {[lindex $ntap_cuts 0] - $li_ext}] $ntap_y [expr {[lindex $ntap_cuts end] + $cut + $li_ext}] [expr {$ntap_y + $cut}]
+
+# VDD2 strap
+lassign [span $p_in_cuts] low high
+rect li $centre_cut $low [expr {$centre_cut + $cut}] $high
+set vdd2_cut [middle $p_in_cuts]
+rect mcon $centre_cut $vdd2_cut [expr {$centre_cut + $cut}] [expr {$vdd2_cut + $cut}]
+
+# ----------------------------------------------------------------------------
+# Metal 1
+# ----------------------------------------------------------------------------
+
+set vdd2_y [expr {$vdd2_cut - $m1_cut}]
+set vss_y  [expr {$ptap_cut_y - $m1_cut}]
+set vdd_y  [expr {$ntap_y - $m1_cut}]
+
+rect m1 0 $wl1_y  $width [expr {$wl1_y + $band}]
+rect m1 0 $wl2_y  $width [expr {$wl2_y + $band}]
+rect m1 0 $vss_y  $width [expr {$vss_y + $band}]
+rect m1 0 $vdd2_y $width [expr {$vdd2_y + $band}]
+rect m1 0 $vdd_y  $width $height
+
+column mcon $wl1_cut [list [expr {$wl1_y + $m1_cut}]]
+column mcon $wl2_cut [list [expr {$wl2_y + $m1_cut}]]
+foreach x $ptap_cuts {
+    rect mcon $x $ptap_cut_y [expr {$x + $cut}] [expr {$ptap_cut_y + $cut}]
+}
+foreach x $ntap_cuts {
+    rect mcon $x $ntap_y [expr {$x + $cut}] [expr {$ntap_y + $cut}]
+}
+
+# ----------------------------------------------------------------------------
+# Bit lines
+# ----------------------------------------------------------------------------
+
+set out_y [expr {$a_y + [middle $a_out_cuts]}]
+set in_y  [expr {$a_y + [middle $a_in_cuts]}]
+set bl_x  [expr {$a_out_cut + $cut / 2}]
+set via_x [expr {$a_in_cut + $cut / 2}]
+
+foreach {x y} [list $a_out_cut $out_y $a_in_cut $in_y] {
+    set cx [expr {$x + $cut / 2}]
+    set cy [expr {$y + $cut / 2}]
+    pair mcon $x $y [expr {$x + $cut}] [expr {$y + $cut}]
+    pair m1 [expr {$cx - $via_pad}] [expr {$cy - $via_pad + $m1_cut / 2}] \
+        [expr {$cx + $via_pad}] [expr {$cy + $via_pad - $m1_cut / 2}]
+    pair via [expr {$cx - $via / 2}] [expr {$cy - $via / 2}] [expr {$cx + $via / 2}] [expr {$cy + $via / 2}]
+}
+set bar_bottom [expr {min($out_y, $in_y) + $cut / 2 - $via / 2}]
+set bar_top    [expr {max($out_y, $in_y) + $cut / 2 + $via / 2}]
+pair m2 [expr {$bl_x - $via_pad}] $bar_bottom [expr {$via_x + $via_pad}] $bar_top
+pair m2 [expr {$bl_x - $via_pad}] 0 [expr {$bl_x + $via_pad}] $height
+
+# ----------------------------------------------------------------------------
+# Pins and labels
+# ----------------------------------------------------------------------------
+
+proc pin {name layer x1 y1 x2 y2 index use class} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name center $layer
+    port make $index
+    port use $use
+    port class $class
+}
+
+set mirror_bl [expr {$width - $bl_x}]
+pin BL   metal2 [expr {$bl_x - $via_pad}] 0 [expr {$bl_x + $via_pad}] $height 1 signal inout
+pin BLB  metal2 [expr {$mirror_bl - $via_pad}] 0 [expr {$mirror_bl + $via_pad}] $height 2 signal inout
+pin WL1  metal1 0 $wl1_y  $width [expr {$wl1_y + $band}]  3 signal input
+pin WL2  metal1 0 $wl2_y  $width [expr {$wl2_y + $band}]  4 signal input
+pin VDD  metal1 0 $vdd_y  $width $height                  5 power inout
+pin VDD2 metal1 0 $vdd2_y $width [expr {$vdd2_y + $band}] 6 power inout
+pin VSS  metal1 0 $vss_y  $width [expr {$vss_y + $band}]  7 ground inout
+
+# Storage nodes carry plain metal labels so benches can probe them by name
+# under any layout fault. The pads sit one metal space above the VSS rail.
+set probe_pad_y [expr {$vss_y + $band + $m1_space}]
+set probe_cut_y [expr {$probe_pad_y + 2 * $m1_cut}]
+set probe_pad_h 370
+foreach {name x} [list QL $mid_cut QR [expr {$width - $mid_cut - $cut}]] {
+    rect mcon $x $probe_cut_y [expr {$x + $cut}] [expr {$probe_cut_y + $cut}]
+    rect m1 [expr {$x - $m1_cut}] $probe_pad_y [expr {$x + $cut + $m1_cut}] [expr {$probe_pad_y + $probe_pad_h}]
+    box values [um $x] [um $probe_cut_y] [um [expr {$x + $cut}]] [um [expr {$probe_cut_y + $cut}]]
+    label $name center metal1
+}
+
+property FIXED_BBOX "0um 0um [um $width] [um $height]"
+
+# ----------------------------------------------------------------------------
+# Outputs
+# ----------------------------------------------------------------------------
+
+file mkdir build/layout build/lef
+gds datestamp 0
+gds write build/layout/olax_bitcell.gds
+lef write build/lef/olax_bitcell.lef
+
+puts [format "olax_bitcell: %.3f x %.3f um, %.3f um2" \
+    [expr {$width / 1000.0}] [expr {$height / 1000.0}] [expr {$width * $height / 1.0e6}]]
+quit -noprompt

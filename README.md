@@ -48,9 +48,34 @@ The benches are ngspice decks in benches/. Each prints its figures as `name = va
 
 The hold bench traces both half-cells in the 45° rotated frame. A behavioural source drives one storage node so that QL - QR follows the swept abscissa, and the other node settles on its inverter, so both curves share each abscissa. The gap between the curves, divided by √2, is the side of a square. benches/snm.inc searches its largest value between consecutive crossings, and the smaller of the two lobes is the SNM. With fewer than three crossings the pair is monostable and the SNM is minus the largest gap of the wrong sign inside the supply square. A run whose sweep is incomplete or whose lobes have the wrong orientation prints an error and no figure.
 
+In the `signoff run` of the commit that added the layout, the hold SNM of the extracted cell ranged from 1.033 V (sf, 150 °C) to 1.258 V (fs, -40 °C) over the 15 corners, against the row's 0.9 V.
+
 ## 5. Layout
 
-layout/olax_bitcell.tcl is a Magic script, run without a GUI on the kit's rc file. It takes every W and L from the sizes file and writes build/layout/olax_bitcell.gds and build/lef/olax_bitcell.lef. The LEF is committed as lef/olax_bitcell.lef and the sign-off compares it with the rebuilt one.
+layout/olax_bitcell.tcl is a Magic script, run without a GUI on the kit's rc file by `make layout`. It takes every W and L from the sizes file and writes build/layout/olax_bitcell.gds and build/lef/olax_bitcell.lef. The LEF is committed as lef/olax_bitcell.lef, and the sign-off compares it with the rebuilt one, so a change to the sizes or the script must be followed by copying the new LEF.
+
+The cell measures 6.70 × 5.56 µm (37.25 µm²). All ten devices are drawn on Magic's mv layers, so the thick-oxide marker covers each of them whole. From bottom to top the cell holds the two wordlines, the row of four access devices, the p-tap under the VSS rail, the two pull-downs, the VDD2 rail, the one p-diffusion strip of the four pull-ups, and the n-tap under the VDD rail. The n-well is tied to VDD and the substrate to VSS inside the cell, because the sign-off judges each cell alone. The cross-coupling runs on local interconnect.
+
+The metal of each port is given in the following table. The y values are the rail edges from the LEF.
+
+| Net | Layer | Direction | Position |
+|---|---|---|---|
+| WL1 | metal 1 | horizontal | y 0.125 to 0.355 µm |
+| WL2 | metal 1 | horizontal | y 0.495 to 0.725 µm |
+| VSS | metal 1 | horizontal | y 1.725 to 1.955 µm |
+| VDD2 | metal 1 | horizontal | y 4.140 to 4.370 µm |
+| VDD | metal 1 | horizontal | y 5.030 µm to the top edge |
+| BL | metal 2 | vertical | x 0.315 to 0.635 µm |
+| BLB | metal 2 | vertical | x 6.065 to 6.385 µm |
+
+The cell abuts its mirror in both directions. Only VDD reaches an edge, at the top, where it is shared with the mirrored row. WL1 stays 0.125 µm inside the bottom edge, so the wordlines of mirrored rows are 0.25 µm apart and never merge, and VDD2 lies inside the cell. QL and QR carry plain labels on metal 1 pads above the VSS rail, so a bench reaches them by name under any layout fault. The tiled array olax_array8x8, which will prove abutment in the sign-off, is not built yet.
+
+Two planted faults guard the layout. They are patches in tests/faults/ that the sign-off applies to a copy before `make layout`, as given in the following table.
+
+| Fault | Change | Must fail |
+|---|---|---|
+| open_vdd2_strap | the contact from the VDD2 pull-up sources to the VDD2 rail removed | lvs |
+| wordline_spacing | WL2 drawn 0.12 µm from WL1, under the 0.14 µm metal 1 spacing | drc |
 
 ## 6. Tests
 
