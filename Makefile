@@ -22,6 +22,7 @@ all: signoff
 layout: $(GDS) $(LEF)
 
 build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.tcl design/olax_bitcell.sizes.tcl
+	rm -f build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef
 	$(MAGIC) layout/olax_bitcell.tcl </dev/null
 	test -s build/layout/olax_bitcell.gds
 	test -s build/lef/olax_bitcell.lef
@@ -40,6 +41,7 @@ unit:
 
 layout-test: layout
 	$(PYTHON) tests/labels_test.py
+	$(PYTHON) tests/layout_test.py
 
 pending:
 	@echo "---- signoff/pending ----"

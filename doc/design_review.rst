@@ -57,7 +57,7 @@ The findings are given in the following table.
      - medium
      - With VDD2 at a cell edge, the mirrored row merges VDD2 of two rows, which single-cell DRC and LVS cannot see.
      - Only VDD, VSS and the bitlines may sit at an edge, and olax_array8x8 is tiled by a script and signed off as a cell.
-     - The bit cell layout keeps WL1, WL2 and VDD2 inside its outline, with VDD alone at an edge. DRC and LVS of olax_array8x8 and the array bench will prove the abutment (todo:olax_array8x8).
+     - The bit cell layout keeps WL1, WL2 and VDD2 clear of its top and bottom edges, where only VDD and the bitlines reach. DRC and LVS of olax_array8x8 and the array bench will prove the abutment (todo:olax_array8x8).
    * - R9
      - medium
      - At sf, -40 °C the default gmin carries more current than the off pull-ups, so the retention figure is set by the simulator.

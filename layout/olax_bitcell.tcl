@@ -12,10 +12,24 @@ proc on_grid {value} {
     expr {int(round($value / 5.0)) * 5}
 }
 
+# A size off the 5 nm grid stops the script, because drawing it rounded
+# would leave the layout different from the netlist.
 foreach device {Q1 Q2 Q3 Q4 Q5} {
     set index [string index $device 1]
-    set w$index [on_grid [expr {1000.0 * [dict get $olax_bitcell_sizes $device w]}]]
-    set l$index [on_grid [expr {1000.0 * [dict get $olax_bitcell_sizes $device l]}]]
+    foreach key {w l} {
+        if {![dict exists $olax_bitcell_sizes $device $key]} {
+            error "sizes file has no $device $key"
+        }
+        set given [dict get $olax_bitcell_sizes $device $key]
+        if {![string is double -strict $given] || $given <= 0} {
+            error "$device $key = $given is not a positive size in um"
+        }
+        set value [expr {1000.0 * $given}]
+        if {abs($value - [on_grid $value]) > 1e-6} {
+            error "$device $key = $given um is off the 5 nm grid"
+        }
+        set $key$index [on_grid $value]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -202,7 +216,6 @@ set height      [expr {$ntap_y + $cut + $nwell_ntap}]
 # ----------------------------------------------------------------------------
 
 drc off
-random seed 1
 cellname create olax_bitcell
 load olax_bitcell
 
@@ -252,7 +265,6 @@ set bar_low   [expr {$gate_cut_y - $pc_poly}]
 set bar_high  [expr {$gate_cut_y + $cut + $pc_poly}]
 set top_low   [expr {$node_cut_y - $pc_poly}]
 set top_high  [expr {$node_cut_y + $cut + $pc_poly}]
-set a_ends    [expr {$a_y - $pc_ndiff - $cut - $pc_poly}]
 
 # word line gates, down to their straps
 pair poly $a_a_left [expr {$wl1_y + $m1_cut - $pc_poly}] $a_a_right [expr {$a_y + $w4 + $poly_ext}]

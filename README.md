@@ -68,7 +68,7 @@ The metal of each port is given in the following table. The y values are the rai
 | BL | metal 2 | vertical | x 0.315 to 0.635 µm |
 | BLB | metal 2 | vertical | x 6.065 to 6.385 µm |
 
-The cell abuts its mirror in both directions. Only VDD reaches an edge, at the top, where it is shared with the mirrored row. WL1 stays 0.125 µm inside the bottom edge, so the wordlines of mirrored rows are 0.25 µm apart and never merge, and VDD2 lies inside the cell. QL and QR carry plain labels on metal 1 pads above the VSS rail, so a bench reaches them by name under any layout fault. The tiled array olax_array8x8, which will prove abutment in the sign-off, is not built yet.
+The cell abuts its mirror in both directions. The horizontal rails run across the whole width and join those of the neighbouring cell in the row, and the bitlines run the whole height. Of the horizontal rails only VDD reaches the top or bottom edge, at the top, where it is shared with the mirrored row. WL1 stays 0.125 µm inside the bottom edge, so the wordlines of mirrored rows are 0.25 µm apart and never merge, and VDD2 lies inside the cell. QL and QR carry plain labels on metal 1 pads above the VSS rail, so a bench reaches them by name under any layout fault. The tiled array olax_array8x8, which will prove abutment in the sign-off, is not built yet.
 
 Two planted faults guard the layout. They are patches in tests/faults/ that the sign-off applies to a copy before `make layout`, as given in the following table.
 
@@ -84,5 +84,6 @@ Two planted faults guard the layout. They are patches in tests/faults/ that the 
 | snm | tests/snm_test.tcl | the hold bench on behavioural inverter pairs with hand-known SNM |
 | sizes | tests/sizes_test.tcl | netlist sizes against the sizes file |
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
+| layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
 
 A case that fails stays in and is listed as a `miss:` row of signoff/pending. A suite fails when a case fails that is not listed, or when a listed case passes.
