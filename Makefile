@@ -8,16 +8,32 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
+OLAX    := tclsh tool/olax
+JOBS    ?= $(shell nproc)
+
 CELLS   := olax_bitcell
 GDS     := $(CELLS:%=build/layout/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
+CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
+           sf_m40 sf_27 sf_150 fs_m40 fs_27 fs_150
+SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 
-.PHONY: all layout signoff test unit layout-test pending clean
+.PHONY: all sweep size layout signoff test unit size-check second-sim layout-test pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
-all: signoff
+all: size signoff
+
+# one ngspice run per corner, as many at once as there are cores
+sweep:
+	$(MAKE) -j$(JOBS) $(SWEEPS)
+
+build/sweep/%/tables.tcl: tool/olax tool/lib/input.tcl tool/lib/sweep.tcl design/olax.dict signoff/olax.limits.toml
+	$(OLAX) sweep -corner $*
+
+size: sweep
+	$(OLAX) size
 
 layout: $(GDS) $(LEF)
 
@@ -33,11 +49,26 @@ signoff: layout
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: unit layout layout-test pending signoff
+test: unit sweep size-check second-sim layout layout-test pending signoff
 
 unit:
 	tclsh tests/snm_test.tcl
 	tclsh tests/sizes_test.tcl
+	tclsh tests/dict_test.tcl
+	tclsh tests/engine_test.tcl
+
+# the committed sizes must be what the tool chooses from fresh sweeps
+size-check: sweep
+	$(OLAX) size -sizes build/size/olax_bitcell.sizes.tcl
+	@if ! cmp -s build/size/olax_bitcell.sizes.tcl design/olax_bitcell.sizes.tcl; then \
+	    echo "error: olax size does not reproduce design/olax_bitcell.sizes.tcl"; \
+	    diff build/size/olax_bitcell.sizes.tcl design/olax_bitcell.sizes.tcl; \
+	    exit 1; \
+	fi
+	@echo "size-check: design/olax_bitcell.sizes.tcl reproduced"
+
+second-sim: sweep
+	tclsh tests/second_sim_test.tcl
 
 layout-test: layout
 	$(PYTHON) tests/labels_test.py

@@ -22,7 +22,7 @@ The findings are given in the following table.
      - high
      - The SNM code of the dissertation's Appendix C takes global extremes of the rotated curves without dividing by √2. It reads an ideal pair at more than 2 V against a true 1.65 V, passes a read-disturbed pair with a true 0.77 V, and gives a monostable pair a positive figure.
      - The gap is taken at equal rotated abscissa, divided by √2, and searched only between consecutive crossings. Fewer than three crossings give a negative SNM.
-     - tests/snm_test.tcl runs the hold bench on ideal, skewed, read-disturbed and monostable behavioural pairs with the smaller lobe on either side, two cases 10 mV either side of the 0.9 V row, and three inputs that must fail. The engine's own tests come with the load-line engine (todo:engine).
+     - tests/snm_test.tcl runs the hold bench on ideal, skewed, read-disturbed and monostable behavioural pairs with the smaller lobe on either side, two cases 10 mV either side of the 0.9 V row, and three inputs that must fail. tests/engine_test.tcl runs the engine's butterfly on the same pairs, both lobe orders, and a pair of buffers that must fail.
    * - R2
      - high
      - A write sweep that starts in write mode with both bitlines high settles at the metastable point at sf, -40 °C, so it never trips or reports 3.3 V. The leakage bench has the same hole.
@@ -42,12 +42,12 @@ The findings are given in the following table.
      - high
      - I-V tables as Tcl objects need 5 to 8 GB, and re-reading them per candidate costs about two hours.
      - Tables are packed doubles, one corner is held at a time, and point counts are fixed in the input.
-     - A timed sizing run with its peak memory (todo:sweep, todo:size).
+     - runs/ci-minutes.md records the sweeps and the sizing run on two cores with the peak memory of `olax size`. tests/engine_test.tcl refuses missing, short and garbled tables.
    * - R6
      - medium
      - Leakage is predicted without junctions, and about 0.4 nA of junction leakage after extraction pushes ff_150 past 2 nA.
      - Sweeps carry the layout's diffusion areas and perimeters, PR is bounded by leakage and retention, and short benches at the three worst corners run before sizes are committed.
-     - The leakage bench on the extracted cell at the five 150 °C corners (todo:bench-leakage).
+     - The sweeps carry each terminal's diffusion area and perimeter, and tests/second_sim_test.tcl compares the predicted hold leakage with an operating point of the cell at sf, 150 °C. The leakage bench on the extracted cell at the five 150 °C corners and the short benches before sizes are committed are not built (todo:bench-leakage, todo:size-benches).
    * - R7
      - medium
      - Under a layout fault only nets labelled in the top cell keep their names, so a bench that drives QL or QR could drive a node that no longer exists.
@@ -62,12 +62,12 @@ The findings are given in the following table.
      - medium
      - At sf, -40 °C the default gmin carries more current than the off pull-ups, so the retention figure is set by the simulator.
      - The retention deck runs at gmin 1e-17 S and is accepted only if a tenfold smaller gmin moves it by less than one 10 mV step.
-     - The retention bench at sf_m40 at two gmin values (todo:bench-retention).
+     - The sweeps run at gmin 1e-17 S, and tests/second_sim_test.tcl compares the predicted retention voltage at sf, -40 °C with the hold bench bisected to 10 mV at that gmin. The retention bench at sf_m40 at two gmin values is not built (todo:bench-retention).
    * - R10
      - medium
      - CR and PR stop at the first ratio that meets target plus guard band, while the prediction may be 60 mV off, and the write trip is never compared.
      - Guard bands are at least the largest measured prediction error, and the write trip is compared too.
-     - olax compare over hold SNM, read SNM and write trip at 15 corners (todo:compare, proof:prediction).
+     - tests/dict_test.tcl refuses a target looser than its limit. The guard bands are the 60 mV that the proof allows until olax compare measures the error over hold SNM, read SNM and write trip at 15 corners (todo:compare, proof:prediction). tests/second_sim_test.tcl compares the predicted write trip with a DC sweep at tt_27.
    * - R11
      - medium
      - A one-step mismatch of the sense pair on the 5 nm grid moves the offset by only 1.4 to 3.4 mV, so sense_pair_mismatch can never trip the ±15 mV row.

@@ -38,12 +38,12 @@ def draw(scratch, old, new):
 # missing GDS and the message.
 CASES = [
     # name            old line fragment    new fragment        drawn  message
-    ("on_grid_w",     "Q4      {w 0.42 ",  "Q4      {w 0.425",  True,  None),
-    ("off_grid_w",    "Q4      {w 0.42 ",  "Q4      {w 0.421",  False, "Q4 w = 0.421 um is off the 5 nm grid"),
+    ("on_grid_w",     "Q4      {w 0.50 ",  "Q4      {w 0.505",  True,  None),
+    ("off_grid_w",    "Q4      {w 0.50 ",  "Q4      {w 0.501",  False, "Q4 w = 0.501 um is off the 5 nm grid"),
     ("off_grid_l",    "l 1.00}\n    Q2",  "l 1.001}\n    Q2",  False, "Q1 l = 1.001 um is off the 5 nm grid"),
-    ("missing_q5",    "    Q5      {w 0.42   l 1.00}\n", "", False, "sizes file has no Q5 w"),
-    ("zero_w",        "Q2      {w 0.42 ",  "Q2      {w 0.00 ",  False, "Q2 w = 0.00 is not a positive size in um"),
-    ("garbled_w",     "Q3      {w 0.42 ",  "Q3      {w wide",   False, "Q3 w = wide is not a positive size in um"),
+    ("missing_q5",    "    Q5      {w 0.50   l 1.00}\n", "", False, "sizes file has no Q5 w"),
+    ("zero_w",        "Q2      {w 4.00 ",  "Q2      {w 0.00 ",  False, "Q2 w = 0.00 is not a positive size in um"),
+    ("garbled_w",     "Q3      {w 4.00 ",  "Q3      {w wide",   False, "Q3 w = wide is not a positive size in um"),
 ]
 
 

@@ -1,0 +1,148 @@
+# ============================================================================
+# dict_test.tcl    design dict and limits checks of olax
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib harness.tcl]
+set root $harness::root
+foreach part {input} {
+    source [file join $root tool lib $part.tcl]
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set committed [read_text [file join $root design olax.dict]]
+set limits_path [file join $root signoff olax.limits.toml]
+set limits_text [read_text $limits_path]
+set scratch [file join $root build tests dict]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write_case {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Runs the reader and the check on a dict text and limits text
+proc load {name dict_text {limits_text ""}} {
+    global limits_path
+    set dict_path [write_case $name.dict $dict_text]
+    set path $limits_path
+    if {$limits_text ne ""} {
+        set path [write_case $name.toml $limits_text]
+    }
+    set limits [olax::input::read_limits $path]
+    olax::input::check [olax::input::read_dict $dict_path] $limits
+}
+
+proc changed {text old new} {
+    if {[string first $old $text] < 0} {
+        error "the committed dict has no '$old'"
+    }
+    string map [list $old $new] $text
+}
+
+# A planted dict must be refused with a message matching the pattern
+proc expect_refusal {name pattern dict_text {limits_text ""}} {
+    if {[catch {load $name $dict_text $limits_text} message]} {
+        set ok [regexp -- $pattern $message]
+        harness::record dict $name $ok [expr {$ok ? "refused: $message" : "refused for another reason: $message"}]
+    } else {
+        harness::record dict $name 0 "accepted where it must be refused"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Committed dict
+# ----------------------------------------------------------------------------
+if {[catch {load committed $committed} design]} {
+    harness::record dict committed 0 "refused: $design"
+} else {
+    set guards {}
+    dict for {name target} [dict get $design targets] {
+        lappend guards "$name [format %.3f [dict get $target guard]]"
+    }
+    harness::record dict committed 1 "guard bands: [join $guards {, }]"
+}
+
+# ----------------------------------------------------------------------------
+# Targets against the locked limits
+# ----------------------------------------------------------------------------
+expect_refusal read_snm_looser {target read_snm 0.299 is looser than the specification's min 0.3} \
+    [changed $committed {value 0.36} {value 0.299}]
+expect_refusal leakage_looser {target leakage 2.001 is looser than the specification's max 2} \
+    [changed $committed {value 1.50} {value 2.001}]
+expect_refusal retention_looser {target retention_voltage 1.001 is looser} \
+    [changed $committed {value 0.90} {value 1.001}]
+expect_refusal write_looser {target write_trip 0.499 is looser} \
+    [changed $committed {value 0.56} {value 0.499}]
+expect_refusal hold_looser {target hold_snm 0.899 is looser} \
+    [changed $committed {value 0.96} {value 0.899}]
+if {[catch {load read_snm_at_limit [changed $committed {value 0.36} {value 0.30}]} message]} {
+    harness::record dict read_snm_at_limit 0 "refused a target equal to the limit: $message"
+} else {
+    harness::record dict read_snm_at_limit 1 "a target equal to the limit is accepted"
+}
+expect_refusal missing_target {has no targets write_trip} \
+    [regsub {\n\s*write_trip[^\n]*} $committed ""]
+
+# ----------------------------------------------------------------------------
+# Device grid
+# ----------------------------------------------------------------------------
+# The grid cases change the dict as data, since its lists repeat.
+proc with_grid {role key values} {
+    global scratch committed
+    set path [write_case base.dict $committed]
+    set design [olax::input::read_dict $path]
+    dict set design grid $role $key $values
+    return $design
+}
+expect_refusal width_off_grid {grid pd w 0.701 um is off the 5 nm grid} \
+    [with_grid pd w {0.42 0.50 0.60 0.701 0.80}]
+expect_refusal length_off_grid {grid ax l 1.002 um is off the 5 nm grid} \
+    [with_grid ax l {0.50 0.60 0.80 1.00 1.002}]
+expect_refusal width_under_rule {grid pu w 0.415 um is under the device rule of 0.42 um} \
+    [with_grid pu w {0.415 0.60 0.80}]
+expect_refusal length_under_rule {grid pd l 0.45 um is under the device rule of 0.50 um} \
+    [with_grid pd l {0.45 0.60 0.80 1.00 1.20}]
+expect_refusal width_not_rising {grid ax w must rise strictly} \
+    [with_grid ax w {0.50 0.42}]
+expect_refusal width_garbled {grid pd w = 'O.80' is not a number} \
+    [changed $committed {0.70 0.80 0.90} {0.70 O.80 0.90}]
+expect_refusal sweep_step_too_coarse {sweep points give a step over 25 mV} \
+    [changed $committed {points  133} {points  132}]
+
+# ----------------------------------------------------------------------------
+# Corners, kit and files
+# ----------------------------------------------------------------------------
+expect_refusal corner_missing {corners .* differ from the specification's} \
+    [regsub {\n\s*fs_150[^\n]*} $committed ""]
+expect_refusal corner_temperature {corner sf_150 has temp 125, the specification 150} \
+    [changed $committed {sf_150  {process sf  temp 150}} {sf_150  {process sf  temp 125}}]
+expect_refusal wrong_kit {kit nokit: no model library} \
+    [changed $committed {kit     sky130A} {kit     nokit}]
+expect_refusal truncated_dict {not a well-formed Tcl dict} \
+    [string range $committed 0 [expr {[string first "grid \{" $committed] + 40}]]
+expect_refusal garbled_dict {not a well-formed Tcl dict} \
+    [changed $committed "engine \{" "engine \{ \{"]
+expect_refusal empty_dict {design dict .* is empty} ""
+if {[catch {olax::input::read_dict [file join $scratch no_such.dict]} message]} {
+    harness::record dict missing_dict [regexp {does not exist} $message] "refused: $message"
+} else {
+    harness::record dict missing_dict 0 "a missing dict was read"
+}
+expect_refusal garbled_limits {cannot read} $committed \
+    [string map {{min    = 0.30} {min    = 0.30 0.31}} $limits_text]
+expect_refusal limits_without_corners {holds no \[\[corner\]\]} $committed \
+    [regsub -all {\[\[corner\]\][^\[]*} $limits_text ""]
+
+harness::finish dict

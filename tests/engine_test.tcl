@@ -1,0 +1,225 @@
+# ============================================================================
+# engine_test.tcl    load-line engine arithmetic on known inputs
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib harness.tcl]
+source [file join $here cases snm_cases.tcl]
+set root $harness::root
+foreach part {input sweep tables engine size} {
+    source [file join $root tool lib $part.tcl]
+}
+
+set scratch [file join $root build tests engine]
+file delete -force $scratch
+file mkdir $scratch
+
+set limits [olax::input::read_limits [file join $root signoff olax.limits.toml]]
+set design [olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits]
+
+# ----------------------------------------------------------------------------
+# Noise margin of the inverter pairs that the hold bench is tested on
+# ----------------------------------------------------------------------------
+# The transitions of those pairs are 1 mV wide, so the curves are sampled
+# far finer than the sizing run samples them.
+set fine $design
+dict set fine engine inputs 6601
+dict set fine engine abscissa 6601
+olax::engine::configure $fine
+set tolerance 0.003
+
+proc inverter {x vm vol voh dl} {
+    expr {$vol + ($voh - $vol) * min(max(($vm + $dl - $x) / (2.0 * $dl), 0.0), 1.0)}
+}
+
+proc pair_snm {parameters} {
+    set values [dict merge {vdd 3.3 vmr 1.65 vml 1.65 volr 0 voll 0 vohr 3.3 vohl 3.3 dl 0.0005} $parameters]
+    dict with values {}
+    set inputs [olax::engine::inputs $vdd]
+    set right [lmap x $inputs {inverter $x $vmr $volr $vohr $dl}]
+    set left [lmap x $inputs {inverter $x $vml $voll $vohl $dl}]
+    set wings [olax::engine::butterfly $inputs $right $left $vdd]
+    dict get [olax::engine::noise_margin $wings $vdd] snm
+}
+
+foreach {name cell parameters expect} $snm_cases {
+    if {$cell ne "snm_pair" || [dict exists $parameters vdd]} {
+        continue
+    }
+    if {[catch {pair_snm $parameters} snm]} {
+        harness::record engine snm_$name 0 "failed: $snm"
+        continue
+    }
+    harness::record engine snm_$name [expr {abs($snm - $expect) <= $tolerance}] \
+        [format "%.4f V against %.3f V by hand" $snm $expect]
+}
+
+# A pair of buffers has no butterfly
+set inputs [olax::engine::inputs 3.3]
+set buffer [lmap x $inputs {expr {3.3 - [inverter $x 1.65 0 3.3 0.0005]}}]
+if {[catch {olax::engine::noise_margin [olax::engine::butterfly $inputs $buffer $buffer 3.3] 3.3} message]} {
+    harness::record engine snm_buffers 1 "refused: $message"
+} else {
+    harness::record engine snm_buffers 0 "gave $message where it must fail"
+}
+
+# ----------------------------------------------------------------------------
+# Targets, one step either side
+# ----------------------------------------------------------------------------
+dict for {name target} [dict get $design targets] {
+    set bound [dict get $target value]
+    set step [expr {$name eq "leakage" ? 0.01 : 0.001}]
+    set inward [expr {[dict get $target sense] eq "min" ? $step : -$step}]
+    set inside [expr {$bound + $inward}]
+    set outside [expr {$bound - $inward}]
+    set ok [expr {[olax::size::meets $inside $target] && ![olax::size::meets $outside $target]}]
+    harness::record engine target_$name $ok \
+        [format "%s meets, %s misses the %s %s" $inside $outside [dict get $target sense] $bound]
+}
+
+# ----------------------------------------------------------------------------
+# Worst corner, unequal values in both orders
+# ----------------------------------------------------------------------------
+foreach {label values sense expect} {
+    least_first   {tt_27 0.40 ss_m40 0.50}  min  tt_27
+    least_last    {tt_27 0.50 ss_m40 0.40}  min  ss_m40
+    greatest_first {ff_150 1.9 sf_150 1.2}  max  ff_150
+    greatest_last {ff_150 1.2 sf_150 1.9}   max  sf_150
+} {
+    lassign [olax::size::worst $values $sense] corner value
+    harness::record engine worst_$label [expr {$corner eq $expect}] "picked $corner ($value) for $sense"
+}
+if {[catch {olax::size::worst {tt_27 0.4 ss_m40 nan?} min} message]} {
+    harness::record engine worst_garbled 1 "refused: $message"
+} else {
+    harness::record engine worst_garbled 0 "picked $message from a garbled value"
+}
+
+# ----------------------------------------------------------------------------
+# Searches on a stand-in figure
+# ----------------------------------------------------------------------------
+# tabulate is replaced, so the searches run on set values per corner.
+rename olax::size::tabulate olax::size::tabulate_tables
+proc olax::size::tabulate {sweeps corners name candidates} {
+    global planted
+    set values {}
+    dict for {label sizes} $candidates {
+        foreach corner $corners {
+            dict set values $label $corner [dict get $planted $label $corner]
+        }
+    }
+    return $values
+}
+proc planted_figure {name values} {
+    global planted design
+    set planted {}
+    set candidates {}
+    set corners [olax::size::corners_of $design $name]
+    foreach {label by_corner} $values {
+        dict set candidates $label {}
+        foreach corner $corners {
+            dict set planted $label $corner [dict get $by_corner default]
+        }
+        dict for {corner value} $by_corner {
+            if {$corner ne "default"} {
+                dict set planted $label $corner $value
+            }
+        }
+    }
+    return $candidates
+}
+
+# Read margin rises along the list; one corner just short at the second
+set candidates [planted_figure read_snm {
+    a {default 0.30}
+    b {default 0.50 ss_m40 0.359}
+    c {default 0.50 fs_150 0.361}
+    d {default 0.60}
+}]
+set index [olax::size::first_meeting $design {} read_snm $candidates]
+harness::record engine first_meeting [expr {$index == 2}] "picked index $index of a b c d, where c is the first whose worst meets 0.36"
+
+# Write trip falls along the list; the last is just short at one corner
+set candidates [planted_figure write_trip {
+    a {default 1.50}
+    b {default 1.00}
+    c {default 0.80 tt_27 0.561}
+    d {default 0.70 sf_m40 0.559}
+    e {default 0.40}
+}]
+set index [olax::size::last_meeting $design {} write_trip $candidates]
+harness::record engine last_meeting [expr {$index == 2}] "picked index $index of a to e, where c is the last whose worst meets 0.56"
+
+set candidates [planted_figure write_trip {a {default 0.559} b {default 0.40}}]
+set index [olax::size::last_meeting $design {} write_trip $candidates]
+harness::record engine last_meeting_none [expr {$index == -1}] "gave $index when no candidate meets"
+
+rename olax::size::tabulate {}
+rename olax::size::tabulate_tables olax::size::tabulate
+
+# ----------------------------------------------------------------------------
+# Tables and sweeps that are missing, short or garbled
+# ----------------------------------------------------------------------------
+proc expect_error {name pattern script} {
+    if {[catch {uplevel #0 $script} message]} {
+        set ok [regexp -- $pattern $message]
+        harness::record engine $name $ok [expr {$ok ? "refused: $message" : "refused for another reason: $message"}]
+    } else {
+        harness::record engine $name 0 "accepted where it must fail"
+    }
+}
+
+proc write_file {path data {mode w}} {
+    file mkdir [file dirname $path]
+    set channel [open $path $mode]
+    puts -nonewline $channel $data
+    close $channel
+}
+
+# a three-point corner of one table
+set points 3
+set table [binary format d9 {0 1 2 3 4 5 6 7 8}]
+set index_text [list corner tt_27 process tt temp 27 vdd 3.3 points 3 \
+    tables [list pd_w0.420_l1.000 {file pd_w0.420_l1.000.d w 0.42 l 1.0 min 0 max 8}]]
+write_file [file join $scratch sweep tt_27 tables.tcl] $index_text
+write_file [file join $scratch sweep tt_27 pd_w0.420_l1.000.d] $table wb
+olax::tables::open_corner [file join $scratch sweep] tt_27
+set value [olax::tables::value pd_w0.420_l1.000 2.475 0.825]
+harness::record engine bilinear [expr {abs($value - 5.0) < 1e-12}] "value $value at a 1.5 steps, b 0.5 steps, 5 by hand"
+expect_error outside_range {outside the swept range} {olax::tables::value pd_w0.420_l1.000 3.4 0.0}
+expect_error size_not_swept {not in the sweep grid} {olax::tables::key pd 0.5 1.0}
+
+set olax::tables::corner ""
+write_file [file join $scratch sweep tt_27 pd_w0.420_l1.000.d] [string range $table 0 63] wb
+olax::tables::open_corner [file join $scratch sweep] tt_27
+expect_error truncated_table {is short: 64 bytes for 3 x 3 points} {olax::tables::value pd_w0.420_l1.000 1.0 1.0}
+
+set olax::tables::corner ""
+file delete [file join $scratch sweep tt_27 pd_w0.420_l1.000.d]
+olax::tables::open_corner [file join $scratch sweep] tt_27
+expect_error missing_table {table pd_w0.420_l1.000 of corner tt_27 is missing} {olax::tables::value pd_w0.420_l1.000 1.0 1.0}
+
+set olax::tables::corner ""
+write_file [file join $scratch sweep tt_27 tables.tcl] "corner tt_27 points \{3"
+expect_error garbled_index {sweep index .* is garbled} {olax::tables::open_corner [file join $scratch sweep] tt_27}
+set olax::tables::corner ""
+expect_error missing_corner {corner ss_m40 has no sweep} {olax::tables::open_corner [file join $scratch sweep] ss_m40}
+
+# raw files of a sweep: none, short and a wrong point count
+set header "Title: test\nNo. Variables: 2\nNo. Points: 4\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\ti(vs1)\tcurrent\nBinary:\n"
+write_file [file join $scratch raw whole.raw] "$header[binary format d8 {0 1 1 2 2 3 3 4}]" wb
+write_file [file join $scratch raw short.raw] "$header[binary format d7 {0 1 1 2 2 3 3}]" wb
+write_file [file join $scratch raw nobinary.raw] "Title: test\nNo. Variables: 2\n" wb
+lassign [olax::sweep::read_raw [file join $scratch raw whole.raw]] names rows
+harness::record engine raw_whole [expr {$names eq {v(v-sweep) i(vs1)} && $rows == 4}] "read $names, $rows points"
+expect_error raw_missing {the sweep produced no data} {olax::sweep::read_raw [file join $scratch raw none.raw]}
+expect_error raw_short {is short} {olax::sweep::read_raw [file join $scratch raw short.raw]}
+expect_error raw_no_data {has no binary section} {olax::sweep::read_raw [file join $scratch raw nobinary.raw]}
+set tiny $design
+dict set tiny sweep points 3
+expect_error raw_point_count {4 points, the dict asks for 9} {
+    file copy -force [file join $scratch raw whole.raw] [file join $scratch raw sweep.raw]
+    olax::sweep::pack $tiny tt_27 [file join $scratch raw] {}
+}
+
+harness::finish engine

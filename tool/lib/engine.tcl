@@ -1,0 +1,434 @@
+# ============================================================================
+# engine.tcl    load-line transfer curves, butterflies and cell figures
+# ============================================================================
+# A half cell is a list of terms {table coefficient a_kind a_value b_kind}.
+# a_kind is input (a = V1), supply (a = supply - V1) or fixed (a = a_value),
+# and b_kind is node (b = V2) or supply (b = supply - V2). Each term adds
+# coefficient times the table's current into the output node, and V2 is
+# where the sum is zero.
+
+namespace eval olax::engine {
+    variable settings {}
+}
+
+proc olax::engine::configure {design} {
+    variable settings
+    set settings [dict get $design engine]
+    dict set settings vdd [dict get $design vdd]
+}
+
+proc olax::engine::setting {key} {
+    variable settings
+    dict get $settings $key
+}
+
+# ----------------------------------------------------------------------------
+# Half cells
+# ----------------------------------------------------------------------------
+
+# mode is hold, read or write; bitline is the level on this side's bitline.
+proc olax::engine::half_cell {sizes mode bitline} {
+    foreach device {Q1 Q2 Q3 Q4 Q5} {
+        set w($device) [dict get $sizes $device w]
+        set l($device) [dict get $sizes $device l]
+    }
+    set terms [list \
+        [list [olax::tables::key pd $w(Q1) $l(Q1)] -1 input 0 node] \
+        [list [olax::tables::key pu $w(Q2) $l(Q2)] 1 supply 0 supply]]
+    if {$mode eq "write"} {
+        lappend terms [list [olax::tables::key pu2off $w(Q3) $l(Q3)] 1 input 0 node]
+    } else {
+        lappend terms [list [olax::tables::key pu2on $w(Q3) $l(Q3)] 1 supply 0 supply]
+    }
+    set q4 [expr {$mode eq "hold" ? "axoff" : "axon"}]
+    set q5 [expr {$mode eq "write" ? "axon" : "axoff"}]
+    lappend terms [list [olax::tables::key $q4 $w(Q4) $l(Q4)] 1 fixed $bitline node]
+    lappend terms [list [olax::tables::key $q5 $w(Q5) $l(Q5)] 1 fixed $bitline node]
+    return $terms
+}
+
+# ----------------------------------------------------------------------------
+# Node solution
+# ----------------------------------------------------------------------------
+
+proc olax::engine::scaled_sum {sum row coefficient} {
+    if {![llength $sum]} {
+        return [lmap value $row {expr {$coefficient * $value}}]
+    }
+    lmap total $sum value $row {expr {$total + $coefficient * $value}}
+}
+
+# Rows of all terms at input V1, summed into one row along V2 and one
+# along supply - V2.
+proc olax::engine::rows_at {terms supply input} {
+    set node {}
+    set mirrored {}
+    foreach term $terms {
+        lassign $term name coefficient a_kind a_value b_kind
+        switch -- $a_kind {
+            input  {set a $input}
+            supply {set a [expr {$supply - $input}]}
+            fixed  {set a $a_value}
+        }
+        set row [olax::tables::row $name $a]
+        if {$b_kind eq "node"} {
+            set node [scaled_sum $node $row $coefficient]
+        } else {
+            set mirrored [scaled_sum $mirrored $row $coefficient]
+        }
+    }
+    return [list $node $mirrored]
+}
+
+proc olax::engine::node_current {node mirrored supply v2} {
+    set total 0.0
+    if {[llength $node]} {
+        set total [olax::tables::along $node $v2]
+    }
+    if {[llength $mirrored]} {
+        set total [expr {$total + [olax::tables::along $mirrored [expr {$supply - $v2}]]}]
+    }
+    return $total
+}
+
+# The current into the node falls as V2 rises, so bisection finds the
+# balance. Where the sum keeps one sign the node sits at that rail.
+proc olax::engine::solve {node mirrored supply} {
+    set vdd [setting vdd]
+    # on the sweep grid the mirrored row folds onto the node row exactly
+    if {abs($supply - $vdd) < 1e-12 && [llength $mirrored]} {
+        set node [scaled_sum $node [lreverse $mirrored] 1]
+        set mirrored {}
+    }
+    set low 0.0
+    set high $supply
+    if {[node_current $node $mirrored $supply $low] <= 0} {
+        return $low
+    }
+    if {[node_current $node $mirrored $supply $high] >= 0} {
+        return $high
+    }
+    for {set step 0} {$step < [setting node_steps]} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[node_current $node $mirrored $supply $middle] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {0.5 * ($low + $high)}
+}
+
+proc olax::engine::output {terms supply input} {
+    set input [expr {min(max($input, 0.0), $supply)}]
+    solve {*}[rows_at $terms $supply $input] $supply
+}
+
+# Transfer curve on inputs evenly spaced from 0 to the supply
+proc olax::engine::curve {terms supply} {
+    set count [setting inputs]
+    set outputs {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend outputs [output $terms $supply [expr {$supply * $index / ($count - 1.0)}]]
+    }
+    return $outputs
+}
+
+# ----------------------------------------------------------------------------
+# Butterfly and noise margin
+# ----------------------------------------------------------------------------
+
+# Inputs beyond the rails keep the output at the rail, so the outer
+# crossings at the stable points fall inside the sampled range.
+proc olax::engine::extended {inputs outputs supply} {
+    set step [expr {[lindex $inputs 1] - [lindex $inputs 0]}]
+    set extra [expr {int(ceil([setting extend] * $supply / $step))}]
+    set before {}
+    set after {}
+    set first [lindex $outputs 0]
+    set last [lindex $outputs end]
+    for {set index $extra} {$index >= 1} {incr index -1} {
+        lappend before [list [expr {[lindex $inputs 0] - $index * $step}] $first]
+    }
+    for {set index 1} {$index <= $extra} {incr index} {
+        lappend after [list [expr {[lindex $inputs end] + $index * $step}] $last]
+    }
+    concat $before [lmap input $inputs output $outputs {list $input $output}] $after
+}
+
+# Resamples points {d sum} with rising d at the given abscissae
+proc olax::engine::resample {points abscissae} {
+    set values {}
+    set index 0
+    set last [expr {[llength $points] - 2}]
+    foreach d $abscissae {
+        while {$index < $last && [lindex $points $index+1 0] < $d} {
+            incr index
+        }
+        lassign [lindex $points $index] d0 s0
+        lassign [lindex $points $index+1] d1 s1
+        lappend values [expr {$s0 + ($d - $d0) * ($s1 - $s0) / ($d1 - $d0)}]
+    }
+    return $values
+}
+
+# Curve A holds QR against QL, curve B QL against QR, both sampled on the
+# same inputs. Returns {d gap ql_a qr_a ql_b qr_b} on a common abscissa
+# d = QL - QR, with gap the rotated distance divided by sqrt(2).
+proc olax::engine::butterfly {inputs curve_a curve_b supply} {
+    set points_a {}
+    foreach point [extended $inputs $curve_a $supply] {
+        lassign $point x y
+        lappend points_a [list [expr {$x - $y}] [expr {$x + $y}]]
+    }
+    set points_b {}
+    foreach point [lreverse [extended $inputs $curve_b $supply]] {
+        lassign $point x y
+        lappend points_b [list [expr {$y - $x}] [expr {$x + $y}]]
+    }
+    foreach points [list $points_a $points_b] {
+        for {set index 1} {$index < [llength $points]} {incr index} {
+            if {[lindex $points $index 0] <= [lindex $points $index-1 0]} {
+                error "a transfer curve rises with its input, so the butterfly cannot be resampled"
+            }
+        }
+    }
+    set low [expr {max([lindex $points_a 0 0], [lindex $points_b 0 0])}]
+    set high [expr {min([lindex $points_a end 0], [lindex $points_b end 0])}]
+    set count [setting abscissa]
+    set abscissae {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend abscissae [expr {$low + ($high - $low) * $index / ($count - 1.0)}]
+    }
+    set sum_a [resample $points_a $abscissae]
+    set sum_b [resample $points_b $abscissae]
+    set result [dict create d $abscissae]
+    dict set result gap [lmap a $sum_a b $sum_b {expr {0.5 * ($a - $b)}}]
+    dict set result ql_a [lmap d $abscissae a $sum_a {expr {0.5 * ($a + $d)}}]
+    dict set result qr_a [lmap d $abscissae a $sum_a {expr {0.5 * ($a - $d)}}]
+    dict set result ql_b [lmap d $abscissae b $sum_b {expr {0.5 * ($b + $d)}}]
+    dict set result qr_b [lmap d $abscissae b $sum_b {expr {0.5 * ($b - $d)}}]
+    return $result
+}
+
+# Crossings of the gap with their abscissa and sense: rise is a stable
+# point (gap from negative to positive), fall the metastable one.
+proc olax::engine::crossings {wings} {
+    set found {}
+    set last_sense 0
+    set last_d 0
+    set last_gap 0
+    foreach d [dict get $wings d] gap [dict get $wings gap] {
+        set sense [expr {$gap > 0 ? 1 : ($gap < 0 ? -1 : 0)}]
+        if {$sense != 0} {
+            if {$last_sense != 0 && $sense != $last_sense} {
+                set where [expr {$last_d + ($d - $last_d) * $last_gap / ($last_gap - $gap)}]
+                lappend found [list $where [expr {$sense > 0 ? "rise" : "fall"}]]
+            }
+            set last_sense $sense
+            set last_d $d
+            set last_gap $gap
+        }
+    }
+    return $found
+}
+
+# The smaller lobe's largest square, searched between consecutive
+# crossings; negative when monostable (the largest gap of the wrong sign
+# inside the supply square). Returns {snm crossings lobes}.
+proc olax::engine::noise_margin {wings supply} {
+    set slack 1e-3
+    set low [expr {-$slack}]
+    set high [expr {$supply + $slack}]
+    set lobes {}
+    set count 0
+    set last_sense 0
+    set peak 0.0
+    set wrong -1.0
+    foreach d [dict get $wings d] gap [dict get $wings gap] \
+            ql_a [dict get $wings ql_a] qr_a [dict get $wings qr_a] \
+            ql_b [dict get $wings ql_b] qr_b [dict get $wings qr_b] {
+        set sense [expr {$gap > 0 ? 1 : ($gap < 0 ? -1 : 0)}]
+        if {$sense != 0} {
+            if {$last_sense != 0 && $sense != $last_sense} {
+                if {$count > 0} {
+                    lappend lobes $peak
+                }
+                incr count
+                set peak 0.0
+            }
+            set last_sense $sense
+        }
+        set inside 1
+        foreach value [list $ql_a $qr_a $ql_b $qr_b] {
+            if {$value < $low || $value > $high} {
+                set inside 0
+            }
+        }
+        if {$inside} {
+            if {abs($gap) > abs($peak)} {
+                set peak $gap
+            }
+            if {$d * $gap > 0 && abs($gap) > $wrong} {
+                set wrong [expr {abs($gap)}]
+            }
+        }
+    }
+    if {$count < 1} {
+        error "butterfly undecided: the curves never cross"
+    }
+    if {$count >= 3} {
+        set snm 1e9
+        set index 0
+        foreach lobe $lobes {
+            set expect [expr {1 - 2 * ($index % 2)}]
+            if {$lobe * $expect <= 0} {
+                error "butterfly undecided: lobe $index has the wrong orientation"
+            }
+            set snm [expr {min($snm, abs($lobe))}]
+            incr index
+        }
+    } else {
+        if {$wrong <= 0} {
+            error "butterfly undecided: monostable with no gap of the wrong sign"
+        }
+        set snm [expr {-$wrong}]
+    }
+    return [list snm $snm crossings $count lobes $lobes]
+}
+
+proc olax::engine::inputs {supply} {
+    set count [setting inputs]
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$supply * $index / ($count - 1.0)}]
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Cell figures at the open corner
+# ----------------------------------------------------------------------------
+
+# Both halves are drawn alike, so one curve serves as A and as B.
+proc olax::engine::symmetric_snm {sizes mode supply bitline} {
+    set terms [half_cell $sizes $mode $bitline]
+    set curve [curve $terms $supply]
+    set wings [butterfly [inputs $supply] $curve $curve $supply]
+    noise_margin $wings $supply
+}
+
+proc olax::engine::hold_snm {sizes} {
+    set vdd [setting vdd]
+    dict get [symmetric_snm $sizes hold $vdd $vdd] snm
+}
+
+proc olax::engine::read_snm {sizes} {
+    set vdd [setting vdd]
+    dict get [symmetric_snm $sizes read $vdd $vdd] snm
+}
+
+# Writing 0 into QL over the old 1: BL at the trial level, BLB at VDD,
+# VDD2 at 0. The old state survives while the butterfly keeps a stable
+# crossing with QL above QR.
+proc olax::engine::old_state_kept {inputs right_curve sizes bitline} {
+    set vdd [setting vdd]
+    set left_curve [curve [half_cell $sizes write $bitline] $vdd]
+    set wings [butterfly $inputs $right_curve $left_curve $vdd]
+    set found [crossings $wings]
+    if {[llength $found] % 2 == 0} {
+        error "write butterfly undecided at bitline $bitline V: [llength $found] crossings"
+    }
+    foreach crossing $found {
+        lassign $crossing where sense
+        if {$sense eq "rise" && $where > 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc olax::engine::write_trip {sizes} {
+    set vdd [setting vdd]
+    set inputs [inputs $vdd]
+    set right_curve [curve [half_cell $sizes write $vdd] $vdd]
+    if {![old_state_kept $inputs $right_curve $sizes $vdd]} {
+        return $vdd
+    }
+    if {[old_state_kept $inputs $right_curve $sizes 0.0]} {
+        error "write fails: the old state holds with the bitline at 0 V"
+    }
+    set low 0.0
+    set high $vdd
+    for {set step 0} {$step < [setting write_steps]} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[old_state_kept $inputs $right_curve $sizes $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $low
+}
+
+# Hold with VDD = VDD2 = BL = BLB at the trial supply
+proc olax::engine::lobes_open {sizes supply} {
+    if {[catch {symmetric_snm $sizes hold $supply $supply} margin]} {
+        return 0
+    }
+    expr {[dict get $margin crossings] >= 3 && [dict get $margin snm] > [setting retention_lobe]}
+}
+
+proc olax::engine::retention_voltage {sizes} {
+    set vdd [setting vdd]
+    set step [setting retention_step]
+    if {![lobes_open $sizes $vdd]} {
+        error "the hold lobes are closed at VDD"
+    }
+    set low $step
+    if {[lobes_open $sizes $low]} {
+        return $low
+    }
+    set high $vdd
+    while {$high - $low > $step + 1e-12} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[lobes_open $sizes $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# The stored state QL low, then the currents that reach VSS: both
+# pull-downs (channel and drain junction) and the bodies of the four
+# access devices. Returns nA.
+proc olax::engine::leakage {sizes} {
+    set vdd [setting vdd]
+    set terms [half_cell $sizes hold $vdd]
+    set low 0.0
+    set high $vdd
+    for {set step 0} {$step < 60} {incr step} {
+        set new_high [output $terms $vdd $low]
+        set new_low [output $terms $vdd $new_high]
+        set change [expr {abs($new_high - $high) + abs($new_low - $low)}]
+        set high $new_high
+        set low $new_low
+        if {$change < 1e-9} {
+            break
+        }
+    }
+    if {$change >= 1e-9 || $high - $low < 0.5 * $vdd} {
+        error "the hold state did not settle (QL $low V, QR $high V)"
+    }
+    set pd [olax::tables::key pd [dict get $sizes Q1 w] [dict get $sizes Q1 l]]
+    set total [expr {[olax::tables::value $pd $high $low] + [olax::tables::value $pd $low $high]}]
+    foreach device {Q4 Q5} {
+        set body [olax::tables::key axb [dict get $sizes $device w] [dict get $sizes $device l]]
+        foreach node [list $low $high] {
+            set total [expr {$total + [olax::tables::value $body $vdd $node]}]
+        }
+    }
+    expr {$total * 1e9}
+}

@@ -1,0 +1,300 @@
+# ============================================================================
+# input.tcl    design dict and specification limits for olax
+# ============================================================================
+
+namespace eval olax::input {
+    # Device rules of the thick-oxide devices (um)
+    variable rules {
+        sky130_fd_pr__nfet_g5v0d10v5 {wmin 0.42 lmin 0.50}
+        sky130_fd_pr__pfet_g5v0d10v5 {wmin 0.42 lmin 0.50}
+    }
+    variable grid_nm 5
+    variable roles   {pd pu ax}
+    variable targets {hold_snm read_snm write_trip retention_voltage leakage}
+}
+
+proc olax::input::slurp {path what} {
+    if {![file exists $path]} {
+        error "$what $path does not exist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$what $path is empty"
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Limits file (the subset of TOML that the specification uses)
+# ----------------------------------------------------------------------------
+
+proc olax::input::toml_value {text path number} {
+    set text [string trim $text]
+    if {[regexp {^"([^"\\]*)"$} $text -> string]} {
+        return $string
+    }
+    if {$text in {true false}} {
+        return [expr {$text eq "true"}]
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        set items {}
+        set inner [string trim $inner]
+        if {$inner eq ""} {
+            return $items
+        }
+        foreach item [split $inner ,] {
+            if {[string trim $item] eq ""} {
+                continue
+            }
+            lappend items [toml_value $item $path $number]
+        }
+        return $items
+    }
+    error "$path line $number: cannot read value '$text'"
+}
+
+# Returns {top {key value ...} corner {{...} ...} spec {{...} ...}}.
+proc olax::input::read_limits {path} {
+    set text [slurp $path "limits file"]
+    set top {}
+    set arrays {corner {} spec {}}
+    set current ""
+    set entry {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> name]} {
+            if {$current ne ""} {
+                dict lappend arrays $current $entry
+            }
+            if {![dict exists $arrays $name]} {
+                error "$path line $number: unexpected table \[\[$name\]\]"
+            }
+            set current $name
+            set entry {}
+            continue
+        }
+        # a value may carry a trailing comment outside quotes
+        if {![regexp {^(\w+)\s*=\s*("[^"]*"|[^#]*?)\s*(#.*)?$} $line -> key value]} {
+            error "$path line $number: cannot read '$line'"
+        }
+        set value [toml_value $value $path $number]
+        if {$current eq ""} {
+            dict set top $key $value
+        } else {
+            dict set entry $key $value
+        }
+    }
+    if {$current ne ""} {
+        dict lappend arrays $current $entry
+    }
+    if {![llength [dict get $arrays corner]]} {
+        error "$path holds no \[\[corner\]\]"
+    }
+    foreach corner [dict get $arrays corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+    }
+    return [dict merge [list top $top] $arrays]
+}
+
+proc olax::input::spec_row {limits name} {
+    foreach row [dict get $limits spec] {
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    error "the specification has no row $name"
+}
+
+# ----------------------------------------------------------------------------
+# Design dict
+# ----------------------------------------------------------------------------
+
+proc olax::input::require {dictionary path what} {
+    if {![dict exists $dictionary {*}$path]} {
+        error "design dict: $what has no [join $path { }]"
+    }
+    return [dict get $dictionary {*}$path]
+}
+
+proc olax::input::number {value what {positive 0}} {
+    if {![string is double -strict $value]} {
+        error "design dict: $what = '$value' is not a number"
+    }
+    if {$positive && $value <= 0} {
+        error "design dict: $what = $value is not positive"
+    }
+    return $value
+}
+
+proc olax::input::count {value what minimum} {
+    if {![string is integer -strict $value] || $value < $minimum} {
+        error "design dict: $what = '$value' is not a whole number of at least $minimum"
+    }
+    return $value
+}
+
+proc olax::input::on_grid {value} {
+    variable grid_nm
+    set nm [expr {$value * 1000.0}]
+    expr {abs($nm - round($nm / $grid_nm) * $grid_nm) < 1e-6}
+}
+
+# Full-line comments are dropped, and the rest must be one Tcl dict.
+proc olax::input::read_dict {path} {
+    set text [slurp $path "design dict"]
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            lappend kept $line
+        }
+    }
+    set text [join $kept \n]
+    if {[catch {dict size $text}]} {
+        error "design dict $path is not a well-formed Tcl dict"
+    }
+    return $text
+}
+
+# Checks the dict against the limits file and the device rules, and
+# returns the dict with each target's limit and guard band added.
+proc olax::input::check {design limits} {
+    variable rules
+    variable roles
+    variable targets
+
+    # kit and models
+    require $design kit "the dict"
+    require $design models "the dict"
+    model_library $design
+    set vdd [number [require $design vdd "the dict"] vdd 1]
+
+    # corners against the specification
+    set corners [require $design corners "the dict"]
+    if {[catch {dict size $corners}] || ![dict size $corners]} {
+        error "design dict: corners is not a dict of corners"
+    }
+    set locked {}
+    foreach corner [dict get $limits corner] {
+        dict set locked [dict get $corner name] $corner
+    }
+    if {[lsort [dict keys $corners]] ne [lsort [dict keys $locked]]} {
+        error "design dict: corners [lsort [dict keys $corners]] differ from the specification's [lsort [dict keys $locked]]"
+    }
+    dict for {name corner} $corners {
+        set spec [dict get $locked $name]
+        foreach key {process temp} {
+            set have [require $corner $key "corner $name"]
+            if {$have ne [dict get $spec $key]} {
+                error "design dict: corner $name has $key $have, the specification [dict get $spec $key]"
+            }
+        }
+        if {abs([dict get $spec vdd] - $vdd) > 1e-9} {
+            error "design dict: vdd $vdd differs from [dict get $spec vdd] of corner $name"
+        }
+    }
+
+    # targets: limit plus guard band, never looser than the limit
+    foreach target $targets {
+        set entry [require $design [list targets $target] "the dict"]
+        set value [number [require $entry value "target $target"] "target $target"]
+        set row [spec_row $limits [require $entry row "target $target"]]
+        if {[dict exists $row min]} {
+            set limit [dict get $row min]
+            set sense min
+            set guard [expr {$value - $limit}]
+        } elseif {[dict exists $row max]} {
+            set limit [dict get $row max]
+            set sense max
+            set guard [expr {$limit - $value}]
+        } else {
+            error "specification row [dict get $row name] has no min or max"
+        }
+        if {$guard < -1e-12} {
+            error "design dict: target $target $value is looser than the specification's $sense $limit"
+        }
+        dict set design targets $target sense $sense
+        dict set design targets $target limit $limit
+        dict set design targets $target guard $guard
+        dict set design targets $target corners \
+            [expr {[dict exists $row corners] ? [dict get $row corners] : [dict keys $corners]}]
+    }
+
+    # device grid
+    foreach role $roles {
+        set entry [require $design [list grid $role] "the dict"]
+        set model [require $entry model "grid $role"]
+        if {![dict exists $rules $model]} {
+            error "design dict: grid $role uses $model, which has no device rules here"
+        }
+        foreach key {w l} minimum [list [dict get $rules $model wmin] [dict get $rules $model lmin]] {
+            set values [require $entry $key "grid $role"]
+            if {![llength $values]} {
+                error "design dict: grid $role $key is empty"
+            }
+            set last 0
+            foreach value $values {
+                number $value "grid $role $key" 1
+                if {![on_grid $value]} {
+                    error "design dict: grid $role $key $value um is off the 5 nm grid"
+                }
+                if {$value < $minimum - 1e-9} {
+                    error "design dict: grid $role $key $value um is under the device rule of $minimum um"
+                }
+                if {$value <= $last} {
+                    error "design dict: grid $role $key must rise strictly ($value after $last)"
+                }
+                set last $value
+            }
+        }
+        foreach terminal {drain source} {
+            lassign [require $entry $terminal "grid $role"] length share
+            number $length "grid $role $terminal length" 1
+            number $share "grid $role $terminal share" 1
+        }
+    }
+    foreach role {pu ax} {
+        if {[dict get $design grid $role l] ne [dict get $design grid pd l]} {
+            error "design dict: grid $role lengths differ from grid pd, and the cell shares one length"
+        }
+    }
+
+    # point counts
+    count [require $design {sweep points} "the dict"] "sweep points" 3
+    if {$vdd / ([dict get $design sweep points] - 1) > 0.025 + 1e-12} {
+        error "design dict: sweep points give a step over 25 mV"
+    }
+    number [require $design {sweep gmin} "the dict"] "sweep gmin" 1
+    foreach key {inputs abscissa node_steps write_steps} minimum {10 50 10 4} {
+        count [require $design [list engine $key] "the dict"] "engine $key" $minimum
+    }
+    foreach key {extend retention_step retention_lobe} {
+        number [require $design [list engine $key] "the dict"] "engine $key" 1
+    }
+    return $design
+}
+
+proc olax::input::model_library {design} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) [dict get $design kit] [dict get $design models]]
+    if {![file exists $path]} {
+        error "kit [dict get $design kit]: no model library at $path"
+    }
+    return $path
+}

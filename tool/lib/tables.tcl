@@ -1,0 +1,146 @@
+# ============================================================================
+# tables.tcl    packed I-V tables of one corner at a time
+# ============================================================================
+# Only one corner is held. Opening another drops the packed strings and
+# the rows unpacked from them, so memory stays near one corner's tables.
+
+namespace eval olax::tables {
+    variable corner ""
+    variable folder ""
+    variable meta   {}
+    variable step   0
+    variable data
+    variable rows
+    array set data {}
+    array set rows {}
+}
+
+proc olax::tables::open_corner {sweeps name} {
+    variable corner
+    variable folder
+    variable meta
+    variable step
+    variable data
+    variable rows
+    if {$name eq $corner} {
+        return
+    }
+    array unset data
+    array unset rows
+    set corner ""
+    set folder [file join $sweeps $name]
+    set path [file join $folder tables.tcl]
+    if {![file exists $path]} {
+        error "corner $name has no sweep: $path is missing (run olax sweep -corner $name)"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}] || ![dict exists $text tables] || ![dict exists $text points] ||
+        ![dict exists $text vdd] || ![dict exists $text corner]} {
+        error "sweep index $path is garbled"
+    }
+    if {[dict get $text corner] ne $name} {
+        error "sweep index $path belongs to corner [dict get $text corner], not $name"
+    }
+    set points [dict get $text points]
+    if {![string is integer -strict $points] || $points < 3 || ![string is double -strict [dict get $text vdd]]} {
+        error "sweep index $path has no usable point count or supply"
+    }
+    set meta $text
+    set step [expr {[dict get $meta vdd] / ($points - 1)}]
+    set corner $name
+}
+
+proc olax::tables::vdd {} {
+    variable meta
+    dict get $meta vdd
+}
+
+proc olax::tables::points {} {
+    variable meta
+    dict get $meta points
+}
+
+proc olax::tables::key {table w l} {
+    variable meta
+    variable corner
+    set name [format "%s_w%.3f_l%.3f" $table $w $l]
+    if {![dict exists $meta tables $name]} {
+        error "corner $corner has no table $name: W $w um, L $l um is not in the sweep grid"
+    }
+    return $name
+}
+
+proc olax::tables::packed {name} {
+    variable data
+    variable folder
+    variable meta
+    variable corner
+    if {![info exists data($name)]} {
+        set path [file join $folder [dict get $meta tables $name file]]
+        if {![file exists $path]} {
+            error "table $name of corner $corner is missing ($path)"
+        }
+        set channel [open $path rb]
+        set bytes [read $channel]
+        close $channel
+        set points [dict get $meta points]
+        if {[string length $bytes] != 8 * $points * $points} {
+            error "table $name of corner $corner is short: [string length $bytes] bytes for $points x $points points"
+        }
+        set data($name) $bytes
+    }
+    return $data($name)
+}
+
+# Row of a table at grid index along a
+proc olax::tables::grid_row {name index} {
+    variable rows
+    if {![info exists rows($name,$index)]} {
+        set points [points]
+        binary scan [packed $name] @[expr {8 * $index * $points}]d$points values
+        set rows($name,$index) $values
+    }
+    return $rows($name,$index)
+}
+
+# Row at any a inside the swept range, linear between grid rows
+proc olax::tables::row {name a} {
+    variable step
+    variable corner
+    set points [points]
+    set position [expr {$a / $step}]
+    if {$position < -1e-9 || $position > $points - 1 + 1e-9} {
+        error "lookup of $name at $a V is outside the swept range of corner $corner"
+    }
+    set index [expr {min(int(floor($position)), $points - 2)}]
+    set index [expr {max($index, 0)}]
+    set fraction [expr {$position - $index}]
+    if {$fraction < 1e-12} {
+        return [grid_row $name $index]
+    }
+    if {$fraction > 1.0 - 1e-12} {
+        return [grid_row $name [expr {$index + 1}]]
+    }
+    set low [grid_row $name $index]
+    set high [grid_row $name [expr {$index + 1}]]
+    lmap first $low second $high {expr {$first + $fraction * ($second - $first)}}
+}
+
+# Linear interpolation along b
+proc olax::tables::along {row b} {
+    variable step
+    set last [expr {[llength $row] - 2}]
+    set position [expr {$b / $step}]
+    if {$position < -1e-9 || $position > $last + 1 + 1e-9} {
+        error "lookup at $b V is outside the swept range"
+    }
+    set index [expr {max(0, min(int($position), $last))}]
+    set low [lindex $row $index]
+    expr {$low + ($position - $index) * ([lindex $row [expr {$index + 1}]] - $low)}
+}
+
+proc olax::tables::value {name a b} {
+    along [row $name $a] $b
+}

@@ -6,12 +6,14 @@ olax-ratio sizes, draws and signs off a tunable 10-transistor SRAM bit cell and 
 
 The flow needs the sky130A kit under `PDK_ROOT`, ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and the sign-off command `signoff`, which the project does not build. `.ci/run` installs the Debian packages that are missing and stops with a message when a kit tool is absent.
 
-The two commands are given in the following table.
+The commands are given in the following table. Make runs as many corner sweeps at once as `nproc` reports, or `JOBS` when it is set.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the layout from the committed sizes and runs `signoff run signoff/olax.toml` |
-| `make test` | unit tests, layout, label test, the whole sign-off, then prints signoff/pending |
+| `make sweep` | one ngspice run per corner writes the I-V tables under build/sweep |
+| `make size` | `olax size` picks L, CR and PR and rewrites design/olax_bitcell.sizes.tcl |
+| `make` | sweeps, sizing, layout from the sizes file, then `signoff run signoff/olax.toml` |
+| `make test` | unit tests, sweeps, the sizes reproduction check, the second simulations, layout, layout tests, the whole sign-off, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -28,7 +30,19 @@ The ports of olax_bitcell are given in the following table.
 | VDD2 | supply | second pull-up supply, one per row |
 | VSS | supply | ground and p-substrate |
 
-The devices are named after the dissertation's Fig. 13: XQ1L and XQ1R are the pull-downs, XQ2 the pull-ups on VDD, XQ3 the pull-ups on VDD2, XQ4 the access devices on WL1 and XQ5 those on WL2. The storage nodes are QL and QR. The sizes in use are those of design/olax_bitcell.sizes.tcl, a first sizing set by hand until the sizing tool exists.
+The devices are named after the dissertation's Fig. 13: XQ1L and XQ1R are the pull-downs, XQ2 the pull-ups on VDD, XQ3 the pull-ups on VDD2, XQ4 the access devices on WL1 and XQ5 those on WL2. The storage nodes are QL and QR.
+
+The sizes are chosen by `olax size` and written to design/olax_bitcell.sizes.tcl. The netlist cells/olax_bitcell.spice is written by hand to the same sizes, and a unit test compares the two. The sizes in use are given in the following table.
+
+| Device | Function | W (µm) | L (µm) |
+|---|---|---|---|
+| Q1 | pull-down | 0.42 | 1.00 |
+| Q2 | pull-up on VDD | 4.00 | 1.00 |
+| Q3 | pull-up on VDD2 | 4.00 | 1.00 |
+| Q4 | access on WL1 | 0.50 | 1.00 |
+| Q5 | access on WL2 | 0.50 | 1.00 |
+
+The cell ratio CR, Q1 over Q4 in W/L, is 0.84, and the pull-up ratio PR, Q2 over Q4 and Q5 together, is 4.0.
 
 The operating modes are given in the following table. Logic high is VDD.
 
@@ -42,19 +56,95 @@ The operating modes are given in the following table. Logic high is VDD.
 
 The specification is signoff/olax.limits.toml, an exact copy of the locked file. Its rows hold at the 15 corners (tt, ff, ss, sf and fs at -40, 27 and 150 °C) on the extracted netlist. `signoff run` judges them, and signoff/olax.toml lists the cells, benches, committed views and planted faults.
 
-## 4. Benches
+## 4. Sizing
+
+The sizing tool `olax` (tool/olax, Tcl 8.6 with tcllib) predicts the cell from device curves. It reads design/olax.dict and the limits file, writes neither, and is run from the project's root. Its verbs are given in the following table.
+
+| Verb | What it does |
+|---|---|
+| `olax sweep -corner NAME` | writes and runs the sweep deck of one corner, and packs its tables |
+| `olax size` | picks L, CR and PR, writes the sizes file and build/size/predicted.tsv, and prints the figures per corner |
+| `olax predict` | prints the predicted figures of a sizes file (`-sizes`) at the corners given (`-corners`) |
+
+### 4.1 Input
+
+design/olax.dict is a Tcl dict. It names the kit and its model library, lists the 15 corners, which must equal those of the specification, and holds the targets, the device grid and the point counts. Each target is its specification row's limit plus a guard band, and the tool stops when a target is looser than the limit. The targets are given in the following table.
+
+| Target | Row | Limit | Target | Guard band |
+|---|---|---|---|---|
+| hold SNM | hold_snm | ≥ 0.90 V | 0.96 V | 60 mV |
+| read SNM | read_snm | ≥ 0.30 V | 0.36 V | 60 mV |
+| write trip | write_trip | ≥ 0.50 V | 0.56 V | 60 mV |
+| retention voltage | retention_voltage | ≤ 1.00 V | 0.90 V | 100 mV |
+| hold leakage at 150 °C | leakage | ≤ 2 nA | 1.5 nA | 0.5 nA |
+
+The guard bands of the margins and the write trip are the 60 mV that the prediction proof allows, until the comparison with the full benches measures the prediction error at each corner.
+
+The grid gives the W and L values of each device type: pd for Q1, pu for Q2 and Q3, and ax for Q4 and Q5. Every value must lie on the 5 nm grid and obey W ≥ 0.42 µm and L ≥ 0.50 µm. The five devices share one length from 0.50 to 1.20 µm. The pull-down widths run from 0.42 to 1.50 µm, the pull-up widths from 0.42 to 4.00 µm, and the access widths are 0.42 and 0.50 µm.
+
+### 4.2 Sweeps
+
+`olax sweep` writes one ngspice deck per corner into build/sweep/CORNER and runs it there with one thread. Every grid device of every table sits in that deck, and one nested DC sweep moves its two terminal voltages from 0 to VDD in 133 points (25 mV). gmin is 1e-17 S, because at -40 °C the default 1 pS carries more current than an off pull-up. Each terminal carries the diffusion area and perimeter of the layout: a contacted end reaches 0.29 µm past the gate, and a device owns half of a storage-node diffusion that it shares.
+
+The tables are given in the following table. A pull-up is stored in NMOS coordinates, with ID_N = -ID_P at VGS = VDD - V1 and VDS = VDD - V2, where V1 is the inverter's input and V2 its output.
+
+| Table | Device | Bias | First axis | Second axis | Value |
+|---|---|---|---|---|---|
+| pd | Q1 | S = B = 0 | gate | drain | current into the drain |
+| pu | Q2 | S = B = VDD | VDD - gate | VDD - drain | current out of the drain |
+| pu2on | Q3 | S = VDD2 = VDD, B = VDD | VDD - gate | VDD - drain | current out of the drain |
+| pu2off | Q3 | S = VDD2 = 0, B = VDD | gate | drain | current out of the drain |
+| axon | Q4, Q5 | G = VDD, B = 0 | bitline | storage node | current into the node |
+| axoff | Q4, Q5 | G = 0, B = 0 | bitline | storage node | current into the node |
+| axb | Q4, Q5 | G = 0, B = 0 | bitline | storage node | current out of the body |
+
+Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 133 points, with an index of sizes and bounds in tables.tcl. A corner holds 265 tables. The sweep fails when ngspice prints an error, when the raw file is missing or short, when its point count differs from the dict or its sweep order from the one the tables assume, and when a table is short. The engine opens one corner at a time, reads only the tables that a prediction needs, and refuses a lookup outside the swept range.
+
+### 4.3 Engine
+
+A half cell is the sum of the currents that its five devices drive into the output node. For each input V1 the output V2 is found by 30 steps of bisection on that sum, which falls as V2 rises, and currents between table points are interpolated bilinearly. Each curve takes 133 inputs from 0 to the supply. Inputs up to 10 % beyond either rail keep the output at that rail, so that the outer crossings at the stable points fall inside the sampled range.
+
+The butterfly is built as in the hold bench. Both curves are rotated by 45°, resampled at 881 points of QL - QR, and the gap between them at equal abscissa, divided by √2, is searched for its largest value between consecutive crossings. The SNM is the smaller lobe, or minus the largest gap of the wrong sign when fewer than three crossings remain. The cell's two halves are drawn alike, so one curve serves as both.
+
+The figures are predicted as given in the following table.
+
+| Figure | Conditions | Method |
+|---|---|---|
+| hold SNM | WL1 = WL2 = 0, VDD2 = VDD, bitlines at VDD | butterfly |
+| read SNM | WL1 = VDD, WL2 = 0, VDD2 = VDD, bitlines at VDD | butterfly |
+| write trip | WL1 = WL2 = VDD, VDD2 = 0, BLB at VDD, QL holding 1 | highest BL at which no stable crossing with QL above QR is left, 10 bisection steps; VDD when none is left at VDD, an error when one is left at 0 V |
+| retention voltage | hold with VDD = VDD2 = BL = BLB | lowest supply at which both lobes exceed 10 mV, bisected to 10 mV |
+| hold leakage | hold, QL at 0 | current into VSS through both pull-downs and the bodies of the four access devices |
+
+### 4.4 Search
+
+`olax size` keeps Q3 at the size of Q2 and Q5 at that of Q4. It takes the grid lengths from the shortest up. A length is skipped when the cell with every width at its least misses the leakage target at the five 150 °C corners. The cell ratio is then the smallest ratio, over every pair of pull-down and access widths, whose worst read SNM over the 15 corners meets its target, with the pull-ups at their least. The pull-up ratio is the largest ratio whose worst write trip meets its target, found by bisection over the pull-up widths, and it steps down while the leakage or the retention voltage misses. Hold SNM, and read SNM with the chosen pull-ups, are checked last. A length for which any step fails gives way to the next.
+
+In the run of `olax size` on the commit that added the tool, lengths of 0.50, 0.60 and 0.80 µm missed the leakage target at sf, 150 °C (12.5, 4.27 and 1.51 nA). At 1.00 µm the least cell ratio on the grid, 0.84, met the read target with 0.374 V at sf, 150 °C, and the pull-up ratio reached the top of the grid, 4.0, with a worst write trip of 0.725 V at fs, 150 °C. The worst predictions of the chosen cell are given in the following table.
+
+| Figure | Worst prediction | Corner | Target |
+|---|---|---|---|
+| hold SNM | 0.981 V | fs, 150 °C | 0.96 V |
+| read SNM | 0.736 V | sf, -40 °C | 0.36 V |
+| write trip | 0.725 V | fs, 150 °C | 0.56 V |
+| retention voltage | 0.569 V | sf, -40 °C | 0.90 V |
+| hold leakage | 0.870 nA | sf, 150 °C | 1.5 nA |
+
+`make test` reruns `olax size` from fresh sweeps into build/size and fails unless the sizes file it writes equals the committed one byte for byte. The short benches at the three worst predicted corners, which are to run before sizes are committed, wait for the read and write benches.
+
+## 5. Benches
 
 The benches are ngspice decks in benches/. Each prints its figures as `name = value`.
 
 The hold bench traces both half-cells in the 45° rotated frame. A behavioural source drives one storage node so that QL - QR follows the swept abscissa, and the other node settles on its inverter, so both curves share each abscissa. The gap between the curves, divided by √2, is the side of a square. benches/snm.inc searches its largest value between consecutive crossings, and the smaller of the two lobes is the SNM. With fewer than three crossings the pair is monostable and the SNM is minus the largest gap of the wrong sign inside the supply square. A run whose sweep is incomplete or whose lobes have the wrong orientation prints an error and no figure.
 
-In the `signoff run` of the commit that added the layout, the hold SNM of the extracted cell ranged from 1.033 V (sf, 150 °C) to 1.258 V (fs, -40 °C) over the 15 corners, against the row's 0.9 V.
+In the `signoff run` of the commit that brought the cell to the sizes of `olax size`, the hold SNM of the extracted cell ranged from 0.981 V (fs, 150 °C) to 1.332 V (sf, -40 °C) over the 15 corners, against the row's 0.9 V. The prediction of the engine lay within 2 mV of it at every corner, as runs/sizing.md lists.
 
-## 5. Layout
+## 6. Layout
 
 layout/olax_bitcell.tcl is a Magic script, run without a GUI on the kit's rc file by `make layout`. It takes every W and L from the sizes file and writes build/layout/olax_bitcell.gds and build/lef/olax_bitcell.lef. The LEF is committed as lef/olax_bitcell.lef, and the sign-off compares it with the rebuilt one, so a change to the sizes or the script must be followed by copying the new LEF.
 
-The cell measures 6.70 × 5.56 µm (37.25 µm²). All ten devices are drawn on Magic's mv layers, so the thick-oxide marker covers each of them whole. From bottom to top the cell holds the two wordlines, the row of four access devices, the p-tap under the VSS rail, the two pull-downs, the VDD2 rail, the one p-diffusion strip of the four pull-ups, and the n-tap under the VDD rail. The n-well is tied to VDD and the substrate to VSS inside the cell, because the sign-off judges each cell alone. The cross-coupling runs on local interconnect.
+With the sizes of section 2 the cell measures 6.70 × 8.64 µm (57.89 µm²). The 4 µm pull-ups set its height. All ten devices are drawn on Magic's mv layers, so the thick-oxide marker covers each of them whole. From bottom to top the cell holds the two wordlines, the row of four access devices, the p-tap under the VSS rail, the two pull-downs, the VDD2 rail, the one p-diffusion strip of the four pull-ups, and the n-tap under the VDD rail. The n-well is tied to VDD and the substrate to VSS inside the cell, because the sign-off judges each cell alone. The cross-coupling runs on local interconnect.
 
 The metal of each port is given in the following table. The y values are the rail edges from the LEF.
 
@@ -62,9 +152,9 @@ The metal of each port is given in the following table. The y values are the rai
 |---|---|---|---|
 | WL1 | metal 1 | horizontal | y 0.125 to 0.355 µm |
 | WL2 | metal 1 | horizontal | y 0.495 to 0.725 µm |
-| VSS | metal 1 | horizontal | y 1.725 to 1.955 µm |
-| VDD2 | metal 1 | horizontal | y 4.140 to 4.370 µm |
-| VDD | metal 1 | horizontal | y 5.030 µm to the top edge |
+| VSS | metal 1 | horizontal | y 1.805 to 2.035 µm |
+| VDD2 | metal 1 | horizontal | y 5.600 to 5.830 µm |
+| VDD | metal 1 | horizontal | y 8.110 µm to the top edge |
 | BL | metal 2 | vertical | x 0.315 to 0.635 µm |
 | BLB | metal 2 | vertical | x 6.065 to 6.385 µm |
 
@@ -77,7 +167,7 @@ Two planted faults guard the layout. They are patches in tests/faults/ that the 
 | open_vdd2_strap | the contact from the VDD2 pull-up sources to the VDD2 rail removed | lvs |
 | wordline_spacing | WL2 drawn 0.12 µm from WL1, under the 0.14 µm metal 1 spacing | drc |
 
-## 6. Tests
+## 7. Tests
 
 | Suite | File | What it checks |
 |---|---|---|
@@ -85,5 +175,20 @@ Two planted faults guard the layout. They are patches in tests/faults/ that the 
 | sizes | tests/sizes_test.tcl | netlist sizes against the sizes file |
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
+| dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a corner list that differs from the specification, a wrong kit (nokit), and a missing, empty, truncated or garbled dict or limits file |
+| engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and both searches on set values, and tables and raw files that are missing, short or garbled |
+| second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
+
+The second simulations run after the sweeps and take the committed sizes. They are given in the following table.
+
+| Case | Corner | Prediction | Second simulation | Allowed |
+|---|---|---|---|---|
+| current_pd, _pu, _pu2off, _axon | tt_27 | one table current on the grid | operating point of the same device | 0.1 % |
+| current_pd_between | tt_27 | a current between grid points | operating point | 2 % |
+| current_axoff, current_axb | sf_150 | off and body currents of an access device | operating point | 0.1 % |
+| curve_read, curve_write | tt_27 | half-cell transfer curve in read mode and in write mode with BL at 1 V | DC sweep of the same half cell | 5 mV at 45° |
+| leakage_sf_150 | sf_150 | hold leakage | operating point of the cell from a nodeset | 5 % |
+| write_trip_tt_27 | tt_27 | write trip | DC sweep of BL in 5 mV steps from the old state | 10 mV |
+| retention_sf_m40 | sf_m40 | retention voltage | the hold bench bisected to 10 mV | 20 mV |
 
 A case that fails stays in and is listed as a `miss:` row of signoff/pending. A suite fails when a case fails that is not listed, or when a listed case passes.
