@@ -41,7 +41,7 @@ proc simulate {name corner body control} {
         ".option gmin=[dict get $design sweep gmin]" \
         {*}$body ".control" {*}$control ".endc" ".end"]
     olax::sweep::write_text [file join $folder deck.sp] "[join $deck \n]\n"
-    olax::sweep::write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    olax::sweep::write_text [file join $folder .spiceinit] "set num_threads=1\n"
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b deck.sp 2>@1} log]

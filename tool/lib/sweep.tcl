@@ -126,7 +126,8 @@ proc olax::sweep::run {design corner folder} {
     file mkdir $folder
     lassign [deck $design $corner] text map
     write_text [file join $folder sweep.sp] $text
-    write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    # The deck keeps ngspice's default mode; the hsa mode doubles its time.
+    write_text [file join $folder .spiceinit] "set num_threads=1\n"
 
     set here [pwd]
     cd $folder

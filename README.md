@@ -120,7 +120,7 @@ The figures are predicted as given in the following table.
 
 `olax size` keeps Q3 at the size of Q2 and Q5 at that of Q4. It takes the grid lengths from the shortest up. A length is skipped when the cell with every width at its least misses the leakage target at the five 150 °C corners. The cell ratio is then the smallest ratio, over every pair of pull-down and access widths, whose worst read SNM over the 15 corners meets its target, with the pull-ups at their least. The pull-up ratio is the largest ratio whose worst write trip meets its target, found by bisection over the pull-up widths, and it steps down while the leakage or the retention voltage misses. Hold SNM, and read SNM with the chosen pull-ups, are checked last. A length for which any step fails gives way to the next.
 
-In the run of `olax size` on the commit that added the tool, lengths of 0.50, 0.60 and 0.80 µm missed the leakage target at sf, 150 °C (12.5, 4.27 and 1.51 nA). At 1.00 µm the least cell ratio on the grid, 0.84, met the read target with 0.374 V at sf, 150 °C, and the pull-up ratio reached the top of the grid, 4.0, with a worst write trip of 0.725 V at fs, 150 °C. The worst predictions of the chosen cell are given in the following table.
+In the run of `olax size` on the commit that added the tool, lengths of 0.50, 0.60 and 0.80 µm missed the leakage target at sf, 150 °C (12.5, 4.27 and 1.51 nA). At 1.00 µm the least cell ratio on the grid, 0.84, met the read target with 0.3745 V at sf, 150 °C, and the pull-up ratio reached the top of the grid, 4.0, with a worst write trip of 0.725 V at fs, 150 °C. The worst predictions of the chosen cell are given in the following table.
 
 | Figure | Worst prediction | Corner | Target |
 |---|---|---|---|
