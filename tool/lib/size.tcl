@@ -4,7 +4,6 @@
 
 namespace eval olax::size {
     variable figures {hold_snm read_snm write_trip retention_voltage leakage}
-    variable units   {hold_snm V read_snm V write_trip V retention_voltage V leakage nA}
 }
 
 proc olax::size::figure {name sizes} {

@@ -52,11 +52,6 @@ proc olax::tables::open_corner {sweeps name} {
     set corner $name
 }
 
-proc olax::tables::vdd {} {
-    variable meta
-    dict get $meta vdd
-}
-
 proc olax::tables::points {} {
     variable meta
     dict get $meta points

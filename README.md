@@ -120,7 +120,7 @@ The figures are predicted as given in the following table.
 
 `olax size` keeps Q3 at the size of Q2 and Q5 at that of Q4. It takes the grid lengths from the shortest up. A length is skipped when the cell with every width at its least misses the leakage target at the five 150 °C corners. The cell ratio is then the smallest ratio, over every pair of pull-down and access widths, whose worst read SNM over the 15 corners meets its target, with the pull-ups at their least. The pull-up ratio is the largest ratio whose worst write trip meets its target, found by bisection over the pull-up widths, and it steps down while the leakage or the retention voltage misses. Hold SNM, and read SNM with the chosen pull-ups, are checked last. A length for which any step fails gives way to the next.
 
-In the run of `olax size` on the commit that added the tool, lengths of 0.50, 0.60 and 0.80 µm missed the leakage target at sf, 150 °C (12.5, 4.27 and 1.51 nA). At 1.00 µm the least cell ratio on the grid, 0.84, met the read target with 0.3745 V at sf, 150 °C, and the pull-up ratio reached the top of the grid, 4.0, with a worst write trip of 0.725 V at fs, 150 °C. The worst predictions of the chosen cell are given in the following table.
+In the run of `olax size` in the timed CI run of commit 35ac9d0, lengths of 0.50, 0.60 and 0.80 µm missed the leakage target at sf, 150 °C (12.5, 4.27 and 1.51 nA). At 1.00 µm the least cell ratio on the grid, 0.84, met the read target with 0.3745 V at sf, 150 °C, and the pull-up ratio reached the top of the grid, 4.0, with a worst write trip of 0.725 V at fs, 150 °C. The worst predictions of the chosen cell are given in the following table.
 
 | Figure | Worst prediction | Corner | Target |
 |---|---|---|---|
@@ -138,7 +138,7 @@ The benches are ngspice decks in benches/. Each prints its figures as `name = va
 
 The hold bench traces both half-cells in the 45° rotated frame. A behavioural source drives one storage node so that QL - QR follows the swept abscissa, and the other node settles on its inverter, so both curves share each abscissa. The gap between the curves, divided by √2, is the side of a square. benches/snm.inc searches its largest value between consecutive crossings, and the smaller of the two lobes is the SNM. With fewer than three crossings the pair is monostable and the SNM is minus the largest gap of the wrong sign inside the supply square. A run whose sweep is incomplete or whose lobes have the wrong orientation prints an error and no figure.
 
-In the `signoff run` of the commit that brought the cell to the sizes of `olax size`, the hold SNM of the extracted cell ranged from 0.981 V (fs, 150 °C) to 1.332 V (sf, -40 °C) over the 15 corners, against the row's 0.9 V. The prediction of the engine lay within 2 mV of it at every corner, as runs/sizing.md lists.
+In the `signoff run` of the timed CI run of commit 35ac9d0, with the cell at the sizes of `olax size`, the hold SNM of the extracted cell ranged from 0.981 V (fs, 150 °C) to 1.332 V (sf, -40 °C) over the 15 corners, against the row's 0.9 V. The prediction of the engine lay within 2 mV of it at every corner, as runs/sizing.md lists.
 
 ## 6. Layout
 

@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The figures below come from one run of `olax size` on the sweeps of all 15 corners, and from one `signoff run signoff/olax.toml` of the cell drawn at the sizes that run chose. Both ran on the commit that added this report. The sweeps and sizing take the dict of that commit, design/olax.dict.
+The figures below come from one clean-clone run of `make test` on commit 35ac9d0, pinned to two cores. Its `olax size` ran on the sweeps of all 15 corners, and its `signoff run signoff/olax.toml` held the cell drawn at the sizes that the tool chose, which equal the committed ones.
 
 ## 2. Search
 
