@@ -84,7 +84,7 @@ The grid gives the W and L values of each device type: pd for Q1, pu for Q2 and 
 
 ### 4.2 Sweeps
 
-`olax sweep` writes one ngspice deck per corner into build/sweep/CORNER and runs it there with one thread. Every grid device of every table sits in that deck, and one nested DC sweep moves its two terminal voltages from 0 to VDD in 133 points (25 mV). gmin is 1e-17 S, because at -40 °C the default 1 pS carries more current than an off pull-up. Each terminal carries the diffusion area and perimeter of the layout: a contacted end reaches 0.29 µm past the gate, and a device owns half of a storage-node diffusion that it shares.
+`olax sweep` writes one ngspice deck per corner into build/sweep/CORNER and runs it there with one thread. Every grid device of every table sits in that deck, and one nested DC sweep moves its two terminal voltages from 0 to VDD in 133 points (25 mV). gmin is 1e-17 S, because at -40 °C the default 1 pS carries more current than an off pull-up. Each terminal carries the diffusion area and perimeter of the layout: a contacted end reaches 0.29 µm past the gate, and a device owns half of a storage-node diffusion that it shares. In the extracted cell of the timed CI run of commit 35ac9d0 every terminal followed this rule but the VDD2 end of Q3, which Magic extracted 0.44 µm long. That junction sits at zero bias in hold.
 
 The tables are given in the following table. A pull-up is stored in NMOS coordinates, with ID_N = -ID_P at VGS = VDD - V1 and VDS = VDD - V2, where V1 is the inverter's input and V2 its output.
 
