@@ -222,4 +222,8 @@ expect_error raw_point_count {4 points, the dict asks for 9} {
     olax::sweep::pack $tiny tt_27 [file join $scratch raw] {}
 }
 
+# a deck that ngspice cannot read
+write_file [file join $scratch deck broken.sp] "broken deck\nR1 a 0 nonsense\n.control\nop\n.endc\n.end\n"
+expect_error ngspice_error {broken deck run: ngspice} {olax::sweep::ngspice [file join $scratch deck] broken.sp "broken deck run"}
+
 harness::finish engine

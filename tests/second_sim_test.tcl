@@ -41,23 +41,12 @@ proc simulate {name corner body control} {
         ".option gmin=[dict get $design sweep gmin]" \
         {*}$body ".control" {*}$control ".endc" ".end"]
     olax::sweep::write_text [file join $folder deck.sp] "[join $deck \n]\n"
-    olax::sweep::write_text [file join $folder .spiceinit] "set num_threads=1\n"
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp 2>@1} log]
-    cd $here
-    olax::sweep::write_text [file join $folder run.log] $log
+    set log [olax::sweep::ngspice $folder deck.sp "ngspice run $name"]
     set values {}
     foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M} $line]} {
-            error "ngspice run $name: [string trim $line]"
-        }
         if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> key value] && [string is double -strict $value]} {
             dict set values $key $value
         }
-    }
-    if {$failed && ![dict size $values]} {
-        error "ngspice run $name failed"
     }
     return $values
 }
@@ -285,13 +274,18 @@ proc write_trip {corner} {
     list [olax::engine::write_trip $sizes] [dict get $simulated trip_v]
 }
 
-if {[catch {write_trip tt_27} result]} {
-    harness::record second_sim write_trip_tt_27 0 "failed: $result"
-} else {
+# Records a {predicted simulated} pair in volts against an allowed difference
+proc record_volts {name script allowed method} {
+    if {[catch {uplevel #0 $script} result]} {
+        harness::record second_sim $name 0 "failed: $result"
+        return
+    }
     lassign $result predicted measured
-    harness::record second_sim write_trip_tt_27 [expr {abs($predicted - $measured) <= 0.010}] \
-        [format "predicted %.4f V, DC sweep %.4f V (10 mV allowed)" $predicted $measured]
+    harness::record second_sim $name [expr {abs($predicted - $measured) <= $allowed}] \
+        [format "predicted %.4f V, %s %.4f V (%.0f mV allowed)" $predicted $method $measured [expr {1000 * $allowed}]]
 }
+
+record_volts write_trip_tt_27 {write_trip tt_27} 0.010 "DC sweep"
 
 # ----------------------------------------------------------------------------
 # Retention voltage at sf_m40
@@ -316,9 +310,8 @@ proc hold_lobes_open {corner supply} {
     set control [list "dc Vs -1.1 1.1 0.0025" ".endc" \
         ".include [file join $root benches snm.inc]" ".control"]
     set name [format "retention_%s_%04d" $corner [expr {round(1000 * $supply)}]]
-    if {[catch {simulate $name $corner $body $control} values] || ![dict exists $values snm_v]} {
-        return 0
-    }
+    set values [simulate $name $corner $body $control]
+    need $values snm_v $name
     expr {[dict get $values snm_v] > 0.010}
 }
 
@@ -341,12 +334,6 @@ proc retention_voltage {corner} {
     list [olax::engine::retention_voltage $sizes] $high
 }
 
-if {[catch {retention_voltage sf_m40} result]} {
-    harness::record second_sim retention_sf_m40 0 "failed: $result"
-} else {
-    lassign $result predicted measured
-    harness::record second_sim retention_sf_m40 [expr {abs($predicted - $measured) <= 0.020}] \
-        [format "predicted %.4f V, bisected hold bench %.4f V (20 mV allowed)" $predicted $measured]
-}
+record_volts retention_sf_m40 {retention_voltage sf_m40} 0.020 "bisected hold bench"
 
 harness::finish second_sim

@@ -373,9 +373,7 @@ proc olax::engine::write_trip {sizes} {
 
 # Hold with VDD = VDD2 = BL = BLB at the trial supply
 proc olax::engine::lobes_open {sizes supply} {
-    if {[catch {symmetric_snm $sizes hold $supply $supply} margin]} {
-        return 0
-    }
+    set margin [symmetric_snm $sizes hold $supply $supply]
     expr {[dict get $margin crossings] >= 3 && [dict get $margin snm] > [setting retention_lobe]}
 }
 

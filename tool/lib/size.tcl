@@ -137,29 +137,28 @@ proc olax::size::corners_of {design name} {
     dict get $design targets $name corners
 }
 
-# Worst value of a figure for one cell over the target's corners
-proc olax::size::judge {design sweeps name sizes} {
+# Prints the worst value of one candidate and whether it meets the target
+proc olax::size::report {design name label by_corner} {
     set target [dict get $design targets $name]
-    set values [tabulate $sweeps [corners_of $design $name] $name [dict create cell $sizes]]
-    lassign [worst [dict get $values cell] [dict get $target sense]] corner value
+    lassign [worst $by_corner [dict get $target sense]] corner value
     set ok [meets $value $target]
-    puts [format "    %-18s %8.4f at %-7s %s %s" $name $value $corner \
+    puts [format "    %-18s %-10s %8.4f at %-7s %s %s" $name $label $value $corner \
         [expr {$ok ? "meets" : "misses"}] [dict get $target value]]
     return $ok
+}
+
+proc olax::size::judge {design sweeps name sizes {label cell}} {
+    set values [tabulate $sweeps [corners_of $design $name] $name [dict create $label $sizes]]
+    report $design $name $label [dict get $values $label]
 }
 
 # Smallest index of an ascending list of candidates whose worst value
 # meets the target, for a figure that improves along the list.
 proc olax::size::first_meeting {design sweeps name candidates} {
-    set target [dict get $design targets $name]
     set values [tabulate $sweeps [corners_of $design $name] $name $candidates]
     set index 0
     foreach label [dict keys $candidates] {
-        lassign [worst [dict get $values $label] [dict get $target sense]] corner value
-        set ok [meets $value $target]
-        puts [format "    %-18s %-10s %8.4f at %-7s %s" $name $label $value $corner \
-            [expr {$ok ? "meets" : "misses"}]]
-        if {$ok} {
+        if {[report $design $name $label [dict get $values $label]]} {
             return $index
         }
         incr index
@@ -171,28 +170,22 @@ proc olax::size::first_meeting {design sweeps name candidates} {
 # worsens along the list; bisection over the indices.
 proc olax::size::last_meeting {design sweeps name candidates} {
     set labels [dict keys $candidates]
-    set check [list apply {{design sweeps name candidates labels index} {
+    set high [expr {[llength $labels] - 1}]
+    foreach index [list 0 $high] {
         set label [lindex $labels $index]
-        set target [dict get $design targets $name]
-        set values [olax::size::tabulate $sweeps [olax::size::corners_of $design $name] $name \
-            [dict create $label [dict get $candidates $label]]]
-        lassign [olax::size::worst [dict get $values $label] [dict get $target sense]] corner value
-        set ok [olax::size::meets $value $target]
-        puts [format "    %-18s %-10s %8.4f at %-7s %s" $name $label $value $corner \
-            [expr {$ok ? "meets" : "misses"}]]
-        return $ok
-    }} $design $sweeps $name $candidates $labels]
-    if {![{*}$check 0]} {
+        set meets($index) [judge $design $sweeps $name [dict get $candidates $label] $label]
+    }
+    if {!$meets(0)} {
         return -1
     }
-    set low 0
-    set high [expr {[llength $labels] - 1}]
-    if {[{*}$check $high]} {
+    if {$meets($high)} {
         return $high
     }
+    set low 0
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        if {[{*}$check $middle]} {
+        set label [lindex $labels $middle]
+        if {[judge $design $sweeps $name [dict get $candidates $label] $label]} {
             set low $middle
         } else {
             set high $middle

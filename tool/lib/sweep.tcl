@@ -118,6 +118,27 @@ proc olax::sweep::write_text {path text} {
     close $channel
 }
 
+# Runs a deck in its folder with one thread and returns the log. An error
+# line or a non-zero exit fails the run.
+proc olax::sweep::ngspice {folder deck what} {
+    # The deck keeps ngspice's default mode; the hsa mode doubles a sweep's time.
+    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& ngspice.log} message]
+    cd $here
+    set log [olax::input::slurp [file join $folder ngspice.log] "ngspice log"]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M} $line]} {
+            error "$what: ngspice: [string trim $line]"
+        }
+    }
+    if {$failed} {
+        error "$what: ngspice failed: $message"
+    }
+    return $log
+}
+
 proc olax::sweep::run {design corner folder} {
     if {![dict exists $design corners $corner]} {
         error "no corner $corner in the design dict"
@@ -126,22 +147,7 @@ proc olax::sweep::run {design corner folder} {
     file mkdir $folder
     lassign [deck $design $corner] text map
     write_text [file join $folder sweep.sp] $text
-    # The deck keeps ngspice's default mode; the hsa mode doubles its time.
-    write_text [file join $folder .spiceinit] "set num_threads=1\n"
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b sweep.sp >& ngspice.log} message]
-    cd $here
-    set log [olax::input::slurp [file join $folder ngspice.log] "ngspice log"]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M} $line]} {
-            error "sweep $corner: ngspice: [string trim $line]"
-        }
-    }
-    if {$failed} {
-        error "sweep $corner: ngspice failed: $message"
-    }
+    ngspice $folder sweep.sp "sweep $corner"
     pack $design $corner $folder $map
     file delete [file join $folder sweep.raw]
 }

@@ -176,7 +176,7 @@ Two planted faults guard the layout. They are patches in tests/faults/ that the 
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
 | dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a corner list that differs from the specification, a wrong kit (nokit), and a missing, empty, truncated or garbled dict or limits file |
-| engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and both searches on set values, and tables and raw files that are missing, short or garbled |
+| engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and both searches on set values, tables and raw files that are missing, short or garbled, and a deck that ngspice refuses |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
 
 The second simulations run after the sweeps and take the committed sizes. They are given in the following table.
