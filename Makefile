@@ -18,7 +18,7 @@ CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
            sf_m40 sf_27 sf_150 fs_m40 fs_27 fs_150
 SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 
-.PHONY: all sweep size layout signoff test unit size-check second-sim layout-test pending clean
+.PHONY: all sweep size layout signoff test unit bench-test size-check second-sim layout-test pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -49,13 +49,17 @@ signoff: layout
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: unit sweep size-check second-sim layout layout-test pending signoff
+test: unit bench-test sweep size-check second-sim layout layout-test pending signoff
 
 unit:
 	tclsh tests/snm_test.tcl
 	tclsh tests/sizes_test.tcl
 	tclsh tests/dict_test.tcl
 	tclsh tests/engine_test.tcl
+
+# state, side and gmin checks of the cell benches, on the schematic
+bench-test:
+	tclsh tests/bench_test.tcl
 
 # the committed sizes must be what the tool chooses from fresh sweeps
 size-check: sweep

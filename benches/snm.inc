@@ -1,100 +1,15 @@
 * ============================================================================
 * snm.inc    butterfly noise margin from rotated curves
 * ============================================================================
-* Expects the DC plot of a sweep of source Vs (s = (QL - QR) / VDD) with
-* curve A in xa (QL driven) and curve B in xb (QR driven), and v(vdd).
-* gap is the rotated gap divided by sqrt(2), so it is already the side of
-* the square. The lobe at low s (QL low) has gap > 0, the one at high s
-* gap < 0, and the outer ends beyond the stable points flip sign again, so
-* a bistable pair shows three crossings with one lobe between each pair.
 
 .control
-let gap    = (v(xa.ql) + v(xa.qr) - v(xb.ql) - v(xb.qr)) / 2
-let sweep  = v(s)
-let rail   = v(vdd)[0]
-let slack  = 1e-3
-let npts   = length(gap)
-
-* both points inside the supply square
-let lo     = -slack
-let hi     = rail + slack
-let inside = (v(xa.ql) ge lo) * (v(xa.ql) le hi) * (v(xa.qr) ge lo) * (v(xa.qr) le hi)
-let inside = inside * (v(xb.ql) ge lo) * (v(xb.ql) le hi) * (v(xb.qr) ge lo) * (v(xb.qr) le hi)
-
-* crossings, lobe peaks and the largest gap of the wrong sign
-let lobe    = vector(npts)
-let nlobe   = 0
-let ncross  = 0
-let glast   = 0
-let peak    = 0
-let wrong   = -1
-let index   = 0
-while index < npts
-  let here = gap[index]
-  let gsense = 0
-  if here > 0
-    let gsense = 1
-  end
-  if here < 0
-    let gsense = -1
-  end
-  if gsense ne 0
-    if glast ne 0
-      if gsense ne glast
-        if ncross > 0
-          let lobe[nlobe] = peak
-          let nlobe = nlobe + 1
-        end
-        let ncross = ncross + 1
-        let peak = 0
-      end
-    end
-    let glast = gsense
-  end
-  if inside[index] > 0
-    if abs(here) > abs(peak)
-      let peak = here
-    end
-    if sweep[index] * here > 0
-      if abs(here) > wrong
-        let wrong = abs(here)
-      end
-    end
-  end
-  let index = index + 1
-end
-
-* smaller lobe, or negative when monostable
-let snm_ok = 1
-if npts < 100
-  let snm_ok = 0
-else
-  if sweep[0] > -1 or sweep[npts - 1] < 1
-    let snm_ok = 0
-  end
-end
-if ncross < 1
-  let snm_ok = 0
-end
-if ncross >= 3
-  let snm = 1e9
-  let index = 0
-  while index < nlobe
-    let expect = 1 - 2 * (index % 2)
-    if lobe[index] * expect le 0
-      let snm_ok = 0
-    end
-    if abs(lobe[index]) < snm
-      let snm = abs(lobe[index])
-    end
-    let index = index + 1
-  end
-else
-  let snm = -wrong
-  if wrong le 0
-    let snm_ok = 0
-  end
-end
+let sweep = v(s)
+let qla   = v(xa.ql)
+let qra   = v(xa.qr)
+let qlb   = v(xb.ql)
+let qrb   = v(xb.qr)
+let rail  = v(vdd)[0]
+.include $ROOT/benches/lobes.inc
 
 echo "snm crossings $&ncross lobes $&nlobe"
 if snm_ok > 0

@@ -7,15 +7,17 @@ source [file join $here lib harness.tcl]
 source [file join $here cases snm_cases.tcl]
 
 set root      $harness::root
+set env(ROOT) $root
 set tolerance 0.003
 set defaults  {vdd 3.3 vmr 1.65 vml 1.65 volr 0 voll 0 vohr 3.3 vohl 3.3 voh 3.3 dl 0.0005}
 
 # Deck
 # The bench is used as signoff uses it: its title dropped, the case's
-# parameters and cell put in front, and $ROOT pointed at the project.
+# parameters and cell put in front, and $ROOT pointed at the project. The
+# nested include of snm.inc reads $ROOT from the environment.
 proc write_deck {folder bench cell parameters} {
     global root defaults
-    set channel [open [file join $root benches $bench.sp]]
+    set channel [open [file join $root $bench]]
     set lines [lrange [split [read $channel] \n] 1 end]
     close $channel
 
@@ -55,12 +57,12 @@ proc read_figure {log} {
     return [list value [lindex $values 0]]
 }
 
-proc run_case {name cell parameters expect} {
-    global root tolerance
+proc run_case {name bench cell parameters expect tolerance} {
+    global root
     set folder [file join $root build tests snm $name]
     file delete -force $folder
     file mkdir $folder
-    set deck [write_deck $folder hold $cell $parameters]
+    set deck [write_deck $folder $bench $cell $parameters]
     set failed [catch {exec ngspice -b $deck 2>@1} log]
     set channel [open [file join $folder run.log] w]
     puts $channel $log
@@ -92,7 +94,15 @@ if {[catch {exec which ngspice}]} {
     puts "error: ngspice is not on PATH"
     exit 1
 }
+# Each pair goes through the hold bench, and through the transfer sweeps
+# and resampling of the retention bench. The latter samples the input in
+# 8.25 mV steps, which cut the corners of these piecewise-linear curves by
+# up to one step, and it prints no lobe for a monostable pair.
 foreach {name cell parameters expect} $snm_cases {
-    run_case $name $cell $parameters $expect
+    run_case $name benches/hold.sp $cell $parameters $expect $tolerance
+    if {$expect ne "fail" && $expect < 0} {
+        set expect fail
+    }
+    run_case transfer_$name tests/cases/transfer_snm.sp $cell $parameters $expect 0.010
 }
 harness::finish snm
