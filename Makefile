@@ -18,12 +18,12 @@ CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
            sf_m40 sf_27 sf_150 fs_m40 fs_27 fs_150
 SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 
-.PHONY: all sweep size layout signoff test unit size-check second-sim layout-test pending clean
+.PHONY: all sweep size layout signoff compare test unit size-check second-sim layout-test compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
-all: size signoff
+all: size signoff compare
 
 # one ngspice run per corner, as many at once as there are cores
 sweep:
@@ -46,16 +46,21 @@ build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.
 signoff: layout
 	signoff run signoff/olax.toml
 
+# predictions beside the sign-off figures, into runs/prediction.md
+compare: size signoff
+	$(OLAX) compare
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: unit sweep size-check second-sim layout layout-test pending signoff
+test: unit sweep size-check second-sim layout layout-test signoff compare-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
 	tclsh tests/sizes_test.tcl
 	tclsh tests/dict_test.tcl
 	tclsh tests/engine_test.tcl
+	tclsh tests/compare_test.tcl
 
 # the committed sizes must be what the tool chooses from fresh sweeps
 size-check: sweep
@@ -73,6 +78,17 @@ second-sim: sweep
 layout-test: layout
 	$(PYTHON) tests/labels_test.py
 	$(PYTHON) tests/layout_test.py
+
+# the committed prediction report must be what this run's comparison writes
+compare-check: size-check signoff
+	rm -f build/compare/prediction.md
+	$(OLAX) compare -out build/compare/prediction.md
+	@if ! cmp -s build/compare/prediction.md runs/prediction.md; then \
+	    echo "error: olax compare does not reproduce runs/prediction.md"; \
+	    diff runs/prediction.md build/compare/prediction.md; \
+	    exit 1; \
+	fi
+	@echo "compare-check: runs/prediction.md reproduced"
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -12,8 +12,9 @@ The commands are given in the following table. Make runs as many corner sweeps a
 |---|---|
 | `make sweep` | one ngspice run per corner writes the I-V tables under build/sweep |
 | `make size` | `olax size` picks L, CR and PR and rewrites design/olax_bitcell.sizes.tcl |
-| `make` | sweeps, sizing, layout from the sizes file, then `signoff run signoff/olax.toml` |
-| `make test` | unit tests, sweeps, the sizes reproduction check, the second simulations, layout, layout tests, the whole sign-off, then prints signoff/pending |
+| `make` | sweeps, sizing, layout from the sizes file, `signoff run signoff/olax.toml`, then `olax compare` |
+| `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
+| `make test` | unit tests, sweeps, the sizes reproduction check, the second simulations, layout, layout tests, the whole sign-off, the prediction report reproduction check, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -65,6 +66,7 @@ The sizing tool `olax` (tool/olax, Tcl 8.6 with tcllib) predicts the cell from d
 | `olax sweep -corner NAME` | writes and runs the sweep deck of one corner, and packs its tables |
 | `olax size` | picks L, CR and PR, writes the sizes file and build/size/predicted.tsv, and prints the figures per corner |
 | `olax predict` | prints the predicted figures of a sizes file (`-sizes`) at the corners given (`-corners`) |
+| `olax compare` | sets the predictions (`-predicted`, build/size/predicted.tsv) beside the figures of a sign-off run (`-report`, build/signoff/olax/report.json), checks the prediction proof, the guard bands and the pending row proof:prediction (`-pending`, signoff/pending), and writes the report (`-out`, runs/prediction.md) |
 
 ### 4.1 Input
 
@@ -132,6 +134,12 @@ In the run of `olax size` in the timed CI run of commit 35ac9d0, lengths of 0.50
 
 `make test` reruns `olax size` from fresh sweeps into build/size and fails unless the sizes file it writes equals the committed one byte for byte. The short benches at the three worst predicted corners, which are to run before sizes are committed, wait for the read and write benches.
 
+### 4.5 Comparison
+
+`olax compare` reads the sign-off report for the worst figure and status of the hold SNM, read SNM, write trip, retention voltage and leakage rows, and spec/values.csv beside it for their values per corner on the extracted netlist. It stops when a row was not measured, when a corner is missing, duplicated or garbled in either file, when a value comes from another netlist, and when the worst value per corner differs from the report's figure by more than 1e-6 of it, because the two files then come from different runs. The leakage is compared at the corners of its row, the other figures at all 15.
+
+A prediction is within when it lies no more than 60 mV from the simulated value, and the proof is met when the hold SNM, the read SNM and the write trip are each within at 12 or more corners. The tool fails when the guard band of a target is smaller than the largest error of its figure over its corners, and when signoff/pending disagrees with the proof (an unmet proof without the row proof:prediction, or a met proof with it). An unmet proof that is listed does not fail the run. The report is written only when every check holds, and it holds no date, path or host name, so `make test` writes it again into build/compare and fails when it differs from the committed runs/prediction.md.
+
 ## 5. Benches
 
 The benches are ngspice decks in benches/. Each prints its figures as `name = value`.
@@ -177,6 +185,7 @@ Two planted faults guard the layout. They are patches in tests/faults/ that the 
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
 | dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a corner list that differs from the specification, a wrong kit (nokit), and a missing, empty, truncated or garbled dict or limits file |
 | engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and both searches on set values, tables and raw files that are missing, short or garbled, and a deck that ngspice refuses |
+| compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
 
 The second simulations run after the sweeps and take the committed sizes. They are given in the following table.
