@@ -27,7 +27,7 @@ The findings are given in the following table.
      - high
      - A write sweep that starts in write mode with both bitlines high settles at the metastable point at sf, -40 °C, so it never trips or reports 3.3 V. The leakage bench has the same hole.
      - The state is set in hold with a nodeset before the mode switch, one run per side, and the run fails unless the first point shows the state and exactly one crossing follows.
-     - The write and leakage benches and a wrong-state bench test (todo:bench-write, todo:bench-leakage).
+     - benches/write.sp and benches/leakage.sp at every corner of their rows in `signoff run`. tests/bench_test.tcl starts the write bench, the read current and the leakage bench from the wrong state and each must fail, and checks that the write bench takes the lower side and the leakage bench the larger state with the two sides unequal in both orders.
    * - R3
      - high
      - The budget missed 176 runs, because a sampled row runs at all three typical corners and a spec fault reruns its row at 15 corners.
@@ -47,7 +47,7 @@ The findings are given in the following table.
      - medium
      - Leakage is predicted without junctions, and about 0.4 nA of junction leakage after extraction pushes ff_150 past 2 nA.
      - Sweeps carry the layout's diffusion areas and perimeters, PR is bounded by leakage and retention, and short benches at the three worst corners run before sizes are committed.
-     - The sweeps carry each terminal's diffusion area and perimeter, and tests/second_sim_test.tcl compares the predicted hold leakage with an operating point of the cell at sf, 150 °C. The leakage bench on the extracted cell at the five 150 °C corners and the short benches before sizes are committed are not built (todo:bench-leakage, todo:size-benches).
+     - The sweeps carry each terminal's diffusion area and perimeter, and tests/second_sim_test.tcl compares the predicted hold leakage with an operating point of the cell at sf, 150 °C. benches/leakage.sp runs on the extracted cell at the five 150 °C corners in `signoff run`. The short benches before sizes are committed are not built (todo:size-benches).
    * - R7
      - medium
      - Under a layout fault only nets labelled in the top cell keep their names, so a bench that drives QL or QR could drive a node that no longer exists.
@@ -62,7 +62,7 @@ The findings are given in the following table.
      - medium
      - At sf, -40 °C the default gmin carries more current than the off pull-ups, so the retention figure is set by the simulator.
      - The retention deck runs at gmin 1e-17 S and is accepted only if a tenfold smaller gmin moves it by less than one 10 mV step.
-     - The sweeps run at gmin 1e-17 S, and tests/second_sim_test.tcl compares the predicted retention voltage at sf, -40 °C with the hold bench bisected to 10 mV at that gmin. The retention bench at sf_m40 at two gmin values is not built (todo:bench-retention).
+     - The sweeps run at gmin 1e-17 S, and tests/second_sim_test.tcl compares the predicted retention voltage at sf, -40 °C with the hold bench bisected to 10 mV at that gmin. benches/retention.sp bisects at 1e-17 S and again at 1e-18 S at every corner and voids the figure when the two differ by a step or more, and tests/bench_test.tcl makes the second pass run at 1e-12 S at sf_m40, which must void it.
    * - R10
      - medium
      - CR and PR stop at the first ratio that meets target plus guard band, while the prediction may be 60 mV off, and the write trip is never compared.
