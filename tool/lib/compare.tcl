@@ -371,11 +371,15 @@ proc olax::compare::amount {value unit} {
     format "%.4f %s" $value $unit
 }
 
+# A signed error that rounds to nothing is printed without its sign
 proc olax::compare::error_text {value unit} {
     if {$unit eq "V"} {
-        return [format %.1f [expr {$value * 1000.0}]]
+        set text [format %.1f [expr {$value * 1000.0}]]
+    } else {
+        set text [format %.4f $value]
     }
-    format %.4f $value
+    regsub {^-(0\.0+)$} $text {\1} text
+    return $text
 }
 
 proc olax::compare::error_unit {unit} {
@@ -433,7 +437,7 @@ proc olax::compare::report_text {design result} {
             lappend rows [list $corner \
                 [format %.4f [dict get $entry predicted $corner]] \
                 [format %.4f [dict get $entry simulated $corner]] \
-                [format %.1f [expr {$error * 1000.0}]] \
+                [error_text $error V] \
                 [expr {[within $error] ? "yes" : "no"}]]
         }
         lappend lines "" "## [incr section]. [dict get $titles $name]" ""
@@ -470,7 +474,7 @@ proc olax::compare::report_text {design result} {
                 lappend rows [list [dict get $titles $name] $corner \
                     [format %.4f [dict get $entry predicted $corner]] \
                     [format %.4f [dict get $entry simulated $corner]] \
-                    [format %.1f [expr {$error * 1000.0}]]]
+                    [error_text $error V]]
             }
         }
     }

@@ -142,11 +142,37 @@ A prediction is within when it lies no more than 60 mV from the simulated value,
 
 ## 5. Benches
 
-The benches are ngspice decks in benches/. Each prints its figures as `name = value`.
+The benches are ngspice decks in benches/. Each prints its figures as `name = value`, and `signoff run` runs them on the extracted cell at every corner of the rows that read them. They are given in the following table.
 
-The hold bench traces both half-cells in the 45° rotated frame. A behavioural source drives one storage node so that QL - QR follows the swept abscissa, and the other node settles on its inverter, so both curves share each abscissa. The gap between the curves, divided by √2, is the side of a square. benches/snm.inc searches its largest value between consecutive crossings, and the smaller of the two lobes is the SNM. With fewer than three crossings the pair is monostable and the SNM is minus the largest gap of the wrong sign inside the supply square. A run whose sweep is incomplete or whose lobes have the wrong orientation prints an error and no figure.
+| Bench | Figures | Method |
+|---|---|---|
+| hold | hold.snm_v | butterfly of both half-cells in the rotated frame, WL1 and WL2 low, VDD2 on |
+| read | read.snm_v, read.current_ua | butterfly as in hold with WL1 at VDD, and the current into BL at VDD with QL at 0 V |
+| write | write.trip_v | one cell per side, both wordlines raised, VDD2 driven to 0 V, then the bitline of the stored 1 lowered in 5 mV steps, the lower trip of the two sides |
+| retention | retention.drv_v | VDD = VDD2 = BL = BLB bisected to 10 mV for the lowest supply at which both hold lobes exceed 10 mV |
+| leakage | leakage.current_na | hold mode, current from VDD, VDD2, BL and BLB, the larger of the two stored states |
 
-In the `signoff run` of the timed CI run of commit 35ac9d0, with the cell at the sizes of `olax size`, the hold SNM of the extracted cell ranged from 0.981 V (fs, 150 °C) to 1.332 V (sf, -40 °C) over the 15 corners, against the row's 0.9 V. The prediction of the engine lay within 2 mV of it at every corner, as runs/sizing.md lists.
+The hold bench traces both half-cells in the 45° rotated frame. A behavioural source drives one storage node so that QL - QR follows the swept abscissa, and the other node settles on its inverter, so both curves share each abscissa. The gap between the curves, divided by √2, is the side of a square. benches/lobes.inc searches its largest value between consecutive crossings, and the smaller of the two lobes is the SNM. With fewer than three crossings the pair is monostable and the SNM is minus the largest gap of the wrong sign inside the supply square. A run whose sweep is incomplete or whose lobes have the wrong orientation prints an error and no figure. The read bench uses the same arithmetic. Curve A comes from the right half of one instance and curve B from the left half of another, so under mismatch the butterfly is still made of independent devices.
+
+Every bench that needs a stored state sets it with a nodeset in hold mode and reaches the measuring mode by a DC sweep, so the solver carries the state over. The write bench sweeps one source through three phases: the wordlines rise, VDD2 falls to 0 V, and then the bitline of the stored 1 falls to 0 V. A side fails the run unless its first point holds the 1 by at least 90 % of VDD, exactly one crossing of QL - QR follows, and the last point holds the new data. The trip is the bitline voltage at that crossing, found by linear interpolation between the two points around it. The read current is taken while WL1 of a third instance rises, and the run fails if QL leaves 0 V at any point. The leakage bench holds each state in its own cell and fails unless both cells hold their states by 90 % of VDD.
+
+The retention bench builds its butterfly from open-loop transfer curves, each half-cell with its input driven from -0.3 to 1.3 times the supply. Curve B is interpolated to the rotated abscissa of curve A (benches/resample.inc), and benches/lobes.inc reads the lobes. At supplies near 0.4 V and -40 °C the node currents are femtoamperes, and the rotated loop of the hold bench gave isolated points off by millivolts, which split the lobes. The transfer sweeps gave monotonic curves there. A trial passes only when the butterfly is bistable with lobes of the right orientation and the smaller exceeds 10 mV, and any other trial counts as closed, which can only raise the figure. The bisection runs at gmin 1e-17 S and again at 1e-18 S, and the run fails when the two results differ by 10 mV or more. The leakage bench also runs at gmin 1e-17 S, as the sweeps do.
+
+In the `signoff run` of the working tree on 2026-12-25 (the one that wrote runs/prediction.md), every bit cell row held at all its corners on the extracted cell. The worst values are given in the following table.
+
+| Row | Worst value | Corner | Limit |
+|---|---|---|---|
+| hold_snm | 0.981 V | fs_150 | ≥ 0.9 V |
+| read_snm | 0.736 V | sf_m40 | ≥ 0.30 V |
+| write_trip | 0.728 V | fs_150 | ≥ 0.5 V |
+| retention_voltage | 0.567 V | sf_m40 | ≤ 1.0 V |
+| leakage | 0.870 nA | sf_150 | ≤ 2 nA |
+| read_current (stretch) | 61.3 µA | ss_m40 | ≥ 20 µA |
+| read_snm_mc (stretch) | 0.781 V | tt_150 | ≥ 0.15 V |
+
+signoff samples read_snm_mc at tt_m40 only, while the specification asks for 40 runs at each typical corner, so signoff/olax.toml adds the stretch rows read_snm_mc_tt_27 and read_snm_mc_tt_150 at the other two. The mean less three standard deviations was 0.789 V at tt_m40, 0.811 V at tt_27 and 0.781 V at tt_150. In that run signoff noted that an operating point of the retention bench converged only by ngspice's transient fallback. The figure was accepted because the tenfold smaller gmin moved no corner by a step or more and the engine's prediction lay within 15.5 mV of it at every corner.
+
+`olax compare` sets the predictions beside these figures in runs/prediction.md. Every hold SNM, read SNM and write trip lay within 60 mV of its prediction at all 15 corners, the largest errors being 1.4 mV, 1.9 mV and 7.7 mV.
 
 ## 6. Layout
 
@@ -179,7 +205,8 @@ Two planted faults guard the layout. They are patches in tests/faults/ that the 
 
 | Suite | File | What it checks |
 |---|---|---|
-| snm | tests/snm_test.tcl | the hold bench on behavioural inverter pairs with hand-known SNM |
+| snm | tests/snm_test.tcl | the hold bench, and the transfer sweeps and resampling of the retention bench, on behavioural inverter pairs with hand-known SNM |
+| bench | tests/bench_test.tcl | the write bench, the read current and the leakage bench started from the wrong state, which must fail; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail |
 | sizes | tests/sizes_test.tcl | netlist sizes against the sizes file |
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
