@@ -60,6 +60,7 @@ unit:
 	tclsh tests/sizes_test.tcl
 	tclsh tests/dict_test.tcl
 	tclsh tests/engine_test.tcl
+	tclsh tests/size_bench_test.tcl
 	tclsh tests/compare_test.tcl
 
 # state, side and gmin checks of the cell benches, on the schematic

@@ -4,6 +4,14 @@
 
 namespace eval olax::size {
     variable figures {hold_snm read_snm write_trip retention_voltage leakage}
+    variable known   {}
+    variable root    [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # bench and printed figure of each short bench
+    variable benches {
+        read_snm    {bench read   figure snm_v}
+        write_trip  {bench write  figure trip_v}
+    }
 }
 
 proc olax::size::figure {name sizes} {
@@ -17,14 +25,26 @@ proc olax::size::figure {name sizes} {
     }
 }
 
+# The search, the short benches and the final table ask for the chosen
+# cell's figures more than once, so each prediction is kept. The key holds
+# the engine settings, because a test may configure the engine again.
+proc olax::size::known_figure {sweeps corner name sizes} {
+    variable known
+    set key [list $olax::engine::settings $sweeps $corner $name $sizes]
+    if {![dict exists $known $key]} {
+        olax::tables::open_corner $sweeps $corner
+        dict set known $key [figure $name $sizes]
+    }
+    dict get $known $key
+}
+
 # Values of one figure for several candidates, corner by corner, so that
 # each corner's tables are opened once. Returns {candidate {corner value}}.
 proc olax::size::tabulate {sweeps corners name candidates} {
     set values {}
     foreach corner $corners {
-        olax::tables::open_corner $sweeps $corner
         dict for {label sizes} $candidates {
-            dict set values $label $corner [figure $name $sizes]
+            dict set values $label $corner [known_figure $sweeps $corner $name $sizes]
         }
     }
     return $values
@@ -101,10 +121,9 @@ proc olax::size::predict {design sweeps sizes corners} {
     olax::engine::configure $design
     set rows {}
     foreach corner $corners {
-        olax::tables::open_corner $sweeps $corner
         set row {}
         foreach name $figures {
-            dict set row $name [figure $name $sizes]
+            dict set row $name [known_figure $sweeps $corner $name $sizes]
         }
         dict set rows $corner $row
     }
@@ -206,62 +225,248 @@ proc olax::size::ratio_pairs {w1_list w4_list} {
     lsort -real -index 0 [lsort -real -index 1 $pairs]
 }
 
-proc olax::size::choose {design sweeps} {
+# Predicted choice at one length. CR is taken above cr_above and PR below
+# pr_below, each a ratio or "" for no bound. Returns {sizes CR PR}, or ""
+# when no cell at this length meets every predicted target.
+proc olax::size::predicted_choice {design sweeps l cr_above pr_below} {
     set grid [dict get $design grid]
     set w1_list [dict get $grid pd w]
     set w2_list [dict get $grid pu w]
     set w4_list [dict get $grid ax w]
 
+    # cell ratio, pull-ups at their least
+    set pairs {}
+    foreach pair [ratio_pairs $w1_list $w4_list] {
+        if {$cr_above eq "" || [lindex $pair 0] > $cr_above} {
+            lappend pairs $pair
+        }
+    }
+    set candidates {}
+    foreach pair $pairs {
+        lassign $pair value area w1 w4
+        dict set candidates [format "CR %.3f" $value] [cell $l $w1 [lindex $w2_list 0] $w4]
+    }
+    set index [first_meeting $design $sweeps read_snm $candidates]
+    if {$index < 0} {
+        puts "    no cell ratio meets read_snm"
+        return ""
+    }
+    lassign [lindex $pairs $index] cr area w1 w4
+
+    # pull-up ratio, then down while leakage or retention misses
+    set widths {}
+    foreach w2 $w2_list {
+        set pr [format %.6f [ratio $w2 [expr {2 * $w4}]]]
+        if {$pr_below eq "" || $pr < $pr_below} {
+            lappend widths $w2
+        }
+    }
+    set candidates {}
+    foreach w2 $widths {
+        dict set candidates [format "PR %.3f" [ratio $w2 [expr {2 * $w4}]]] [cell $l $w1 $w2 $w4]
+    }
+    set index [last_meeting $design $sweeps write_trip $candidates]
+    set chosen ""
+    while {$index >= 0} {
+        set w2 [lindex $widths $index]
+        set sizes [cell $l $w1 $w2 $w4]
+        set pr [format %.6f [ratio $w2 [expr {2 * $w4}]]]
+        puts "  PR [format %.3f $pr]"
+        if {[judge $design $sweeps leakage $sizes] && [judge $design $sweeps retention_voltage $sizes]} {
+            set chosen $sizes
+            break
+        }
+        incr index -1
+    }
+    if {$chosen eq ""} {
+        puts "    no pull-up ratio meets write_trip, leakage and retention_voltage"
+        return ""
+    }
+
+    # hold last, and the read margin again with the chosen pull-ups
+    if {[judge $design $sweeps hold_snm $chosen] && [judge $design $sweeps read_snm $chosen]} {
+        return [list $chosen $cr $pr]
+    }
+    return ""
+}
+
+# A length whose predicted choice misses gives way to the next. Once the
+# short benches have run at a length, the ratios step there until the
+# benches pass, and running out of grid ratios is an error.
+proc olax::size::choose {design sweeps bench_folder} {
+    set grid [dict get $design grid]
     foreach l [dict get $grid pd l] {
         puts "L $l um"
 
         # leakage with every width at its least
-        set start [cell $l [lindex $w1_list 0] [lindex $w2_list 0] [lindex $w4_list 0]]
+        set start [cell $l [lindex [dict get $grid pd w] 0] [lindex [dict get $grid pu w] 0] \
+            [lindex [dict get $grid ax w] 0]]
         if {![judge $design $sweeps leakage $start]} {
             continue
         }
 
-        # cell ratio, pull-ups at their least
-        set pairs [ratio_pairs $w1_list $w4_list]
-        set candidates {}
-        foreach pair $pairs {
-            lassign $pair value area w1 w4
-            dict set candidates [format "CR %.3f" $value] [cell $l $w1 [lindex $w2_list 0] $w4]
-        }
-        set index [first_meeting $design $sweeps read_snm $candidates]
-        if {$index < 0} {
-            puts "    no cell ratio meets read_snm"
-            continue
-        }
-        lassign [lindex $pairs $index] value area w1 w4
-
-        # pull-up ratio, then down while leakage or retention misses
-        set candidates {}
-        foreach w2 $w2_list {
-            dict set candidates [format "PR %.3f" [ratio $w2 [expr {2 * $w4}]]] [cell $l $w1 $w2 $w4]
-        }
-        set index [last_meeting $design $sweeps write_trip $candidates]
-        set chosen ""
-        while {$index >= 0} {
-            set sizes [cell $l $w1 [lindex $w2_list $index] $w4]
-            puts "  PR [format %.3f [ratio [lindex $w2_list $index] [expr {2 * $w4}]]]"
-            if {[judge $design $sweeps leakage $sizes] && [judge $design $sweeps retention_voltage $sizes]} {
-                set chosen $sizes
-                break
+        set cr_above ""
+        set pr_below ""
+        set benched 0
+        while 1 {
+            set choice [predicted_choice $design $sweeps $l $cr_above $pr_below]
+            if {$choice eq ""} {
+                if {!$benched} {
+                    break
+                }
+                error [format "L %s um: the short benches missed and no grid ratio is left (CR above %s, PR below %s)" \
+                    $l [expr {$cr_above eq "" ? "none" : [format %.3f $cr_above]}] \
+                    [expr {$pr_below eq "" ? "none" : [format %.3f $pr_below]}]]
             }
-            incr index -1
-        }
-        if {$chosen eq ""} {
-            puts "    no pull-up ratio meets write_trip, leakage and retention_voltage"
-            continue
-        }
-
-        # hold last, and the read margin again with the chosen pull-ups
-        if {[judge $design $sweeps hold_snm $chosen] && [judge $design $sweeps read_snm $chosen]} {
-            return $chosen
+            lassign $choice sizes cr pr
+            set missed [short_benches $design $sweeps $sizes $bench_folder]
+            set benched 1
+            if {![llength $missed]} {
+                return $sizes
+            }
+            if {"read_snm" in $missed} {
+                set cr_above $cr
+                puts [format "  read bench misses, CR steps above %.3f" $cr]
+            }
+            if {"write_trip" in $missed} {
+                set pr_below $pr
+                puts [format "  write bench misses, PR steps below %.3f" $pr]
+            }
         }
     }
     error "no grid length gives a cell that meets every target"
+}
+
+# ----------------------------------------------------------------------------
+# Short benches
+# ----------------------------------------------------------------------------
+
+# The worst count corners, worst first. Equal values fall in corner name
+# order, so the pick does not depend on the order of the corners.
+proc olax::size::worst_corners {by_corner sense count} {
+    if {![dict size $by_corner]} {
+        error "no corner to take the worst of"
+    }
+    set picks {}
+    dict for {corner value} $by_corner {
+        if {![string is double -strict $value]} {
+            error "figure at $corner is not a number: '$value'"
+        }
+        lappend picks [list $corner $value]
+    }
+    set picks [lsort -command [list olax::size::worse_first $sense] $picks]
+    lrange $picks 0 [expr {$count - 1}]
+}
+
+proc olax::size::worse_first {sense first second} {
+    lassign $first first_corner first_value
+    lassign $second second_corner second_value
+    if {$first_value != $second_value} {
+        set order [expr {$first_value < $second_value ? -1 : 1}]
+        return [expr {$sense eq "min" ? $order : -$order}]
+    }
+    string compare $first_corner $second_corner
+}
+
+proc olax::size::cell_netlist {design sizes} {
+    set lines [list "* olax_bitcell candidate of olax size" \
+        ".subckt olax_bitcell BL BLB WL1 WL2 VDD VDD2 VSS"]
+    foreach side {L R} node {QL QR} other {QR QL} bitline {BL BLB} {
+        foreach device {Q1 Q2 Q3 Q4 Q5} role {pd pu pu ax ax} \
+            terminals [list "$other VSS VSS" "$other VDD VDD" "$other VDD2 VDD" "WL1 $bitline VSS" "WL2 $bitline VSS"] {
+            set w [dict get $sizes $device w]
+            lappend lines [format "X%s%s %s %s %s w=%s l=%s %s" $device $side $node $terminals \
+                [dict get $design grid $role model] $w [dict get $sizes $device l] \
+                [olax::sweep::geometry $design $role $w]]
+        }
+    }
+    lappend lines ".ends olax_bitcell"
+    return "[join $lines \n]\n"
+}
+
+proc olax::size::bench_deck {design name corner cell} {
+    variable benches
+    variable root
+    set bench [dict get $benches $name bench]
+    set text [olax::input::slurp [file join $root benches $bench.sp] "bench $bench"]
+    set info [dict get $design corners $corner]
+    set deck [list "olax size short bench $name at $corner" \
+        ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
+        ".temp [dict get $info temp]" \
+        ".param vdd=[dict get $design vdd]" \
+        ".include \"$cell\""]
+    foreach line [lrange [split $text \n] 1 end] {
+        lappend deck [string map [list {$ROOT} $root] $line]
+    }
+    return "[join $deck \n]\n"
+}
+
+# Exactly one "figure = value" line with a finite decimal number
+proc olax::size::bench_figure {log figure what} {
+    set found [regexp -all -inline -line "^\\s*$figure\\s*=(.*)\$" $log]
+    if {![llength $found]} {
+        error "$what printed no $figure"
+    }
+    if {[llength $found] > 2} {
+        error "$what printed $figure [expr {[llength $found] / 2}] times"
+    }
+    set value [string trim [lindex $found 1]]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] ||
+        abs(double($value)) > 1e30} {
+        error "$what printed a garbled $figure: '$value'"
+    }
+    expr {double($value)}
+}
+
+# One bench at one corner in its own folder. The benches include snm.inc,
+# which includes lobes.inc from inside a control block, so ROOT must also
+# be in the environment of ngspice.
+proc olax::size::run_bench {design name corner sizes folder} {
+    variable benches
+    variable root
+    global env
+    file delete -force $folder
+    file mkdir $folder
+    set cell [file normalize [file join $folder olax_bitcell.spice]]
+    olax::sweep::write_text $cell [cell_netlist $design $sizes]
+    olax::sweep::write_text [file join $folder deck.sp] [bench_deck $design $name $corner $cell]
+
+    set what "short bench $name at $corner"
+    set saved [expr {[info exists env(ROOT)] ? [list $env(ROOT)] : ""}]
+    set env(ROOT) $root
+    try {
+        set log [olax::sweep::ngspice $folder deck.sp $what]
+    } finally {
+        if {$saved eq ""} {
+            unset env(ROOT)
+        } else {
+            set env(ROOT) [lindex $saved 0]
+        }
+    }
+    bench_figure $log [dict get $benches $name figure] $what
+}
+
+# Runs each bench at the three worst predicted corners of its figure and
+# returns the figures whose bench misses the target at any of them.
+proc olax::size::short_benches {design sweeps sizes folder} {
+    variable benches
+    puts "  short benches (V)"
+    set missed {}
+    dict for {name entry} $benches {
+        set target [dict get $design targets $name]
+        set values [tabulate $sweeps [corners_of $design $name] $name [dict create cell $sizes]]
+        foreach pick [worst_corners [dict get $values cell] [dict get $target sense] 3] {
+            lassign $pick corner predicted
+            set simulated [run_bench $design $name $corner $sizes [file join $folder ${name}_$corner]]
+            set ok [meets $simulated $target]
+            puts [format "    %-18s %-7s simulated %8.4f, predicted %8.4f, %s %s" $name $corner \
+                $simulated $predicted [expr {$ok ? "meets" : "misses"}] [dict get $target value]]
+            if {!$ok && $name ni $missed} {
+                lappend missed $name
+            }
+        }
+    }
+    return $missed
 }
 
 # ----------------------------------------------------------------------------
@@ -298,9 +503,10 @@ proc olax::size::sizes_text {sizes} {
     return "[join $lines \n]\n"
 }
 
-proc olax::size::run {design sweeps sizes_path tsv_path} {
+proc olax::size::run {design sweeps sizes_path tsv_path bench_folder} {
     olax::engine::configure $design
-    set sizes [choose $design $sweeps]
+    file delete -force $bench_folder
+    set sizes [choose $design $sweeps $bench_folder]
     set rows [predict $design $sweeps $sizes [dict keys [dict get $design corners]]]
     set table [table_text $rows]
 

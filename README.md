@@ -64,7 +64,7 @@ The sizing tool `olax` (tool/olax, Tcl 8.6 with tcllib) predicts the cell from d
 | Verb | What it does |
 |---|---|
 | `olax sweep -corner NAME` | writes and runs the sweep deck of one corner, and packs its tables |
-| `olax size` | picks L, CR and PR, writes the sizes file and build/size/predicted.tsv, and prints the figures per corner |
+| `olax size` | picks L, CR and PR, checks them on the read and write benches, writes the sizes file and build/size/predicted.tsv, and prints the figures per corner |
 | `olax predict` | prints the predicted figures of a sizes file (`-sizes`) at the corners given (`-corners`) |
 | `olax compare` | sets the predictions (`-predicted`, build/size/predicted.tsv) beside the figures of a sign-off run (`-report`, build/signoff/olax/report.json), checks the prediction proof, the guard bands and the pending row proof:prediction (`-pending`, signoff/pending), and writes the report (`-out`, runs/prediction.md) |
 
@@ -132,7 +132,9 @@ In the run of `olax size` in the timed CI run of commit 35ac9d0, lengths of 0.50
 | retention voltage | 0.569 V | sf, -40 °C | 0.90 V |
 | hold leakage | 0.870 nA | sf, 150 °C | 1.5 nA |
 
-`make test` reruns `olax size` from fresh sweeps into build/size and fails unless the sizes file it writes equals the committed one byte for byte. The short benches at the three worst predicted corners, which are to run before sizes are committed, wait for the read and write benches.
+Before the sizes are written, the read bench runs at the three corners with the least predicted read SNM and the write bench at the three with the least predicted write trip (equal predictions in corner name order), each on a netlist of the chosen cell with the sweep's diffusion geometry and in its own folder under build/size/bench. A read bench under the read SNM target steps CR to the next larger grid ratio and a write bench under the write trip target steps PR to the next smaller one, the rest of the search is repeated, and `olax size` stops when a bench fails, prints no number or leaves no grid ratio at the length.
+
+`make test` reruns `olax size` from fresh sweeps into build/size and fails unless the sizes file it writes equals the committed one byte for byte.
 
 ### 4.5 Comparison
 
@@ -212,6 +214,7 @@ Two planted faults guard the layout. They are patches in tests/faults/ that the 
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
 | dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a corner list that differs from the specification, a wrong kit (nokit), and a missing, empty, truncated or garbled dict or limits file |
 | engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and both searches on set values, tables and raw files that are missing, short or garbled, and a deck that ngspice refuses |
+| size_bench | tests/size_bench_test.tcl | the three worst corners with unequal values in both orders and with ties, benches at and 0.1 mV under the read and write targets, CR stepping up and PR stepping down on stand-in benches, a bench that always misses running out of grid ratios, the deck and netlist, and a bench that fails or prints a missing, garbled or repeated figure, which must stop `olax size` |
 | compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
 

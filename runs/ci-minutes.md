@@ -25,6 +25,8 @@ Each sweep deck holds 245 devices, whose 265 currents are swept over 133 × 133 
 
 `olax size` holds one corner's tables at a time and opens only those that a prediction needs, so its peak memory is 22 MB. It made the predictions of the search and then all five figures at every corner. Each of the 16 runs of the second simulations took about 5 s, and the ten retention runs took 61 s of that part's 92 s, as the times of their logs show.
 
+The short benches of `olax size` were timed later, on the commit that adds them, with `make -o sweep size-check` from existing sweeps, pinned with `taskset -c 6,7` while other jobs ran on the other cores. The part took 72.4 and 67.8 s in two runs, against 86.0 and 85.1 s for commit c91766c, whose sizing code is that of the parent commit, timed the same way. It is shorter because `olax size` now keeps every prediction and no longer repeats those of the chosen cell for its final table. The six bench runs, repeated on their own at the same corners, took 34.9 s (4.9 to 6.6 s each), and one of them sets the part's peak memory of 79 MB.
+
 The sections of the `signoff run`, as it printed them, are listed next. It rounds to whole seconds.
 
 | Section | Items          | Seconds |
