@@ -47,7 +47,7 @@ The findings are given in the following table.
      - medium
      - Leakage is predicted without junctions, and about 0.4 nA of junction leakage after extraction pushes ff_150 past 2 nA.
      - Sweeps carry the layout's diffusion areas and perimeters, PR is bounded by leakage and retention, and short benches at the three worst corners run before sizes are committed.
-     - The sweeps carry each terminal's diffusion area and perimeter, and tests/second_sim_test.tcl compares the predicted hold leakage with an operating point of the cell at sf, 150 °C. benches/leakage.sp runs on the extracted cell at the five 150 °C corners in `signoff run`. The short benches before sizes are committed are not built (todo:size-benches).
+     - The sweeps carry each terminal's diffusion area and perimeter, and tests/second_sim_test.tcl compares the predicted hold leakage with an operating point of the cell at sf, 150 °C. benches/leakage.sp runs on the extracted cell at the five 150 °C corners in `signoff run`. olax size runs the read and write benches at the three worst predicted corners of each before it writes the sizes, and tests/size_bench_test.tcl steps CR and PR on stand-in benches.
    * - R7
      - medium
      - Under a layout fault only nets labelled in the top cell keep their names, so a bench that drives QL or QR could drive a node that no longer exists.

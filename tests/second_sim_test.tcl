@@ -6,6 +6,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib harness.tcl]
 set root $harness::root
+# snm.inc includes lobes.inc through $ROOT, which ngspice reads from the
+# environment
+set env(ROOT) $root
 foreach part {input sweep tables engine size} {
     source [file join $root tool lib $part.tcl]
 }
