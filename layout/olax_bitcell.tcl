@@ -168,9 +168,11 @@ set gate_cut [expr {$p_b_right - $pc_poly_end - $cut}]
 set wl1_cut  [on_grid [expr {($a_a_left + $a_a_right - $cut) / 2.0}]]
 set wl2_cut  [on_grid [expr {($a_b_left + $a_b_right - $cut) / 2.0}]]
 
-# The p-tap stays inside the rows' outline; a step of the thick-oxide area
-# there grows a sliver of HVI past the cell edge.
-set ptap_cut [expr {max($a_out, $n_out) + $tap_cut}]
+# The p-tap reaches as far out as the longer of the two n rows beside it,
+# which keeps a long pull-down within the latch-up distance of a tap (LU.2).
+# It never goes past both rows, because a step of the thick-oxide area there
+# grows a sliver of HVI past the cell edge.
+set ptap_cut [expr {min($a_out, $n_out) + $tap_cut}]
 
 # ----------------------------------------------------------------------------
 # Floor plan, y
