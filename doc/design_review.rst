@@ -52,7 +52,7 @@ The findings are given in the following table.
      - medium
      - Under a layout fault only nets labelled in the top cell keep their names, so a bench that drives QL or QR could drive a node that no longer exists.
      - QL and QR are labelled on metal as plain labels in the top cell.
-     - tests/labels_test.py finds both labels in the built GDS and fails on a copy without the QR label. The shrink_pulldown fault run comes with the read bench (todo:fault-shrink_pulldown).
+     - tests/labels_test.py finds both labels in the built GDS and fails on a copy without the QR label. The shrink_pulldown fault run drives the read bench through the labelled QL and QR of the faulted layout, and its row fails at sf_m40 (0.270 V).
    * - R8
      - medium
      - With VDD2 at a cell edge, the mirrored row merges VDD2 of two rows, which single-cell DRC and LVS cannot see.

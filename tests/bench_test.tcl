@@ -18,15 +18,15 @@ file mkdir $scratch
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
-# Variants of the committed netlist with one device widened, so the two
-# sides of a bench differ.
-proc cell_variant {name device width} {
+# Variants of the committed netlist with devices widened or lengthened, so
+# the two sides of a bench differ or the read disturbs the cell.
+proc cell_variant {name device width {key w}} {
     global root scratch
     set text [olax::input::slurp [file join $root cells olax_bitcell.spice] "bit cell netlist"]
-    if {$device ne ""} {
-        set pattern "(\n$device \[^\n\]* w=)\[0-9.\]+"
+    foreach one $device {
+        set pattern "(\n$one \[^\n\]* $key=)\[0-9.\]+"
         if {![regsub $pattern $text "\\1$width" text]} {
-            error "no $device in cells/olax_bitcell.spice"
+            error "no $one $key in cells/olax_bitcell.spice"
         }
     }
     set path [file join $scratch $name.spice]
@@ -155,7 +155,29 @@ expect_side write lower_right write [cell_variant strong_q2r XQ2R 8.00] tt_27 si
 # ----------------------------------------------------------------------------
 expect_refusal read current_wrong_state read $cell tt_27 \
     {".nodeset v(xc.ql)=0 v(xc.qr)={vdd}" ".nodeset v(xc.ql)={vdd} v(xc.qr)=0"} current_ua \
-    "QL is not held at 0"
+    "does not start from its stored 0"
+# the read cell planted into a write of QR to 0, which must flip it
+expect_refusal read current_flips read $cell tt_27 \
+    {"xc  blc blb wlc wl2 vdd vdd2 vss" "Bv2c v2c 0 V = {vdd} * (1 - v(rd))\nxc  blc 0 wlc wlc vdd v2c vss"} current_ua \
+    "the cell flips"
+
+# Pull-downs 20 um long lift QL far above 0 V in read without a flip, so
+# both figures must still come out, with the read SNM under its row.
+proc expect_disturbed_read {name cell corner} {
+    lassign [run_bench $name read $cell $corner {}] kind values
+    if {$kind eq "fail"} {
+        harness::record read $name 0 "run failed: [lindex [split $values \n] 0]"
+        return
+    }
+    if {![dict exists $values snm_v] || ![dict exists $values current_ua]} {
+        harness::record read $name 0 "printed [dict keys $values], not both figures"
+        return
+    }
+    set snm [dict get $values snm_v]
+    set ok [expr {$snm > 0 && $snm < 0.30}]
+    harness::record read $name $ok [format "snm_v %.4f V, current_ua %.2f uA" $snm [dict get $values current_ua]]
+}
+expect_disturbed_read long_pulldown [cell_variant long_q1 {XQ1L XQ1R} 20.00 l] sf_m40
 
 # ----------------------------------------------------------------------------
 # Leakage bench

@@ -156,7 +156,7 @@ The benches are ngspice decks in benches/. Each prints its figures as `name = va
 
 The hold bench traces both half-cells in the 45° rotated frame. A behavioural source drives one storage node so that QL - QR follows the swept abscissa, and the other node settles on its inverter, so both curves share each abscissa. The gap between the curves, divided by √2, is the side of a square. benches/lobes.inc searches its largest value between consecutive crossings, and the smaller of the two lobes is the SNM. With fewer than three crossings the pair is monostable and the SNM is minus the largest gap of the wrong sign inside the supply square. A run whose sweep is incomplete or whose lobes have the wrong orientation prints an error and no figure. The read bench uses the same arithmetic. Curve A comes from the right half of one instance and curve B from the left half of another, so under mismatch the butterfly is still made of independent devices.
 
-Every bench that needs a stored state sets it with a nodeset in hold mode and reaches the measuring mode by a DC sweep, so the solver carries the state over. The write bench sweeps one source through three phases: the wordlines rise, VDD2 falls to 0 V, and then the bitline of the stored 1 falls to 0 V. A side fails the run unless its first point holds the 1 by at least 90 % of VDD, exactly one crossing of QL - QR follows, and the last point holds the new data. The trip is the bitline voltage at that crossing, found by linear interpolation between the two points around it. The read current is taken while WL1 of a third instance rises, and the run fails if QL leaves 0 V at any point. The leakage bench holds each state in its own cell and fails unless both cells hold their states by 90 % of VDD.
+Every bench that needs a stored state sets it with a nodeset in hold mode and reaches the measuring mode by a DC sweep, so the solver carries the state over. The write bench sweeps one source through three phases: the wordlines rise, VDD2 falls to 0 V, and then the bitline of the stored 1 falls to 0 V. A side fails the run unless its first point holds the 1 by at least 90 % of VDD, exactly one crossing of QL - QR follows, and the last point holds the new data. The trip is the bitline voltage at that crossing, found by linear interpolation between the two points around it. The read current is taken while WL1 of a third instance rises. The run fails unless QL starts at 0 V by 90 % of VDD below QR and QR stays above QL at every point, because a weak pull-down may lift QL far above 0 V without a flip. The leakage bench holds each state in its own cell and fails unless both cells hold their states by 90 % of VDD.
 
 The retention bench builds its butterfly from open-loop transfer curves, each half-cell with its input driven from -0.3 to 1.3 times the supply. Curve B is interpolated to the rotated abscissa of curve A (benches/resample.inc), and benches/lobes.inc reads the lobes. At supplies near 0.4 V and -40 °C the node currents are femtoamperes, and the rotated loop of the hold bench gave isolated points off by millivolts, which split the lobes. The transfer sweeps gave monotonic curves there. A trial passes only when the butterfly is bistable with lobes of the right orientation and the smaller exceeds 10 mV, and any other trial counts as closed, which can only raise the figure. The bisection runs at gmin 1e-17 S and again at 1e-18 S, and the run fails when the two results differ by 10 mV or more. The leakage bench also runs at gmin 1e-17 S, as the sweeps do.
 
@@ -196,19 +196,22 @@ The metal of each port is given in the following table. The y values are the rai
 
 The cell abuts its mirror in both directions. The horizontal rails run across the whole width and join those of the neighbouring cell in the row, and the bitlines run the whole height. Of the horizontal rails only VDD reaches the top or bottom edge, at the top, where it is shared with the mirrored row. WL1 stays 0.125 µm inside the bottom edge, so the wordlines of mirrored rows are 0.25 µm apart and never merge, and VDD2 lies inside the cell. QL and QR carry plain labels on metal 1 pads above the VSS rail, so a bench reaches them by name under any layout fault. The tiled array olax_array8x8, which will prove abutment in the sign-off, is not built yet.
 
-Two planted faults guard the layout. They are patches in tests/faults/ that the sign-off applies to a copy before `make layout`, as given in the following table.
+Three planted faults guard the cell. They are patches in tests/faults/ that the sign-off applies to a copy before `make layout`, as given in the following table.
 
 | Fault | Change | Must fail |
 |---|---|---|
 | open_vdd2_strap | the contact from the VDD2 pull-up sources to the VDD2 rail removed | lvs |
 | wordline_spacing | WL2 drawn 0.12 µm from WL1, under the 0.14 µm metal 1 spacing | drc |
+| shrink_pulldown | Q1L and Q1R 20 µm long in the sizes file and the netlist | spec:read_snm |
+
+Q1 is already at the 0.42 µm width rule, so shrink_pulldown weakens the pull-downs by length. The kit's models stop at 20.2 µm for that width. In the fault run that caught it, the extracted read SNM was 0.270 V at sf_m40, the only corner under the 0.30 V row, and 0.42 V or more at every other corner. The layout script places the p-tap as far out as the longer of the two n rows beside it, so a long pull-down stays within the latch-up distance of a tap. At the design's own sizes both rows end at the same place and the drawn cell is unchanged.
 
 ## 7. Tests
 
 | Suite | File | What it checks |
 |---|---|---|
 | snm | tests/snm_test.tcl | the hold bench, and the transfer sweeps and resampling of the retention bench, on behavioural inverter pairs with hand-known SNM |
-| bench | tests/bench_test.tcl | the write bench, the read current and the leakage bench started from the wrong state, which must fail; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail |
+| bench | tests/bench_test.tcl | the write bench, the read current and the leakage bench started from the wrong state, which must fail; a read turned into a write, which must fail; pull-downs 20 µm long, which must still give both read figures; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail |
 | sizes | tests/sizes_test.tcl | netlist sizes against the sizes file |
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
