@@ -14,7 +14,7 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make size` | `olax size` picks L, CR and PR and rewrites design/olax_bitcell.sizes.tcl |
 | `make` | sweeps, sizing, layout from the sizes file, `signoff run signoff/olax.toml`, then `olax compare` |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
-| `make test` | unit tests, sweeps, the sizes reproduction check, the second simulations, layout, layout tests, the whole sign-off, the prediction report reproduction check, then prints signoff/pending |
+| `make test` | unit tests, the bench tests on the schematic, sweeps, the sizes reproduction check, the second simulations, layout, layout tests, the whole sign-off, the prediction report reproduction check, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
