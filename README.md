@@ -80,7 +80,9 @@ design/olax.dict is a Tcl dict. It names the kit and its model library, lists th
 | retention voltage | retention_voltage | ≤ 1.00 V | 0.90 V | 100 mV |
 | hold leakage at 150 °C | leakage | ≤ 2 nA | 1.5 nA | 0.5 nA |
 
-The guard bands of the margins and the write trip are the 60 mV that the prediction proof allows, until the comparison with the full benches measures the prediction error at each corner.
+Each guard band exceeds the largest prediction error of its figure that `olax compare` measured on the extracted cell, which was 1.4 mV for the hold SNM, 1.9 mV for the read SNM, 7.7 mV for the write trip, 15.5 mV for the retention voltage and 0.0013 nA for the leakage (runs/prediction.md), and the comparison fails when one does not.
+
+The guard bands of the margins and the write trip stay at the 60 mV that the prediction proof allows.
 
 The grid gives the W and L values of each device type: pd for Q1, pu for Q2 and Q3, and ax for Q4 and Q5. Every value must lie on the 5 nm grid and obey W ≥ 0.42 µm and L ≥ 0.50 µm. The five devices share one length from 0.50 to 1.20 µm. The pull-down widths run from 0.42 to 1.50 µm, the pull-up widths from 0.42 to 4.00 µm, and the access widths are 0.42 and 0.50 µm.
 
