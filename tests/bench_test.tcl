@@ -5,12 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib harness.tcl]
 set root $harness::root
-foreach part {input sweep} {
-    source [file join $root tool lib $part.tcl]
-}
 
-set limits  [olax::input::read_limits [file join $root signoff olax.limits.toml]]
-set design  [olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits]
+set design [harness::committed_design]
 set scratch [file join $root build tests bench]
 file delete -force $scratch
 file mkdir $scratch
@@ -47,9 +43,9 @@ proc occurrences {text part} {
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-# The bench is used as signoff uses it: title dropped, models, temperature,
-# vdd and cell in front, $ROOT pointed at the project. Each edit is a planted
-# change to this copy and must match the bench text exactly once.
+# The bench is built into a deck as olax size builds its short benches.
+# Each edit is a planted change to this copy and must match the bench text
+# exactly once.
 proc run_bench {name bench cell corner edits} {
     global root scratch design
     set text [olax::input::slurp [file join $root benches $bench.sp] "bench $bench"]
@@ -59,19 +55,10 @@ proc run_bench {name bench cell corner edits} {
         }
         set text [string map [list $from $to] $text]
     }
-    set body [lrange [split $text \n] 1 end]
-    set info [dict get $design corners $corner]
-    set deck [list "bench test $name" \
-        ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
-        ".temp [dict get $info temp]" \
-        ".param vdd=[dict get $design vdd]" \
-        ".include $cell"]
-    foreach line $body {
-        lappend deck [string map [list {$ROOT} $root] $line]
-    }
     set folder [file join $scratch $name]
     file mkdir $folder
-    olax::sweep::write_text [file join $folder deck.sp] "[join $deck \n]\n"
+    olax::sweep::write_text [file join $folder deck.sp] \
+        [olax::size::bench_deck $design $text "bench test $name" $corner $cell]
     if {[catch {olax::sweep::ngspice $folder deck.sp "bench $name"} log]} {
         return [list fail $log]
     }
@@ -108,18 +95,28 @@ proc expect_refusal {suite name bench cell corner edits figure reason} {
     }
 }
 
-# A case whose figure must be the worse of two unequal sides
-proc expect_side {suite name bench cell corner first second figure pick worse} {
+# Values of a run that must print every key, or "" with the case recorded
+# as failed
+proc required_values {suite name bench cell corner keys} {
     lassign [run_bench $name $bench $cell $corner {}] kind values
     if {$kind eq "fail"} {
         harness::record $suite $name 0 "run failed: [lindex [split $values \n] 0]"
-        return
+        return ""
     }
-    foreach key [list $first $second $figure] {
+    foreach key $keys {
         if {![dict exists $values $key]} {
             harness::record $suite $name 0 "printed no $key"
-            return
+            return ""
         }
+    }
+    return $values
+}
+
+# A case whose figure must be the worse of two unequal sides
+proc expect_side {suite name bench cell corner first second figure pick worse} {
+    set values [required_values $suite $name $bench $cell $corner [list $first $second $figure]]
+    if {$values eq ""} {
+        return
     }
     set a [dict get $values $first]
     set b [dict get $values $second]
@@ -136,9 +133,6 @@ if {[catch {exec which ngspice}]} {
     exit 1
 }
 
-# nested includes of the benches name $ROOT, which ngspice reads from the
-# environment
-set env(ROOT) $root
 set cell [cell_variant design "" ""]
 
 # ----------------------------------------------------------------------------
@@ -164,13 +158,8 @@ expect_refusal read current_flips read $cell tt_27 \
 # Pull-downs 20 um long lift QL far above 0 V in read without a flip, so
 # both figures must still come out, with the read SNM under its row.
 proc expect_disturbed_read {name cell corner} {
-    lassign [run_bench $name read $cell $corner {}] kind values
-    if {$kind eq "fail"} {
-        harness::record read $name 0 "run failed: [lindex [split $values \n] 0]"
-        return
-    }
-    if {![dict exists $values snm_v] || ![dict exists $values current_ua]} {
-        harness::record read $name 0 "printed [dict keys $values], not both figures"
+    set values [required_values read $name read $cell $corner {snm_v current_ua}]
+    if {$values eq ""} {
         return
     }
     set snm [dict get $values snm_v]

@@ -6,16 +6,12 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib harness.tcl]
 source [file join $here cases snm_cases.tcl]
 set root $harness::root
-foreach part {input sweep tables engine size} {
-    source [file join $root tool lib $part.tcl]
-}
 
 set scratch [file join $root build tests engine]
 file delete -force $scratch
 file mkdir $scratch
 
-set limits [olax::input::read_limits [file join $root signoff olax.limits.toml]]
-set design [olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits]
+set design [harness::committed_design]
 
 # ----------------------------------------------------------------------------
 # Noise margin of the inverter pairs that the hold bench is tested on

@@ -6,15 +6,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib harness.tcl]
 set root $harness::root
-# snm.inc includes lobes.inc through $ROOT, which ngspice reads from the
-# environment
-set env(ROOT) $root
-foreach part {input sweep tables engine size} {
-    source [file join $root tool lib $part.tcl]
-}
 
-set limits [olax::input::read_limits [file join $root signoff olax.limits.toml]]
-set design [olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits]
+set design [harness::committed_design]
 set sizes  [olax::size::read_sizes [file join $root design olax_bitcell.sizes.tcl]]
 set sweeps [file join $root build sweep]
 set scratch [file join $root build tests second_sim]

@@ -5,16 +5,12 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib harness.tcl]
 set root $harness::root
-foreach part {input sweep tables engine size} {
-    source [file join $root tool lib $part.tcl]
-}
 
 set scratch [file join $root build tests size_bench]
 file delete -force $scratch
 file mkdir $scratch
 
-set limits [olax::input::read_limits [file join $root signoff olax.limits.toml]]
-set design [olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits]
+set design [harness::committed_design]
 olax::engine::configure $design
 
 proc expect_error {name pattern script} {
@@ -166,9 +162,8 @@ rename olax::size::run_bench {}
 rename olax::size::run_bench_ngspice olax::size::run_bench
 rename olax::sweep::ngspice olax::sweep::ngspice_run
 proc olax::sweep::ngspice {folder deck what} {
-    global ngspice_log ngspice_seen env
-    set ngspice_seen [list folder $folder deck [olax::input::slurp [file join $folder $deck] deck] \
-        root [expr {[info exists env(ROOT)] ? $env(ROOT) : ""}]]
+    global ngspice_log ngspice_seen
+    set ngspice_seen [list folder $folder deck [olax::input::slurp [file join $folder $deck] deck]]
     apply [list {what} $ngspice_log] $what
 }
 
@@ -181,9 +176,9 @@ set bench [split [olax::input::slurp [file join $root benches read.sp] "read ben
 set include [file join $scratch bench read_snm_sf_m40 olax_bitcell.spice]
 set head [list "olax size short bench read_snm at sf_m40" \
     ".lib \"[olax::input::model_library $design]\" sf" ".temp -40" ".param vdd=3.3" ".include \"$include\""]
-set ok [expr {[lrange $deck 0 4] eq $head && [lindex $deck 5] eq [lindex $bench 1] &&
-    [string first {$ROOT} [dict get $ngspice_seen deck]] < 0 && [dict get $ngspice_seen root] eq $root}]
-harness::record size_bench deck $ok "deck head [join [lrange $deck 0 4] { | }], ROOT [dict get $ngspice_seen root]"
+# the bench follows unchanged, $ROOT included, which the runner sets
+set ok [expr {[lrange $deck 0 4] eq $head && [lrange $deck 5 end] eq [lrange $bench 1 end]}]
+harness::record size_bench deck $ok "deck head [join [lrange $deck 0 4] { | }], then the bench without its title"
 
 set netlist [olax::input::slurp $include "candidate netlist"]
 set missing {}

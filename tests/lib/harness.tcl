@@ -7,6 +7,17 @@ namespace eval harness {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
+# Sources the tool's parts and returns the committed design dict, checked
+# against the limits file
+proc harness::committed_design {} {
+    variable root
+    foreach part {input sweep tables engine size} {
+        uplevel #0 [list source [file join $root tool lib $part.tcl]]
+    }
+    set limits [olax::input::read_limits [file join $root signoff olax.limits.toml]]
+    olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits
+}
+
 proc harness::record {suite name ok detail} {
     variable results
     lappend results [list $suite $name $ok $detail]

@@ -30,23 +30,10 @@ namespace eval olax::compare {
     }
 }
 
-proc olax::compare::read_text {path what} {
-    if {![file exists $path]} {
-        error "$what $path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Non-empty lines of a file that must end with a line end, since a file
 # cut short can still end in a number that reads well.
 proc olax::compare::lines_of {path what} {
-    set text [read_text $path $what]
-    if {[string trim $text] eq ""} {
-        error "$what $path is empty"
-    }
+    set text [olax::input::slurp $path $what]
     if {[string index $text end] ne "\n"} {
         error "$what $path ends in the middle of a line, so it is truncated"
     }
@@ -74,7 +61,7 @@ proc olax::compare::number {value what} {
 # Returns {row {figure F status S}} for the rows asked for. Every row must
 # have been measured, so an item that names a missing bench is an error.
 proc olax::compare::read_report {path rows} {
-    set text [read_text $path "sign-off report"]
+    set text [olax::input::slurp $path "sign-off report"]
     if {[catch {json::json2dict $text} report] || [catch {dict size $report}]} {
         error "sign-off report $path is not a JSON object"
     }
@@ -344,7 +331,7 @@ proc olax::compare::guard_failures {design result} {
 
 proc olax::compare::pending_failures {result path} {
     set listed 0
-    foreach line [split [read_text $path "pending list"] \n] {
+    foreach line [split [olax::input::slurp $path "pending list" 1] \n] {
         if {[regexp {^proof:prediction(\s|$)} $line]} {
             set listed 1
         }

@@ -13,14 +13,14 @@ namespace eval olax::input {
     variable targets {hold_snm read_snm write_trip retention_voltage leakage}
 }
 
-proc olax::input::slurp {path what} {
+proc olax::input::slurp {path what {empty_ok 0}} {
     if {![file exists $path]} {
         error "$what $path does not exist"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {[string trim $text] eq ""} {
+    if {!$empty_ok && [string trim $text] eq ""} {
         error "$what $path is empty"
     }
     return $text

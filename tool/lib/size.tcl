@@ -5,7 +5,6 @@
 namespace eval olax::size {
     variable figures {hold_snm read_snm write_trip retention_voltage leakage}
     variable known   {}
-    variable root    [file normalize [file join [file dirname [info script]] .. ..]]
 
     # bench and printed figure of each short bench
     variable benches {
@@ -384,20 +383,16 @@ proc olax::size::cell_netlist {design sizes} {
     return "[join $lines \n]\n"
 }
 
-proc olax::size::bench_deck {design name corner cell} {
-    variable benches
-    variable root
-    set bench [dict get $benches $name bench]
-    set text [olax::input::slurp [file join $root benches $bench.sp] "bench $bench"]
+# A bench deck as signoff builds it: title, models, temperature, vdd and
+# cell in front of the bench's own lines, without its title
+proc olax::size::bench_deck {design text title corner cell} {
     set info [dict get $design corners $corner]
-    set deck [list "olax size short bench $name at $corner" \
+    set deck [list $title \
         ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
         ".temp [dict get $info temp]" \
         ".param vdd=[dict get $design vdd]" \
         ".include \"$cell\""]
-    foreach line [lrange [split $text \n] 1 end] {
-        lappend deck [string map [list {$ROOT} $root] $line]
-    }
+    lappend deck {*}[lrange [split [string trimright $text \n] \n] 1 end]
     return "[join $deck \n]\n"
 }
 
@@ -418,31 +413,19 @@ proc olax::size::bench_figure {log figure what} {
     expr {double($value)}
 }
 
-# One bench at one corner in its own folder. The benches include snm.inc,
-# which includes lobes.inc from inside a control block, so ROOT must also
-# be in the environment of ngspice.
+# One bench at one corner in its own folder
 proc olax::size::run_bench {design name corner sizes folder} {
     variable benches
-    variable root
-    global env
     file delete -force $folder
     file mkdir $folder
     set cell [file normalize [file join $folder olax_bitcell.spice]]
     olax::sweep::write_text $cell [cell_netlist $design $sizes]
-    olax::sweep::write_text [file join $folder deck.sp] [bench_deck $design $name $corner $cell]
-
+    set bench [dict get $benches $name bench]
+    set text [olax::input::slurp [file join $olax::sweep::root benches $bench.sp] "bench $bench"]
     set what "short bench $name at $corner"
-    set saved [expr {[info exists env(ROOT)] ? [list $env(ROOT)] : ""}]
-    set env(ROOT) $root
-    try {
-        set log [olax::sweep::ngspice $folder deck.sp $what]
-    } finally {
-        if {$saved eq ""} {
-            unset env(ROOT)
-        } else {
-            set env(ROOT) [lindex $saved 0]
-        }
-    }
+    olax::sweep::write_text [file join $folder deck.sp] \
+        [bench_deck $design $text "olax size $what" $corner $cell]
+    set log [olax::sweep::ngspice $folder deck.sp $what]
     bench_figure $log [dict get $benches $name figure] $what
 }
 

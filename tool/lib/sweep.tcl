@@ -16,6 +16,7 @@
 #   axb     Q4, Q5 off    bitline       storage node  current out of the body
 
 namespace eval olax::sweep {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable tables {
         pd      {role pd}
         pu      {role pu}
@@ -119,13 +120,16 @@ proc olax::sweep::write_text {path text} {
 }
 
 # Runs a deck in its folder with one thread and returns the log. An error
-# line or a non-zero exit fails the run.
+# line or a non-zero exit fails the run. ROOT names the project, because the
+# benches include their control scripts through $ROOT, also from inside
+# other included files, where only the environment reaches.
 proc olax::sweep::ngspice {folder deck what} {
+    variable root
     # The deck keeps ngspice's default mode; the hsa mode doubles a sweep's time.
     write_text [file join $folder .spiceinit] "set num_threads=1\n"
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deck >& ngspice.log} message]
+    set failed [catch {exec env ROOT=$root ngspice -b $deck >& ngspice.log} message]
     cd $here
     set log [olax::input::slurp [file join $folder ngspice.log] "ngspice log"]
     foreach line [split $log \n] {
