@@ -10,7 +10,8 @@ namespace eval olax::input {
     }
     variable grid_nm 5
     variable roles   {pd pu ax}
-    variable targets {hold_snm read_snm write_trip retention_voltage leakage}
+    variable targets {hold_snm read_snm write_trip retention_voltage leakage
+                      sense_offset_sigma sense_resolve}
 }
 
 proc olax::input::slurp {path what {empty_ok 0}} {
