@@ -18,12 +18,12 @@ CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
            sf_m40 sf_27 sf_150 fs_m40 fs_27 fs_150
 SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 
-.PHONY: all sweep size layout signoff compare test unit bench-test size-check second-sim layout-test compare-check pending clean
+.PHONY: all sweep size size-sense layout signoff compare test unit bench-test size-check sense-check sense-test second-sim layout-test compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
-all: size signoff compare
+all: size size-sense signoff compare
 
 # one ngspice run per corner, as many at once as there are cores
 sweep:
@@ -34,6 +34,10 @@ build/sweep/%/tables.tcl: tool/olax tool/lib/input.tcl tool/lib/sweep.tcl design
 
 size: sweep
 	$(OLAX) size
+
+# the sense amplifier from the same sweeps, before any layout
+size-sense: sweep
+	$(OLAX) size-sense
 
 layout: $(GDS) $(LEF)
 
@@ -53,7 +57,7 @@ compare: size signoff
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: unit bench-test sweep size-check second-sim layout layout-test signoff compare-check pending
+test: unit bench-test sweep size-check sense-check sense-test second-sim layout layout-test signoff compare-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
@@ -76,6 +80,19 @@ size-check: sweep
 	    exit 1; \
 	fi
 	@echo "size-check: design/olax_bitcell.sizes.tcl reproduced"
+
+sense-check: sweep
+	$(OLAX) size-sense -sizes build/size/olax_senseamp.sizes.tcl
+	@if ! cmp -s build/size/olax_senseamp.sizes.tcl design/olax_senseamp.sizes.tcl; then \
+	    echo "error: olax size-sense does not reproduce design/olax_senseamp.sizes.tcl"; \
+	    diff build/size/olax_senseamp.sizes.tcl design/olax_senseamp.sizes.tcl; \
+	    exit 1; \
+	fi
+	@echo "sense-check: design/olax_senseamp.sizes.tcl reproduced"
+
+# Pelgrom arithmetic, choice and predictions against the sense benches
+sense-test: sweep
+	tclsh tests/sense_test.tcl
 
 second-sim: sweep
 	tclsh tests/second_sim_test.tcl
