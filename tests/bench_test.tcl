@@ -1,5 +1,5 @@
 # ============================================================================
-# bench_test.tcl    state, side and gmin checks of the cell benches
+# bench_test.tcl    state, side, gmin and range checks of the benches
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
@@ -14,16 +14,48 @@ file mkdir $scratch
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
-# Variants of the committed netlist with devices widened or lengthened, so
+# Variants of the committed netlists with devices widened or lengthened, so
 # the two sides of a bench differ or the read disturbs the cell.
-proc cell_variant {name device width {key w}} {
+proc netlist_variant {name netlist device sizes} {
     global root scratch
-    set text [olax::input::slurp [file join $root cells olax_bitcell.spice] "bit cell netlist"]
+    set text [olax::input::slurp [file join $root cells $netlist.spice] "$netlist netlist"]
     foreach one $device {
-        set pattern "(\n$one \[^\n\]* $key=)\[0-9.\]+"
-        if {![regsub $pattern $text "\\1$width" text]} {
-            error "no $one $key in cells/olax_bitcell.spice"
+        dict for {key value} $sizes {
+            set pattern "(\n$one \[^\n\]* $key=)\[0-9.\]+"
+            if {![regsub $pattern $text "\\1$value" text]} {
+                error "no $one $key in cells/$netlist.spice"
+            }
         }
+    }
+    set path [file join $scratch $name.spice]
+    olax::sweep::write_text $path $text
+    return $path
+}
+
+proc cell_variant {name device width {key w}} {
+    netlist_variant $name olax_bitcell $device [list $key $width]
+}
+
+proc sense_variant {name device sizes} {
+    netlist_variant $name olax_senseamp $device $sizes
+}
+
+# The committed size of one device, so a variant can step from it
+proc device_size {netlist device {key w}} {
+    global root
+    set text [olax::input::slurp [file join $root cells $netlist.spice] "$netlist netlist"]
+    if {![regexp "\n$device \[^\n\]* $key=(\[0-9.\]+)" $text -> value]} {
+        error "no $device $key in cells/$netlist.spice"
+    }
+    return $value
+}
+
+# The sense amplifier with one device taken out
+proc sense_without {name device} {
+    global root scratch
+    set text [olax::input::slurp [file join $root cells olax_senseamp.spice] "olax_senseamp netlist"]
+    if {![regsub "\n$device \[^\n\]*" $text "" text]} {
+        error "no $device in cells/olax_senseamp.spice"
     }
     set path [file join $scratch $name.spice]
     olax::sweep::write_text $path $text
@@ -43,10 +75,12 @@ proc occurrences {text part} {
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-# The bench is built into a deck as olax size builds its short benches.
-# Each edit is a planted change to this copy and must match the bench text
-# exactly once.
-proc run_bench {name bench cell corner edits} {
+# The bench is built into a deck as olax size builds its short benches,
+# with every netlist in cells included. Each edit is a planted change to
+# this copy and must match the bench text exactly once. A failed run
+# returns its first error line and then the whole log, so a refusal can be
+# matched to the bench's own message after an earlier error.
+proc run_bench {name bench cells corner edits} {
     global root scratch design
     set text [olax::input::slurp [file join $root benches $bench.sp] "bench $bench"]
     foreach {from to} $edits {
@@ -58,9 +92,10 @@ proc run_bench {name bench cell corner edits} {
     set folder [file join $scratch $name]
     file mkdir $folder
     olax::sweep::write_text [file join $folder deck.sp] \
-        [olax::size::bench_deck $design $text "bench test $name" $corner $cell]
+        [olax::size::bench_deck $design $text "bench test $name" $corner {*}$cells]
     if {[catch {olax::sweep::ngspice $folder deck.sp "bench $name"} log]} {
-        return [list fail $log]
+        set whole [olax::input::slurp [file join $folder ngspice.log] "ngspice log"]
+        return [list fail "$log\n$whole"]
     }
     set values {}
     foreach line [split $log \n] {
@@ -76,6 +111,10 @@ proc run_bench {name bench cell corner edits} {
         if {[regexp {^leakage QL=1 (\S+) nA, QR=1 (\S+) nA} $line -> left right]} {
             dict set values left $left
             dict set values right $right
+        }
+        if {[regexp {^sense resolve BL low (\S+) ns, BLB low (\S+) ns} $line -> low_bl low_blb]} {
+            dict set values low_bl $low_bl
+            dict set values low_blb $low_blb
         }
     }
     return [list ok $values]
@@ -188,5 +227,63 @@ expect_refusal retention gmin_moves retention $cell sf_m40 \
 expect_refusal retention closed_at_full retention $cell tt_27 \
     {"let full = v(vdd)" "let full = 0.02"} drv_v \
     "not open at the full supply"
+
+# ----------------------------------------------------------------------------
+# Sense offset bench
+# ----------------------------------------------------------------------------
+# One width step of the pair (0.10 um) must move the offset off zero, with
+# the sign of the side that was widened. A pair three times apart puts the
+# flip outside the +-100 mV range, and each end of the range must catch it.
+proc expect_offset {name cells sign} {
+    set values [required_values sense_offset $name sense_offset $cells tt_27 offset_mv]
+    if {$values eq ""} {
+        return
+    }
+    set offset [dict get $values offset_mv]
+    switch -- $sign {
+        positive {set ok [expr {$offset > 0.1}]}
+        negative {set ok [expr {$offset < -0.1}]}
+        zero     {set ok [expr {abs($offset) < 0.1}]}
+    }
+    harness::record sense_offset $name $ok [format "offset_mv %.4f, expected %s" $offset $sign]
+}
+
+set sense  [sense_variant sense_design "" {}]
+set pair   [device_size olax_senseamp XPAIRL]
+set wider  [format %.2f [expr {$pair + 0.10}]]
+set triple [format %.2f [expr {3 * $pair}]]
+
+expect_offset symmetric [list $cell $sense] zero
+expect_offset wider_left [list $cell [sense_variant wider_pairl XPAIRL [list w $wider]]] positive
+expect_offset wider_right [list $cell [sense_variant wider_pairr XPAIRR [list w $wider]]] negative
+
+expect_refusal sense_offset outside_high sense_offset [list $cell [sense_variant triple_pairl XPAIRL [list w $triple]]] \
+    tt_27 {} offset_mv "Q is low at d = +100 mV"
+expect_refusal sense_offset outside_low sense_offset [list $cell [sense_variant triple_pairr XPAIRR [list w $triple]]] \
+    tt_27 {} offset_mv "Q is high at d = -100 mV"
+
+# read just after SAE crosses 50 %, before the latch has moved
+expect_refusal sense_offset undecided sense_offset [list $cell $sense] \
+    tt_27 {"set read   = 3.55n" "set read   = 0.56n"} offset_mv "undecided"
+
+# ----------------------------------------------------------------------------
+# Sense resolve bench
+# ----------------------------------------------------------------------------
+expect_refusal sense_resolve no_sae sense_resolve [list $cell $sense] tt_27 \
+    {"Vsae   sae   0  PULSE(0 {vdd} 0.5n 0.1n 0.1n 10n 20n)" "Vsae   sae   0  0"} time_ns \
+    "SAE never reaches 50 %"
+expect_refusal sense_resolve no_tail sense_resolve [list $cell [sense_without no_tail XTAIL]] tt_27 \
+    {} time_ns "resolves the wrong way or not at all"
+
+# An output PMOS of half the width and twice the length drives a quarter of
+# the current from the same gate area, so the latch is loaded as before and
+# only the side on which that output rises is slower. The larger time must
+# come from that side.
+set weak [list w [format %.2f [expr {[device_size olax_senseamp XOUTPL] / 2}]] \
+               l [format %.2f [expr {[device_size olax_senseamp XOUTPL l] * 2}]]]
+expect_side sense_resolve slower_bl_low sense_resolve [list $cell [sense_variant weak_outpl XOUTPL $weak]] \
+    tt_27 low_bl low_blb time_ns max low_bl
+expect_side sense_resolve slower_blb_low sense_resolve [list $cell [sense_variant weak_outpr XOUTPR $weak]] \
+    tt_27 low_bl low_blb time_ns max low_blb
 
 harness::finish bench
