@@ -211,7 +211,7 @@ proc run_sense_bench {name bench cells figure} {
     file mkdir $folder
     set text [olax::input::slurp [file join $root benches $bench.sp] "bench $bench"]
     olax::sweep::write_text [file join $folder deck.sp] \
-        [olax::size::bench_deck $design $text "sense test $name" tt_27 $cells]
+        [olax::size::bench_deck $design $text "sense test $name" tt_27 {*}$cells]
     set log [olax::sweep::ngspice $folder deck.sp "sense test $name"]
     olax::size::bench_figure $log $figure "sense test $name"
 }
