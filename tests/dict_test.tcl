@@ -122,6 +122,32 @@ expect_refusal sweep_step_too_coarse {sweep points give a step over 25 mV} \
     [changed $committed {points  133} {points  132}]
 
 # ----------------------------------------------------------------------------
+# Sense amplifier grid and capacitance biases
+# ----------------------------------------------------------------------------
+proc with_value {path value} {
+    global committed
+    set design [olax::input::read_dict [write_case base.dict $committed]]
+    dict set design {*}$path $value
+    return $design
+}
+set without_iso [olax::input::read_dict [write_case base.dict $committed]]
+dict unset without_iso sense_grid iso
+expect_refusal sense_role_missing {the dict has no sense_grid iso} $without_iso
+expect_refusal pair_width_off_grid {sense_grid pair w 1.302 um is off the 5 nm grid} \
+    [with_value {sense_grid pair w} {1.20 1.302 1.40}]
+expect_refusal pair_step_under_4pct {sense_grid pair w steps from 1.30 to 1.35 um, under 4 % of 1.35 um} \
+    [with_value {sense_grid pair w} {1.20 1.30 1.35}]
+if {[catch {load pair_step_at_4pct [with_value {sense_grid pair w} {1.20 1.25}]} message]} {
+    harness::record dict pair_step_at_4pct 0 "refused a step of exactly 4 %: $message"
+} else {
+    harness::record dict pair_step_at_4pct 1 "a step from 1.20 to 1.25 um (exactly 4 %) is accepted"
+}
+expect_refusal caps_garbled {sweep caps = 'l.2' is not a number} \
+    [changed $committed {1.0 1.2 1.4} {1.0 l.2 1.4}]
+expect_refusal caps_above_vdd {sweep caps 3.4 V is outside 0 to vdd 3.3 V} \
+    [with_value {sweep caps} {1.0 2.0 3.4}]
+
+# ----------------------------------------------------------------------------
 # Corners, kit and files
 # ----------------------------------------------------------------------------
 expect_refusal corner_missing {corners .* differ from the specification's} \

@@ -201,6 +201,53 @@ expect_error garbled_index {sweep index .* is garbled} {olax::tables::open_corne
 set olax::tables::corner ""
 expect_error missing_corner {corner ss_m40 has no sweep} {olax::tables::open_corner [file join $scratch sweep] ss_m40}
 
+# capacitances of a corner: linear between biases, then broken files
+set caps_text [join [list "corner ff_27" "bias {1.0 2.0 3.0}" "devices \{" \
+    "    pair_w1.900_l0.500 {cgg {1e-15 2e-15 4e-15} capbd {3e-16 2e-16 1e-16} cgd {1e-17 1e-17 1e-17}}" "\}"] \n]
+proc caps_corner {text} {
+    global scratch index_text
+    set olax::tables::corner ""
+    write_file [file join $scratch sweep ff_27 tables.tcl] [dict replace $index_text corner ff_27]
+    set path [file join $scratch sweep ff_27 caps.tcl]
+    file delete $path
+    if {$text ne ""} {
+        write_file $path $text
+    }
+    olax::tables::open_corner [file join $scratch sweep] ff_27
+}
+caps_corner $caps_text
+set value [olax::tables::capacitance pair_w1.900_l0.500 cgg 2.5]
+harness::record engine caps_linear [expr {abs($value - 3e-15) < 1e-27}] "cgg $value F at 2.5 V, 3e-15 F by hand"
+expect_error caps_outside_range {at 3.1 V is outside the biases 1.0 to 3.0 V} \
+    {olax::tables::capacitance pair_w1.900_l0.500 cgg 3.1}
+expect_error caps_unknown_key {has no capacitances of pair_w1.800_l0.500} \
+    {olax::tables::capacitance pair_w1.800_l0.500 cgg 2.0}
+caps_corner ""
+expect_error caps_missing {caps.tcl is missing} {olax::tables::capacitance pair_w1.900_l0.500 cgg 2.0}
+caps_corner [string range $caps_text 0 80]
+expect_error caps_truncated {capacitance file .*caps.tcl is garbled} {olax::tables::capacitance pair_w1.900_l0.500 cgg 2.0}
+caps_corner [string map {4e-15 4e-l5} $caps_text]
+expect_error caps_garbled {capacitance file .*caps.tcl is garbled: cgg of pair_w1.900_l0.500} \
+    {olax::tables::capacitance pair_w1.900_l0.500 cgg 2.0}
+
+# printed operating points with a value missing or not finite
+set devices {pair_w1.900_l0.500 m.x1.msky130_fd_pr__nfet_g5v0d10v5}
+set twice $design
+dict set twice sweep caps {1.0 2.0}
+set printed {}
+foreach bias {1.0 2.0} {
+    lappend printed "bias $bias"
+    foreach parameter {cgg capbd cgd} {
+        lappend printed "@m.x1.msky130_fd_pr__nfet_g5v0d10v5\[$parameter\] = 1.5e-15"
+    }
+}
+write_file [file join $scratch caps caps.txt] [join [lrange $printed 0 end-1] \n]
+expect_error caps_print_missing {has no cgd of pair_w1.900_l0.500 .* at 2.0 V} \
+    {olax::sweep::pack_caps $twice tt_27 [file join $scratch caps] $devices}
+write_file [file join $scratch caps caps.txt] [join [lreplace $printed end end "@m.x1.msky130_fd_pr__nfet_g5v0d10v5\[cgd\] = nan"] \n]
+expect_error caps_print_nan {cgd of pair_w1.900_l0.500 .* at 2.0 V is 'nan', not a finite number} \
+    {olax::sweep::pack_caps $twice tt_27 [file join $scratch caps] $devices}
+
 # raw files of a sweep: none, short and a wrong point count
 set header "Title: test\nNo. Variables: 2\nNo. Points: 4\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\ti(vs1)\tcurrent\nBinary:\n"
 write_file [file join $scratch raw whole.raw] "$header[binary format d8 {0 1 1 2 2 3 3 4}]" wb
@@ -213,9 +260,9 @@ expect_error raw_short {is short} {olax::sweep::read_raw [file join $scratch raw
 expect_error raw_no_data {has no binary section} {olax::sweep::read_raw [file join $scratch raw nobinary.raw]}
 set tiny $design
 dict set tiny sweep points 3
-expect_error raw_point_count {4 points, the dict asks for 9} {
+expect_error raw_point_count {4 points in sweep.raw, the dict asks for 9} {
     file copy -force [file join $scratch raw whole.raw] [file join $scratch raw sweep.raw]
-    olax::sweep::pack $tiny tt_27 [file join $scratch raw] {}
+    olax::sweep::pack $tiny tt_27 [file join $scratch raw] {sweep.raw {}}
 }
 
 # a deck that ngspice cannot read

@@ -17,7 +17,18 @@ olax::engine::configure $design
 
 proc device {role w l} {
     global design
-    format "%s w=%s l=%s %s" [dict get $design grid $role model] $w $l [olax::sweep::geometry $design $role $w]
+    set section [expr {$role in $olax::input::sense_roles ? "sense_grid" : "grid"}]
+    format "%s w=%s l=%s %s" [dict get $design $section $role model] $w $l \
+        [olax::sweep::geometry $design $role $w $section]
+}
+
+# Bias of a table: its own for the bit cell, pd or pu for a sense role
+proc context {table} {
+    global design
+    if {$table ni $olax::input::sense_roles} {
+        return $table
+    }
+    expr {[olax::input::polarity [dict get $design sense_grid $table model]] eq "n" ? "pd" : "pu"}
 }
 
 proc size_of {device} {
@@ -68,7 +79,7 @@ proc table_points {corner points} {
     foreach point $points {
         lassign $point label table role w l a b
         incr index
-        switch -- $table {
+        switch -- [context $table] {
             pd {
                 lappend body "Vg$index g$index 0 $a" "Vd$index d$index 0 $b" "Vs$index d$index n$index 0" \
                     "X$index n$index g$index 0 0 [device $role $w $l]"
@@ -124,6 +135,43 @@ table_points tt_27 [list \
 table_points sf_150 [list \
     [list current_axoff  axoff  ax $w4 $l4 3.3   0.0   1e-3] \
     [list current_axb    axb    ax $w4 $l4 3.3   3.3   1e-3]]
+
+# ----------------------------------------------------------------------------
+# Sense amplifier tables and capacitance at tt_27
+# ----------------------------------------------------------------------------
+# The pair and latch take their committed sizes.
+source [file join $root tool lib sense.tcl]
+
+proc pair_capacitance {corner w l bias} {
+    global design
+    set model [dict get $design sense_grid pair model]
+    set body [list "Vg g 0 $bias" "Vd d 0 $bias" "X1 d g 0 0 [device pair $w $l]"]
+    set control [list op "set numdgt=10" "let pair_cgg = @m.x1.m$model\[cgg\]" "print pair_cgg"]
+    set simulated [simulate caps_$corner $corner $body $control]
+    need $simulated pair_cgg caps_$corner
+    olax::tables::open_corner $::sweeps $corner
+    list [olax::tables::capacitance [olax::tables::key pair $w $l] cgg $bias] [dict get $simulated pair_cgg]
+}
+
+if {[catch {
+    set sense_sizes [olax::sense::read_sizes [file join $root design olax_senseamp.sizes.tcl]]
+    lassign [dict get $sense_sizes pair] w_pair l_pair
+    lassign [dict get $sense_sizes latch] w_latch l_latch
+    table_points tt_27 [list \
+        [list current_pair  pair  pair  $w_pair  $l_pair  1.65 1.0 1e-3] \
+        [list current_latch latch latch $w_latch $l_latch 2.0  0.5 1e-3]]
+} message]} {
+    harness::record second_sim sense_tables 0 "failed: $message"
+}
+if {[catch {pair_capacitance tt_27 $w_pair $l_pair 1.6} result]} {
+    harness::record second_sim cgg_pair 0 "failed: $result"
+} else {
+    lassign $result predicted measured
+    set error [expr {abs($predicted - $measured) / abs($measured)}]
+    harness::record second_sim cgg_pair [expr {$error <= 1e-3}] \
+        [format "W %s um at 1.6 V: caps.tcl %.6e F, operating point %.6e F, %.2g relative (1e-3 allowed)" \
+            $w_pair $predicted $measured $error]
+}
 
 # ----------------------------------------------------------------------------
 # Half-cell transfer curves at tt_27

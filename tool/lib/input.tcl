@@ -5,13 +5,15 @@
 namespace eval olax::input {
     # Device rules of the thick-oxide devices (um)
     variable rules {
-        sky130_fd_pr__nfet_g5v0d10v5 {wmin 0.42 lmin 0.50}
-        sky130_fd_pr__pfet_g5v0d10v5 {wmin 0.42 lmin 0.50}
+        sky130_fd_pr__nfet_g5v0d10v5 {polarity n  wmin 0.42  lmin 0.50}
+        sky130_fd_pr__pfet_g5v0d10v5 {polarity p  wmin 0.42  lmin 0.50}
     }
     variable grid_nm 5
     variable roles   {pd pu ax}
     variable targets {hold_snm read_snm write_trip retention_voltage leakage
                       sense_offset_sigma sense_resolve}
+    variable sense_roles {pair latch tail iso out_n out_p}
+    variable pair_step   0.04
 }
 
 proc olax::input::slurp {path what {empty_ok 0}} {
@@ -173,8 +175,8 @@ proc olax::input::read_dict {path} {
 # Checks the dict against the limits file and the device rules, and
 # returns the dict with each target's limit and guard band added.
 proc olax::input::check {design limits} {
-    variable rules
     variable roles
+    variable sense_roles
     variable targets
 
     # kit and models
@@ -234,39 +236,9 @@ proc olax::input::check {design limits} {
             [expr {[dict exists $row corners] ? [dict get $row corners] : [dict keys $corners]}]
     }
 
-    # device grid
-    foreach role $roles {
-        set entry [require $design [list grid $role] "the dict"]
-        set model [require $entry model "grid $role"]
-        if {![dict exists $rules $model]} {
-            error "design dict: grid $role uses $model, which has no device rules here"
-        }
-        foreach key {w l} minimum [list [dict get $rules $model wmin] [dict get $rules $model lmin]] {
-            set values [require $entry $key "grid $role"]
-            if {![llength $values]} {
-                error "design dict: grid $role $key is empty"
-            }
-            set last 0
-            foreach value $values {
-                number $value "grid $role $key" 1
-                if {![on_grid $value]} {
-                    error "design dict: grid $role $key $value um is off the 5 nm grid"
-                }
-                if {$value < $minimum - 1e-9} {
-                    error "design dict: grid $role $key $value um is under the device rule of $minimum um"
-                }
-                if {$value <= $last} {
-                    error "design dict: grid $role $key must rise strictly ($value after $last)"
-                }
-                set last $value
-            }
-        }
-        foreach terminal {drain source} {
-            lassign [require $entry $terminal "grid $role"] length share
-            number $length "grid $role $terminal length" 1
-            number $share "grid $role $terminal share" 1
-        }
-    }
+    # device grids
+    check_roles $design grid $roles
+    check_roles $design sense_grid $sense_roles
     foreach role {pu ax} {
         if {[dict get $design grid $role l] ne [dict get $design grid pd l]} {
             error "design dict: grid $role lengths differ from grid pd, and the cell shares one length"
@@ -279,6 +251,21 @@ proc olax::input::check {design limits} {
         error "design dict: sweep points give a step over 25 mV"
     }
     number [require $design {sweep gmin} "the dict"] "sweep gmin" 1
+    set biases [require $design {sweep caps} "the dict"]
+    if {![llength $biases]} {
+        error "design dict: sweep caps is empty"
+    }
+    set last ""
+    foreach bias $biases {
+        number $bias "sweep caps"
+        if {!($bias >= 0 && $bias <= $vdd)} {
+            error "design dict: sweep caps $bias V is outside 0 to vdd $vdd V"
+        }
+        if {$last ne "" && $bias <= $last} {
+            error "design dict: sweep caps must rise strictly ($bias after $last)"
+        }
+        set last $bias
+    }
     foreach key {inputs abscissa node_steps write_steps} minimum {10 50 10 4} {
         count [require $design [list engine $key] "the dict"] "engine $key" $minimum
     }
@@ -286,6 +273,72 @@ proc olax::input::check {design limits} {
         number [require $design [list engine $key] "the dict"] "engine $key" 1
     }
     return $design
+}
+
+# W and L lists, device rules and diffusions of each role of a grid
+proc olax::input::check_roles {design section roles} {
+    variable rules
+    require $design $section "the dict"
+    foreach role $roles {
+        set entry [require $design [list $section $role] "the dict"]
+        set model [require $entry model "$section $role"]
+        if {![dict exists $rules $model]} {
+            error "design dict: $section $role uses $model, which has no device rules here"
+        }
+        foreach key {w l} minimum [list [dict get $rules $model wmin] [dict get $rules $model lmin]] {
+            set values [require $entry $key "$section $role"]
+            if {![llength $values]} {
+                error "design dict: $section $role $key is empty"
+            }
+            set last 0
+            foreach value $values {
+                number $value "$section $role $key" 1
+                if {![on_grid $value]} {
+                    error "design dict: $section $role $key $value um is off the 5 nm grid"
+                }
+                if {$value < $minimum - 1e-9} {
+                    error "design dict: $section $role $key $value um is under the device rule of $minimum um"
+                }
+                if {$value <= $last} {
+                    error "design dict: $section $role $key must rise strictly ($value after $last)"
+                }
+                set last $value
+            }
+        }
+        foreach terminal {drain source} {
+            set diffusion [require $entry $terminal "$section $role"]
+            if {[llength $diffusion] != 2} {
+                error "design dict: $section $role $terminal = '$diffusion' is not a length and a share"
+            }
+            lassign $diffusion length share
+            number $length "$section $role $terminal length" 1
+            number $share "$section $role $terminal share" 1
+        }
+    }
+    if {$section eq "sense_grid"} {
+        check_pair_steps [dict get $design sense_grid pair w]
+    }
+}
+
+# One width step of the input pair must move its offset by more than the
+# mismatch row allows, so each step is at least pair_step of the larger width.
+proc olax::input::check_pair_steps {widths} {
+    variable pair_step
+    foreach low [lrange $widths 0 end-1] high [lrange $widths 1 end] {
+        if {$high - $low < $pair_step * $high - 1e-9} {
+            error [format "design dict: sense_grid pair w steps from %s to %s um, under %g %% of %s um" \
+                $low $high [expr {100 * $pair_step}] $high]
+        }
+    }
+}
+
+# n or p, from the device rules
+proc olax::input::polarity {model} {
+    variable rules
+    if {![dict exists $rules $model]} {
+        error "no device rules for $model"
+    }
+    dict get $rules $model polarity
 }
 
 proc olax::input::model_library {design} {

@@ -6,14 +6,24 @@
 # NMOS coordinates: for a pull-up a is VSG and b is VSD, and the value is
 # -ID, so ID_P = -ID_N with VGS_P = V1 - VDD and VDS_P = V2 - VDD.
 #
-#   table   device        a             b             value
-#   pd      Q1            gate          drain         current into the drain
-#   pu      Q2            VDD - gate    VDD - drain   current out of the drain
-#   pu2on   Q3, VDD2 on   VDD - gate    VDD - drain   current out of the drain
-#   pu2off  Q3, VDD2 off  gate          drain         current out of the drain
-#   axon    Q4, Q5 on     bitline       storage node  current into the node
-#   axoff   Q4, Q5 off    bitline       storage node  current into the node
-#   axb     Q4, Q5 off    bitline       storage node  current out of the body
+#   table   device             a             b             value
+#   pd      Q1                 gate          drain         current into the drain
+#   pu      Q2                 VDD - gate    VDD - drain   current out of the drain
+#   pu2on   Q3, VDD2 on        VDD - gate    VDD - drain   current out of the drain
+#   pu2off  Q3, VDD2 off       gate          drain         current out of the drain
+#   axon    Q4, Q5 on          bitline       storage node  current into the node
+#   axoff   Q4, Q5 off         bitline       storage node  current into the node
+#   axb     Q4, Q5 off         bitline       storage node  current out of the body
+#   ROLE    sense NMOS         gate          drain         current into the drain
+#   ROLE    sense PMOS         VDD - gate    VDD - drain   current out of the drain
+#
+# A sense table is named after its sense_grid role (pair, latch, tail, iso,
+# out_n, out_p) and takes the bias of pd or pu by the model's polarity.
+# The sense devices form a second circuit (sense.sp) that the same ngspice
+# run sources after the bit cell's sweep. After each DC sweep, Va and Vb are
+# set to every bias of `sweep caps` for one operating point, and cgg, capbd
+# and cgd (F) of every sense device and every axoff device go to caps.tcl
+# under the table key.
 
 namespace eval olax::sweep {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -31,10 +41,10 @@ proc olax::sweep::key {table w l} {
     format "%s_w%.3f_l%.3f" $table $w $l
 }
 
-proc olax::sweep::geometry {design role w} {
+proc olax::sweep::geometry {design role w {section grid}} {
     set parts {}
     foreach terminal {drain source} prefix {d s} {
-        lassign [dict get $design grid $role $terminal] length share
+        lassign [dict get $design $section $role $terminal] length share
         lappend parts [format "a%s=%.6g p%s=%.6g" $prefix [expr {$w * $length * $share}] \
             $prefix [expr {2.0 * ($w + $length) * $share}]]
     }
@@ -45,14 +55,26 @@ proc olax::sweep::geometry {design role w} {
 # Deck
 # ----------------------------------------------------------------------------
 
-proc olax::sweep::deck {design corner} {
+# Swept device sets in deck order: {table section role context}
+proc olax::sweep::device_sets {design} {
     variable tables
-    set vdd    [dict get $design vdd]
-    set points [dict get $design sweep points]
-    set step   [expr {$vdd / ($points - 1)}]
-    set info   [dict get $design corners $corner]
+    set sets {}
+    dict for {table entry} $tables {
+        lappend sets [list $table grid [dict get $entry role] $table]
+    }
+    foreach role $olax::input::sense_roles {
+        set model [dict get $design sense_grid $role model]
+        set context [expr {[olax::input::polarity $model] eq "n" ? "pd" : "pu"}]
+        lappend sets [list $role sense_grid $role $context]
+    }
+    return $sets
+}
 
-    set lines [list "olax sweep $corner" \
+# Title, models and terminal voltages of one circuit
+proc olax::sweep::prelude {design corner title} {
+    set vdd  [dict get $design vdd]
+    set info [dict get $design corners $corner]
+    list $title \
         ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
         ".temp [dict get $info temp]" \
         ".option gmin=[dict get $design sweep gmin]" \
@@ -63,21 +85,46 @@ proc olax::sweep::deck {design corner} {
         "Va    a    0  0" \
         "Vb    b    0  0" \
         "Eag   ag   0  vdd a 1" \
-        "Ebd   bd   0  vdd b 1"]
+        "Ebd   bd   0  vdd b 1"
+}
 
-    set saved {}
-    set map {}
+# Control lines that print cgg, capbd and cgd of each device at every bias
+proc olax::sweep::caps_lines {design devices} {
+    set lines [list "foreach bias [dict get $design sweep caps]" \
+        "alter Va dc = \$bias" "alter Vb dc = \$bias" "op" "echo bias \$bias >> caps.txt"]
+    dict for {key instance} $devices {
+        lappend lines "print [join [lmap parameter {cgg capbd cgd} {string cat @ $instance \[ $parameter \]}] { }] >> caps.txt"
+    }
+    lappend lines "end"
+}
+
+# Returns the text of sweep.sp and sense.sp, the vectors of each raw file
+# and the capacitance devices. The sense devices stay out of the bit cell's
+# circuit, because a larger matrix changes the solver's iterations. In one
+# shared circuit, bit cell table points moved by up to 0.1 % and two
+# predicted hold SNMs by 0.1 mV.
+proc olax::sweep::deck {design corner} {
+    set vdd    [dict get $design vdd]
+    set points [dict get $design sweep points]
+    set step   [expr {$vdd / ($points - 1)}]
+    set circuits [dict create \
+        grid       [prelude $design $corner "olax sweep $corner"] \
+        sense_grid [prelude $design $corner "olax sweep $corner sense amplifier"]]
+    set saved   {grid {} sense_grid {}}
+    set map     {grid {} sense_grid {}}
+    set devices {grid {} sense_grid {}}
+
     set index 0
-    dict for {table entry} $tables {
-        set role  [dict get $entry role]
-        set model [dict get $design grid $role model]
-        lappend lines "" "* $table"
-        foreach l [dict get $design grid $role l] {
-            foreach w [dict get $design grid $role w] {
+    foreach group [device_sets $design] {
+        lassign $group table section role context
+        set model [dict get $design $section $role model]
+        set lines [list "" "* $table"]
+        foreach l [dict get $design $section $role l] {
+            foreach w [dict get $design $section $role w] {
                 incr index
-                set size "w=$w l=$l [geometry $design $role $w]"
+                set size "w=$w l=$l [geometry $design $role $w $section]"
                 set node n$index
-                switch -- $table {
+                switch -- $context {
                     pd {
                         lappend lines "Vs$index b $node 0" "X$index $node a 0 0 $model $size"
                     }
@@ -88,25 +135,44 @@ proc olax::sweep::deck {design corner} {
                         lappend lines "Vs$index b $node 0" "X$index $node a 0 vdd $model $size"
                     }
                     axon - axoff {
-                        set gate [expr {$table eq "axon" ? "wl" : "0"}]
+                        set gate [expr {$context eq "axon" ? "wl" : "0"}]
                         lappend lines "Vs$index b $node 0" "X$index $node $gate a body$index $model $size" \
                             "Vbody$index body$index 0 0"
                     }
                 }
                 # i(Vs) flows into the device terminal
-                lappend saved "vs$index#branch"
-                dict set map [key $table $w $l] [list i(vs$index) [expr {$table eq "pd" ? 1 : -1}] $w $l]
+                dict lappend saved $section "vs$index#branch"
+                set key [key $table $w $l]
+                dict set map $section $key [list i(vs$index) [expr {$context eq "pd" ? 1 : -1}] $w $l]
                 if {$table eq "axoff"} {
-                    lappend saved "vbody$index#branch"
-                    dict set map [key axb $w $l] [list i(vbody$index) 1 $w $l]
+                    dict lappend saved $section "vbody$index#branch"
+                    dict set map $section [key axb $w $l] [list i(vbody$index) 1 $w $l]
+                }
+                if {$table eq "axoff" || $section eq "sense_grid"} {
+                    dict set devices $section $key [string tolower "m.x$index.m$model"]
                 }
             }
         }
+        dict set circuits $section [concat [dict get $circuits $section] $lines]
     }
+
+    # sweep, then capacitances at operating points
     set sweep [format "%.9g" $step]
-    lappend lines "" ".control" "set num_threads=1" "save [join $saved { }]" \
-        "dc Vb 0 $vdd $sweep Va 0 $vdd $sweep" "set filetype=binary" "write sweep.raw" "quit" ".endc" ".end"
-    return [list [join $lines \n] $map]
+    set control [list "" ".control" "set num_threads=1" "set filetype=binary" "set numdgt=10"]
+    foreach section {grid sense_grid} raw {sweep.raw sense.raw} {
+        if {$section eq "sense_grid"} {
+            lappend control "source sense.sp"
+        }
+        lappend control "save [join [dict get $saved $section] { }]" \
+            "dc Vb 0 $vdd $sweep Va 0 $vdd $sweep" "write $raw" \
+            {*}[caps_lines $design [dict get $devices $section]]
+    }
+    lappend control "quit" ".endc"
+    set deck  [concat [dict get $circuits grid] $control [list ".end"]]
+    set sense [concat [dict get $circuits sense_grid] [list ".end"]]
+    return [list "[join $deck \n]\n" "[join $sense \n]\n" \
+        [list sweep.raw [dict get $map grid] sense.raw [dict get $map sense_grid]] \
+        [dict merge [dict get $devices grid] [dict get $devices sense_grid]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -149,11 +215,16 @@ proc olax::sweep::run {design corner folder} {
     }
     file delete -force $folder
     file mkdir $folder
-    lassign [deck $design $corner] text map
+    lassign [deck $design $corner] text sense parts devices
     write_text [file join $folder sweep.sp] $text
+    write_text [file join $folder sense.sp] $sense
     ngspice $folder sweep.sp "sweep $corner"
-    pack $design $corner $folder $map
-    file delete [file join $folder sweep.raw]
+    pack $design $corner $folder $parts
+    foreach raw [dict keys $parts] {
+        file delete [file join $folder $raw]
+    }
+    pack_caps $design $corner $folder $devices
+    file delete [file join $folder caps.txt]
 }
 
 proc olax::sweep::read_raw {path} {
@@ -188,12 +259,27 @@ proc olax::sweep::read_raw {path} {
     return [list $names $rows $body]
 }
 
-proc olax::sweep::pack {design corner folder map} {
+# parts holds each raw file with its map of tables to vectors
+proc olax::sweep::pack {design corner folder parts} {
     set points [dict get $design sweep points]
     set vdd    [dict get $design vdd]
-    lassign [read_raw [file join $folder sweep.raw]] names rows body
+    set index {}
+    dict for {raw map} $parts {
+        set index [dict merge $index [pack_raw $design $corner [file join $folder $raw] $map]]
+    }
+    set meta [list corner $corner process [dict get $design corners $corner process] \
+        temp [dict get $design corners $corner temp] vdd $vdd points $points tables $index]
+    write_text [file join $folder tables.tcl] "$meta\n"
+}
+
+# Writes the tables of one raw file and returns their index entries
+proc olax::sweep::pack_raw {design corner path map} {
+    set points [dict get $design sweep points]
+    set vdd    [dict get $design vdd]
+    set folder [file dirname $path]
+    lassign [read_raw $path] names rows body
     if {$rows != $points * $points} {
-        error "sweep $corner: $rows points, the dict asks for [expr {$points * $points}]"
+        error "sweep $corner: $rows points in [file tail $path], the dict asks for [expr {$points * $points}]"
     }
     set count [llength $names]
     binary scan $body d* values
@@ -245,13 +331,92 @@ proc olax::sweep::pack {design corner folder map} {
         dict set index $name [list file $file w $w l $l \
             min [tcl::mathfunc::min {*}$table] max [tcl::mathfunc::max {*}$table]]
     }
-    set meta [list corner $corner process [dict get $design corners $corner process] \
-        temp [dict get $design corners $corner temp] vdd $vdd points $points tables $index]
-    write_text [file join $folder tables.tcl] "$meta\n"
+    return $index
 }
 
 proc olax::sweep::write_binary {path data} {
     set channel [open $path wb]
     puts -nonewline $channel $data
     close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Capacitances
+# ----------------------------------------------------------------------------
+
+# Reads the printed operating-point capacitances and writes caps.tcl. A
+# value that is missing, repeated or not finite fails the sweep, because a
+# zero load would pass unnoticed into the sense amplifier's resolve time.
+proc olax::sweep::pack_caps {design corner folder devices} {
+    set path [file join $folder caps.txt]
+    if {![file exists $path]} {
+        error "sweep $corner: no capacitance file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Each circuit prints its own pass over the biases.
+    set biases [dict get $design sweep caps]
+    set printed {}
+    set current ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^bias\s+(\S+)$} $line -> value]} {
+            set current ""
+            if {[string is double -strict $value]} {
+                for {set position 0} {$position < [llength $biases]} {incr position} {
+                    if {abs($value - [lindex $biases $position]) < 1e-9} {
+                        set current $position
+                    }
+                }
+            }
+            if {$current eq ""} {
+                error "sweep $corner: $path line $number: bias $value is not one of $biases"
+            }
+            continue
+        }
+        if {![regexp {^@(\S+)\[(\w+)\]\s*=\s*(\S+)$} $line -> instance parameter value] || $current eq ""} {
+            error "sweep $corner: $path line $number: cannot read '$line'"
+        }
+        if {[dict exists $printed $instance $parameter $current]} {
+            error "sweep $corner: $path line $number: $instance $parameter printed twice at [lindex $biases $current] V"
+        }
+        dict set printed $instance $parameter $current $value
+    }
+
+    set packed {}
+    dict for {key instance} $devices {
+        foreach parameter {cgg capbd cgd} {
+            set values {}
+            for {set position 0} {$position < [llength $biases]} {incr position} {
+                set bias [lindex $biases $position]
+                if {![dict exists $printed $instance $parameter $position]} {
+                    error "sweep $corner: $path has no $parameter of $key ($instance) at $bias V"
+                }
+                set value [dict get $printed $instance $parameter $position]
+                if {![finite $value]} {
+                    error "sweep $corner: $parameter of $key ($instance) at $bias V is '$value', not a finite number"
+                }
+                lappend values $value
+            }
+            dict set packed $key $parameter $values
+        }
+    }
+
+    set lines [list "corner $corner" "bias {$biases}" "devices \{"]
+    dict for {key entry} $packed {
+        lappend lines "    $key {$entry}"
+    }
+    lappend lines "\}"
+    write_text [file join $folder caps.tcl] "[join $lines \n]\n"
+}
+
+proc olax::sweep::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
 }

@@ -9,6 +9,7 @@ namespace eval olax::tables {
     variable folder ""
     variable meta   {}
     variable step   0
+    variable caps   {}
     variable data
     variable rows
     array set data {}
@@ -20,6 +21,7 @@ proc olax::tables::open_corner {sweeps name} {
     variable folder
     variable meta
     variable step
+    variable caps
     variable data
     variable rows
     if {$name eq $corner} {
@@ -27,6 +29,7 @@ proc olax::tables::open_corner {sweeps name} {
     }
     array unset data
     array unset rows
+    set caps {}
     set corner ""
     set folder [file join $sweeps $name]
     set path [file join $folder tables.tcl]
@@ -138,4 +141,107 @@ proc olax::tables::along {row b} {
 
 proc olax::tables::value {name a b} {
     along [row $name $a] $b
+}
+
+# ----------------------------------------------------------------------------
+# Capacitances
+# ----------------------------------------------------------------------------
+
+# caps.tcl of the open corner, read on first use and checked whole
+proc olax::tables::caps {} {
+    variable caps
+    variable corner
+    variable folder
+    if {[dict size $caps]} {
+        return $caps
+    }
+    if {$corner eq ""} {
+        error "no corner is open"
+    }
+    set path [file join $folder caps.tcl]
+    if {![file exists $path]} {
+        error "corner $corner has no capacitances: $path is missing (run olax sweep -corner $corner)"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}] || ![dict exists $text corner] || ![dict exists $text bias] ||
+        ![dict exists $text devices] || [catch {dict size [dict get $text devices]} count] || !$count} {
+        error "capacitance file $path is garbled: not a dict of corner, bias and devices"
+    }
+    if {[dict get $text corner] ne $corner} {
+        error "capacitance file $path belongs to corner [dict get $text corner], not $corner"
+    }
+    set biases [dict get $text bias]
+    if {[catch {llength $biases} size] || !$size || ![finite_rising $biases]} {
+        error "capacitance file $path is garbled: bias '$biases' is not a rising list of numbers"
+    }
+    dict for {key entry} [dict get $text devices] {
+        foreach parameter {cgg capbd cgd} {
+            if {[catch {dict exists $entry $parameter} found] || !$found} {
+                error "capacitance file $path is garbled: $key has no $parameter"
+            }
+        }
+        dict for {parameter values} $entry {
+            if {[catch {llength $values} size] || $size != [llength $biases] || ![all_finite $values]} {
+                error "capacitance file $path is garbled: $parameter of $key is not [llength $biases] finite numbers"
+            }
+        }
+    }
+    set caps $text
+}
+
+proc olax::tables::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
+proc olax::tables::all_finite {values} {
+    foreach value $values {
+        if {![finite $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc olax::tables::finite_rising {values} {
+    set last ""
+    foreach value $values {
+        if {![finite $value] || ($last ne "" && $value <= $last)} {
+            return 0
+        }
+        set last $value
+    }
+    return 1
+}
+
+# Capacitance in F of a swept device (table key) at a bias in V, linear
+# between the biases of the sweep
+proc olax::tables::capacitance {key parameter bias} {
+    variable corner
+    set caps [caps]
+    if {![dict exists $caps devices $key]} {
+        error "corner $corner has no capacitances of $key"
+    }
+    if {![dict exists $caps devices $key $parameter]} {
+        error "corner $corner has no capacitance $parameter of $key (cgg, capbd, cgd)"
+    }
+    set biases [dict get $caps bias]
+    set values [dict get $caps devices $key $parameter]
+    if {![finite $bias] || $bias < [lindex $biases 0] - 1e-9 || $bias > [lindex $biases end] + 1e-9} {
+        error "capacitance of $key at $bias V is outside the biases [lindex $biases 0] to [lindex $biases end] V of corner $corner"
+    }
+    set last [expr {[llength $biases] - 1}]
+    if {$last == 0} {
+        return [lindex $values 0]
+    }
+    set index 0
+    while {$index < $last - 1 && $bias > [lindex $biases [expr {$index + 1}]]} {
+        incr index
+    }
+    set low [lindex $biases $index]
+    set high [lindex $biases [expr {$index + 1}]]
+    set fraction [expr {min(max(($bias - $low) / ($high - $low), 0.0), 1.0)}]
+    set first [lindex $values $index]
+    expr {$first + $fraction * ([lindex $values [expr {$index + 1}]] - $first)}
 }

@@ -86,6 +86,8 @@ The guard bands of the margins and the write trip stay at the 60 mV that the pre
 
 The grid gives the W and L values of each device type: pd for Q1, pu for Q2 and Q3, and ax for Q4 and Q5. Every value must lie on the 5 nm grid and obey W ≥ 0.42 µm and L ≥ 0.50 µm. The five devices share one length from 0.50 to 1.20 µm. The pull-down widths run from 0.42 to 1.50 µm, the pull-up widths from 0.42 to 4.00 µm, and the access widths are 0.42 and 0.50 µm.
 
+The sense grid gives the W and L values of the six devices of the sense amplifier (pair, latch, tail, iso, out_n and out_p) under the same rules, and every role must be present. Each step between neighbouring pair widths must be at least 4 % of the larger width. The capacitance biases (`sweep caps`) must be numbers that rise strictly and lie between 0 and VDD.
+
 ### 4.2 Sweeps
 
 `olax sweep` writes one ngspice deck per corner into build/sweep/CORNER and runs it there with one thread. Every grid device of every table sits in that deck, and one nested DC sweep moves its two terminal voltages from 0 to VDD in 133 points (25 mV). gmin is 1e-17 S, because at -40 °C the default 1 pS carries more current than an off pull-up. Each terminal carries the diffusion area and perimeter of the layout: a contacted end reaches 0.29 µm past the gate, and a device owns half of a storage-node diffusion that it shares. In the extracted cell of the timed CI run of commit 35ac9d0 every terminal followed this rule but the VDD2 end of Q3, which Magic extracted 0.44 µm long. That junction sits at zero bias in hold.
@@ -101,8 +103,22 @@ The tables are given in the following table. A pull-up is stored in NMOS coordin
 | axon | Q4, Q5 | G = VDD, B = 0 | bitline | storage node | current into the node |
 | axoff | Q4, Q5 | G = 0, B = 0 | bitline | storage node | current into the node |
 | axb | Q4, Q5 | G = 0, B = 0 | bitline | storage node | current out of the body |
+| pair, tail, out_n | sense NMOS | S = B = 0 | gate | drain | current into the drain |
+| latch, iso, out_p | sense PMOS | S = B = VDD | VDD - gate | VDD - drain | current out of the drain |
 
-Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 133 points, with an index of sizes and bounds in tables.tcl. A corner holds 265 tables. The sweep fails when ngspice prints an error, when the raw file is missing or short, when its point count differs from the dict or its sweep order from the one the tables assume, and when a table is short. The engine opens one corner at a time, reads only the tables that a prediction needs, and refuses a lookup outside the swept range.
+A sense table is named after its role in the sense grid and takes the bias of pd or pu by the polarity of its model. The sense devices form a second circuit, sense.sp, which the same ngspice run sources after the bit cell's sweep. In one shared circuit the solver's iterations changed, and bit cell table points moved by up to 0.1 % and two predicted hold SNMs by 0.1 mV. With two circuits, all 3825 bit cell tables of the 15 corners came out identical byte for byte to a sweep without the sense devices.
+
+After each DC sweep, both swept terminals are set to every bias of `sweep caps` for one operating point, and cgg, capbd and cgd of every sense device and every axoff device are printed. The sweep fails when a value is missing, printed twice or not finite. The values are written in farads to caps.tcl, a Tcl dict with the keys given in the following table.
+
+| Key | Value |
+|---|---|
+| corner | the corner name |
+| bias | the biases of `sweep caps` (V) |
+| devices | for each table key (pair_w1.900_l0.500, axoff_w0.500_l1.000), a dict of cgg, capbd and cgd, each a list with one value per bias |
+
+`olax::tables::capacitance KEY PARAM BIAS` returns a value of the open corner, interpolated linearly between biases. It fails on a missing or garbled caps.tcl, an unknown key or parameter and a bias outside the listed range.
+
+Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 133 points, with an index of sizes and bounds in tables.tcl. A corner holds 291 tables, 36 of them for the sense amplifier. The sweep fails when ngspice prints an error, when the raw file is missing or short, when its point count differs from the dict or its sweep order from the one the tables assume, and when a table is short. The engine opens one corner at a time, reads only the tables that a prediction needs, and refuses a lookup outside the swept range.
 
 ### 4.3 Engine
 
@@ -217,8 +233,8 @@ Q1 is already at the 0.42 µm width rule, so shrink_pulldown weakens the pull-do
 | sizes | tests/sizes_test.tcl | netlist sizes against the sizes file |
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
-| dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a corner list that differs from the specification, a wrong kit (nokit), and a missing, empty, truncated or garbled dict or limits file |
-| engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and both searches on set values, tables and raw files that are missing, short or garbled, and a deck that ngspice refuses |
+| dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), and a missing, empty, truncated or garbled dict or limits file |
+| engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and both searches on set values, tables and raw files that are missing, short or garbled, capacitances between biases, outside them and in a caps.tcl that is missing, truncated or garbled, printed capacitances that are missing or not finite, and a deck that ngspice refuses |
 | size_bench | tests/size_bench_test.tcl | the three worst corners with unequal values in both orders and with ties, benches at and 0.1 mV under the read and write targets, CR stepping up and PR stepping down on stand-in benches, a bench that always misses running out of grid ratios, the deck and netlist, and a bench that fails or prints a missing, garbled or repeated figure, which must stop `olax size` |
 | compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
@@ -230,6 +246,8 @@ The second simulations run after the sweeps and take the committed sizes. They a
 | current_pd, _pu, _pu2off, _axon | tt_27 | one table current on the grid | operating point of the same device | 0.1 % |
 | current_pd_between | tt_27 | a current between grid points | operating point | 2 % |
 | current_axoff, current_axb | sf_150 | off and body currents of an access device | operating point | 0.1 % |
+| current_pair, current_latch | tt_27 | one sense table current on the grid, at the committed sense amplifier sizes | operating point | 0.1 % |
+| cgg_pair | tt_27 | cgg of the committed pair at 1.6 V from caps.tcl | operating point | 0.1 % |
 | curve_read, curve_write | tt_27 | half-cell transfer curve in read mode and in write mode with BL at 1 V | DC sweep of the same half cell | 5 mV at 45° |
 | leakage_sf_150 | sf_150 | hold leakage | operating point of the cell from a nodeset | 5 % |
 | write_trip_tt_27 | tt_27 | write trip | DC sweep of BL in 5 mV steps from the old state | 10 mV |

@@ -24,6 +24,8 @@ The parts add up to 952 s (15.9 minutes).
 
 Each sweep deck holds 245 devices, whose 265 currents are swept over 133 × 133 points in one ngspice run. That run takes about 36 s on an idle core, and packing its 36 MB raw file into tables takes about 5 s more. The tables of all corners fill 525 MB under build/sweep. The sweep decks keep ngspice's default mode, because the hsa compatibility mode that `signoff` uses for its benches doubled the run time of a deck (65 s against 36 s, one deck timed both ways on one core, on commit 35ac9d0).
 
+The sense amplifier's 36 devices are swept in a second circuit of the same ngspice run, and both circuits then give operating-point capacitances at nine biases. One corner's `olax sweep` (tt_27, one core) took 48.9 s and 52.8 s in two runs, against 37.4 s and 42.0 s for the sweep of commit 82b5120 timed alternately with it. The sense circuit's DC sweep takes 2.9 s of the difference, and most of the rest goes to loading the kit's model library a second time.
+
 `olax size` holds one corner's tables at a time and keeps every prediction it makes, so the chosen cell's final table repeats none of them. Its six short benches (read and write at three corners each) took 34.9 s of the part, 4.9 to 6.6 s a run, when timed on their own on commit adb0eb7, and one of them sets the peak memory. Each of the 16 runs of the second simulations takes about 5 s.
 
 The sections of the `signoff run`, as it printed them, are listed next. It rounds to whole seconds.
