@@ -72,12 +72,12 @@ The findings are given in the following table.
      - medium
      - A one-step mismatch of the sense pair on the 5 nm grid moves the offset by only 1.4 to 3.4 mV, so sense_pair_mismatch can never trip the ±15 mV row.
      - The grid steps of the input pair are at least 4 % of its width, size-sense prints the one-step offset, and a fault that cannot trip is listed as a miss.
-     - The sense_pair_mismatch fault run (todo:fault-sense_pair_mismatch).
+     - tests/dict_test.tcl refuses a pair width step under 4 % and passes one of exactly 4 %. olax size-sense writes the predicted one-step offset into design/olax_senseamp.sizes.tcl, and tests/sense_test.tcl compares it with the offset bench run on the schematic with XPAIRL and with XPAIRR one grid step wider (within a factor of 2, with the sign). The sense_pair_mismatch fault run waits for the layout (todo:fault-sense_pair_mismatch).
    * - R12
      - low
      - The sense amplifier was drawn before it was sized, so CI drew old sizes.
      - size-sense runs before layout, and its sizes file is reproduced exactly in CI.
-     - The reproduction test of both sizes files (todo:size-sense).
+     - make test runs sense-check, which reruns olax size-sense from the fresh sweeps and fails unless design/olax_senseamp.sizes.tcl is reproduced byte for byte, and size-sense comes before layout in make test and in make.
    * - C1
      - medium
      - The column model marks a write with VDD2 on as illegal, but the required order restores VDD2 before the wordlines fall, so a correct write reads back X. The forbidden order, with VDD2 dropped before the wordlines rise, passes.

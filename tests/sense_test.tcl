@@ -220,7 +220,7 @@ set predicted [figures_from $sweeps tt_27]
 set amp [file join $root cells olax_senseamp.spice]
 set column [file join $root cells olax_bitcell.spice]
 
-if {[catch {run_sense_bench resolve sense_resolve [list $amp $column] sense_resolve.time_ns} simulated]} {
+if {[catch {run_sense_bench resolve sense_resolve [list $amp $column] time_ns} simulated]} {
     harness::record sense resolve_tt_27 0 "bench failed: $simulated"
 } else {
     set model [expr {[dict get $predicted resolve] * 1e9}]
@@ -233,7 +233,7 @@ set step [dict get $predicted step_offset]
 set wider [olax::size::size_text [dict get $predicted step_width]]
 foreach {side sign} {L 1 R -1} {
     set variant [sense_variant pair_${side}_wider [list "(XPAIR$side\[^\n\]* w=)\[0-9.\]+" "\\1$wider"]]
-    if {[catch {run_sense_bench step_$side sense_offset [list $variant] sense_offset.offset_mv} simulated]} {
+    if {[catch {run_sense_bench step_$side sense_offset [list $variant] offset_mv} simulated]} {
         harness::record sense step_offset_$side 0 "bench failed: $simulated"
         continue
     }

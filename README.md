@@ -12,9 +12,10 @@ The commands are given in the following table. Make runs as many corner sweeps a
 |---|---|
 | `make sweep` | one ngspice run per corner writes the I-V tables under build/sweep |
 | `make size` | `olax size` picks L, CR and PR and rewrites design/olax_bitcell.sizes.tcl |
+| `make size-sense` | `olax size-sense` sizes the sense amplifier and rewrites design/olax_senseamp.sizes.tcl |
 | `make` | sweeps, sizing, layout from the sizes file, `signoff run signoff/olax.toml`, then `olax compare` |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
-| `make test` | unit tests, the bench tests on the schematic, sweeps, the sizes reproduction check, the second simulations, layout, layout tests, the whole sign-off, the prediction report reproduction check, then prints signoff/pending |
+| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files, the sense sizing tests, the second simulations, layout, layout tests, the whole sign-off, the prediction report reproduction check, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -53,11 +54,33 @@ The operating modes are given in the following table. Logic high is VDD.
 | Read | VDD | 0 | VDD | precharged, then floating |
 | Write | VDD | VDD | 0 V, driven | data and its complement |
 
-## 3. Specification
+## 3. Sense amplifier
+
+olax_senseamp is the latch-type voltage sense amplifier at the foot of a column, the improved latch of the dissertation (section 4.3, Fig. 15) without its precharge. While SAE is low, the PMOS isolation devices connect the latch nodes SL and SLB to BL and BLB, and the tail switch is off. When SAE rises, the tail switch enables the cross-coupled pair and the isolation devices open, so the latch resolves the difference it holds without discharging the bitlines. Output inverters buffer the latch nodes, and Q follows BL. The ports are given in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| BL, BLB | inout | bitlines, precharged to VDD before sensing |
+| SAE | input | sense enable, active high |
+| Q, QB | output | data and its complement, Q high when BL is above BLB |
+| VDD | supply | 3.3 V, n-well bias of every PFET |
+| VSS | supply | ground and p-substrate |
+
+The sizes are chosen by `olax size-sense` and written to design/olax_senseamp.sizes.tcl, and cells/olax_senseamp.spice is written by hand to the same sizes. They are given in the following table.
+
+| Device | Instances | Function | W (µm) | L (µm) |
+|---|---|---|---|---|
+| PAIR | XPAIRL, XPAIRR | cross-coupled NMOS input pair | 2.40 | 0.50 |
+| LATCH | XLATCHL, XLATCHR | cross-coupled PMOS pull-ups | 0.60 | 0.50 |
+| TAIL | XTAIL | NMOS tail switch on SAE | 2.00 | 0.50 |
+| ISO | XISOL, XISOR | PMOS isolation, gate on SAE | 0.80 | 0.50 |
+| OUTN, OUTP | XOUTNL, XOUTPL, XOUTNR, XOUTPR | output inverters | 0.42, 0.84 | 0.50 |
+
+## 4. Specification
 
 The specification is signoff/olax.limits.toml, an exact copy of the locked file. Its rows hold at the 15 corners (tt, ff, ss, sf and fs at -40, 27 and 150 °C) on the extracted netlist. `signoff run` judges them, and signoff/olax.toml lists the cells, benches, committed views and planted faults.
 
-## 4. Sizing
+## 5. Sizing
 
 The sizing tool `olax` (tool/olax, Tcl 8.6 with tcllib) predicts the cell from device curves. It reads design/olax.dict and the limits file, writes neither, and is run from the project's root. Its verbs are given in the following table.
 
@@ -65,10 +88,11 @@ The sizing tool `olax` (tool/olax, Tcl 8.6 with tcllib) predicts the cell from d
 |---|---|
 | `olax sweep -corner NAME` | writes and runs the sweep deck of one corner, and packs its tables |
 | `olax size` | picks L, CR and PR, checks them on the read and write benches, writes the sizes file and build/size/predicted.tsv, and prints the figures per corner |
+| `olax size-sense` | sizes the sense amplifier from the same sweeps, writes design/olax_senseamp.sizes.tcl (`-sizes`) and build/size/sense.tsv, and prints the figures per corner; the bitline load takes the access size of the bit cell's sizes file (`-cell`) |
 | `olax predict` | prints the predicted figures of a sizes file (`-sizes`) at the corners given (`-corners`) |
 | `olax compare` | sets the predictions (`-predicted`, build/size/predicted.tsv) beside the figures of a sign-off run (`-report`, build/signoff/olax/report.json), checks the prediction proof, the guard bands and the pending row proof:prediction (`-pending`, signoff/pending), and writes the report (`-out`, runs/prediction.md) |
 
-### 4.1 Input
+### 5.1 Input
 
 design/olax.dict is a Tcl dict. It names the kit and its model library, lists the 15 corners, which must equal those of the specification, and holds the targets, the device grid and the point counts. Each target is its specification row's limit plus a guard band, and the tool stops when a target is looser than the limit. The targets are given in the following table.
 
@@ -88,7 +112,7 @@ The grid gives the W and L values of each device type: pd for Q1, pu for Q2 and 
 
 The sense grid gives the W and L values of the six devices of the sense amplifier (pair, latch, tail, iso, out_n and out_p) under the same rules, and every role must be present. Each step between neighbouring pair widths must be at least 4 % of the larger width. The capacitance biases (`sweep caps`) must be numbers that rise strictly and lie between 0 and VDD.
 
-### 4.2 Sweeps
+### 5.2 Sweeps
 
 `olax sweep` writes one ngspice deck per corner into build/sweep/CORNER and runs it there with one thread. Every grid device of every table sits in that deck, and one nested DC sweep moves its two terminal voltages from 0 to VDD in 133 points (25 mV). gmin is 1e-17 S, because at -40 °C the default 1 pS carries more current than an off pull-up. Each terminal carries the diffusion area and perimeter of the layout: a contacted end reaches 0.29 µm past the gate, and a device owns half of a storage-node diffusion that it shares. In the extracted cell of the timed CI run of commit 35ac9d0 every terminal followed this rule but the VDD2 end of Q3, which Magic extracted 0.44 µm long. That junction sits at zero bias in hold.
 
@@ -120,7 +144,7 @@ After each DC sweep, both swept terminals are set to every bias of `sweep caps` 
 
 Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 133 points, with an index of sizes and bounds in tables.tcl. A corner holds 291 tables, 36 of them for the sense amplifier. The sweep fails when ngspice prints an error, when the raw file is missing or short, when its point count differs from the dict or its sweep order from the one the tables assume, and when a table is short. The engine opens one corner at a time, reads only the tables that a prediction needs, and refuses a lookup outside the swept range.
 
-### 4.3 Engine
+### 5.3 Engine
 
 A half cell is the sum of the currents that its five devices drive into the output node. For each input V1 the output V2 is found by 30 steps of bisection on that sum, which falls as V2 rises, and currents between table points are interpolated bilinearly. Each curve takes 133 inputs from 0 to the supply. Inputs up to 10 % beyond either rail keep the output at that rail, so that the outer crossings at the stable points fall inside the sampled range.
 
@@ -136,7 +160,7 @@ The figures are predicted as given in the following table.
 | retention voltage | hold with VDD = VDD2 = BL = BLB | lowest supply at which both lobes exceed 10 mV, bisected to 10 mV |
 | hold leakage | hold, QL at 0 | current into VSS through both pull-downs and the bodies of the four access devices |
 
-### 4.4 Search
+### 5.4 Search
 
 `olax size` keeps Q3 at the size of Q2 and Q5 at that of Q4. It takes the grid lengths from the shortest up. A length is skipped when the cell with every width at its least misses the leakage target at the five 150 °C corners. The cell ratio is then the smallest ratio, over every pair of pull-down and access widths, whose worst read SNM over the 15 corners meets its target, with the pull-ups at their least. The pull-up ratio is the largest ratio whose worst write trip meets its target, found by bisection over the pull-up widths, and it steps down while the leakage or the retention voltage misses. Hold SNM, and read SNM with the chosen pull-ups, are checked last. A length for which any step fails gives way to the next.
 
@@ -154,13 +178,21 @@ Before the sizes are written, the read bench runs at the three corners with the 
 
 `make test` reruns `olax size` from fresh sweeps into build/size and fails unless the sizes file it writes equals the committed one byte for byte.
 
-### 4.5 Comparison
+### 5.5 Comparison
 
 `olax compare` reads the sign-off report for the worst figure and status of the hold SNM, read SNM, write trip, retention voltage and leakage rows, and spec/values.csv beside it for their values per corner on the extracted netlist. It stops when a row was not measured, when a corner is missing, duplicated or garbled in either file, when a value comes from another netlist, and when the worst value per corner differs from the report's figure by more than 1e-6 of it, because the two files then come from different runs. The leakage is compared at the corners of its row, the other figures at all 15.
 
 A prediction is within when it lies no more than 60 mV from the simulated value, and the proof is met when the hold SNM, the read SNM and the write trip are each within at 12 or more corners. The tool fails when the guard band of a target is smaller than the largest error of its figure over its corners, and when signoff/pending disagrees with the proof (an unmet proof without the row proof:prediction, or a met proof with it). An unmet proof that is listed does not fail the run. The report is written only when every check holds, and it holds no date, path or host name, so `make test` writes it again into build/compare and fails when it differs from the committed runs/prediction.md.
 
-## 5. Benches
+### 5.6 Sense amplifier sizing
+
+`olax size-sense` works on the tables of the same sweeps. All six devices are 0.50 µm long. The trip point of the enabled latch is found by nested bisection: the latch node voltage at which a pull-up carries the current of a pair device, and the tail voltage at which the tail switch carries both pair currents. The pair's body effect is left out, which the tail voltage of 0.05 to 0.13 V keeps small.
+
+The offset sigma is a Pelgrom estimate. The kit's models shift the threshold of each thick-oxide device by sw_mm_vth0 over the square root of W·L (8.2 mV·µm for the NMOS and 12 mV·µm for the PMOS), which `olax size-sense` reads from the kit's mismatch file. The threshold difference of the pair is √2 times that of one device, and the latch pull-ups add theirs weighted by gm_p/gm_n at the trip point. The resolve time is the regeneration time constant, the latch node capacitance over the net transconductance gm_n + gm_p - gds_n - gds_p, times ln(0.9 VDD / 100 mV), plus the common-mode fall from VDD to the trip point. Until the isolation devices open on the SAE edge, that fall also discharges the bitline, eight rows of bit cell wire (1.59 fF a cell, from the extracted cell) and two access junctions a row. The node capacitance sums the gate capacitance of the far pair and pull-up devices and of the output inverter, the drain junctions of the pair, pull-up and isolation devices, twice the gate-drain capacitance of the pair and pull-up, and 1 fF of wire, each from the operating points of the sweep at the trip point's bias. The one-step offset is the difference in pair current when XPAIRL is one grid step wider, divided by gm_n at the trip point.
+
+The search takes pair widths from the smallest up. For each, the pull-ups take the first grid width of at least a quarter of the pair, the tail switch the smallest width that holds the tail node under 0.15 V at every corner, and the isolation devices the smallest width whose on-conductance charges the latch node within 0.1 ns. The pair is the first whose worst offset sigma over the 15 corners meets the 13 mV target, and the tool stops when the worst resolve time then misses its 1.5 ns target. `make test` reruns `olax size-sense` from fresh sweeps and fails unless the sizes file equals the committed one byte for byte.
+
+## 6. Benches
 
 The benches are ngspice decks in benches/. Each prints its figures as `name = value`, and `signoff run` runs them on the extracted cell at every corner of the rows that read them. They are given in the following table.
 
@@ -171,6 +203,8 @@ The benches are ngspice decks in benches/. Each prints its figures as `name = va
 | write | write.trip_v | one cell per side, both wordlines raised, VDD2 driven to 0 V, then the bitline of the stored 1 lowered in 5 mV steps, the lower trip of the two sides |
 | retention | retention.drv_v | VDD = VDD2 = BL = BLB bisected to 10 mV for the lowest supply at which both hold lobes exceed 10 mV |
 | leakage | leakage.current_na | hold mode, current from VDD, VDD2, BL and BLB, the larger of the two stored states |
+| sense_offset | sense_offset.offset_mv | input difference V(BL) - V(BLB) at which Q flips, bisected over ±100 mV in 12 steps, one transient per trial |
+| sense_resolve | sense_resolve.time_ns | SAE at 50 % to an output difference of 0.9 VDD at 100 mV input, each bitline loaded by eight bit cells in hold, the slower of the two polarities |
 
 The hold bench traces both half-cells in the 45° rotated frame. A behavioural source drives one storage node so that QL - QR follows the swept abscissa, and the other node settles on its inverter, so both curves share each abscissa. The gap between the curves, divided by √2, is the side of a square. benches/lobes.inc searches its largest value between consecutive crossings, and the smaller of the two lobes is the SNM. With fewer than three crossings the pair is monostable and the SNM is minus the largest gap of the wrong sign inside the supply square. A run whose sweep is incomplete or whose lobes have the wrong orientation prints an error and no figure. The read bench uses the same arithmetic. Curve A comes from the right half of one instance and curve B from the left half of another, so under mismatch the butterfly is still made of independent devices.
 
@@ -194,7 +228,9 @@ signoff samples read_snm_mc at tt_m40 only, while the specification asks for 40 
 
 `olax compare` sets the predictions beside these figures in runs/prediction.md. Every hold SNM, read SNM and write trip lay within 60 mV of its prediction at all 15 corners, the largest errors being 1.4 mV, 1.9 mV and 7.7 mV.
 
-## 6. Layout
+The sense offset bench holds the higher bitline at VDD and the lower one a drop below it, both from ideal sources. Each trial is one transient of one SAE edge from its own operating point, in which the latch nodes have settled to the bitlines, and the decision is read 3 ns after SAE crosses 50 %. The two ends of the range are tried first and must give opposite decisions. The bisection then leaves an interval of 0.049 mV, and the figure is its middle, positive when BL must exceed BLB before Q goes high. A run fails when an output is high before SAE, when Q and QB are less than 0.8 VDD apart at the read, or when the flip lies outside the range. A run of the sign-off is one mismatch sample, so every trial of a run sees the same devices. The resolve bench senses with two amplifiers at once, one with BL and one with BLB 100 mV low. Each bitline floats from an initial condition with eight bit cells in hold on it, so under the sign-off the load is the extracted cell's own bitline wire and access junctions. The run fails unless each side ends 0.9 VDD apart in its own direction.
+
+## 7. Layout
 
 layout/olax_bitcell.tcl is a Magic script, run without a GUI on the kit's rc file by `make layout`. It takes every W and L from the sizes file and writes build/layout/olax_bitcell.gds and build/lef/olax_bitcell.lef. The LEF is committed as lef/olax_bitcell.lef, and the sign-off compares it with the rebuilt one, so a change to the sizes or the script must be followed by copying the new LEF.
 
@@ -224,13 +260,14 @@ Three planted faults guard the cell. They are patches in tests/faults/ that the 
 
 Q1 is already at the 0.42 µm width rule, so shrink_pulldown weakens the pull-downs by length. The kit's models stop at 20.2 µm for that width. In the fault run that caught it, the extracted read SNM was 0.270 V at sf_m40, the only corner under the 0.30 V row, and 0.42 V or more at every other corner. The layout script places the p-tap as far out as the longer of the two n rows beside it, so a long pull-down stays within the latch-up distance of a tap. At the design's own sizes both rows end at the same place and the drawn cell is unchanged.
 
-## 7. Tests
+## 8. Tests
 
 | Suite | File | What it checks |
 |---|---|---|
 | snm | tests/snm_test.tcl | the hold bench, and the transfer sweeps and resampling of the retention bench, on behavioural inverter pairs with hand-known SNM |
-| bench | tests/bench_test.tcl | the write bench, the read current and the leakage bench started from the wrong state, which must fail; a read turned into a write, which must fail; pull-downs 20 µm long, which must still give both read figures; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail |
-| sizes | tests/sizes_test.tcl | netlist sizes against the sizes file |
+| bench | tests/bench_test.tcl | the sense offset with XPAIRL and with XPAIRR one grid step wider, which must have opposite signs; a pair three times wider on either side, an early read and a resolve bench without SAE or tail, which must fail; the slower resolve side picked with either output made weaker; the write bench, the read current and the leakage bench started from the wrong state, which must fail; a read turned into a write, which must fail; pull-downs 20 µm long, which must still give both read figures; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail |
+| sizes | tests/sizes_test.tcl | netlist sizes of both cells against their sizes files, a device one step wider or longer, a missing instance, a garbled width and an ideal source in the amplifier, which must be reported |
+| sense | tests/sense_test.tcl | the Pelgrom arithmetic against a hand calculation, the kit coefficient missing or garbled, a wrong kit (nokit), sense settings missing or garbled, the worst corner with unequal values in both orders, sweeps missing, truncated or garbled, the offset sigma target just past and just inside the chosen pair, the predicted resolve time against the resolve bench at tt_27 and the predicted one-step offset against the offset bench with either pair device one step wider (each within a factor of 2) |
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
 | dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), and a missing, empty, truncated or garbled dict or limits file |
