@@ -203,7 +203,7 @@ expect_error missing_corner {corner ss_m40 has no sweep} {olax::tables::open_cor
 
 # capacitances of a corner: linear between biases, then broken files
 set caps_text [join [list "corner ff_27" "bias {1.0 2.0 3.0}" "devices \{" \
-    "    pair_w1.900_l0.500 {cgg {1e-15 2e-15 4e-15} capbd {3e-16 2e-16 1e-16} cgd {1e-17 1e-17 1e-17}}" "\}"] \n]
+    "    pair_w1.900_l0.500 {cgg {1e-15 2e-15 4e-15} cdd {3e-16 2e-16 1e-16} cgd {1e-17 1e-17 1e-17}}" "\}"] \n]
 proc caps_corner {text} {
     global scratch index_text
     set olax::tables::corner ""
@@ -231,13 +231,13 @@ expect_error caps_garbled {capacitance file .*caps.tcl is garbled: cgg of pair_w
     {olax::tables::capacitance pair_w1.900_l0.500 cgg 2.0}
 
 # printed operating points with a value missing or not finite
-set devices {pair_w1.900_l0.500 m.x1.msky130_fd_pr__nfet_g5v0d10v5}
+set devices {pair_w1.900_l0.500 {m.x1.msky130_fd_pr__nfet_g5v0d10v5 1 1}}
 set twice $design
 dict set twice sweep caps {1.0 2.0}
 set printed {}
 foreach bias {1.0 2.0} {
     lappend printed "bias $bias"
-    foreach parameter {cgg capbd cgd} {
+    foreach parameter {cgg cdd cgd} {
         lappend printed "@m.x1.msky130_fd_pr__nfet_g5v0d10v5\[$parameter\] = 1.5e-15"
     }
 }

@@ -145,8 +145,9 @@ source [file join $root tool lib sense.tcl]
 proc pair_capacitance {corner w l bias} {
     global design
     set model [dict get $design sense_grid pair model]
-    set body [list "Vg g 0 $bias" "Vd d 0 $bias" "X1 d g 0 0 [device pair $w $l]"]
-    set control [list op "set numdgt=10" "let pair_cgg = @m.x1.m$model\[cgg\]" "print pair_cgg"]
+    set body [list "Vg g 0 dc $bias ac 1" "Vd d 0 $bias" "Vsense g gate 0" "X1 d gate 0 0 [device pair $w $l]"]
+    set control [list "ac lin 1 1e6 1e6" "set numdgt=10" \
+        "let pair_cgg = abs(imag(vsense#branch)) / (2 * pi * 1e6)" "print pair_cgg"]
     set simulated [simulate caps_$corner $corner $body $control]
     need $simulated pair_cgg caps_$corner
     olax::tables::open_corner $::sweeps $corner
@@ -169,7 +170,7 @@ if {[catch {pair_capacitance tt_27 $w_pair $l_pair 1.6} result]} {
     lassign $result predicted measured
     set error [expr {abs($predicted - $measured) / abs($measured)}]
     harness::record second_sim cgg_pair [expr {$error <= 1e-3}] \
-        [format "W %s um at 1.6 V: caps.tcl %.6e F, operating point %.6e F, %.2g relative (1e-3 allowed)" \
+        [format "W %s um at 1.6 V: caps.tcl %.6e F, 1 MHz small signal %.6e F, %.2g relative (1e-3 allowed)" \
             $w_pair $predicted $measured $error]
 }
 

@@ -244,4 +244,114 @@ foreach {side sign} {L 1 R -1} {
             $side $wider $model $simulated $ratio]
 }
 
+# ----------------------------------------------------------------------------
+# Second simulations of the trip point, gm, tau and bitline at tt_27
+# ----------------------------------------------------------------------------
+# With SAE high and SL tied to SLB the enabled latch sits at its trip
+# point, because by symmetry the tie carries no current there.
+# The amplifier with the sweep's diffusion geometry on every device and
+# the dict's wire on each latch node, as the prediction assumes
+proc amplifier_as_predicted {} {
+    global root scratch design
+    set roles {XPAIR pair XLATCH latch XTAIL tail XISO iso XOUTN out_n XOUTP out_p}
+    set lines {}
+    foreach line [split [olax::input::slurp [file join $root cells olax_senseamp.spice] "sense amplifier netlist"] \n] {
+        if {[regexp {^(XPAIR|XLATCH|XTAIL|XISO|XOUTN|XOUTP)\S*\s.*\mw=(\S+)} $line -> prefix w]} {
+            append line " [olax::sweep::geometry $design [dict get $roles $prefix] $w sense_grid]"
+        }
+        if {[string match ".ends*" $line]} {
+            set wire [dict get $design sense node_wire]
+            lappend lines "Cwl SL VSS ${wire}f" "Cwr SLB VSS ${wire}f"
+        }
+        lappend lines $line
+    }
+    set path [file join $scratch olax_senseamp_as_predicted.spice]
+    olax::sweep::write_text $path "[join $lines \n]\n"
+    return $path
+}
+set amp_as_predicted [amplifier_as_predicted]
+set cell_as_predicted [file join $scratch olax_bitcell_as_predicted.spice]
+olax::sweep::write_text $cell_as_predicted [olax::size::cell_netlist $design $bitcell]
+
+proc simulate {name body control} {
+    global scratch design amp_as_predicted cell_as_predicted
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set info [dict get $design corners tt_27]
+    set deck [list "sense test $name" \
+        ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
+        ".temp [dict get $info temp]" \
+        ".include \"$amp_as_predicted\"" \
+        ".include \"$cell_as_predicted\"" \
+        {*}$body ".control" {*}$control ".endc" ".end"]
+    olax::sweep::write_text [file join $folder deck.sp] "[join $deck \n]\n"
+    set log [olax::sweep::ngspice $folder deck.sp "sense test $name"]
+    set values {}
+    foreach {line key value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)\s*$} $log] {
+        dict set values [string tolower $key] $value
+    }
+    return $values
+}
+
+proc second {name predicted simulated low high unit scale} {
+    if {![string is double -strict $simulated]} {
+        harness::record sense $name 0 "second simulation printed no number: '$simulated'"
+        return
+    }
+    set ratio [expr {$predicted / $simulated}]
+    harness::record sense $name [within $ratio $low $high] \
+        [format "predicted %.4g %s, simulated %.4g %s, ratio %.3f" \
+            [expr {$predicted * $scale}] $unit [expr {$simulated * $scale}] $unit $ratio]
+}
+
+set vdd [dict get $design vdd]
+set pair_device "m.xsa.xpairl.msky130_fd_pr__nfet_g5v0d10v5"
+set latch_device "m.xsa.xlatchl.msky130_fd_pr__pfet_g5v0d10v5"
+if {[catch {simulate trip [list "Vvdd vdd 0 $vdd" "Vsae sae 0 $vdd" "Vbl bl 0 $vdd" "Vblb blb 0 $vdd" \
+        "xsa bl blb sae q qb vdd 0 olax_senseamp" "Vtie xsa.sl xsa.slb 0"] \
+        [list "set num_threads=1" "op" "print v(xsa.sl) v(xsa.tail)" \
+            "print @$pair_device\[gm\] @$latch_device\[gm\]"]} values]} {
+    harness::record sense trip_op 0 "second simulation failed: $values"
+} else {
+    set printed $values
+    foreach {case key predicted_key low high unit scale} [list \
+        trip_v    v(xsa.sl)                  vm    0.99 1.01 V  1 \
+        tail_v    v(xsa.tail)                vtail 0.90 1.10 V  1 \
+        gm_n      @$pair_device\[gm\]       gm_n  0.95 1.05 uS 1e6 \
+        gm_p      @$latch_device\[gm\]      gm_p  0.95 1.05 uS 1e6] {
+        set value [expr {[dict exists $printed $key] ? [dict get $printed $key] : "missing"}]
+        second $case [dict get $predicted $predicted_key] $value $low $high $unit $scale
+    }
+}
+
+# Regeneration from 10 mV to 100 mV around the trip point takes tau ln 10.
+# The tie opens at t = 0 with 1 mV between the nodes.
+set trip_vm [dict get $predicted vm]
+if {[catch {simulate tau [list "Vvdd vdd 0 $vdd" "Vsae sae 0 $vdd" \
+        "xsa bl blb sae q qb vdd 0 olax_senseamp" \
+        "Cbl bl 0 1p" "Cblb blb 0 1p" \
+        ".ic v(xsa.sl)=[expr {$trip_vm + 0.0005}] v(xsa.slb)=[expr {$trip_vm - 0.0005}] v(bl)=$vdd v(blb)=$vdd"] \
+        [list "set num_threads=1" "tran 0.1p 0.4n uic" "let split = v(xsa.sl) - v(xsa.slb)" \
+            "meas tran ten when split=0.01 rise=1" "meas tran hundred when split=0.1 rise=1" \
+            "let tau_s = (hundred - ten) / ln(10)" "print tau_s"]} values]} {
+    harness::record sense tau 0 "second simulation failed: $values"
+} else {
+    set value [expr {[dict exists $values tau_s] ? [dict get $values tau_s] : "missing"}]
+    second tau [dict get $predicted tau] $value 0.67 1.5 ps 1e12
+}
+
+# Eight bit cells in hold on one bitline, with the sweep's diffusion
+# geometry and no wire, capacitance from a 1 MHz small signal. The
+# prediction drops the extracted wire of the dict to match.
+set cells [lmap row {1 2 3 4 5 6 7 8} {string cat "xc$row bl blb 0 0 vdd vdd 0 olax_bitcell"}]
+set nodesets [lmap row {1 2 3 4 5 6 7 8} {string cat ".nodeset v(xc$row.ql)=$vdd v(xc$row.qr)=0"}]
+if {[catch {simulate bitline [list "Vvdd vdd 0 $vdd" "Vbl bl 0 dc $vdd ac 1" "Vblb blb 0 $vdd" {*}$cells {*}$nodesets] \
+        [list "set num_threads=1" "ac lin 1 1e6 1e6" "let c_f = abs(imag(i(vbl))) / (2 * pi * 1e6)" "print c_f"]} values]} {
+    harness::record sense bitline 0 "second simulation failed: $values"
+} else {
+    set value [expr {[dict exists $values c_f] ? [dict get $values c_f] : "missing"}]
+    set junctions [expr {[dict get $predicted bitline] - 8 * [dict get $design sense bitline_wire] * 1e-15}]
+    second bitline_junctions $junctions $value 0.8 1.25 fF 1e15
+}
+
 harness::finish sense

@@ -204,11 +204,11 @@ proc olax::sense::capacitance {role sizes param bias} {
     olax::tables::capacitance [table $role {*}[dict get $sizes $role]] $param $bias
 }
 
-# Bitline of the column: every row adds its wire and the drain junctions of
-# its two access devices
+# Bitline of the column: every row adds its wire and the drains of its two
+# access devices, off and at the precharge level
 proc olax::sense::bitline {cell} {
     set vdd [dict get $olax::tables::meta vdd]
-    set access [olax::tables::capacitance [olax::tables::key axoff {*}$cell] capbd $vdd]
+    set access [olax::tables::capacitance [format "axbl_w%.3f_l%.3f" {*}$cell] cdd $vdd]
     expr {[setting rows] * ([setting bitline_wire] * 1e-15 + 2.0 * $access)}
 }
 
@@ -235,15 +235,23 @@ proc olax::sense::figures {design sizes cell} {
     }
 
     # latch node: gates of the other half and of the output inverter, the
-    # drains on the node, the pair and latch gate-drain capacitance twice
-    # because the far node swings the other way, and the wire
+    # drains on the node, the pair and latch gate-drain capacitance once
+    # more because the far node swings the other way, and the wire. The
+    # isolation device is off at the trip point, so its drain is taken at
+    # the lowest bias of the sweep, where its gate is under threshold too.
+    set low [lindex [dict get $design sweep caps] 0]
     set node [expr {[capacitance pair $sizes cgg $drive] + [capacitance latch $sizes cgg $rise] +
         [capacitance out_n $sizes cgg $vm] + [capacitance out_p $sizes cgg $rise] +
-        [capacitance pair $sizes capbd $drive] + [capacitance latch $sizes capbd $rise] +
-        [capacitance iso $sizes capbd $rise] +
+        [capacitance pair $sizes cdd $drive] + [capacitance latch $sizes cdd $rise] +
+        [capacitance iso $sizes cdd $low] +
         2.0 * ([capacitance pair $sizes cgd $drive] + [capacitance latch $sizes cgd $rise]) +
         [setting node_wire] * 1e-15}]
     set column [bitline $cell]
+
+    # Both nodes fall together at first, so the capacitance between them,
+    # counted twice in the node's figure, carries no current then.
+    set coupling [expr {2.0 * ([capacitance pair $sizes cgd $drive] + [capacitance latch $sizes cgd $rise])}]
+    set common_node [expr {$node - 2.0 * $coupling}]
 
     # regeneration from the input to the output swing
     set tau [expr {$node / $gain}]
@@ -256,11 +264,11 @@ proc olax::sense::figures {design sizes cell} {
     set off [expr {$edge * ($vdd - [threshold $iso {*}[dict get $sizes iso]]) / $vdd}]
     set start [expr {$vdd - $vtail}]
     set fall_current [expr {0.5 * ([current $pair $start $start] + [dict get $point current])}]
-    set loaded_fall [expr {$fall_current * max(0.0, $off - $on) / ($node + $column)}]
+    set loaded_fall [expr {$fall_current * max(0.0, $off - $on) / ($common_node + $column)}]
     if {$loaded_fall >= $rise} {
-        set common [expr {$on + $rise * ($node + $column) / $fall_current}]
+        set common [expr {$on + $rise * ($common_node + $column) / $fall_current}]
     } else {
-        set common [expr {max($on, $off) + ($rise - $loaded_fall) * $node / $fall_current}]
+        set common [expr {max($on, $off) + ($rise - $loaded_fall) * $common_node / $fall_current}]
     }
     set resolve [expr {$common + $regenerate - 0.5 * $edge}]
 

@@ -21,9 +21,9 @@
 # out_n, out_p) and takes the bias of pd or pu by the model's polarity.
 # The sense devices form a second circuit (sense.sp) that the same ngspice
 # run sources after the bit cell's sweep. After each DC sweep, Va and Vb are
-# set to every bias of `sweep caps` for one operating point, and cgg, capbd
-# and cgd (F) of every sense device and every axoff device go to caps.tcl
-# under the table key.
+# set to every bias of `sweep caps` and driven in turn by a small signal.
+# cgg, cdd and cgd (F) of every sense device, and cdd of the bitline end of
+# every access device (key axbl), go to caps.tcl under the table key.
 
 namespace eval olax::sweep {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -88,14 +88,42 @@ proc olax::sweep::prelude {design corner title} {
         "Ebd   bd   0  vdd b 1"
 }
 
-# Control lines that print cgg, capbd and cgd of each device at every bias
+# Control lines that print the small-signal capacitances of each device at
+# every bias. The gate and drain are driven in turn at 1 MHz, and each
+# capacitance is the imaginary part of a branch current over omega, so the
+# overlap and junction capacitances that the operating-point values leave
+# out are counted. cgg is the gate's total, cdd the drain's total and cgd
+# the gate current per drain voltage. Devices without a gate source (the
+# access device probes) give cdd only.
 proc olax::sweep::caps_lines {design devices} {
+    set omega 6.283185307179586e6
+    set gated [dict filter $devices script {key entry} {lindex $entry 2}]
     set lines [list "foreach bias [dict get $design sweep caps]" \
-        "alter Va dc = \$bias" "alter Vb dc = \$bias" "op" "echo bias \$bias >> caps.txt"]
-    dict for {key instance} $devices {
-        lappend lines "print [join [lmap parameter {cgg capbd cgd} {string cat @ $instance \[ $parameter \]}] { }] >> caps.txt"
+        "alter Va dc = \$bias" "alter Vb dc = \$bias" "echo bias \$bias >> caps.txt"]
+    if {[dict size $gated]} {
+        lappend lines "alter Va ac = 1" "ac lin 1 1e6 1e6"
+        dict for {key entry} $gated {
+            lassign $entry instance index
+            lappend lines "let c = abs(imag(vg$index#branch)) / $omega" \
+                "echo @$instance\[cgg\] = \$&c >> caps.txt"
+        }
+        lappend lines "alter Va ac = 0"
     }
-    lappend lines "end"
+    lappend lines "alter Vb ac = 1" "ac lin 1 1e6 1e6"
+    dict for {key entry} $devices {
+        lassign $entry instance index gate
+        lappend lines "let c = abs(imag(vs$index#branch)) / $omega" \
+            "echo @$instance\[cdd\] = \$&c >> caps.txt"
+        if {$gate} {
+            lappend lines "let c = abs(imag(vg$index#branch)) / $omega" \
+                "echo @$instance\[cgd\] = \$&c >> caps.txt"
+        }
+    }
+    lappend lines "alter Vb ac = 0" "end"
+}
+
+proc olax::sweep::cap_parameters {gate} {
+    expr {$gate ? {cgg cdd cgd} : {cdd}}
 }
 
 # Returns the text of sweep.sp and sense.sp, the vectors of each raw file
@@ -124,12 +152,23 @@ proc olax::sweep::deck {design corner} {
                 incr index
                 set size "w=$w l=$l [geometry $design $role $w $section]"
                 set node n$index
+                set gated [expr {$section eq "sense_grid"}]
                 switch -- $context {
                     pd {
-                        lappend lines "Vs$index b $node 0" "X$index $node a 0 0 $model $size"
+                        if {$gated} {
+                            lappend lines "Vs$index b $node 0" "Vg$index a g$index 0" \
+                                "X$index $node g$index 0 0 $model $size"
+                        } else {
+                            lappend lines "Vs$index b $node 0" "X$index $node a 0 0 $model $size"
+                        }
                     }
                     pu - pu2on {
-                        lappend lines "Vs$index bd $node 0" "X$index $node ag vdd vdd $model $size"
+                        if {$gated} {
+                            lappend lines "Vs$index bd $node 0" "Vg$index ag g$index 0" \
+                                "X$index $node g$index vdd vdd $model $size"
+                        } else {
+                            lappend lines "Vs$index bd $node 0" "X$index $node ag vdd vdd $model $size"
+                        }
                     }
                     pu2off {
                         lappend lines "Vs$index b $node 0" "X$index $node a 0 vdd $model $size"
@@ -148,13 +187,36 @@ proc olax::sweep::deck {design corner} {
                     dict lappend saved $section "vbody$index#branch"
                     dict set map $section [key axb $w $l] [list i(vbody$index) 1 $w $l]
                 }
-                if {$table eq "axoff" || $section eq "sense_grid"} {
-                    dict set devices $section $key [string tolower "m.x$index.m$model"]
+                if {$gated} {
+                    dict lappend saved $section "vg$index#branch"
+                }
+                if {$section eq "sense_grid"} {
+                    dict set devices $section $key [list [string tolower "m.x$index.m$model"] $index $gated]
                 }
             }
         }
         dict set circuits $section [concat [dict get $circuits $section] $lines]
     }
+
+    # The access devices' bitline end is their source in the ax tables, so
+    # each ax size is probed once more in the sense circuit, drawn the
+    # other way round and off, for the bitline capacitance of a column.
+    set lines [list "" "* axbl"]
+    set model [dict get $design grid ax model]
+    lassign [dict get $design grid ax source] bitline_length bitline_share
+    lassign [dict get $design grid ax drain] node_length node_share
+    foreach l [dict get $design grid ax l] {
+        foreach w [dict get $design grid ax w] {
+            incr index
+            set size [format "w=%s l=%s ad=%.6g pd=%.6g as=%.6g ps=%.6g" $w $l \
+                [expr {$w * $bitline_length * $bitline_share}] [expr {2.0 * ($w + $bitline_length) * $bitline_share}] \
+                [expr {$w * $node_length * $node_share}] [expr {2.0 * ($w + $node_length) * $node_share}]]
+            lappend lines "Vs$index b n$index 0" "X$index n$index 0 a 0 $model $size"
+            dict lappend saved sense_grid "vs$index#branch"
+            dict set devices sense_grid [key axbl $w $l] [list [string tolower "m.x$index.m$model"] $index 0]
+        }
+    }
+    dict set circuits sense_grid [concat [dict get $circuits sense_grid] $lines]
 
     # sweep, then capacitances at operating points
     set sweep [format "%.9g" $step]
@@ -164,8 +226,10 @@ proc olax::sweep::deck {design corner} {
             lappend control "source sense.sp"
         }
         lappend control "save [join [dict get $saved $section] { }]" \
-            "dc Vb 0 $vdd $sweep Va 0 $vdd $sweep" "write $raw" \
-            {*}[caps_lines $design [dict get $devices $section]]
+            "dc Vb 0 $vdd $sweep Va 0 $vdd $sweep" "write $raw"
+        if {[dict size [dict get $devices $section]]} {
+            lappend control {*}[caps_lines $design [dict get $devices $section]]
+        }
     }
     lappend control "quit" ".endc"
     set deck  [concat [dict get $circuits grid] $control [list ".end"]]
@@ -391,8 +455,9 @@ proc olax::sweep::pack_caps {design corner folder devices} {
     }
 
     set packed {}
-    dict for {key instance} $devices {
-        foreach parameter {cgg capbd cgd} {
+    dict for {key entry} $devices {
+        lassign $entry instance index gate
+        foreach parameter [cap_parameters $gate] {
             set values {}
             for {set position 0} {$position < [llength $biases]} {incr position} {
                 set bias [lindex $biases $position]

@@ -177,12 +177,13 @@ proc olax::tables::caps {} {
         error "capacitance file $path is garbled: bias '$biases' is not a rising list of numbers"
     }
     dict for {key entry} [dict get $text devices] {
-        foreach parameter {cgg capbd cgd} {
-            if {[catch {dict exists $entry $parameter} found] || !$found} {
-                error "capacitance file $path is garbled: $key has no $parameter"
-            }
+        if {[catch {dict exists $entry cdd} found] || !$found} {
+            error "capacitance file $path is garbled: $key has no cdd"
         }
         dict for {parameter values} $entry {
+            if {$parameter ni {cgg cdd cgd}} {
+                error "capacitance file $path is garbled: $key has an unknown capacitance $parameter"
+            }
             if {[catch {llength $values} size] || $size != [llength $biases] || ![all_finite $values]} {
                 error "capacitance file $path is garbled: $parameter of $key is not [llength $biases] finite numbers"
             }
@@ -224,7 +225,7 @@ proc olax::tables::capacitance {key parameter bias} {
         error "corner $corner has no capacitances of $key"
     }
     if {![dict exists $caps devices $key $parameter]} {
-        error "corner $corner has no capacitance $parameter of $key (cgg, capbd, cgd)"
+        error "corner $corner has no capacitance $parameter of $key"
     }
     set biases [dict get $caps bias]
     set values [dict get $caps devices $key $parameter]

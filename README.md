@@ -73,7 +73,7 @@ The sizes are chosen by `olax size-sense` and written to design/olax_senseamp.si
 | PAIR | XPAIRL, XPAIRR | cross-coupled NMOS input pair | 2.40 | 0.50 |
 | LATCH | XLATCHL, XLATCHR | cross-coupled PMOS pull-ups | 0.60 | 0.50 |
 | TAIL | XTAIL | NMOS tail switch on SAE | 2.00 | 0.50 |
-| ISO | XISOL, XISOR | PMOS isolation, gate on SAE | 0.80 | 0.50 |
+| ISO | XISOL, XISOR | PMOS isolation, gate on SAE | 1.20 | 0.50 |
 | OUTN, OUTP | XOUTNL, XOUTPL, XOUTNR, XOUTPR | output inverters | 0.42, 0.84 | 0.50 |
 
 ## 4. Specification
@@ -132,13 +132,13 @@ The tables are given in the following table. A pull-up is stored in NMOS coordin
 
 A sense table is named after its role in the sense grid and takes the bias of pd or pu by the polarity of its model. The sense devices form a second circuit, sense.sp, which the same ngspice run sources after the bit cell's sweep. In one shared circuit the solver's iterations changed, and bit cell table points moved by up to 0.1 % and two predicted hold SNMs by 0.1 mV. With two circuits, all 3825 bit cell tables of the 15 corners came out identical byte for byte to a sweep without the sense devices.
 
-After each DC sweep, both swept terminals are set to every bias of `sweep caps` for one operating point, and cgg, capbd and cgd of every sense device and every axoff device are printed. The sweep fails when a value is missing, printed twice or not finite. The values are written in farads to caps.tcl, a Tcl dict with the keys given in the following table.
+After each DC sweep, both swept terminals are set to every bias of `sweep caps`, and the gate and then the drain are driven by a 1 MHz small signal. Each capacitance is the imaginary part of a branch current over ω, so overlap and junction capacitance are counted (the operating-point values cgg and capbd of the kit's models leave the overlap out, which made the predicted regeneration time constant half the simulated one). For every sense device cgg (gate total), cdd (drain total) and cgd (gate current per drain voltage) are printed, each through a 0 V source in series with its gate or drain. Each access size is also probed in the sense circuit the other way round and off (key axbl), for the capacitance of its bitline end. The sweep fails when a value is missing, printed twice or not finite. The values are written in farads to caps.tcl, a Tcl dict with the keys given in the following table.
 
 | Key | Value |
 |---|---|
 | corner | the corner name |
 | bias | the biases of `sweep caps` (V) |
-| devices | for each table key (pair_w1.900_l0.500, axoff_w0.500_l1.000), a dict of cgg, capbd and cgd, each a list with one value per bias |
+| devices | for each table key (pair_w2.400_l0.500, axbl_w0.500_l1.000), a dict of cgg, cdd and cgd (cdd alone for axbl), each a list with one value per bias |
 
 `olax::tables::capacitance KEY PARAM BIAS` returns a value of the open corner, interpolated linearly between biases. It fails on a missing or garbled caps.tcl, an unknown key or parameter and a bias outside the listed range.
 
@@ -284,7 +284,7 @@ The second simulations run after the sweeps and take the committed sizes. They a
 | current_pd_between | tt_27 | a current between grid points | operating point | 2 % |
 | current_axoff, current_axb | sf_150 | off and body currents of an access device | operating point | 0.1 % |
 | current_pair, current_latch | tt_27 | one sense table current on the grid, at the committed sense amplifier sizes | operating point | 0.1 % |
-| cgg_pair | tt_27 | cgg of the committed pair at 1.6 V from caps.tcl | operating point | 0.1 % |
+| cgg_pair | tt_27 | cgg of the committed pair at 1.6 V from caps.tcl | 1 MHz small signal of the same device with its own gate source | 0.1 % |
 | curve_read, curve_write | tt_27 | half-cell transfer curve in read mode and in write mode with BL at 1 V | DC sweep of the same half cell | 5 mV at 45° |
 | leakage_sf_150 | sf_150 | hold leakage | operating point of the cell from a nodeset | 5 % |
 | write_trip_tt_27 | tt_27 | write trip | DC sweep of BL in 5 mV steps from the old state | 10 mV |
