@@ -238,7 +238,7 @@ proc olax::sense::figures {design sizes cell} {
     # drains on the node, the pair and latch gate-drain capacitance once
     # more because the far node swings the other way, and the wire. The
     # isolation device is off at the trip point, so its drain is taken at
-    # the lowest bias of the sweep, where its gate is under threshold too.
+    # the lowest bias of the sweep, where its gate is near its threshold.
     set low [lindex [dict get $design sweep caps] 0]
     set node [expr {[capacitance pair $sizes cgg $drive] + [capacitance latch $sizes cgg $rise] +
         [capacitance out_n $sizes cgg $vm] + [capacitance out_p $sizes cgg $rise] +

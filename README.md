@@ -76,6 +76,8 @@ The sizes are chosen by `olax size-sense` and written to design/olax_senseamp.si
 | ISO | XISOL, XISOR | PMOS isolation, gate on SAE | 1.20 | 0.50 |
 | OUTN, OUTP | XOUTNL, XOUTPL, XOUTNR, XOUTPR | output inverters | 0.42, 0.84 | 0.50 |
 
+The predicted and simulated offset sigma, one-step offset and resolve time are set side by side in runs/sense.md.
+
 ## 4. Specification
 
 The specification is signoff/olax.limits.toml, an exact copy of the locked file. Its rows hold at the 15 corners (tt, ff, ss, sf and fs at -40, 27 and 150 °C) on the extracted netlist. `signoff run` judges them, and signoff/olax.toml lists the cells, benches, committed views and planted faults.
@@ -188,7 +190,7 @@ A prediction is within when it lies no more than 60 mV from the simulated value,
 
 `olax size-sense` works on the tables of the same sweeps. All six devices are 0.50 µm long. The trip point of the enabled latch is found by nested bisection: the latch node voltage at which a pull-up carries the current of a pair device, and the tail voltage at which the tail switch carries both pair currents. The pair's body effect is left out, which the tail voltage of 0.05 to 0.13 V keeps small.
 
-The offset sigma is a Pelgrom estimate. The kit's models shift the threshold of each thick-oxide device by sw_mm_vth0 over the square root of W·L (8.2 mV·µm for the NMOS and 12 mV·µm for the PMOS), which `olax size-sense` reads from the kit's mismatch file. The threshold difference of the pair is √2 times that of one device, and the latch pull-ups add theirs weighted by gm_p/gm_n at the trip point. The resolve time is the regeneration time constant, the latch node capacitance over the net transconductance gm_n + gm_p - gds_n - gds_p, times ln(0.9 VDD / 100 mV), plus the common-mode fall from VDD to the trip point. Until the isolation devices open on the SAE edge, that fall also discharges the bitline, eight rows of bit cell wire (1.59 fF a cell, from the extracted cell) and two access junctions a row. The node capacitance sums the gate capacitance of the far pair and pull-up devices and of the output inverter, the drain junctions of the pair, pull-up and isolation devices, twice the gate-drain capacitance of the pair and pull-up, and 1 fF of wire, each from the operating points of the sweep at the trip point's bias. The one-step offset is the difference in pair current when XPAIRL is one grid step wider, divided by gm_n at the trip point.
+The offset sigma is a Pelgrom estimate. The kit's models shift the threshold of each thick-oxide device by sw_mm_vth0 over the square root of W·L (8.2 mV·µm for the NMOS and 12 mV·µm for the PMOS), which `olax size-sense` reads from the kit's mismatch file. The threshold difference of the pair is √2 times that of one device, and the latch pull-ups add theirs weighted by gm_p/gm_n at the trip point. The resolve time is the regeneration time constant, the latch node capacitance over the net transconductance gm_n + gm_p - gds_n - gds_p, times ln(0.9 VDD / 100 mV), plus the common-mode fall from VDD to the trip point. Until the isolation devices open on the SAE edge, that fall also discharges the bitline, eight rows of bit cell wire (1.59 fF a cell, from the extracted cell) and the bitline ends of two access devices a row. The node capacitance sums the gate capacitance of the far pair and pull-up devices and of the output inverter, the drain capacitance of the pair, pull-up and isolation devices, the gate-drain capacitance of the pair and pull-up once more (the far node swings the other way), and 1 fF of wire. Each comes from the sweep's small-signal capacitances at the trip point's bias. The common-mode fall leaves out the capacitance between the two latch nodes, which carries no current while both fall together. The one-step offset is the difference in pair current when XPAIRL is one grid step wider, divided by gm_n at the trip point.
 
 The search takes pair widths from the smallest up. For each, the pull-ups take the first grid width of at least a quarter of the pair, the tail switch the smallest width that holds the tail node under 0.15 V at every corner, and the isolation devices the smallest width whose on-conductance charges the latch node within 0.1 ns. The pair is the first whose worst offset sigma over the 15 corners meets the 13 mV target, and the tool stops when the worst resolve time then misses its 1.5 ns target. `make test` reruns `olax size-sense` from fresh sweeps and fails unless the sizes file equals the committed one byte for byte.
 
