@@ -320,8 +320,9 @@ proc olax::input::check_roles {design section roles} {
     }
 }
 
-# One width step of the input pair must move its offset by more than the
-# mismatch row allows, so each step is at least pair_step of the larger width.
+# Each width step of the input pair is at least pair_step of the larger
+# width, so a one-step mismatch of the pair is far coarser than the 5 nm
+# grid.
 proc olax::input::check_pair_steps {widths} {
     variable pair_step
     foreach low [lrange $widths 0 end-1] high [lrange $widths 1 end] {
