@@ -408,7 +408,7 @@ proc olax::sweep::write_binary {path data} {
 # Capacitances
 # ----------------------------------------------------------------------------
 
-# Reads the printed operating-point capacitances and writes caps.tcl. A
+# Reads the printed small-signal capacitances and writes caps.tcl. A
 # value that is missing, repeated or not finite fails the sweep, because a
 # zero load would pass unnoticed into the sense amplifier's resolve time.
 proc olax::sweep::pack_caps {design corner folder devices} {
@@ -416,9 +416,7 @@ proc olax::sweep::pack_caps {design corner folder devices} {
     if {![file exists $path]} {
         error "sweep $corner: no capacitance file $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [olax::input::slurp $path "capacitance file" 1]
 
     # Each circuit prints its own pass over the biases.
     set biases [dict get $design sweep caps]
