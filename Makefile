@@ -57,6 +57,17 @@ compare: size signoff
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
+# $(call reproduced,BUILT,COMMITTED,TOOL) fails unless the file a tool
+# wrote in this run equals the committed one
+define reproduced
+	@if ! cmp -s $(1) $(2); then \
+	    echo "error: $(3) does not reproduce $(2)"; \
+	    diff $(2) $(1); \
+	    exit 1; \
+	fi
+	@echo "$@: $(2) reproduced"
+endef
+
 test: unit bench-test sweep size-check sense-check sense-test second-sim layout layout-test signoff compare-check pending
 
 unit:
@@ -74,21 +85,11 @@ bench-test:
 # the committed sizes must be what the tool chooses from fresh sweeps
 size-check: sweep
 	$(OLAX) size -sizes build/size/olax_bitcell.sizes.tcl
-	@if ! cmp -s build/size/olax_bitcell.sizes.tcl design/olax_bitcell.sizes.tcl; then \
-	    echo "error: olax size does not reproduce design/olax_bitcell.sizes.tcl"; \
-	    diff build/size/olax_bitcell.sizes.tcl design/olax_bitcell.sizes.tcl; \
-	    exit 1; \
-	fi
-	@echo "size-check: design/olax_bitcell.sizes.tcl reproduced"
+	$(call reproduced,build/size/olax_bitcell.sizes.tcl,design/olax_bitcell.sizes.tcl,olax size)
 
 sense-check: sweep
 	$(OLAX) size-sense -sizes build/size/olax_senseamp.sizes.tcl
-	@if ! cmp -s build/size/olax_senseamp.sizes.tcl design/olax_senseamp.sizes.tcl; then \
-	    echo "error: olax size-sense does not reproduce design/olax_senseamp.sizes.tcl"; \
-	    diff build/size/olax_senseamp.sizes.tcl design/olax_senseamp.sizes.tcl; \
-	    exit 1; \
-	fi
-	@echo "sense-check: design/olax_senseamp.sizes.tcl reproduced"
+	$(call reproduced,build/size/olax_senseamp.sizes.tcl,design/olax_senseamp.sizes.tcl,olax size-sense)
 
 # Pelgrom arithmetic, choice and predictions against the sense benches
 sense-test: sweep
@@ -105,12 +106,7 @@ layout-test: layout
 compare-check: size-check signoff
 	rm -f build/compare/prediction.md
 	$(OLAX) compare -out build/compare/prediction.md
-	@if ! cmp -s build/compare/prediction.md runs/prediction.md; then \
-	    echo "error: olax compare does not reproduce runs/prediction.md"; \
-	    diff runs/prediction.md build/compare/prediction.md; \
-	    exit 1; \
-	fi
-	@echo "compare-check: runs/prediction.md reproduced"
+	$(call reproduced,build/compare/prediction.md,runs/prediction.md,olax compare)
 
 pending:
 	@echo "---- signoff/pending ----"

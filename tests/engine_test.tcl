@@ -230,7 +230,7 @@ caps_corner [string map {4e-15 4e-l5} $caps_text]
 expect_error caps_garbled {capacitance file .*caps.tcl is garbled: cgg of pair_w1.900_l0.500} \
     {olax::tables::capacitance pair_w1.900_l0.500 cgg 2.0}
 
-# printed operating points with a value missing or not finite
+# printed capacitances with a value missing or not finite
 set devices {pair_w1.900_l0.500 {m.x1.msky130_fd_pr__nfet_g5v0d10v5 1 1}}
 set twice $design
 dict set twice sweep caps {1.0 2.0}

@@ -28,7 +28,7 @@ proc context {table} {
     if {$table ni $olax::input::sense_roles} {
         return $table
     }
-    expr {[olax::input::polarity [dict get $design sense_grid $table model]] eq "n" ? "pd" : "pu"}
+    olax::sweep::sense_context $design $table
 }
 
 proc size_of {device} {
@@ -39,16 +39,9 @@ proc size_of {device} {
 # One ngspice run in its own folder; returns the printed name = value pairs
 proc simulate {name corner body control} {
     global scratch design
-    set folder [file join $scratch $name]
-    file mkdir $folder
-    set info [dict get $design corners $corner]
-    set deck [list "second simulation $name at $corner" \
-        ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
-        ".temp [dict get $info temp]" \
-        ".option gmin=[dict get $design sweep gmin]" \
-        {*}$body ".control" {*}$control ".endc" ".end"]
-    olax::sweep::write_text [file join $folder deck.sp] "[join $deck \n]\n"
-    set log [olax::sweep::ngspice $folder deck.sp "ngspice run $name"]
+    set log [harness::simulate $design [file join $scratch $name] "second simulation $name at $corner" \
+        $corner {} [list ".option gmin=[dict get $design sweep gmin]" {*}$body \
+            ".control" {*}$control ".endc" ".end"]]
     set values {}
     foreach line [split $log \n] {
         if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> key value] && [string is double -strict $value]} {

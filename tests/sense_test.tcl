@@ -207,12 +207,9 @@ proc sense_variant {name edits} {
 
 proc run_sense_bench {name bench cells figure} {
     global root scratch design
-    set folder [file join $scratch $name]
-    file mkdir $folder
     set text [olax::input::slurp [file join $root benches $bench.sp] "bench $bench"]
-    olax::sweep::write_text [file join $folder deck.sp] \
-        [olax::size::bench_deck $design $text "sense test $name" tt_27 {*}$cells]
-    set log [olax::sweep::ngspice $folder deck.sp "sense test $name"]
+    set log [harness::simulate $design [file join $scratch $name] "sense test $name" tt_27 $cells \
+        [lrange [split $text \n] 1 end]]
     olax::size::bench_figure $log $figure "sense test $name"
 }
 
@@ -275,17 +272,8 @@ olax::sweep::write_text $cell_as_predicted [olax::size::cell_netlist $design $bi
 
 proc simulate {name body control} {
     global scratch design amp_as_predicted cell_as_predicted
-    set folder [file join $scratch $name]
-    file mkdir $folder
-    set info [dict get $design corners tt_27]
-    set deck [list "sense test $name" \
-        ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
-        ".temp [dict get $info temp]" \
-        ".include \"$amp_as_predicted\"" \
-        ".include \"$cell_as_predicted\"" \
-        {*}$body ".control" {*}$control ".endc" ".end"]
-    olax::sweep::write_text [file join $folder deck.sp] "[join $deck \n]\n"
-    set log [olax::sweep::ngspice $folder deck.sp "sense test $name"]
+    set log [harness::simulate $design [file join $scratch $name] "sense test $name" tt_27 \
+        [list $amp_as_predicted $cell_as_predicted] [list {*}$body ".control" {*}$control ".endc" ".end"]]
     set values {}
     foreach {line key value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)\s*$} $log] {
         dict set values [string tolower $key] $value

@@ -18,6 +18,16 @@ proc harness::committed_design {} {
     olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits
 }
 
+# One ngspice run of a deck built from its lines as signoff builds a bench,
+# in its own folder; returns the log
+proc harness::simulate {design folder title corner cells lines} {
+    file mkdir $folder
+    set text [join [list $title {*}$lines] \n]
+    olax::sweep::write_text [file join $folder deck.sp] \
+        [olax::size::bench_deck $design $text $title $corner {*}$cells]
+    olax::sweep::ngspice $folder deck.sp $title
+}
+
 proc harness::record {suite name ok detail} {
     variable results
     lappend results [list $suite $name $ok $detail]

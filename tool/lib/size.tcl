@@ -384,15 +384,15 @@ proc olax::size::cell_netlist {design sizes} {
 }
 
 # A bench deck as signoff builds it: title, models, temperature, vdd and
-# cells in front of the bench's own lines, without its title. Further
-# arguments name more cell netlists, for a bench that instantiates two.
-proc olax::size::bench_deck {design text title corner cell args} {
+# the cell netlists given after the corner in front of the bench's own
+# lines, without its title
+proc olax::size::bench_deck {design text title corner args} {
     set info [dict get $design corners $corner]
     set deck [list $title \
         ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
         ".temp [dict get $info temp]" \
         ".param vdd=[dict get $design vdd]"]
-    foreach path [list $cell {*}$args] {
+    foreach path $args {
         lappend deck ".include \"$path\""
     }
     lappend deck {*}[lrange [split [string trimright $text \n] \n] 1 end]

@@ -63,11 +63,15 @@ proc olax::sweep::device_sets {design} {
         lappend sets [list $table grid [dict get $entry role] $table]
     }
     foreach role $olax::input::sense_roles {
-        set model [dict get $design sense_grid $role model]
-        set context [expr {[olax::input::polarity $model] eq "n" ? "pd" : "pu"}]
-        lappend sets [list $role sense_grid $role $context]
+        lappend sets [list $role sense_grid $role [sense_context $design $role]]
     }
     return $sets
+}
+
+# Bias of a sense role: that of pd for an NMOS, of pu for a PMOS
+proc olax::sweep::sense_context {design role} {
+    set model [dict get $design sense_grid $role model]
+    expr {[olax::input::polarity $model] eq "n" ? "pd" : "pu"}
 }
 
 # Title, models and terminal voltages of one circuit

@@ -36,9 +36,7 @@ proc olax::tables::open_corner {sweeps name} {
     if {![file exists $path]} {
         error "corner $name has no sweep: $path is missing (run olax sweep -corner $name)"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [olax::input::slurp $path "sweep index" 1]
     if {[catch {dict size $text}] || ![dict exists $text tables] || ![dict exists $text points] ||
         ![dict exists $text vdd] || ![dict exists $text corner]} {
         error "sweep index $path is garbled"
@@ -162,9 +160,7 @@ proc olax::tables::caps {} {
     if {![file exists $path]} {
         error "corner $corner has no capacitances: $path is missing (run olax sweep -corner $corner)"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [olax::input::slurp $path "capacitance file" 1]
     if {[catch {dict size $text}] || ![dict exists $text corner] || ![dict exists $text bias] ||
         ![dict exists $text devices] || [catch {dict size [dict get $text devices]} count] || !$count} {
         error "capacitance file $path is garbled: not a dict of corner, bias and devices"
