@@ -18,7 +18,7 @@ CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
            sf_m40 sf_27 sf_150 fs_m40 fs_27 fs_150
 SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 
-.PHONY: all sweep size size-sense layout signoff compare test unit bench-test size-check sense-check sense-test second-sim layout-test compare-check pending clean
+.PHONY: all sweep size sizing-map size-sense layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -32,8 +32,13 @@ sweep:
 build/sweep/%/tables.tcl: tool/olax tool/lib/input.tcl tool/lib/sweep.tcl design/olax.dict signoff/olax.limits.toml
 	$(OLAX) sweep -corner $*
 
+# cells scored on as many workers as there are cores
 size: sweep
-	$(OLAX) size
+	JOBS=$(JOBS) $(OLAX) size
+
+# the score map at the chosen length, from the map that olax size wrote
+sizing-map: size
+	gnuplot -e "map='build/size/map.tsv'; out='runs/sizing_map.svg'" runs/sizing_map.gp
 
 # the sense amplifier from the same sweeps, before any layout
 size-sense: sweep
@@ -41,7 +46,8 @@ size-sense: sweep
 
 layout: $(GDS) $(LEF)
 
-build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.tcl design/olax_bitcell.sizes.tcl
+build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.tcl layout/olax_bitcell_outline.tcl \
+                                                           design/olax_bitcell.sizes.tcl
 	rm -f build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef
 	$(MAGIC) layout/olax_bitcell.tcl </dev/null
 	test -s build/layout/olax_bitcell.gds
@@ -68,7 +74,7 @@ define reproduced
 	@echo "$@: $(2) reproduced"
 endef
 
-test: unit bench-test sweep size-check sense-check sense-test second-sim layout layout-test signoff compare-check pending
+test: unit bench-test sweep size-check map-check sense-check sense-test second-sim layout layout-test signoff outline-check compare-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
@@ -84,8 +90,13 @@ bench-test:
 
 # the committed sizes must be what the tool chooses from fresh sweeps
 size-check: sweep
-	$(OLAX) size -sizes build/size/olax_bitcell.sizes.tcl
+	JOBS=$(JOBS) $(OLAX) size -sizes build/size/olax_bitcell.sizes.tcl
 	$(call reproduced,build/size/olax_bitcell.sizes.tcl,design/olax_bitcell.sizes.tcl,olax size)
+
+map-check: size-check
+	rm -f build/size/sizing_map.svg
+	gnuplot -e "map='build/size/map.tsv'; out='build/size/sizing_map.svg'" runs/sizing_map.gp
+	$(call reproduced,build/size/sizing_map.svg,runs/sizing_map.svg,runs/sizing_map.gp)
 
 sense-check: sweep
 	$(OLAX) size-sense -sizes build/size/olax_senseamp.sizes.tcl
@@ -101,6 +112,11 @@ second-sim: sweep
 layout-test: layout
 	$(PYTHON) tests/labels_test.py
 	$(PYTHON) tests/layout_test.py
+	$(PYTHON) tests/outline_test.py
+
+# the outline procedure's area against the sign-off figure
+outline-check: signoff
+	$(PYTHON) tests/outline_test.py --signoff build/signoff/olax/report.json
 
 # the committed prediction report must be what this run's comparison writes
 compare-check: size-check signoff

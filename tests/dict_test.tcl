@@ -148,6 +148,30 @@ expect_refusal caps_above_vdd {sweep caps 3.4 V is outside 0 to vdd 3.3 V} \
     [with_value {sweep caps} {1.0 2.0 3.4}]
 
 # ----------------------------------------------------------------------------
+# Search settings
+# ----------------------------------------------------------------------------
+set without_tolerance [olax::input::read_dict [write_case base.dict $committed]]
+dict unset without_tolerance size tolerance
+expect_refusal tolerance_missing {the dict has no size tolerance} $without_tolerance
+expect_refusal tolerance_garbled {size tolerance = '0.0l0' is not a number} \
+    [changed $committed {tolerance    0.010} {tolerance    0.0l0}]
+expect_refusal tolerance_negative {size tolerance = -0.001 V is outside 0 to 1 V} \
+    [with_value {size tolerance} -0.001]
+set without_bound [olax::input::read_dict [write_case base.dict $committed]]
+dict unset without_bound size predictions
+expect_refusal bound_missing {the dict has no size predictions} $without_bound
+expect_refusal bound_garbled {size predictions = '12000.5' is not a whole number of at least 1} \
+    [changed $committed {predictions  12000} {predictions  12000.5}]
+expect_refusal bound_zero {size predictions = '0' is not a whole number of at least 1} \
+    [with_value {size predictions} 0]
+expect_refusal screen_missing {size screen has no write_trip} \
+    [with_value {size screen} {hold_snm fs_150 read_snm sf_m40}]
+expect_refusal screen_empty {size screen read_snm names no corner} \
+    [with_value {size screen read_snm} {}]
+expect_refusal screen_wrong_corner {size screen hold_snm corner 'fs_125' is not a corner of its row} \
+    [with_value {size screen hold_snm} {fs_150 fs_125}]
+
+# ----------------------------------------------------------------------------
 # Corners, kit and files
 # ----------------------------------------------------------------------------
 expect_refusal corner_missing {corners .* differ from the specification's} \

@@ -92,66 +92,31 @@ if {[catch {olax::size::worst {tt_27 0.4 ss_m40 nan?} min} message]} {
 }
 
 # ----------------------------------------------------------------------------
-# Searches on a stand-in figure
+# Worst margins on set values
 # ----------------------------------------------------------------------------
-# tabulate is replaced, so the searches run on set values per corner.
-rename olax::size::tabulate olax::size::tabulate_tables
-proc olax::size::tabulate {sweeps corners name candidates} {
-    global planted
-    set values {}
-    dict for {label sizes} $candidates {
-        foreach corner $corners {
-            dict set values $label $corner [dict get $planted $label $corner]
-        }
+# Least value for a min row, greatest for a max row, with the worst corner
+# first and last in corner order
+foreach {label name values corner margin} {
+    read_worst_first   read_snm          {tt_m40 0.40 ss_m40 0.50}   tt_m40  0.04
+    read_worst_last    read_snm          {tt_m40 0.50 ss_m40 0.40}   ss_m40  0.04
+    retention_first    retention_voltage {tt_m40 0.85 ss_m40 0.60}   tt_m40  0.05
+    retention_last     retention_voltage {tt_m40 0.60 ss_m40 0.85}   ss_m40  0.05
+} {
+    set olax::size::known {}
+    set cell [olax::size::cell 1.00 0.42 0.42 0.42]
+    dict for {at value} $values {
+        dict set olax::size::known [olax::size::key {} $at $name $cell] $value
     }
-    return $values
+    lassign [olax::size::worst_margin $design {} [dict keys $values] $name $cell] found_corner found_margin
+    harness::record engine margin_$label [expr {$found_corner eq $corner && abs($found_margin - $margin) < 1e-9}] \
+        "worst at $found_corner, margin [format %.3f $found_margin] V"
 }
-proc planted_figure {name values} {
-    global planted design
-    set planted {}
-    set candidates {}
-    set corners [olax::size::corners_of $design $name]
-    foreach {label by_corner} $values {
-        dict set candidates $label {}
-        foreach corner $corners {
-            dict set planted $label $corner [dict get $by_corner default]
-        }
-        dict for {corner value} $by_corner {
-            if {$corner ne "default"} {
-                dict set planted $label $corner $value
-            }
-        }
-    }
-    return $candidates
-}
+dict set olax::size::known [olax::size::key {} ss_m40 write_trip $cell] nowrite
+dict set olax::size::known [olax::size::key {} tt_m40 write_trip $cell] 0.70
+lassign [olax::size::worst_margin $design {} {tt_m40 ss_m40} write_trip $cell] found_corner found_margin
+harness::record engine margin_nowrite [expr {$found_margin eq "nowrite"}] "a corner without a write trip gives $found_margin at $found_corner"
+set olax::size::known {}
 
-# Read margin rises along the list; one corner just short at the second
-set candidates [planted_figure read_snm {
-    a {default 0.30}
-    b {default 0.50 ss_m40 0.359}
-    c {default 0.50 fs_150 0.361}
-    d {default 0.60}
-}]
-set index [olax::size::first_meeting $design {} read_snm $candidates]
-harness::record engine first_meeting [expr {$index == 2}] "picked index $index of a b c d, where c is the first whose worst meets 0.36"
-
-# Write trip falls along the list; the last is just short at one corner
-set candidates [planted_figure write_trip {
-    a {default 1.50}
-    b {default 1.00}
-    c {default 0.80 tt_27 0.561}
-    d {default 0.70 sf_m40 0.559}
-    e {default 0.40}
-}]
-set index [olax::size::last_meeting $design {} write_trip $candidates]
-harness::record engine last_meeting [expr {$index == 2}] "picked index $index of a to e, where c is the last whose worst meets 0.56"
-
-set candidates [planted_figure write_trip {a {default 0.559} b {default 0.40}}]
-set index [olax::size::last_meeting $design {} write_trip $candidates]
-harness::record engine last_meeting_none [expr {$index == -1}] "gave $index when no candidate meets"
-
-rename olax::size::tabulate {}
-rename olax::size::tabulate_tables olax::size::tabulate
 
 # ----------------------------------------------------------------------------
 # Tables and sweeps that are missing, short or garbled

@@ -42,7 +42,211 @@ expect_error worst_garbled {not a number} {olax::size::worst_corners {tt_27 0.4 
 expect_error worst_empty {no corner} {olax::size::worst_corners {} min 3}
 
 # ----------------------------------------------------------------------------
-# Stand-in predictions
+# Pick
+# ----------------------------------------------------------------------------
+proc entry {order score second area} {
+    dict create order $order score $score second $second area $area
+}
+proc picked {entries} {
+    dict get [olax::size::pick $entries 0.010] order
+}
+foreach {label entries expect} [list \
+    greatest_first       [list [entry 0 0.20 0.30 40] [entry 1 0.15 0.30 30]]  0 \
+    greatest_second      [list [entry 0 0.15 0.30 30] [entry 1 0.20 0.30 40]]  1 \
+    area_first           [list [entry 0 0.195 0.30 35] [entry 1 0.20 0.30 40]] 0 \
+    area_second          [list [entry 0 0.20 0.30 40] [entry 1 0.195 0.30 35]] 1 \
+    at_tolerance         [list [entry 0 0.20 0.30 40] [entry 1 0.190 0.30 35]] 1 \
+    past_tolerance       [list [entry 0 0.20 0.30 40] [entry 1 0.1899 0.30 35]] 0 \
+    past_tolerance_swap  [list [entry 0 0.1899 0.30 35] [entry 1 0.20 0.30 40]] 1 \
+    second_first         [list [entry 0 0.20 0.40 40] [entry 1 0.20 0.30 40]]  0 \
+    second_second        [list [entry 0 0.20 0.30 40] [entry 1 0.20 0.40 40]]  1 \
+    grid_order           [list [entry 1 0.20 0.30 40] [entry 0 0.20 0.30 40]]  0 \
+] {
+    set order [picked $entries]
+    harness::record size_bench pick_$label [expr {$order == $expect}] "picked cell $order"
+}
+expect_error pick_none {no qualifying cell} {olax::size::pick {} 0.010}
+
+# ----------------------------------------------------------------------------
+# Search on stand-in predictions
+# ----------------------------------------------------------------------------
+# A small grid of two lengths and 3 x 2 x 2 cells. The stand-in gives each
+# figure from the sizes by the script in stand_in_values, run with name,
+# corner, l, w1, w2 and w4 set; it may raise the engine's write error.
+set search_design $design
+dict set search_design grid pd w {0.42 0.60 0.80}
+dict set search_design grid pu w {0.42 1.00}
+dict set search_design grid ax w {0.42 0.50}
+foreach role {pd pu ax} {
+    dict set search_design grid $role l {0.50 1.00}
+}
+dict set search_design size screen {hold_snm {fs_150} read_snm {sf_m40} write_trip {fs_150}}
+
+rename olax::size::compute olax::size::compute_tables
+proc olax::size::compute {sweeps corner name sizes} {
+    global stand_in_values stand_in_change
+    set l [dict get $sizes Q1 l]
+    set w1 [dict get $sizes Q1 w]
+    set w2 [dict get $sizes Q2 w]
+    set w4 [dict get $sizes Q4 w]
+    set arguments {name corner l w1 w2 w4}
+    set value [apply [list $arguments $stand_in_values] $name $corner $l $w1 $w2 $w4]
+    if {[catch {apply [list [concat $arguments value] $stand_in_change] $name $corner $l $w1 $w2 $w4 $value} value]} {
+        if {[string match "write fails*" $value]} {
+            return nowrite
+        }
+        error $value
+    }
+    return $value
+}
+
+# Hold SNM peaks at Q1 0.60 and Q2 1.00, and each figure is worst at its
+# screen corner; every other figure has room.
+set balanced {
+    switch -- $name {
+        hold_snm          {expr {1.10 - abs($w1 - 0.60) / 10 - abs($w2 - 1.00) / 20 - ($corner eq "fs_150" ? 0.05 : 0.0)}}
+        read_snm          {expr {$corner eq "sf_m40" ? 0.80 : 0.90}}
+        write_trip        {expr {$corner eq "fs_150" ? 1.00 : 1.10}}
+        retention_voltage {expr {0.50}}
+        leakage           {expr {$l < 0.7 ? 5.0 : 0.5}}
+    }
+}
+set peak {$w1 == 0.60 && $w2 == 1.00}
+
+proc search {change {bound 100000}} {
+    global search_design stand_in_values stand_in_change balanced scratch
+    set stand_in_values $balanced
+    set stand_in_change $change
+    set olax::size::known {}
+    set design $search_design
+    dict set design size predictions $bound
+    olax::size::choose $design {} [file join $scratch search]
+}
+
+proc chosen_text {sizes} {
+    format "Q1 %s Q2 %s Q4 %s L %s" [dict get $sizes Q1 w] [dict get $sizes Q2 w] \
+        [dict get $sizes Q4 w] [dict get $sizes Q1 l]
+}
+
+proc map_row {rows w1 w2 w4} {
+    foreach row $rows {
+        set sizes [dict get $row sizes]
+        if {[dict get $sizes Q1 w] == $w1 && [dict get $sizes Q2 w] == $w2 && [dict get $sizes Q4 w] == $w4 &&
+            [dict get $row l] == 1.00} {
+            return $row
+        }
+    }
+    error "no map row for Q1 $w1 Q2 $w2 Q4 $w4"
+}
+
+# R17: every cell misses leakage at 0.50 um, so 1.00 um is taken. The two
+# access widths tie on score and Q4 0.42 gives the smaller cell.
+lassign [search {return $value}] chosen rows
+harness::record size_bench next_length [expr {[chosen_text $chosen] eq "Q1 0.60 Q2 1.00 Q4 0.42 L 1.00"}] \
+    "chose [chosen_text $chosen]"
+set leaked [llength [lsearch -all -exact [lmap row $rows {dict get $row stage}] leakage]]
+harness::record size_bench leakage_every_cell [expr {[llength $rows] == 24 && $leaked == 12}] \
+    "[llength $rows] map rows, $leaked over leakage"
+
+expect_error no_length {no grid length gives a cell that meets every target} \
+    {search {expr {$name eq "read_snm" ? 0.30 : $value}}}
+
+# R14: the peak cell keeps its old data at 0 V and is passed over
+lassign [search [string map [list PEAK $peak] {
+    if {$name eq "write_trip" && PEAK} {error "write fails: the old state holds with the bitline at 0 V"}
+    return $value
+}]] chosen rows
+set row [map_row $rows 0.60 1.00 0.42]
+harness::record size_bench no_write_trip \
+    [expr {[chosen_text $chosen] ne "Q1 0.60 Q2 1.00 Q4 0.42 L 1.00" && [dict get $row reason] eq "nowrite" && ![dict get $row qualifies]}] \
+    "chose [chosen_text $chosen]; the stuck cell is marked [dict get $row reason]"
+expect_error other_engine_error {butterfly undecided} \
+    {search {if {$name eq "read_snm"} {error "butterfly undecided: lobe 1 has the wrong orientation"}; return $value}}
+
+# The peak cell is worse at ss_27, outside the screen, than its screen
+# shows; every corner is predicted for it, and its score falls.
+lassign [search [string map [list PEAK $peak] {
+    expr {$name eq "hold_snm" && $corner eq "ss_27" && PEAK ? $value - 0.10 : $value}
+}]] chosen rows
+set row [map_row $rows 0.60 1.00 0.42]
+harness::record size_bench widened_screen \
+    [expr {[chosen_text $chosen] ne "Q1 0.60 Q2 1.00 Q4 0.42 L 1.00" && [dict get $row worst hold_snm] eq "ss_27" && [dict get $row stage] eq "full"}] \
+    "chose [chosen_text $chosen]; the peak cell's hold SNM worst at [dict get $row worst hold_snm]"
+
+# a retention miss disqualifies the best cell
+lassign [search [string map [list PEAK $peak] {
+    expr {$name eq "retention_voltage" && PEAK ? 0.95 : $value}
+}]] chosen rows
+set row [map_row $rows 0.60 1.00 0.42]
+harness::record size_bench retention_miss \
+    [expr {[chosen_text $chosen] ne "Q1 0.60 Q2 1.00 Q4 0.42 L 1.00" && [dict get $row reason] eq "retention"}] \
+    "chose [chosen_text $chosen]; the peak cell is marked [dict get $row reason]"
+
+# R16: the bound at the count the search needs, and one over it
+search {return $value}
+set needed $olax::size::made
+expect_error bound_reached "the prediction bound of $needed is reached" [list search {return $value} $needed]
+set passed [expr {![catch {search {return $value} [expr {$needed + 1}]}]}]
+harness::record size_bench bound_above $passed "$needed predictions under a bound of [expr {$needed + 1}]"
+
+# ----------------------------------------------------------------------------
+# Workers
+# ----------------------------------------------------------------------------
+# A stand-in worker writes what its script says; its values must come back
+# in task order, and anything short, garbled or failed stops the search.
+set worker [file join $scratch worker.tcl]
+olax::sweep::write_text $worker {
+    set jobs [lindex $argv [expr {[lsearch $argv -jobs] + 1}]]
+    set out [lindex $argv [expr {[lsearch $argv -out] + 1}]]
+    set channel [open $jobs]
+    set tasks [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set lines {}
+    foreach task $tasks {
+        lassign $task corner name sizes
+        lappend lines [apply [list {corner name} [lindex $argv 0]] $corner $name]
+    }
+    if {[lindex $argv 1] eq "short"} {
+        set lines [lrange $lines 1 end]
+    }
+    if {[lindex $argv 1] eq "exit"} {
+        puts stderr "worker stopped"
+        exit 1
+    }
+    set channel [open $out w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+set tasks {}
+foreach corner {tt_27 ss_m40 ff_150} {
+    foreach name {hold_snm write_trip} {
+        lappend tasks [list $corner $name [olax::size::cell 1.00 0.42 0.42 0.42]]
+    }
+}
+set olax::size::worker_command [list [info nameofexecutable] $worker {
+    string length $corner$name
+}]
+set results [olax::size::dispatch $tasks 2 [file join $scratch workers]]
+set ok 1
+foreach {task value} $results {
+    if {$value != [string length [lindex $task 0][lindex $task 1]]} {
+        set ok 0
+    }
+}
+harness::record size_bench workers_in_order [expr {$ok && [llength $results] == 12}] \
+    "[expr {[llength $results] / 2}] values back from two workers"
+foreach {label script mode pattern} {
+    worker_garbled  {return "1.0x"}       {}    {wrote a garbled value '1.0x'}
+    worker_short    {return 1.0}          short {wrote [0-9]+ values for [0-9]+ predictions}
+    worker_failed   {return 1.0}          exit  {worker stopped}
+} {
+    set olax::size::worker_command [list [info nameofexecutable] $worker $script $mode]
+    expect_error $label $pattern {olax::size::dispatch $tasks 2 [file join $scratch workers]}
+}
+unset olax::size::worker_command
+
+# ----------------------------------------------------------------------------
+# Short benches
 # ----------------------------------------------------------------------------
 # Read SNM rises with CR and write trip falls with PR; sf_m40, sf_27 and
 # fs_150 are the worst three of both. The other figures always meet.
@@ -72,87 +276,40 @@ proc stand_in {name corner sizes} {
 }
 
 # The bench stand-in takes its value from the script in bench_values,
-# run with name, corner, cr and pr set, and logs every run.
+# run with name and corner set, and logs every run.
 rename olax::size::run_bench olax::size::run_bench_ngspice
 proc olax::size::run_bench {design name corner sizes folder} {
     global bench_values bench_runs
-    set cr [format %.3f [expr {[dict get $sizes Q1 w] / [dict get $sizes Q4 w]}]]
-    set pr [format %.3f [expr {[dict get $sizes Q2 w] / (2.0 * [dict get $sizes Q4 w])}]]
-    lappend bench_runs [list $name $corner $cr $pr]
-    apply [list {name corner cr pr} $bench_values] $name $corner $cr $pr
+    lappend bench_runs [list $name $corner]
+    apply [list {name corner} $bench_values] $name $corner
 }
 
-proc chosen_text {sizes} {
-    format "Q1 %s Q2 %s Q4 %s L %s" [dict get $sizes Q1 w] [dict get $sizes Q2 w] \
-        [dict get $sizes Q4 w] [dict get $sizes Q1 l]
-}
-
-proc run_choice {values} {
-    global bench_values bench_runs scratch design
-    set bench_values $values
-    set bench_runs {}
-    olax::size::choose $design {} [file join $scratch bench]
-}
-
-# ----------------------------------------------------------------------------
-# Worst three predicted corners reach the benches
-# ----------------------------------------------------------------------------
 set sizes [olax::size::cell 1.00 0.42 4.00 0.50]
 set bench_values {return 0.70}
 set bench_runs {}
 olax::size::short_benches $design {} $sizes [file join $scratch bench]
-set picked [lmap run $bench_runs {lrange $run 0 1}]
 set expect {{read_snm sf_m40} {read_snm sf_27} {read_snm fs_150} {write_trip sf_m40} {write_trip sf_27} {write_trip fs_150}}
-harness::record size_bench bench_corners [expr {$picked eq $expect}] "ran [join $picked {, }]"
+harness::record size_bench bench_corners [expr {$bench_runs eq $expect}] "ran [join $bench_runs {, }]"
 
-# ----------------------------------------------------------------------------
-# Target edges
-# ----------------------------------------------------------------------------
-foreach {label values expect} {
-    read_at_target     {expr {$name eq "read_snm" ? 0.36 : 0.70}}    {}
-    read_just_below    {expr {$name eq "read_snm" ? 0.3599 : 0.70}}  read_snm
-    write_at_target    {expr {$name eq "write_trip" ? 0.56 : 0.70}}  {}
-    write_just_below   {expr {$name eq "write_trip" ? 0.5599 : 0.70}} write_trip
+# R15: a bench at its target passes, one just under it stops the run and
+# names the figure, the corner and the error
+foreach {label values} {
+    read_at_target     {expr {$name eq "read_snm" ? 0.36 : 0.70}}
+    write_at_target    {expr {$name eq "write_trip" ? 0.56 : 0.70}}
 } {
     set bench_values $values
-    set missed [olax::size::short_benches $design {} $sizes [file join $scratch bench]]
-    harness::record size_bench $label [expr {$missed eq $expect}] "missed: [expr {$missed eq {} ? {none} : $missed}]"
+    set passed [expr {![catch {olax::size::short_benches $design {} $sizes [file join $scratch bench]} message]}]
+    harness::record size_bench $label $passed [expr {$passed ? "passed" : "stopped: $message"}]
 }
-
-# ----------------------------------------------------------------------------
-# Ratio steps
-# ----------------------------------------------------------------------------
-# The stand-ins choose CR 0.840 (Q1 0.42, Q4 0.50) and PR 4.000 at 0.50 um.
-set chosen [run_choice {return 0.70}]
-harness::record size_bench no_step [expr {[chosen_text $chosen] eq "Q1 0.42 Q2 4.00 Q4 0.50 L 0.50" && [llength $bench_runs] == 6}] \
-    "chose [chosen_text $chosen] after [llength $bench_runs] bench runs"
-
-# A read miss at CR 0.840 gives CR 1.000 (Q1 and Q4 0.42), where PR falls
-# to 4.167 because the write target then bounds it.
-set chosen [run_choice {expr {$name eq "read_snm" && $cr eq "0.840" ? 0.30 : 0.70}}]
-set ratios [lsort -unique [lmap run $bench_runs {lindex $run 2}]]
-harness::record size_bench cr_steps_up \
-    [expr {[chosen_text $chosen] eq "Q1 0.42 Q2 3.50 Q4 0.42 L 0.50" && $ratios eq {0.840 1.000} && [llength $bench_runs] == 12}] \
-    "chose [chosen_text $chosen], benches at CR $ratios, [llength $bench_runs] runs"
-
-set chosen [run_choice {expr {$name eq "write_trip" && $pr eq "4.000" ? 0.50 : 0.70}}]
-set ratios [lsort -unique -real [lmap run $bench_runs {lindex $run 3}]]
-harness::record size_bench pr_steps_down \
-    [expr {[chosen_text $chosen] eq "Q1 0.42 Q2 3.50 Q4 0.50 L 0.50" && $ratios eq {3.500 4.000} && [llength $bench_runs] == 12}] \
-    "chose [chosen_text $chosen], benches at PR $ratios, [llength $bench_runs] runs"
-
-set chosen [run_choice {expr {($name eq "read_snm" && $cr eq "0.840") || ($name eq "write_trip" && $pr eq "4.000") ? 0.30 : 0.70}}]
-harness::record size_bench both_step [expr {[chosen_text $chosen] eq "Q1 0.42 Q2 3.00 Q4 0.42 L 0.50"}] \
-    "chose [chosen_text $chosen] after [llength $bench_runs] bench runs"
-
-# A read bench that always misses walks CR to the end of the grid once
-set bench_runs {}
-expect_error grid_exhausted {L 0.50 um: the short benches missed and no grid ratio is left} \
-    {run_choice {expr {$name eq "read_snm" ? 0.30 : 0.70}}}
-set ratios [lmap run $bench_runs {if {[lindex $run 0] ne "read_snm" || [lindex $run 1] ne "sf_m40"} continue; lindex $run 2}]
-set distinct [lsort -unique -real [lmap pair [olax::size::ratio_pairs [dict get $design grid pd w] [dict get $design grid ax w]] {format %.3f [lindex $pair 0]}]]
-harness::record size_bench grid_bounded [expr {$ratios eq $distinct}] \
-    "[llength $ratios] read benches at sf_m40, one per grid ratio ([llength $distinct])"
+foreach {label values pattern} {
+    read_just_below    {expr {$name eq "read_snm" && $corner eq "sf_27" ? 0.3599 : 0.70}}
+        {short bench read_snm at sf_27: simulated 0.3599 V misses the target 0.36 V, predicted 0.3780 V; the prediction erred by 18.1 mV}
+    write_just_below   {expr {$name eq "write_trip" && $corner eq "fs_150" ? 0.5599 : 0.70}}
+        {short bench write_trip at fs_150: simulated 0.5599 V misses the target 0.56 V, predicted 0.7200 V; the prediction erred by 160.1 mV}
+} {
+    set bench_values $values
+    expect_error $label $pattern {olax::size::short_benches $design {} $sizes [file join $scratch bench]}
+}
 
 # ----------------------------------------------------------------------------
 # Decks, logs and failed runs
@@ -209,6 +366,9 @@ foreach {label log pattern} {
 # A failed bench stops olax size before it writes anything
 set sizes_path [file join $scratch out olax_bitcell.sizes.tcl]
 set tsv_path [file join $scratch out predicted.tsv]
+set map_path [file join $scratch out map.tsv]
+set stand_in_values $balanced
+set stand_in_change {return $value}
 foreach {label log pattern} {
     size_fails_on_error {
         if {[string match "*write_trip*" $what]} {
@@ -220,14 +380,18 @@ foreach {label log pattern} {
 } {
     set ngspice_log $log
     file delete -force [file join $scratch out]
-    expect_error $label $pattern {olax::size::run $design {} $sizes_path $tsv_path [file join $scratch bench]}
-    harness::record size_bench ${label}_no_output [expr {![file exists $sizes_path] && ![file exists $tsv_path]}] \
-        "no sizes file and no predictions written"
+    set olax::size::known {}
+    expect_error $label $pattern {olax::size::run $search_design {} $sizes_path $tsv_path [file join $scratch out] $map_path}
+    harness::record size_bench ${label}_no_output \
+        [expr {![file exists $sizes_path] && ![file exists $tsv_path] && ![file exists $map_path]}] \
+        "no sizes file, predictions or map written"
 }
 
 rename olax::sweep::ngspice {}
 rename olax::sweep::ngspice_run olax::sweep::ngspice
 rename olax::size::tabulate {}
 rename olax::size::tabulate_tables olax::size::tabulate
+rename olax::size::compute {}
+rename olax::size::compute_tables olax::size::compute
 
 harness::finish size_bench

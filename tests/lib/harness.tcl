@@ -14,6 +14,7 @@ proc harness::committed_design {} {
     foreach part {input sweep tables engine size} {
         uplevel #0 [list source [file join $root tool lib $part.tcl]]
     }
+    uplevel #0 [list source [file join $root layout olax_bitcell_outline.tcl]]
     set limits [olax::input::read_limits [file join $root signoff olax.limits.toml]]
     olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits
 }

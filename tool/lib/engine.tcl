@@ -51,18 +51,12 @@ proc olax::engine::half_cell {sizes mode bitline} {
 # Node solution
 # ----------------------------------------------------------------------------
 
-proc olax::engine::scaled_sum {sum row coefficient} {
-    if {![llength $sum]} {
-        return [lmap value $row {expr {$coefficient * $value}}]
-    }
-    lmap total $sum value $row {expr {$total + $coefficient * $value}}
-}
-
-# Rows of all terms at input V1, summed into one row along V2 and one
-# along supply - V2.
-proc olax::engine::rows_at {terms supply input} {
-    set node {}
-    set mirrored {}
+# Rows of the terms at input V1, added into one row along V2 and one
+# along supply - V2, each starting from the given sums. On the sweep grid
+# (supply = VDD) a row along supply - V2 is the reversed row along V2, so
+# every term lands in the node row.
+proc olax::engine::rows_at {terms supply input {node {}} {mirrored {}}} {
+    set folded [expr {abs($supply - [setting vdd]) < 1e-12}]
     foreach term $terms {
         lassign $term name coefficient a_kind a_value b_kind
         switch -- $a_kind {
@@ -70,53 +64,141 @@ proc olax::engine::rows_at {terms supply input} {
             supply {set a [expr {$supply - $input}]}
             fixed  {set a $a_value}
         }
-        set row [olax::tables::row $name $a]
         if {$b_kind eq "node"} {
-            set node [scaled_sum $node $row $coefficient]
+            set node [accumulate $node $name $a $coefficient 0]
+        } elseif {$folded} {
+            set node [accumulate $node $name $a $coefficient 1]
         } else {
-            set mirrored [scaled_sum $mirrored $row $coefficient]
+            set mirrored [accumulate $mirrored $name $a $coefficient 0]
         }
     }
     return [list $node $mirrored]
 }
 
-proc olax::engine::node_current {node mirrored supply v2} {
-    set total 0.0
-    if {[llength $node]} {
-        set total [olax::tables::along $node $v2]
+# Adds coefficient times the table's row at a to a sum, reversed along b
+# where asked
+proc olax::engine::accumulate {sum name a coefficient reversed} {
+    lassign [olax::tables::bracket $name $a] low high fraction
+    if {$reversed} {
+        set low [lreverse $low]
+        set high [lreverse $high]
     }
-    if {[llength $mirrored]} {
-        set total [expr {$total + [olax::tables::along $mirrored [expr {$supply - $v2}]]}]
+    if {$fraction == 0} {
+        if {![llength $sum]} {
+            return [lmap value $low {expr {$coefficient * $value}}]
+        }
+        return [lmap total $sum value $low {expr {$total + $coefficient * $value}}]
+    }
+    if {![llength $sum]} {
+        return [lmap first $low second $high {expr {$coefficient * ($first + $fraction * ($second - $first))}}]
+    }
+    lmap total $sum first $low second $high {expr {$total + $coefficient * ($first + $fraction * ($second - $first))}}
+}
+
+proc olax::engine::node_current {nodes mirrored_rows supply v2} {
+    set total 0.0
+    foreach row $nodes {
+        set total [expr {$total + [olax::tables::along $row $v2]}]
+    }
+    set b [expr {$supply - $v2}]
+    foreach row $mirrored_rows {
+        set total [expr {$total + [olax::tables::along $row $b]}]
     }
     return $total
 }
 
-# The current into the node falls as V2 rises, so bisection finds the
-# balance. Where the sum keeps one sign the node sits at that rail.
-proc olax::engine::solve {node mirrored supply} {
-    set vdd [setting vdd]
-    # on the sweep grid the mirrored row folds onto the node row exactly
-    if {abs($supply - $vdd) < 1e-12 && [llength $mirrored]} {
-        set node [scaled_sum $node [lreverse $mirrored] 1]
-        set mirrored {}
+# The current into the node falls as V2 rises. Where the sum keeps one
+# sign the node sits at that rail. The rows of the second pair are added
+# to the first. The sum is linear between the grid points of V2 and of
+# supply - V2, so the balance is bracketed on those points and solved in
+# its interval.
+proc olax::engine::solve {node mirrored supply {extra_node {}} {extra_mirrored {}}} {
+    if {![llength $mirrored] && ![llength $extra_mirrored] && abs($supply - [setting vdd]) < 1e-12} {
+        if {![llength $extra_node]} {
+            set extra_node [lrepeat [llength $node] 0.0]
+        }
+        return [grid_root $node $extra_node]
     }
-    set low 0.0
-    set high $supply
-    if {[node_current $node $mirrored $supply $low] <= 0} {
-        return $low
-    }
-    if {[node_current $node $mirrored $supply $high] >= 0} {
-        return $high
-    }
-    for {set step 0} {$step < [setting node_steps]} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[node_current $node $mirrored $supply $middle] > 0} {
-            set low $middle
-        } else {
-            set high $middle
+    set nodes {}
+    set mirrored_rows {}
+    foreach row [list $node $extra_node] {
+        if {[llength $row]} {
+            lappend nodes $row
         }
     }
-    expr {0.5 * ($low + $high)}
+    foreach row [list $mirrored $extra_mirrored] {
+        if {[llength $row]} {
+            lappend mirrored_rows $row
+        }
+    }
+    set low 0.0
+    set at_low [node_current $nodes $mirrored_rows $supply $low]
+    if {$at_low <= 0} {
+        return $low
+    }
+    set high $supply
+    set at_high [node_current $nodes $mirrored_rows $supply $high]
+    if {$at_high >= 0} {
+        return $high
+    }
+    set step $olax::tables::step
+    set first 0
+    set last [expr {int(ceil($supply / $step - 1e-9))}]
+    while {$last - $first > 1} {
+        set middle [expr {($first + $last) / 2}]
+        set v2 [expr {$middle * $step}]
+        set current [node_current $nodes $mirrored_rows $supply $v2]
+        if {$current > 0} {
+            set first $middle
+            set low $v2
+            set at_low $current
+        } else {
+            set last $middle
+            set high $v2
+            set at_high $current
+        }
+    }
+
+    # a grid point of supply - V2 inside the interval
+    set offset [expr {$supply - $step * floor($supply / $step + 1e-9)}]
+    set inner [expr {$low + $offset}]
+    if {$offset > 1e-12 && $inner < $high - 1e-12} {
+        set current [node_current $nodes $mirrored_rows $supply $inner]
+        if {$current > 0} {
+            set low $inner
+            set at_low $current
+        } else {
+            set high $inner
+            set at_high $current
+        }
+    }
+    expr {$low + ($high - $low) * $at_low / ($at_low - $at_high)}
+}
+
+# Zero of the sum of two rows on the sweep grid, linear between points
+proc olax::engine::grid_root {first second} {
+    set low 0
+    set high [expr {[llength $first] - 1}]
+    set at_low [expr {[lindex $first $low] + [lindex $second $low]}]
+    if {$at_low <= 0} {
+        return 0.0
+    }
+    set at_high [expr {[lindex $first $high] + [lindex $second $high]}]
+    if {$at_high >= 0} {
+        return [expr {$high * $olax::tables::step}]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set current [expr {[lindex $first $middle] + [lindex $second $middle]}]
+        if {$current > 0} {
+            set low $middle
+            set at_low $current
+        } else {
+            set high $middle
+            set at_high $current
+        }
+    }
+    expr {($low + $at_low / ($at_low - $at_high)) * $olax::tables::step}
 }
 
 proc olax::engine::output {terms supply input} {
@@ -124,12 +206,42 @@ proc olax::engine::output {terms supply input} {
     solve {*}[rows_at $terms $supply $input] $supply
 }
 
-# Transfer curve on inputs evenly spaced from 0 to the supply
-proc olax::engine::curve {terms supply} {
+# Rows of the terms that follow the input, at every input of a curve. The
+# write trip draws a dozen curves that differ only in their bitline, so
+# the last set is kept.
+proc olax::engine::input_rows {terms supply} {
+    variable last_rows
+    set key [list $olax::tables::corner $olax::tables::folder $terms $supply [setting inputs]]
+    if {[info exists last_rows] && [lindex $last_rows 0] eq $key} {
+        return [lindex $last_rows 1]
+    }
     set count [setting inputs]
-    set outputs {}
+    set rows {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend outputs [output $terms $supply [expr {$supply * $index / ($count - 1.0)}]]
+        set input [expr {min(max($supply * $index / ($count - 1.0), 0.0), $supply)}]
+        lappend rows [rows_at $terms $supply $input]
+    }
+    set last_rows [list $key $rows]
+    return $rows
+}
+
+# Transfer curve on inputs evenly spaced from 0 to the supply. Terms of a
+# fixed level are looked up once for the whole curve.
+proc olax::engine::curve {terms supply} {
+    set fixed {}
+    set varying {}
+    foreach term $terms {
+        if {[lindex $term 2] eq "fixed"} {
+            lappend fixed $term
+        } else {
+            lappend varying $term
+        }
+    }
+    lassign [rows_at $fixed $supply 0.0] fixed_node fixed_mirrored
+    set outputs {}
+    foreach pair [input_rows $varying $supply] {
+        lassign $pair node mirrored
+        lappend outputs [solve $node $mirrored $supply $fixed_node $fixed_mirrored]
     }
     return $outputs
 }

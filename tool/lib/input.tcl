@@ -272,6 +272,25 @@ proc olax::input::check {design limits} {
     foreach key {extend retention_step retention_lobe} {
         number [require $design [list engine $key] "the dict"] "engine $key" 1
     }
+
+    # search settings
+    set tolerance [number [require $design {size tolerance} "the dict"] "size tolerance"]
+    if {!($tolerance >= 0 && $tolerance < 1)} {
+        error "design dict: size tolerance = $tolerance V is outside 0 to 1 V"
+    }
+    count [require $design {size predictions} "the dict"] "size predictions" 1
+    set screen [require $design {size screen} "the dict"]
+    foreach name {hold_snm read_snm write_trip} {
+        set corners [require $screen $name "size screen"]
+        if {[catch {llength $corners} size] || !$size} {
+            error "design dict: size screen $name names no corner"
+        }
+        foreach corner $corners {
+            if {$corner ni [dict get $design targets $name corners]} {
+                error "design dict: size screen $name corner '$corner' is not a corner of its row"
+            }
+        }
+    }
     return $design
 }
 

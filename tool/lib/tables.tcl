@@ -101,6 +101,29 @@ proc olax::tables::grid_row {name index} {
     return $rows($name,$index)
 }
 
+# Grid rows on either side of any a inside the swept range, and the
+# fraction of the way from the first to the second: {low high fraction}
+proc olax::tables::bracket {name a} {
+    variable step
+    variable corner
+    set points [points]
+    set position [expr {$a / $step}]
+    if {$position < -1e-9 || $position > $points - 1 + 1e-9} {
+        error "lookup of $name at $a V is outside the swept range of corner $corner"
+    }
+    set index [expr {max(0, min(int(floor($position)), $points - 2))}]
+    set fraction [expr {$position - $index}]
+    if {$fraction < 1e-12} {
+        set row [grid_row $name $index]
+        return [list $row $row 0]
+    }
+    if {$fraction > 1.0 - 1e-12} {
+        set row [grid_row $name [expr {$index + 1}]]
+        return [list $row $row 0]
+    }
+    list [grid_row $name $index] [grid_row $name [expr {$index + 1}]] $fraction
+}
+
 # Row at any a inside the swept range, linear between grid rows
 proc olax::tables::row {name a} {
     variable step
