@@ -47,12 +47,12 @@ The findings are given in the following table.
      - medium
      - Leakage is predicted without junctions, and about 0.4 nA of junction leakage after extraction pushes ff_150 past 2 nA.
      - Sweeps carry the layout's diffusion areas and perimeters, PR is bounded by leakage and retention, and short benches at the three worst corners run before sizes are committed.
-     - The sweeps carry each terminal's diffusion area and perimeter, and tests/second_sim_test.tcl compares the predicted hold leakage with an operating point of the cell at sf, 150 °C. benches/leakage.sp runs on the extracted cell at the five 150 °C corners in `signoff run`. olax size runs the read and write benches at the three worst predicted corners of each before it writes the sizes, and tests/size_bench_test.tcl steps CR and PR on stand-in benches.
+     - The sweeps carry each terminal's diffusion area and perimeter, and tests/second_sim_test.tcl compares the predicted hold leakage with an operating point of the cell at sf, 150 °C. benches/leakage.sp runs on the extracted cell at the five 150 °C corners in `signoff run`. olax size runs the read and write benches at the three worst predicted corners of each before it writes the sizes, and tests/size_bench_test.tcl stops the run on a stand-in bench 0.1 mV under its target. Leakage is predicted for every grid cell (R17).
    * - R7
      - medium
      - Under a layout fault only nets labelled in the top cell keep their names, so a bench that drives QL or QR could drive a node that no longer exists.
      - QL and QR are labelled on metal as plain labels in the top cell.
-     - tests/labels_test.py finds both labels in the built GDS and fails on a copy without the QR label. The shrink_pulldown fault run drives the read bench through the labelled QL and QR of the faulted layout, and its row fails at sf_m40 (0.270 V).
+     - tests/labels_test.py finds both labels in the built GDS and fails on a copy without the QR label. The shrink_pulldown fault run drives the read bench through the labelled QL and QR of the faulted layout, and its row fails at sf_m40 (0.242 V on the cell of commit f0b1dc3).
    * - R8
      - medium
      - With VDD2 at a cell edge, the mirrored row merges VDD2 of two rows, which single-cell DRC and LVS cannot see.
@@ -67,7 +67,7 @@ The findings are given in the following table.
      - medium
      - CR and PR stop at the first ratio that meets target plus guard band, while the prediction may be 60 mV off, and the write trip is never compared.
      - Guard bands are at least the largest measured prediction error, and the write trip is compared too.
-     - tests/dict_test.tcl refuses a target looser than its limit. olax compare measures the error of hold SNM, read SNM and write trip at 15 corners, and of retention voltage and leakage, and fails when a guard band is under the largest error of its figure. tests/compare_test.tcl holds that rule 0.1 mV and 0.1 pA either side of the error. In the sign-off run that wrote runs/prediction.md all three figures lay within 60 mV at all 15 corners (largest errors 1.4, 1.9 and 7.7 mV), and make test fails when a new run does not reproduce that report. olax size runs the read and write benches at the three worst predicted corners before it writes the sizes. tests/second_sim_test.tcl compares the predicted write trip with a DC sweep at tt_27.
+     - tests/dict_test.tcl refuses a target looser than its limit. olax compare measures the error of hold SNM, read SNM and write trip at 15 corners, and of retention voltage and leakage, and fails when a guard band is under the largest error of its figure. tests/compare_test.tcl holds that rule 0.1 mV and 0.1 pA either side of the error. In the sign-off run that wrote runs/prediction.md all three figures lay within 60 mV at all 15 corners (largest errors 0.6, 0.9 and 7.6 mV), and make test fails when a new run does not reproduce that report. olax size runs the read and write benches at the three worst predicted corners before it writes the sizes. tests/second_sim_test.tcl compares the predicted write trip with a DC sweep at tt_27.
    * - R11
      - medium
      - A one-step mismatch of the sense pair on the 5 nm grid moves the offset by only 1.4 to 3.4 mV, so sense_pair_mismatch can never trip the ±15 mV row.
@@ -78,6 +78,36 @@ The findings are given in the following table.
      - The sense amplifier was drawn before it was sized, so CI drew old sizes.
      - size-sense runs before layout, and its sizes file is reproduced exactly in CI.
      - make test runs sense-check, which reruns olax size-sense from the fresh sweeps and fails unless design/olax_senseamp.sizes.tcl is reproduced byte for byte, and size-sense comes before layout in make test and in make.
+   * - R13
+     - high
+     - CR least and then PR largest chose Q1 0.42, Q2 4.00, Q4 0.50 µm, both ratios at an end of the grid, with a hold SNM 9 % over its limit at 57.9 µm², where the same tables give 23 % at about 45 µm².
+     - Every grid cell is scored by its least noise margin over hold SNM, read SNM and write trip, and the greatest score wins, then the smallest area within a tolerance.
+     - olax size scores the whole grid of each length and writes the map, drawn in runs/sizing_map.svg, which make test reproduces. runs/sizing.md sets the chosen cell (Q1 0.90, Q2 1.25, Q4 0.42 µm, 42.143 µm²) beside the former choice and the hand-sized cell, each through the five benches on the schematic at 15 corners: simulated scores 0.1449, 0.0212 and 0.0734 V against predicted 0.1448, 0.0206 and 0.0730 V.
+   * - R14
+     - high
+     - A cell whose old data holds with the bitline at 0 V makes the engine raise an error, which would stop olax size on every landing.
+     - Such a cell has no write trip; it is marked in the map and passed over, and any other engine error still stops the run.
+     - tests/size_bench_test.tcl plants the error in the best stand-in cell, which must be marked nowrite while another cell is chosen, and plants another engine error, which must stop the run. tests/engine_test.tcl gives a corner without a write trip no margin. On the committed sweeps one cell of the 1.00 µm grid (Q1 1.50, Q2 4.00, Q4 0.42 µm) has no write trip.
+   * - R15
+     - medium
+     - After a short-bench miss the next cell is often the twin with the other Q4 width, whose hold SNM is the same, so the miss repeats, and a miss means the prediction erred by more than its guard band.
+     - A miss stops the tool with the figure, corner and error, and the guard band of that figure is raised in the dict.
+     - tests/size_bench_test.tcl runs stand-in benches at the read and write targets, which pass, and 0.1 mV under them, which must stop the run with the figure, corner and error; a failed or garbled bench must stop olax size before it writes anything.
+   * - R16
+     - medium
+     - One pass over 216 cells took about 130 s of one core per corner, so seven screening corners and repeated searches would cost up to 54 minutes on every landing.
+     - Every prediction is kept, only cells within the tolerance go to all 15 corners, the corners are shared over the cores, and the number of predictions is bounded, printed and fails when reached.
+     - olax size prints its prediction count against the dict's bound, and tests/size_bench_test.tcl sets the bound at the count a stand-in search needs, which must fail, and one over it, which must pass, and plants a cell that is worse at a corner outside the screen, whose score must then come from every corner. The engine solves each node on the grid and keeps the rows that repeat between curves. runs/ci-minutes.md gives the minutes and prediction count of olax size on two cores.
+   * - R17
+     - medium
+     - L taken from the smallest cell's leakage can miss cells that meet leakage at the next length, which is never tried.
+     - Leakage is predicted for every cell, and L is the shortest length with a qualifying cell.
+     - olax size predicts the leakage of every cell of each length at the five 150 °C corners. tests/size_bench_test.tcl gives every cell of the first length a leakage over target, which must take the next length, and no qualifying cell at any length, which must fail with a clear error.
+   * - R18
+     - low
+     - Margins divided by their limits make hold SNM the whole score, and margins in guard bands would make leakage the score.
+     - The score is the least of the three noise margins in volts beyond their targets; retention and leakage are constraints; near-ties go to the smaller area, then the greater second-least margin, then grid order.
+     - tests/size_bench_test.tcl checks the pick with unequal scores, areas and second-least margins, each in both orders, a score at the tolerance and one 0.1 mV past it, and grid order, and a retention miss that disqualifies the best stand-in cell.
    * - C1
      - medium
      - The column model marks a write with VDD2 on as illegal, but the required order restores VDD2 before the wordlines fall, so a correct write reads back X. The forbidden order, with VDD2 dropped before the wordlines rise, passes.

@@ -180,8 +180,8 @@ set cell [cell_variant design "" ""]
 expect_refusal write wrong_state write $cell tt_27 \
     {".nodeset v(xl.ql)={vdd} v(xl.qr)=0" ".nodeset v(xl.ql)=0 v(xl.qr)={vdd}"} trip_v \
     "does not start from its stored 1"
-expect_side write lower_left write [cell_variant strong_q2l XQ2L 8.00] tt_27 side0 side1 trip_v min side0
-expect_side write lower_right write [cell_variant strong_q2r XQ2R 8.00] tt_27 side0 side1 trip_v min side1
+expect_side write lower_left write [cell_variant strong_q2l XQ2L 2.50] tt_27 side0 side1 trip_v min side0
+expect_side write lower_right write [cell_variant strong_q2r XQ2R 2.50] tt_27 side0 side1 trip_v min side1
 
 # ----------------------------------------------------------------------------
 # Read bench
@@ -194,8 +194,9 @@ expect_refusal read current_flips read $cell tt_27 \
     {"xc  blc blb wlc wl2 vdd vdd2 vss" "Bv2c v2c 0 V = {vdd} * (1 - v(rd))\nxc  blc 0 wlc wlc vdd v2c vss"} current_ua \
     "the cell flips"
 
-# Pull-downs 20 um long lift QL far above 0 V in read without a flip, so
-# both figures must still come out, with the read SNM under its row.
+# Pull-downs 0.42 um wide and 20 um long, as in the shrink_pulldown fault,
+# lift QL far above 0 V in read without a flip, so both figures must still
+# come out, with the read SNM under its row.
 proc expect_disturbed_read {name cell corner} {
     set values [required_values read $name read $cell $corner {snm_v current_ua}]
     if {$values eq ""} {
@@ -205,7 +206,7 @@ proc expect_disturbed_read {name cell corner} {
     set ok [expr {$snm > 0 && $snm < 0.30}]
     harness::record read $name $ok [format "snm_v %.4f V, current_ua %.2f uA" $snm [dict get $values current_ua]]
 }
-expect_disturbed_read long_pulldown [cell_variant long_q1 {XQ1L XQ1R} 20.00 l] sf_m40
+expect_disturbed_read long_pulldown [netlist_variant long_q1 olax_bitcell {XQ1L XQ1R} {w 0.42 l 20.00}] sf_m40
 
 # ----------------------------------------------------------------------------
 # Leakage bench

@@ -374,4 +374,29 @@ proc retention_voltage {corner} {
 
 record_volts retention_sf_m40 {retention_voltage sf_m40} 0.020 "bisected hold bench"
 
+# ----------------------------------------------------------------------------
+# Worker processes
+# ----------------------------------------------------------------------------
+# The predictions of olax size's workers must equal those made in this
+# process, value for value.
+set olax::size::worker_command [list [info nameofexecutable] [file join $root tool olax] work \
+    -dict [file join $root design olax.dict] -limits [file join $root signoff olax.limits.toml] \
+    -build [file join $root build]]
+set tasks {}
+foreach corner {tt_27 sf_150} {
+    foreach name {hold_snm read_snm write_trip retention_voltage leakage} {
+        lappend tasks [list $corner $name $sizes]
+    }
+}
+set differ {}
+foreach {task value} [olax::size::dispatch $tasks 2 [file join $scratch workers]] {
+    lassign $task corner name
+    set here_value [olax::size::compute $sweeps $corner $name $sizes]
+    if {$value != $here_value} {
+        lappend differ "$name at $corner: $value against $here_value"
+    }
+}
+harness::record second_sim workers [expr {![llength $differ]}] \
+    [expr {[llength $differ] ? [join $differ {; }] : "[llength $tasks] predictions of two workers equal those made here"}]
+
 harness::finish second_sim

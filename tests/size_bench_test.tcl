@@ -199,7 +199,7 @@ olax::sweep::write_text $worker {
     set jobs [lindex $argv [expr {[lsearch $argv -jobs] + 1}]]
     set out [lindex $argv [expr {[lsearch $argv -out] + 1}]]
     set channel [open $jobs]
-    set tasks [split [string trimright [read $channel] \n] \n]
+    set tasks [read $channel]
     close $channel
     set lines {}
     foreach task $tasks {
@@ -244,6 +244,16 @@ foreach {label script mode pattern} {
     expect_error $label $pattern {olax::size::dispatch $tasks 2 [file join $scratch workers]}
 }
 unset olax::size::worker_command
+
+# the worker's own side refuses a jobs file it cannot read
+foreach {label text pattern} [list \
+    jobs_garbled   "\{tt_27 hold_snm \{Q1"    {is not a list of tasks} \
+    jobs_short     "\{tt_27 hold_snm\}\n"     {holds a garbled task} \
+] {
+    set path [file join $scratch $label.tcl]
+    olax::sweep::write_text $path $text
+    expect_error $label $pattern [list olax::size::work $design {} $path [file join $scratch $label.out]]
+}
 
 # ----------------------------------------------------------------------------
 # Short benches

@@ -274,7 +274,7 @@ proc olax::size::dispatch {tasks workers folder} {
         }
         set place [file join $folder worker$index]
         file mkdir $place
-        olax::sweep::write_text [file join $place jobs.tcl] "[join $jobs($index) \n]\n"
+        olax::sweep::write_text [file join $place jobs.tcl] "[join [lmap task $jobs($index) {list $task}] \n]\n"
         set command [concat $worker_command [list -jobs [file join $place jobs.tcl] -out [file join $place values.tcl]]]
         lappend pipes $index [open |[concat $command [list 2>@1]] r]
     }
@@ -309,7 +309,14 @@ proc olax::size::dispatch {tasks workers folder} {
 proc olax::size::work {design sweeps jobs_path out_path} {
     olax::engine::configure $design
     set lines {}
-    foreach task [split [string trimright [olax::input::slurp $jobs_path "jobs file"] \n] \n] {
+    set tasks [olax::input::slurp $jobs_path "jobs file"]
+    if {[catch {llength $tasks}]} {
+        error "jobs file $jobs_path is not a list of tasks"
+    }
+    foreach task $tasks {
+        if {[catch {llength $task} count] || $count != 3} {
+            error "jobs file $jobs_path holds a garbled task: $task"
+        }
         lassign $task corner name sizes
         lappend lines [compute $sweeps $corner $name $sizes]
     }

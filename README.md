@@ -11,11 +11,12 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | Command | What it does |
 |---|---|
 | `make sweep` | one ngspice run per corner writes the I-V tables under build/sweep |
-| `make size` | `olax size` picks L, CR and PR and rewrites design/olax_bitcell.sizes.tcl |
+| `make size` | `olax size` scores every grid cell, picks L, CR and PR, rewrites design/olax_bitcell.sizes.tcl and writes the map build/size/map.tsv |
+| `make sizing-map` | `make size`, then gnuplot draws the map at the chosen length into runs/sizing_map.svg |
 | `make size-sense` | `olax size-sense` sizes the sense amplifier and rewrites design/olax_senseamp.sizes.tcl |
 | `make` | sweeps, sizing, layout from the sizes file, `signoff run signoff/olax.toml`, then `olax compare` |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
-| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files, the sense sizing tests, the second simulations, layout, layout tests, the whole sign-off, the prediction report reproduction check, then prints signoff/pending |
+| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the whole sign-off, the outline area against the sign-off's, the prediction report reproduction check, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -38,13 +39,13 @@ The sizes are chosen by `olax size` and written to design/olax_bitcell.sizes.tcl
 
 | Device | Function | W (µm) | L (µm) |
 |---|---|---|---|
-| Q1 | pull-down | 0.42 | 1.00 |
-| Q2 | pull-up on VDD | 4.00 | 1.00 |
-| Q3 | pull-up on VDD2 | 4.00 | 1.00 |
-| Q4 | access on WL1 | 0.50 | 1.00 |
-| Q5 | access on WL2 | 0.50 | 1.00 |
+| Q1 | pull-down | 0.90 | 1.00 |
+| Q2 | pull-up on VDD | 1.25 | 1.00 |
+| Q3 | pull-up on VDD2 | 1.25 | 1.00 |
+| Q4 | access on WL1 | 0.42 | 1.00 |
+| Q5 | access on WL2 | 0.42 | 1.00 |
 
-The cell ratio CR, Q1 over Q4 in W/L, is 0.84, and the pull-up ratio PR, Q2 over Q4 and Q5 together, is 4.0.
+The cell ratio CR, Q1 over Q4 in W/L, is 2.14, and the pull-up ratio PR, Q2 over Q4 and Q5 together, is 1.49.
 
 The operating modes are given in the following table. Logic high is VDD.
 
@@ -106,13 +107,25 @@ design/olax.dict is a Tcl dict. It names the kit and its model library, lists th
 | retention voltage | retention_voltage | ≤ 1.00 V | 0.90 V | 100 mV |
 | hold leakage at 150 °C | leakage | ≤ 2 nA | 1.5 nA | 0.5 nA |
 
-Each guard band exceeds the largest prediction error of its figure that `olax compare` measured on the extracted cell, which was 1.4 mV for the hold SNM, 1.9 mV for the read SNM, 7.7 mV for the write trip, 15.5 mV for the retention voltage and 0.0013 nA for the leakage (runs/prediction.md), and the comparison fails when one does not.
+Each guard band exceeds the largest prediction error of its figure that `olax compare` measured on the extracted cell, which was 0.6 mV for the hold SNM, 0.9 mV for the read SNM, 7.6 mV for the write trip, 21.3 mV for the retention voltage and 0.0011 nA for the leakage (runs/prediction.md), and the comparison fails when one does not.
 
 The guard bands of the margins and the write trip stay at the 60 mV that the prediction proof allows.
 
 The grid gives the W and L values of each device type: pd for Q1, pu for Q2 and Q3, and ax for Q4 and Q5. Every value must lie on the 5 nm grid and obey W ≥ 0.42 µm and L ≥ 0.50 µm. The five devices share one length from 0.50 to 1.20 µm. The pull-down widths run from 0.42 to 1.50 µm, the pull-up widths from 0.42 to 4.00 µm, and the access widths are 0.42 and 0.50 µm.
 
 The sense grid gives the W and L values of the six devices of the sense amplifier (pair, latch, tail, iso, out_n and out_p) under the same rules, and every role must be present. Each step between neighbouring pair widths must be at least 4 % of the larger width. The capacitance biases (`sweep caps`) must be numbers that rise strictly and lie between 0 and VDD.
+
+The search settings are given in the following table.
+
+| Key | Value | Meaning |
+|---|---|---|
+| size tolerance | 0.010 V | scores closer than this to the best are not told apart, and the smallest cell among them wins |
+| size predictions | 12000 | bound on the predictions of one `olax size` run, which fails when it is reached |
+| size screen hold_snm | ff_150, fs_150, sf_150, ss_150 | corners at which every cell's hold SNM is first predicted |
+| size screen read_snm | ff_150, sf_150, sf_m40 | the same for the read SNM |
+| size screen write_trip | fs_m40, fs_27, fs_150, ss_150 | the same for the write trip |
+
+The tolerance exceeds the largest measured prediction error of the three scored figures, 7.6 mV for the write trip. The screen corners are those that were the worst of each figure for some cell of the L = 1.00 µm grid when all 216 cells were predicted at the 15 corners. The dict check refuses a tolerance that is missing, garbled or outside 0 to 1 V, a bound that is not a whole number of at least 1, and a screen that lacks a figure, names no corner or names a corner that its row does not hold.
 
 ### 5.2 Sweeps
 
@@ -148,7 +161,7 @@ Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 1
 
 ### 5.3 Engine
 
-A half cell is the sum of the currents that its five devices drive into the output node. For each input V1 the output V2 is found by 30 steps of bisection on that sum, which falls as V2 rises, and currents between table points are interpolated bilinearly. Each curve takes 133 inputs from 0 to the supply. Inputs up to 10 % beyond either rail keep the output at that rail, so that the outer crossings at the stable points fall inside the sampled range.
+A half cell is the sum of the currents that its five devices drive into the output node. The sum falls as V2 rises, and currents between table points are interpolated bilinearly, so for each input V1 the sum is linear in V2 between the grid points of V2 and of the supply less V2. The output is found by bisection over those points and then solved exactly in the interval that holds the balance. At the full supply the two sets of points coincide. The rows of the access devices, whose gate and bitline do not follow the input, are read once per curve. The write trip draws a dozen curves of the same cell that differ only in the bitline, so the rows of the devices that follow the input are kept from one curve to the next. In one timing of three cells at three corners, on a machine running other work, a write trip took 0.06 to 0.16 s against 0.5 to 0.8 s before and a retention voltage 0.3 to 0.4 s against 0.6 to 1.3 s. The changes left hold SNM, read SNM, write trip and retention voltage unchanged to 1 µV on three cells at three corners. The leakage moved by less than 0.0001 nA at 150 °C, and the exact balance took out the 3 nV resolution of the former 30-step bisection, which had set the leakage at -40 °C (0.0002 against 0.00003 nA). Each curve takes 133 inputs from 0 to the supply. Inputs up to 10 % beyond either rail keep the output at that rail, so that the outer crossings at the stable points fall inside the sampled range.
 
 The butterfly is built as in the hold bench. Both curves are rotated by 45°, resampled at 881 points of QL - QR, and the gap between them at equal abscissa, divided by √2, is searched for its largest value between consecutive crossings. The SNM is the smaller lobe, or minus the largest gap of the wrong sign when fewer than three crossings remain. The cell's two halves are drawn alike, so one curve serves as both.
 
@@ -164,19 +177,13 @@ The figures are predicted as given in the following table.
 
 ### 5.4 Search
 
-`olax size` keeps Q3 at the size of Q2 and Q5 at that of Q4. It takes the grid lengths from the shortest up. A length is skipped when the cell with every width at its least misses the leakage target at the five 150 °C corners. The cell ratio is then the smallest ratio, over every pair of pull-down and access widths, whose worst read SNM over the 15 corners meets its target, with the pull-ups at their least. The pull-up ratio is the largest ratio whose worst write trip meets its target, found by bisection over the pull-up widths, and it steps down while the leakage or the retention voltage misses. Hold SNM, and read SNM with the chosen pull-ups, are checked last. A length for which any step fails gives way to the next.
+`olax size` keeps Q3 at the size of Q2 and Q5 at that of Q4, and scores every cell of the grid (Q1 width, Q2 width, Q4 width) at one length, from the shortest length up. The score is the least of three noise margins, each the worst-corner value of hold SNM, read SNM or write trip less its target, in volts. Retention voltage and leakage are constraints. A cell qualifies when every prediction meets its target at every corner, and the first length with a qualifying cell is taken. Among the qualifying cells, the one with the greatest score wins. Among those within the tolerance of it, the smaller area wins, then the greater second-least margin, then grid order, so the choice never depends on the order of the corners or the candidates. The area of a candidate comes from `olax::outline::size`, which the layout script draws with.
 
-In the run of `olax size` in the timed CI run of commit 35ac9d0, lengths of 0.50, 0.60 and 0.80 µm missed the leakage target at sf, 150 °C (12.5, 4.27 and 1.51 nA). At 1.00 µm the least cell ratio on the grid, 0.84, met the read target with 0.3745 V at sf, 150 °C, and the pull-up ratio reached the top of the grid, 4.0, with a worst write trip of 0.725 V at fs, 150 °C. The worst predictions of the chosen cell are given in the following table.
+The leakage of every cell is predicted at the five 150 °C corners, and cells over its target go no further. The other cells are screened: hold SNM, read SNM and write trip are predicted at the screen corners of the dict. A screened score can only fall when more corners are added, so it bounds the full score from above. The cells screened within the tolerance of the best are predicted at all 15 corners, with retention, and this repeats against the best full score until no screened cell can come within the tolerance of it. A worst corner outside the screen is printed and is taken into that cell's score. A cell whose old data still holds with the bitline at 0 V has no write trip, so it is marked in the map and passed over, and any other engine error stops the run. Every prediction is kept, and each one made is counted against the dict's bound. The predictions are shared out over as many worker processes as `JOBS` or `nproc` gives, in runs of one corner, each worker in its own folder under build/size/work. A worker's values come back in the order of its jobs, and the run stops when a worker fails or writes a value that is short, garbled or out of order. The tool says so when the chosen cell sits at an end of a device's grid or of the length grid.
 
-| Figure | Worst prediction | Corner | Target |
-|---|---|---|---|
-| hold SNM | 0.981 V | fs, 150 °C | 0.96 V |
-| read SNM | 0.736 V | sf, -40 °C | 0.36 V |
-| write trip | 0.725 V | fs, 150 °C | 0.56 V |
-| retention voltage | 0.569 V | sf, -40 °C | 0.90 V |
-| hold leakage | 0.870 nA | sf, 150 °C | 1.5 nA |
+`olax size` writes every scored cell to build/size/map.tsv, with its widths, CR, PR, area, worst leakage, the three margins, the score, whether the score comes from the screen or from every corner, and whether the cell qualifies. `make sizing-map` draws runs/sizing_map.svg from it with gnuplot (runs/sizing_map.gp), and `make test` draws it again into build/size and fails unless it equals the committed figure. runs/sizing.md gives the search of the committed sizes, the map and the chosen cell beside two others.
 
-Before the sizes are written, the read bench runs at the three corners with the least predicted read SNM and the write bench at the three with the least predicted write trip (equal predictions in corner name order), each on a netlist of the chosen cell with the sweep's diffusion geometry and in its own folder under build/size/bench. A read bench under the read SNM target steps CR to the next larger grid ratio and a write bench under the write trip target steps PR to the next smaller one, the rest of the search is repeated, and `olax size` stops when a bench fails, prints no number or leaves no grid ratio at the length.
+Before the sizes are written, the read bench runs at the three corners with the least predicted read SNM and the write bench at the three with the least predicted write trip (equal predictions in corner name order), each on a netlist of the chosen cell with the sweep's diffusion geometry and in its own folder under build/size/bench. A bench that misses its target shows that the prediction erred by more than the guard band. `olax size` then stops, names the figure, the corner and the error, and writes nothing, and the guard band of that figure must be raised in the dict past the error. It also stops when a bench fails or prints no number.
 
 `make test` reruns `olax size` from fresh sweeps into build/size and fails unless the sizes file it writes equals the committed one byte for byte.
 
@@ -190,7 +197,7 @@ A prediction is within when it lies no more than 60 mV from the simulated value,
 
 `olax size-sense` works on the tables of the same sweeps. All six devices are 0.50 µm long. The trip point of the enabled latch is found by nested bisection: the latch node voltage at which a pull-up carries the current of a pair device, and the tail voltage at which the tail switch carries both pair currents. The pair's body effect is left out, which the tail voltage of 0.05 to 0.13 V keeps small.
 
-The offset sigma is a Pelgrom estimate. The kit's models shift the threshold of each thick-oxide device by sw_mm_vth0 over the square root of W·L (8.2 mV·µm for the NMOS and 12 mV·µm for the PMOS), which `olax size-sense` reads from the kit's mismatch file. The threshold difference of the pair is √2 times that of one device, and the latch pull-ups add theirs weighted by gm_p/gm_n at the trip point. The resolve time is the regeneration time constant, the latch node capacitance over the net transconductance gm_n + gm_p - gds_n - gds_p, times ln(0.9 VDD / 100 mV), plus the common-mode fall from VDD to the trip point. Until the isolation devices open on the SAE edge, that fall also discharges the bitline, eight rows of bit cell wire (1.59 fF a cell, from the extracted cell) and the bitline ends of two access devices a row. The node capacitance sums the gate capacitance of the far pair and pull-up devices and of the output inverter, the drain capacitance of the pair, pull-up and isolation devices, the gate-drain capacitance of the pair and pull-up once more (the far node swings the other way), and 1 fF of wire. Each comes from the sweep's small-signal capacitances at the trip point's bias. The common-mode fall leaves out the capacitance between the two latch nodes, which carries no current while both fall together. The one-step offset is the difference in pair current when XPAIRL is one grid step wider, divided by gm_n at the trip point.
+The offset sigma is a Pelgrom estimate. The kit's models shift the threshold of each thick-oxide device by sw_mm_vth0 over the square root of W·L (8.2 mV·µm for the NMOS and 12 mV·µm for the PMOS), which `olax size-sense` reads from the kit's mismatch file. The threshold difference of the pair is √2 times that of one device, and the latch pull-ups add theirs weighted by gm_p/gm_n at the trip point. The resolve time is the regeneration time constant, the latch node capacitance over the net transconductance gm_n + gm_p - gds_n - gds_p, times ln(0.9 VDD / 100 mV), plus the common-mode fall from VDD to the trip point. Until the isolation devices open on the SAE edge, that fall also discharges the bitline, eight rows of bit cell wire (1.38 fF a cell, from the extracted cell) and the bitline ends of two access devices a row. The node capacitance sums the gate capacitance of the far pair and pull-up devices and of the output inverter, the drain capacitance of the pair, pull-up and isolation devices, the gate-drain capacitance of the pair and pull-up once more (the far node swings the other way), and 1 fF of wire. Each comes from the sweep's small-signal capacitances at the trip point's bias. The common-mode fall leaves out the capacitance between the two latch nodes, which carries no current while both fall together. The one-step offset is the difference in pair current when XPAIRL is one grid step wider, divided by gm_n at the trip point.
 
 The search takes pair widths from the smallest up. For each, the pull-ups take the first grid width of at least a quarter of the pair, the tail switch the smallest width that holds the tail node under 0.15 V at every corner, and the isolation devices the smallest width whose on-conductance charges the latch node within 0.1 ns. The pair is the first whose worst offset sigma over the 15 corners meets the 13 mV target, and the tool stops when the worst resolve time then misses its 1.5 ns target. `make test` reruns `olax size-sense` from fresh sweeps and fails unless the sizes file equals the committed one byte for byte.
 
@@ -214,21 +221,22 @@ Every bench that needs a stored state sets it with a nodeset in hold mode and re
 
 The retention bench builds its butterfly from open-loop transfer curves, each half-cell with its input driven from -0.3 to 1.3 times the supply. Curve B is interpolated to the rotated abscissa of curve A (benches/resample.inc), and benches/lobes.inc reads the lobes. At supplies near 0.4 V and -40 °C the node currents are femtoamperes, and the rotated loop of the hold bench gave isolated points off by millivolts, which split the lobes. The transfer sweeps gave monotonic curves there. A trial passes only when the butterfly is bistable with lobes of the right orientation and the smaller exceeds 10 mV, and any other trial counts as closed, which can only raise the figure. The bisection runs at gmin 1e-17 S and again at 1e-18 S, and the run fails when the two results differ by 10 mV or more. The leakage bench also runs at gmin 1e-17 S, as the sweeps do.
 
-In the `signoff run` of the working tree on 2026-12-25 (the one that wrote runs/prediction.md), every bit cell row held at all its corners on the extracted cell. The worst values are given in the following table.
+In the `signoff run` of the working tree of commit f0b1dc3 (the one that wrote runs/prediction.md), every bit cell row held at all its corners on the extracted cell. The worst values are given in the following table.
 
 | Row | Worst value | Corner | Limit |
 |---|---|---|---|
-| hold_snm | 0.981 V | fs_150 | ≥ 0.9 V |
-| read_snm | 0.736 V | sf_m40 | ≥ 0.30 V |
-| write_trip | 0.728 V | fs_150 | ≥ 0.5 V |
-| retention_voltage | 0.567 V | sf_m40 | ≤ 1.0 V |
-| leakage | 0.870 nA | sf_150 | ≤ 2 nA |
-| read_current (stretch) | 61.3 µA | ss_m40 | ≥ 20 µA |
-| read_snm_mc (stretch) | 0.781 V | tt_150 | ≥ 0.15 V |
+| hold_snm | 1.105 V | ff_150 | ≥ 0.9 V |
+| read_snm | 0.737 V | sf_150 | ≥ 0.30 V |
+| write_trip | 1.088 V | fs_27 | ≥ 0.5 V |
+| retention_voltage | 0.554 V | sf_m40 | ≤ 1.0 V |
+| leakage | 0.916 nA | sf_150 | ≤ 2 nA |
+| area | 42.143 µm² | | ≤ 80 µm² |
+| read_current (stretch) | 73.0 µA | ss_m40 | ≥ 20 µA |
+| read_snm_mc (stretch) | 0.766 V | tt_150 | ≥ 0.15 V |
 
-signoff samples read_snm_mc at tt_m40 only, while the specification asks for 40 runs at each typical corner, so signoff/olax.toml adds the stretch rows read_snm_mc_tt_27 and read_snm_mc_tt_150 at the other two. The mean less three standard deviations was 0.789 V at tt_m40, 0.811 V at tt_27 and 0.781 V at tt_150. In that run signoff noted that an operating point of the retention bench converged only by ngspice's transient fallback. The figure was accepted because the tenfold smaller gmin moved no corner by a step or more and the engine's prediction lay within 15.5 mV of it at every corner.
+signoff samples read_snm_mc at tt_m40 only, while the specification asks for 40 runs at each typical corner, so signoff/olax.toml adds the stretch rows read_snm_mc_tt_27 and read_snm_mc_tt_150 at the other two. The mean less three standard deviations was 0.846 V at tt_m40, 0.818 V at tt_27 and 0.766 V at tt_150. In that run signoff noted that an operating point of the retention bench converged only by ngspice's transient fallback. The figure was accepted because the tenfold smaller gmin moved no corner by a step or more and the engine's prediction lay within 21.3 mV of it at every corner.
 
-`olax compare` sets the predictions beside these figures in runs/prediction.md. Every hold SNM, read SNM and write trip lay within 60 mV of its prediction at all 15 corners, the largest errors being 1.4 mV, 1.9 mV and 7.7 mV.
+`olax compare` sets the predictions beside these figures in runs/prediction.md. Every hold SNM, read SNM and write trip lay within 60 mV of its prediction at all 15 corners, the largest errors being 0.6 mV, 0.9 mV and 7.6 mV.
 
 The sense offset bench holds the higher bitline at VDD and the lower one a drop below it, both from ideal sources. Each trial is one transient of one SAE edge from its own operating point, in which the latch nodes have settled to the bitlines, and the decision is read 3 ns after SAE crosses 50 %. The two ends of the range are tried first and must give opposite decisions. The bisection then leaves an interval of 0.049 mV, and the figure is its middle, positive when BL must exceed BLB before Q goes high. A run fails when an output is high before SAE, when Q and QB are less than 0.8 VDD apart at the read, or when the flip lies outside the range. A run of the sign-off is one mismatch sample, so every trial of a run sees the same devices. The resolve bench senses with two amplifiers at once, one with BL and one with BLB 100 mV low. Each bitline floats from an initial condition with eight bit cells in hold on it, so under the sign-off the load is the extracted cell's own bitline wire and access junctions. The run fails unless each side ends 0.9 VDD apart in its own direction.
 
@@ -236,7 +244,7 @@ The sense offset bench holds the higher bitline at VDD and the lower one a drop 
 
 layout/olax_bitcell.tcl is a Magic script, run without a GUI on the kit's rc file by `make layout`. It takes every W and L from the sizes file and writes build/layout/olax_bitcell.gds and build/lef/olax_bitcell.lef. The LEF is committed as lef/olax_bitcell.lef, and the sign-off compares it with the rebuilt one, so a change to the sizes or the script must be followed by copying the new LEF.
 
-With the sizes of section 2 the cell measures 6.70 × 8.64 µm (57.89 µm²). The 4 µm pull-ups set its height. All ten devices are drawn on Magic's mv layers, so the thick-oxide marker covers each of them whole. From bottom to top the cell holds the two wordlines, the row of four access devices, the p-tap under the VSS rail, the two pull-downs, the VDD2 rail, the one p-diffusion strip of the four pull-ups, and the n-tap under the VDD rail. The n-well is tied to VDD and the substrate to VSS inside the cell, because the sign-off judges each cell alone. The cross-coupling runs on local interconnect.
+With the sizes of section 2 the cell measures 6.70 × 6.29 µm (42.143 µm²). Its outline comes from layout/olax_bitcell_outline.tcl, whose procedure `olax::outline::plan` turns the sizes and the layout rules into every floor-plan value. The layout script draws from that plan, and `olax size` takes each candidate's area from it, so the predicted and the drawn area are one number. All ten devices are drawn on Magic's mv layers, so the thick-oxide marker covers each of them whole. From bottom to top the cell holds the two wordlines, the row of four access devices, the p-tap under the VSS rail, the two pull-downs, the VDD2 rail, the one p-diffusion strip of the four pull-ups, and the n-tap under the VDD rail. The n-well is tied to VDD and the substrate to VSS inside the cell, because the sign-off judges each cell alone. The cross-coupling runs on local interconnect.
 
 The metal of each port is given in the following table. The y values are the rail edges from the LEF.
 
@@ -244,9 +252,9 @@ The metal of each port is given in the following table. The y values are the rai
 |---|---|---|---|
 | WL1 | metal 1 | horizontal | y 0.125 to 0.355 µm |
 | WL2 | metal 1 | horizontal | y 0.495 to 0.725 µm |
-| VSS | metal 1 | horizontal | y 1.805 to 2.035 µm |
-| VDD2 | metal 1 | horizontal | y 5.600 to 5.830 µm |
-| VDD | metal 1 | horizontal | y 8.110 µm to the top edge |
+| VSS | metal 1 | horizontal | y 1.725 to 1.955 µm |
+| VDD2 | metal 1 | horizontal | y 4.455 to 4.685 µm |
+| VDD | metal 1 | horizontal | y 5.760 µm to the top edge |
 | BL | metal 2 | vertical | x 0.315 to 0.635 µm |
 | BLB | metal 2 | vertical | x 6.065 to 6.385 µm |
 
@@ -258,23 +266,24 @@ Three planted faults guard the cell. They are patches in tests/faults/ that the 
 |---|---|---|
 | open_vdd2_strap | the contact from the VDD2 pull-up sources to the VDD2 rail removed | lvs |
 | wordline_spacing | WL2 drawn 0.12 µm from WL1, under the 0.14 µm metal 1 spacing | drc |
-| shrink_pulldown | Q1L and Q1R 20 µm long in the sizes file and the netlist | spec:read_snm |
+| shrink_pulldown | Q1L and Q1R 0.42 µm wide and 20 µm long in the sizes file and the netlist | spec:read_snm |
 
-Q1 is already at the 0.42 µm width rule, so shrink_pulldown weakens the pull-downs by length. The kit's models stop at 20.2 µm for that width. In the fault run that caught it, the extracted read SNM was 0.270 V at sf_m40, the only corner under the 0.30 V row, and 0.42 V or more at every other corner. The layout script places the p-tap as far out as the longer of the two n rows beside it, so a long pull-down stays within the latch-up distance of a tap. At the design's own sizes both rows end at the same place and the drawn cell is unchanged.
+shrink_pulldown takes Q1 to the 0.42 µm width rule and then weakens it by length. The kit's models stop at 20.2 µm for that width. Q1 20 µm long at 0.90 µm wide left the read SNM at 0.311 V at sf_m40 on the schematic, over the row. In the fault run that caught it (the `signoff run` of commit f0b1dc3's working tree), the extracted read SNM was 0.242 V at sf_m40, two corners lay under the 0.30 V row, and the highest corner gave 0.610 V. The layout script places the p-tap as far out as the longer of the two n rows beside it, so a long pull-down stays within the latch-up distance of a tap. At the design's own sizes both rows end at the same place and the drawn cell is unchanged.
 
 ## 8. Tests
 
 | Suite | File | What it checks |
 |---|---|---|
 | snm | tests/snm_test.tcl | the hold bench, and the transfer sweeps and resampling of the retention bench, on behavioural inverter pairs with hand-known SNM |
-| bench | tests/bench_test.tcl | the sense offset with XPAIRL and with XPAIRR one grid step wider, which must have opposite signs; a pair three times wider on either side, an early read and a resolve bench without SAE or tail, which must fail; the slower resolve side picked with either output made weaker; the write bench, the read current and the leakage bench started from the wrong state, which must fail; a read turned into a write, which must fail; pull-downs 20 µm long, which must still give both read figures; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail |
+| bench | tests/bench_test.tcl | the sense offset with XPAIRL and with XPAIRR one grid step wider, which must have opposite signs; a pair three times wider on either side, an early read and a resolve bench without SAE or tail, which must fail; the slower resolve side picked with either output made weaker; the write bench, the read current and the leakage bench started from the wrong state, which must fail; a read turned into a write, which must fail; pull-downs 0.42 µm wide and 20 µm long, which must still give both read figures; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail |
 | sizes | tests/sizes_test.tcl | netlist sizes of both cells against their sizes files, a device one step wider or longer, a missing instance, a garbled width and an ideal source in the amplifier, which must be reported |
 | sense | tests/sense_test.tcl | the Pelgrom arithmetic against a hand calculation, the kit coefficient missing or garbled, a wrong kit (nokit), sense settings missing or garbled, the worst corner with unequal values in both orders, sweeps missing, truncated or garbled, the offset sigma target just past and just inside the chosen pair, the predicted resolve time against the resolve bench at tt_27 and the predicted one-step offset against the offset bench with either pair device one step wider (each within a factor of 2) |
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
 | layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
-| dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), and a missing, empty, truncated or garbled dict or limits file |
-| engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and both searches on set values, tables and raw files that are missing, short or garbled, capacitances between biases, outside them and in a caps.tcl that is missing, truncated or garbled, printed capacitances that are missing or not finite, and a deck that ngspice refuses |
-| size_bench | tests/size_bench_test.tcl | the three worst corners with unequal values in both orders and with ties, benches at and 0.1 mV under the read and write targets, CR stepping up and PR stepping down on stand-in benches, a bench that always misses running out of grid ratios, the deck and netlist, and a bench that fails or prints a missing, garbled or repeated figure, which must stop `olax size` |
+| outline | tests/outline_test.py | the committed cell and two other grid cells drawn by Magic, whose LEF size and GDS outline must equal `olax::outline::size` to the nm, and a garbled size, which must be refused; with `--signoff`, the committed cell's area against the sign-off's olax_bitcell.area_um2, and a report that is missing, not JSON, without the figure or with a figure that is not a number, which must fail |
+| dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), a search tolerance or prediction bound that is missing, garbled or out of range, a screen that lacks a figure, names no corner or names a corner outside its row, and a missing, empty, truncated or garbled dict or limits file |
+| engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and the worst margin of a min and a max row on set values, with the worst corner first and last, and a corner without a write trip, tables and raw files that are missing, short or garbled, capacitances between biases, outside them and in a caps.tcl that is missing, truncated or garbled, printed capacitances that are missing or not finite, and a deck that ngspice refuses |
+| size_bench | tests/size_bench_test.tcl | the pick: the greatest score with unequal values in both orders, two cells within the tolerance with the smaller area first and second, a score at the tolerance and one 0.1 mV past it in both orders, equal areas falling to the second-least margin in both orders, and grid order; the search on stand-in predictions over a small grid: no cell under the leakage target at the first length, so the next is taken, no cell at any length, which must fail, a cell whose old data holds at 0 V, passed over without stopping the run, any other engine error, which must stop it, a cell worse at a corner outside the screen, whose score must come from every corner, a retention miss, and the prediction bound at and one over the count needed; stand-in workers whose values come back in order, and one that writes a garbled value, too few values or fails, which must stop the run; the three worst corners with unequal values in both orders and with ties, benches at the read and write targets, and 0.1 mV under them, which must stop the run naming figure, corner and error; the deck and netlist, and a bench that fails or prints a missing, garbled or repeated figure, which must stop `olax size` before it writes anything |
 | compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
 
@@ -291,5 +300,6 @@ The second simulations run after the sweeps and take the committed sizes. They a
 | leakage_sf_150 | sf_150 | hold leakage | operating point of the cell from a nodeset | 5 % |
 | write_trip_tt_27 | tt_27 | write trip | DC sweep of BL in 5 mV steps from the old state | 10 mV |
 | retention_sf_m40 | sf_m40 | retention voltage | the hold bench bisected to 10 mV | 20 mV |
+| workers | tt_27, sf_150 | all five figures of the committed cell made by two worker processes of `olax size` | the same figures made in the test's own process | equal |
 
 A case that fails stays in and is listed as a `miss:` row of signoff/pending. A suite fails when a case fails that is not listed, or when a listed case passes.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-olax_senseamp is sized by `olax size-sense` from the per-corner sweeps, with the pair at 2.40/0.50 µm, the latch pull-ups at 0.60/0.50 µm, the tail switch at 2.00/0.50 µm, the isolation devices at 1.20/0.50 µm and output inverters of 0.42 and 0.84 µm. The pair is the narrowest grid width whose worst predicted offset sigma over the 15 corners meets the 13 mV target (12.71 mV at ff_150). The amplifier has no layout yet, so every simulated figure below comes from the schematic. In the sign-off runs the eight bit cells on each bitline of the resolve bench are the extracted bit cell.
+olax_senseamp is sized by `olax size-sense` from the per-corner sweeps, with the pair at 2.40/0.50 µm, the latch pull-ups at 0.60/0.50 µm, the tail switch at 2.00/0.50 µm, the isolation devices at 1.20/0.50 µm and output inverters of 0.42 and 0.84 µm. The pair is the narrowest grid width whose worst predicted offset sigma over the 15 corners meets the 13 mV target (12.71 mV at ff_150). The amplifier has no layout yet, so every simulated figure below comes from the schematic. In the sign-off runs the eight bit cells on each bitline of the resolve bench are the extracted bit cell. The bit cell changed after the offset figures below were taken (Q1 0.90, Q2 1.25, Q4 0.42 µm in place of 0.42, 4.00, 0.50 µm), and the resolve time was taken again with the new cell as its load.
 
 ## 2. Runs
 
@@ -13,6 +13,7 @@ The figures below come from three runs, given in the following table.
 | `olax size-sense` on fresh sweeps of commit 25ca58e | every predicted figure (build/size/sense.tsv) |
 | `signoff run signoff/olax.toml` on the tree of commit 25ca58e, pinned to four cores | offset without mismatch at 15 corners, offset sigma of 40 samples at tt_m40, tt_27 and tt_150, resolve time at 15 corners, in ngspice's hsa mode |
 | `tclsh runs/sense_step_offset.tcl` on commit 25ca58e | the offset bench at 15 corners on the schematic with XPAIRL one grid step wider (2.50 µm), in ngspice's default mode |
+| `olax size-sense` and `signoff run signoff/olax.toml` on the working tree of commit f0b1dc3, with the bitline wire of its extracted bit cell (1.38 fF) in the dict | the predicted and simulated resolve times of section 5 |
 
 ## 3. Offset
 
@@ -58,23 +59,23 @@ The resolve time from SAE at 50 % to an output difference of 0.9 VDD at 100 mV i
 
 | Corner | Predicted (ns) | Simulated (ns) | Error (ns) |
 |---|---|---|---|
-| tt_m40 | 0.182 | 0.111 | +0.071 |
-| tt_27 | 0.220 | 0.149 | +0.071 |
-| tt_150 | 0.295 | 0.233 | +0.062 |
-| ff_m40 | 0.169 | 0.105 | +0.064 |
-| ff_27 | 0.203 | 0.142 | +0.061 |
-| ff_150 | 0.274 | 0.217 | +0.057 |
-| ss_m40 | 0.198 | 0.117 | +0.081 |
-| ss_27 | 0.239 | 0.158 | +0.081 |
-| ss_150 | 0.320 | 0.251 | +0.069 |
-| sf_m40 | 0.178 | 0.104 | +0.074 |
-| sf_27 | 0.215 | 0.137 | +0.078 |
-| sf_150 | 0.290 | 0.216 | +0.074 |
-| fs_m40 | 0.186 | 0.119 | +0.067 |
-| fs_27 | 0.224 | 0.162 | +0.062 |
-| fs_150 | 0.301 | 0.250 | +0.051 |
+| tt_m40 | 0.181 | 0.110 | +0.071 |
+| tt_27 | 0.218 | 0.149 | +0.069 |
+| tt_150 | 0.293 | 0.232 | +0.061 |
+| ff_m40 | 0.167 | 0.105 | +0.062 |
+| ff_27 | 0.201 | 0.141 | +0.060 |
+| ff_150 | 0.271 | 0.217 | +0.054 |
+| ss_m40 | 0.197 | 0.116 | +0.081 |
+| ss_27 | 0.238 | 0.157 | +0.081 |
+| ss_150 | 0.318 | 0.250 | +0.068 |
+| sf_m40 | 0.177 | 0.104 | +0.073 |
+| sf_27 | 0.214 | 0.137 | +0.077 |
+| sf_150 | 0.287 | 0.215 | +0.072 |
+| fs_m40 | 0.185 | 0.118 | +0.067 |
+| fs_27 | 0.222 | 0.161 | +0.061 |
+| fs_150 | 0.299 | 0.249 | +0.050 |
 
-The prediction is 0.05 to 0.08 ns slow at every corner, well inside the 0.5 ns guard band of the 1.5 ns target, and the worst simulated time, 0.251 ns at ss_150, meets the 2 ns stretch row. The prediction starts regeneration from the 100 mV input, while the pair already amplifies the difference during the common-mode fall from VDD to the trip point. At tt_27 the isolation devices open about 0.03 ns after SAE crosses 50 % (by the tables' constant-current threshold of 0.81 V), so the 17.6 fF of each bitline (eight rows of 1.59 fF wire and two 0.31 fF access drains) enters only the first part of that fall. A first version of the model took the node capacitance from the kit's operating-point values, which leave out the overlap capacitance, and predicted a regeneration time constant of 26 ps against 53 ps in a transient. The sweeps now measure each capacitance with a small signal, and the second simulations of tests/sense_test.tcl at tt_27 give the figures in the following table.
+The prediction is 0.05 to 0.08 ns slow at every corner, well inside the 0.5 ns guard band of the 1.5 ns target, and the worst simulated time, 0.250 ns at ss_150, meets the 2 ns stretch row. The prediction starts regeneration from the 100 mV input, while the pair already amplifies the difference during the common-mode fall from VDD to the trip point. At tt_27 the isolation devices open about 0.03 ns after SAE crosses 50 % (by the tables' constant-current threshold of 0.81 V), so the 15.3 fF of each bitline (eight rows of 1.38 fF wire and two 0.26 fF access drains) enters only the first part of that fall. A first version of the model took the node capacitance from the kit's operating-point values, which leave out the overlap capacitance, and predicted a regeneration time constant of 26 ps against 53 ps in a transient. The sweeps now measure each capacitance with a small signal, and the second simulations of tests/sense_test.tcl at tt_27 give the figures in the following table.
 
 | Figure | Predicted | Second simulation | Ratio |
 |---|---|---|---|
@@ -83,7 +84,7 @@ The prediction is 0.05 to 0.08 ns slow at every corner, well inside the 0.5 ns g
 | gm_n | 198.8 µS | 200.3 µS | 0.993 |
 | gm_p | 40.3 µS | 41.3 µS | 0.977 |
 | regeneration time constant | 50.3 ps | 53.6 ps | 0.937 |
-| access drains on one bitline, 8 rows | 4.894 fF | 4.894 fF | 1.000 |
+| access drains on one bitline, 8 rows | 4.228 fF | 4.228 fF | 1.000 |
 
 The trip point is held to 1 % and misses it by 1.1 %, because the tables hold the pair at zero body bias while its source sits on the tail node. That case stays in as a listed miss.
 

@@ -2,52 +2,87 @@
 
 ## 1. Run
 
-The figures below come from one clean-clone run of `make test` on commit 35ac9d0, pinned to two cores. Its `olax size` ran on the sweeps of all 15 corners, and its `signoff run signoff/olax.toml` held the cell drawn at the sizes that the tool chose, which equal the committed ones.
+The search below is the run of `olax size` on the working tree of commit f0b1dc3 with the tool and tests of this page's commit, on the sweeps of all 15 corners, pinned to two cores with `JOBS=2`. It wrote a sizes file equal to the committed one byte for byte and the map build/size/map.tsv from which runs/sizing_map.svg is drawn. The extracted figures come from the `signoff run signoff/olax.toml` of the same working tree, and the schematic figures of section 5 from `runs/sizing_cells.tcl`.
 
 ## 2. Search
 
-The search took the grid lengths from the shortest up. It printed the worst value over the corners of each target at each step, as given in the following table.
+Every cell of the grid (9 pull-down, 12 pull-up and 2 access widths, 216 cells a length) was scored from the shortest length up. The lengths of 0.50, 0.60 and 0.80 µm had no cell under the 1.5 nA leakage target at the 150 °C corners. At 1.00 µm every cell met the leakage target, 188 cells were scored at the screen corners only, and 28 came within the 10 mV tolerance of the best and were predicted at all 15 corners with retention. All 28 qualified, no worst corner fell outside the screen, and one cell (Q1 1.50, Q2 4.00, Q4 0.42 µm) had no write trip. The run made 8078 predictions against the bound of 12000 and took 228.5 s on two cores, short benches included.
 
-| Step | Candidate | Figure | Worst value | Corner | Target | Result |
-|---|---|---|---|---|---|---|
-| length | L 0.50 µm, least widths | leakage | 12.473 nA | sf_150 | 1.5 nA | misses |
-| length | L 0.60 µm, least widths | leakage | 4.269 nA | sf_150 | 1.5 nA | misses |
-| length | L 0.80 µm, least widths | leakage | 1.514 nA | sf_150 | 1.5 nA | misses |
-| length | L 1.00 µm, least widths | leakage | 0.848 nA | sf_150 | 1.5 nA | meets |
-| cell ratio | CR 0.840 (Q1 0.42, Q4 0.50 µm) | read SNM | 0.3745 V | sf_150 | 0.36 V | meets |
-| pull-up ratio | PR 0.420 (Q2 0.42 µm) | write trip | 1.5598 V | fs_m40 | 0.56 V | meets |
-| pull-up ratio | PR 4.000 (Q2 4.00 µm) | write trip | 0.7251 V | fs_150 | 0.56 V | meets |
-| bounds | PR 4.000 | leakage | 0.8704 nA | sf_150 | 1.5 nA | meets |
-| bounds | PR 4.000 | retention voltage | 0.5690 V | sf_m40 | 0.90 V | meets |
-| last | PR 4.000 | hold SNM | 0.9806 V | fs_150 | 0.96 V | meets |
-| last | PR 4.000 | read SNM | 0.7357 V | sf_m40 | 0.36 V | meets |
+The cells predicted at every corner are given in the following table, best score first. Margins are beyond the targets (hold SNM 0.96 V, read SNM 0.36 V, write trip 0.56 V), worst over the 15 corners.
 
-The least cell ratio on the grid met the read target, and the largest pull-up ratio on the grid met the write target, so both ratios stand at an end of the grid. The bisection over the pull-up widths therefore stopped after its two end points. Between those two ends the worst read SNM rose from 0.3745 to 0.7357 V and the worst write trip fell from 1.560 to 0.725 V.
+| Q1 (µm) | Q2 (µm) | Q4 (µm) | CR | PR | Area (µm²) | Hold margin (V) | Read margin (V) | Write margin (V) | Score (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.50 | 2.00 | 0.50 | 3.000 | 2.000 | 51.724 | 0.1530 | 0.4691 | 0.2457 | 0.1530 |
+| 1.20 | 2.00 | 0.50 | 2.400 | 2.000 | 49.714 | 0.1521 | 0.4477 | 0.3133 | 0.1521 |
+| 1.20 | 2.00 | 0.42 | 2.857 | 2.381 | 49.178 | 0.1521 | 0.4824 | 0.1522 | 0.1521 |
+| 1.20 | 1.75 | 0.50 | 2.400 | 1.750 | 48.039 | 0.1512 | 0.4264 | 0.3939 | 0.1512 |
+| 1.20 | 1.75 | 0.42 | 2.857 | 2.083 | 47.503 | 0.1512 | 0.4658 | 0.2392 | 0.1512 |
+| 1.20 | 2.50 | 0.50 | 2.400 | 2.500 | 53.064 | 0.1506 | 0.4763 | 0.1715 | 0.1506 |
+| 1.50 | 1.75 | 0.50 | 3.000 | 1.750 | 50.049 | 0.1501 | 0.4484 | 0.3262 | 0.1501 |
+| 1.50 | 1.75 | 0.42 | 3.571 | 2.083 | 49.513 | 0.1501 | 0.4850 | 0.1683 | 0.1501 |
+| 1.00 | 1.75 | 0.50 | 2.000 | 1.750 | 46.699 | 0.1500 | 0.4065 | 0.4455 | 0.1500 |
+| 1.00 | 1.75 | 0.42 | 2.381 | 2.083 | 46.163 | 0.1500 | 0.4477 | 0.2972 | 0.1500 |
+| 1.00 | 2.00 | 0.50 | 2.000 | 2.000 | 48.374 | 0.1494 | 0.4281 | 0.3681 | 0.1494 |
+| 1.00 | 2.00 | 0.42 | 2.381 | 2.381 | 47.838 | 0.1494 | 0.4652 | 0.2134 | 0.1494 |
+| 1.00 | 1.50 | 0.50 | 2.000 | 1.500 | 45.024 | 0.1490 | 0.3807 | 0.5293 | 0.1490 |
+| 1.00 | 1.50 | 0.42 | 2.381 | 1.786 | 44.488 | 0.1490 | 0.4231 | 0.3907 | 0.1490 |
+| 1.20 | 1.50 | 0.50 | 2.400 | 1.500 | 46.364 | 0.1484 | 0.4011 | 0.4777 | 0.1484 |
+| 1.20 | 1.50 | 0.42 | 2.857 | 1.786 | 45.828 | 0.1484 | 0.4417 | 0.3359 | 0.1484 |
+| 0.90 | 1.50 | 0.50 | 1.800 | 1.500 | 44.354 | 0.1468 | 0.3641 | 0.5583 | 0.1468 |
+| 0.90 | 1.50 | 0.42 | 2.143 | 1.786 | 43.818 | 0.1468 | 0.4078 | 0.4261 | 0.1468 |
+| 0.90 | 1.75 | 0.50 | 1.800 | 1.750 | 46.029 | 0.1465 | 0.3904 | 0.4809 | 0.1465 |
+| 0.90 | 1.75 | 0.42 | 2.143 | 2.083 | 45.493 | 0.1465 | 0.4325 | 0.3359 | 0.1465 |
+| 1.00 | 1.25 | 0.50 | 2.000 | 1.250 | 43.349 | 0.1456 | 0.3488 | 0.6130 | 0.1456 |
+| 1.00 | 1.25 | 0.42 | 2.381 | 1.488 | 42.813 | 0.1456 | 0.3929 | 0.4906 | 0.1456 |
+| 1.50 | 1.50 | 0.50 | 3.000 | 1.500 | 48.374 | 0.1451 | 0.4236 | 0.4132 | 0.1451 |
+| 1.50 | 1.50 | 0.42 | 3.571 | 1.786 | 47.838 | 0.1451 | 0.4614 | 0.2682 | 0.1451 |
+| 0.90 | 1.25 | 0.50 | 1.800 | 1.250 | 42.679 | 0.1448 | 0.3315 | 0.6324 | 0.1448 |
+| **0.90** | **1.25** | **0.42** | **2.143** | **1.488** | **42.143** | **0.1448** | **0.3770** | **0.5260** | **0.1448** |
+| 1.20 | 1.25 | 0.50 | 2.400 | 1.250 | 44.689 | 0.1430 | 0.3698 | 0.5679 | 0.1430 |
+| 1.20 | 1.25 | 0.42 | 2.857 | 1.488 | 44.153 | 0.1430 | 0.4119 | 0.4390 | 0.1430 |
 
-## 3. Predicted figures
+The hold SNM sets the score of every one of them, and it changes by only 10 mV across the 28. The chosen cell lies 8.2 mV under the best score and is the smallest of the cells within the tolerance, 9.6 µm² smaller than the best. Its hold SNM is worst at ff_150, where it is 1.105 V, 23 % over the 0.9 V row. Q4 sits at the lower of its two grid widths, which the tool notes; every other size lies inside its grid.
 
-The predictions for the chosen cell (L 1.00 µm, Q1 0.42, Q2 and Q3 4.00, Q4 and Q5 0.50 µm) are given in the following table, in V and nA.
+## 3. Map
+
+The score of every cell at L = 1.00 µm is drawn over CR and PR in the following figure. It was generated by runs/sizing_map.gp (`make sizing-map`) from the map of the run of section 1, and `make test` draws it again and compares. Filled marks carry the score at the screen corners, open marks the score at all 15 corners, and the large circle is the chosen cell.
+
+![Score map at L = 1.00 µm](sizing_map.svg)
+
+The read margin rises with CR and the write margin falls with PR. The hold SNM is the least margin over most of the map and peaks where the two inverters are balanced over the corners, near CR 2 to 3 and PR 1.5 to 2. Every cell that misses a target has a PR of about 3 or more and misses the write target, and the one cell without a write trip sits at the top right.
+
+## 4. Predicted figures
+
+The predictions for the chosen cell (L 1.00 µm, Q1 0.90, Q2 and Q3 1.25, Q4 and Q5 0.42 µm) are given in the following table, in V and nA.
 
 | Corner | Hold SNM | Read SNM | Write trip | Retention voltage | Leakage |
 |---|---|---|---|---|---|
-| tt_m40  | 1.2902 | 0.8120 | 1.0474 | 0.3955 | 0.0002 |
-| tt_27   | 1.2068 | 0.8319 | 1.0022 | 0.3249 | 0.0007 |
-| tt_150  | 1.0473 | 0.7965 | 0.9152 | 0.2221 | 0.3525 |
-| ff_m40  | 1.2639 | 0.8100 | 1.1054 | 0.3891 | 0.0002 |
-| ff_27   | 1.1802 | 0.8179 | 1.0635 | 0.3249 | 0.0014 |
-| ff_150  | 1.0228 | 0.7713 | 0.9990 | 0.2028 | 0.5354 |
-| ss_m40  | 1.3173 | 0.8122 | 0.9894 | 0.4020 | 0.0002 |
-| ss_27   | 1.2325 | 0.8415 | 0.9410 | 0.3249 | 0.0002 |
-| ss_150  | 1.0721 | 0.8208 | 0.8282 | 0.2413 | 0.2594 |
-| sf_m40  | 1.3318 | 0.7357 | 1.2858 | 0.5690 | 0.0002 |
-| sf_27   | 1.2555 | 0.7669 | 1.2407 | 0.4984 | 0.0043 |
-| sf_150  | 1.1065 | 0.7792 | 1.1408 | 0.3570 | 0.8704 |
-| fs_m40  | 1.2352 | 0.8781 | 0.8153 | 0.2285 | 0.0002 |
-| fs_27   | 1.1468 | 0.8671 | 0.7702 | 0.1578 | 0.0002 |
-| fs_150  | 0.9806 | 0.7929 | 0.7251 | 0.1514 | 0.2413 |
-## 4. Hold SNM predicted beside extracted
+| tt_m40 | 1.2816 | 0.8660 | 1.2536 | 0.3955 | 0.0000 |
+| tt_27  | 1.2294 | 0.8372 | 1.2407 | 0.3313 | 0.0007 |
+| tt_150 | 1.1270 | 0.7840 | 1.2504 | 0.2670 | 0.3738 |
+| ff_m40 | 1.2610 | 0.8387 | 1.3148 | 0.3827 | 0.0000 |
+| ff_27  | 1.2074 | 0.8066 | 1.3148 | 0.3184 | 0.0016 |
+| ff_150 | 1.1048 | 0.7504 | 1.3471 | 0.2413 | 0.5624 |
+| ss_m40 | 1.3026 | 0.8962 | 1.1892 | 0.4084 | 0.0000 |
+| ss_27  | 1.2508 | 0.8705 | 1.1666 | 0.3441 | 0.0003 |
+| ss_150 | 1.1492 | 0.8195 | 1.1505 | 0.2992 | 0.2750 |
+| sf_m40 | 1.2588 | 0.7989 | 1.4115 | 0.5690 | 0.0000 |
+| sf_27  | 1.2136 | 0.7772 | 1.4115 | 0.5176 | 0.0042 |
+| sf_150 | 1.1223 | 0.7370 | 1.4341 | 0.4020 | 0.9158 |
+| fs_m40 | 1.2898 | 0.9188 | 1.1021 | 0.2349 | 0.0000 |
+| fs_27  | 1.2315 | 0.8841 | 1.0860 | 0.1771 | 0.0001 |
+| fs_150 | 1.1206 | 0.8198 | 1.0860 | 0.1578 | 0.2423 |
 
-The hold bench ran on the extracted cell at every corner in the `signoff run` of section 1. Its figures beside the predictions are given in the following table. The prediction lay between 1.4 mV below and 0.3 mV above the extracted figure. Read SNM, write trip, retention voltage and leakage have no bench yet, so they are not compared here.
+The short benches on the schematic with the sweep's diffusion geometry gave a read SNM of 0.7370, 0.7505 and 0.7772 V at sf_150, ff_150 and sf_27, and a write trip of 1.0882, 1.0882 and 1.1031 V at fs_150, fs_27 and fs_m40, each within 2.2 mV of its prediction. runs/prediction.md sets every prediction beside the extracted cell.
 
-| Corner | Predicted (V) | Extracted (V) | Difference (mV) |
-|---|---|---|---|
+## 5. Three cells beside their predictions
+
+The chosen cell, the cell that the former rule chose (CR least, then PR largest) and the first hand-sized cell were run through the hold, read, write, retention and leakage benches on the schematic at every corner of their rows, with `tclsh runs/sizing_cells.tcl -jobs 4 LABEL 1.00 W1 W2 W4` (the tables are in runs/sizing_cells/). The former and hand-sized cells ran on the tree of commit 8e0031d, whose benches are those of this commit. `tclsh runs/sizing_scores.tcl` sets each cell's simulated score beside its prediction from the sweeps, as given in the following table.
+
+| Cell | Q1 / Q2 / Q4 (µm) | Area (µm²) | Predicted score (V) | Tightest, predicted | Simulated score (V) | Tightest, simulated |
+|---|---|---|---|---|---|---|
+| chosen | 0.90 / 1.25 / 0.42 | 42.143 | 0.1448 | hold_snm at ff_150 | 0.1449 | hold_snm at ff_150 |
+| present | 0.42 / 4.00 / 0.50 | 57.888 | 0.0206 | hold_snm at fs_150 | 0.0212 | hold_snm at fs_150 |
+| hand | 1.00 / 0.42 / 0.42 | 37.252 | 0.0730 | hold_snm at sf_150 | 0.0734 | hold_snm at sf_150 |
+
+The chosen cell has the greatest simulated score of the three, 124 mV more than the former choice in 15.7 µm² less area. The hand-sized cell is smaller, but its hold SNM at sf_150 leaves 72 mV less margin. Every score is set by the hold SNM, and each lies within 0.6 mV of its prediction. The schematic carries no junction areas, so its retention voltage and leakage differ from the extracted cell's. On the former choice they were 0.599 V and 0.707 nA against 0.567 V and 0.870 nA extracted, and neither is scored.
