@@ -112,6 +112,9 @@ proc run_bench {name bench cells corner edits} {
             dict set values left $left
             dict set values right $right
         }
+        if {[regexp {^retention moves by (\S+) V at the smaller gmin} $line -> moved]} {
+            dict set values moved $moved
+        }
         if {[regexp {^sense resolve BL low (\S+) ns, BLB low (\S+) ns} $line -> low_bl low_blb]} {
             dict set values low_bl $low_bl
             dict set values low_blb $low_blb
@@ -286,5 +289,143 @@ expect_side sense_resolve slower_bl_low sense_resolve [list $cell [sense_variant
     tt_27 low_bl low_blb time_ns max low_bl
 expect_side sense_resolve slower_blb_low sense_resolve [list $cell [sense_variant weak_outpr XOUTPR $weak]] \
     tt_27 low_bl low_blb time_ns max low_blb
+
+# ----------------------------------------------------------------------------
+# Run conditions at their thresholds
+# ----------------------------------------------------------------------------
+# Each condition is tried just inside and just past its threshold on a
+# stand-in cell from tests/cases/edges, whose answer follows by hand from
+# the parameters of the case. The stand-ins ignore the kit, so every case
+# runs at tt_27. At 3.3 V the 90 % rule sits at 2.97 V, the 80 % split at
+# 2.64 V and the 10 % output level at 0.33 V.
+set edges [file join $root tests cases edges]
+
+proc edge_cells {name standin parameters {more {}}} {
+    global scratch edges
+    set lines {}
+    dict for {key value} $parameters {
+        lappend lines ".param $key=$value"
+    }
+    set path [file join $scratch $name.param.spice]
+    olax::sweep::write_text $path "[join $lines \n]\n"
+    concat [list $path] $more [list [file join $edges $standin.spice]]
+}
+
+# A case inside its threshold must pass and print the figure known by hand
+proc expect_edge {suite name bench cells edits figure expect tolerance} {
+    lassign [run_bench $name $bench $cells tt_27 $edits] kind values
+    if {$kind eq "fail"} {
+        harness::record $suite $name 0 "run failed: [lindex [split $values \n] 0]"
+        return
+    }
+    if {![dict exists $values $figure]} {
+        harness::record $suite $name 0 "printed no $figure"
+        return
+    }
+    set value [dict get $values $figure]
+    harness::record $suite $name [expr {abs($value - $expect) <= $tolerance}] \
+        [format "%s %.6g, %.6g by hand" $figure $value $expect]
+}
+
+# write: the right cell trips at 2.5025 V, so the left cell's trip is the
+# figure. BL steps by 5 mV from 3.3 V, and no planted trip falls on a step.
+set right_cell {"xr  vdd blbr wlr wlr vdd vdd2r vss olax_bitcell" "xr  vdd blbr wlr wlr vdd vdd2r vss olax_bitcell_right"}
+foreach {name parameters result} {
+    start_inside  {write_start 2.971 write_trip 2.0025 write_again 0 write_twice 0}  2.0025
+    start_past    {write_start 2.969 write_trip 2.0025 write_again 0 write_twice 0}  "does not start from its stored 1"
+    once          {write_start 3.3   write_trip 2.0025 write_again 0 write_twice 0}  2.0025
+    twice         {write_start 3.3   write_trip 2.0025 write_again 1.0025 write_twice 1}  "crosses 2 times where it must cross once"
+    end_inside    {write_start 3.3   write_trip 1.10046 write_again 0 write_twice 0} 1.10046
+    end_past      {write_start 3.3   write_trip 1.09954 write_again 0 write_twice 0} "does not end holding the new data"
+} {
+    set cells [edge_cells write_$name write $parameters]
+    if {[string is double -strict $result]} {
+        expect_edge write $name write $cells $right_cell trip_v $result 1e-5
+    } else {
+        expect_refusal write $name write $cells tt_27 $right_cell trip_v $result
+    }
+}
+
+# read current: QR at VDD and QL at read_low plus read_rise at the last
+# point. BL draws 3.3 uA. The butterfly is taken out, since the stand-in
+# has none.
+set no_butterfly {".control\ndc Vs -1.1 1.1 0.0025\n.endc\n\n.include \$ROOT/benches/snm.inc\n" ""}
+foreach {name parameters result} {
+    start_inside  {read_low 0.329 read_rise 0}      3.3
+    start_past    {read_low 0.331 read_rise 0}      "QL does not start from its stored 0"
+    flip_inside   {read_low 0     read_rise 3.299}  3.3
+    flip_past     {read_low 0     read_rise 3.301}  "the cell flips at 1 of the points"
+} {
+    set cells [edge_cells read_$name read $parameters]
+    if {[string is double -strict $result]} {
+        expect_edge read $name read $cells $no_butterfly current_ua $result 1e-4
+    } else {
+        expect_refusal read $name read $cells tt_27 $no_butterfly current_ua $result
+    }
+}
+
+# leakage: the left cell draws 3.3 nA and the right one 1.65 nA
+foreach {name held result} {
+    state_inside  2.971  3.3
+    state_past    2.969  "a cell does not hold its stored state"
+} {
+    set cells [edge_cells leakage_$name leakage [list leak_held $held]]
+    set edits {"xr  blr blbr wl wl vddr vdd2r vss olax_bitcell" "xr  blr blbr wl wl vddr vdd2r vss olax_bitcell_right"}
+    if {[string is double -strict $result]} {
+        expect_edge leakage $name leakage $cells $edits current_na $result 1e-4
+    } else {
+        expect_refusal leakage $name leakage $cells tt_27 $edits current_na $result
+    }
+}
+
+# retention: the bisection ends on steps of 3.3 V / 512, and the second
+# pass sees the stand-in's supply lowered by one step or by two, so its
+# figure moves by exactly that. One step (6.4 mV) is inside the 10 mV rule
+# and two (12.9 mV) are past it.
+foreach {name shift} {
+    one_step   0.0064453125
+    two_steps  0.012890625
+} {
+    set cells [edge_cells retention_$name retention {ret_gain 4}]
+    set edits [list "    set gmin_now = 1e-18" "    set gmin_now = 1e-18\n    alter @vshift\[dc\] = $shift"]
+    if {$name eq "one_step"} {
+        lassign [run_bench $name retention $cells tt_27 $edits] kind values
+        set ok [expr {$kind eq "ok" && [dict exists $values drv_v] && [dict exists $values moved] &&
+                      abs([dict get $values moved] - $shift) < 1e-6}]
+        harness::record retention $name $ok [expr {$kind eq "ok" ? "printed [dict remove $values left right]" : "run failed: [lindex [split $values \n] 0]"}]
+    } else {
+        expect_refusal retention $name retention $cells tt_27 $edits drv_v "retention moves by 0.012891 V"
+    }
+}
+
+# sense offset: the stand-in flips at V(BL) - V(BLB) = 10 mV
+foreach {name parameters result} {
+    split_inside  {sa_q0 0     sa_offset 0.010 sa_high 2.641 sa_low 0}  10.0
+    split_past    {sa_q0 0     sa_offset 0.010 sa_high 2.639 sa_low 0}  "undecided at step"
+    early_inside  {sa_q0 0.329 sa_offset 0.010 sa_high 3.3   sa_low 0}  10.0
+    early_past    {sa_q0 0.331 sa_offset 0.010 sa_high 3.3   sa_low 0}  "an output is high before SAE"
+} {
+    set cells [edge_cells offset_$name senseamp $parameters [list $cell]]
+    if {[string is double -strict $result]} {
+        expect_edge sense_offset $name sense_offset $cells {} offset_mv $result 0.05
+    } else {
+        expect_refusal sense_offset $name sense_offset $cells tt_27 {} offset_mv $result
+    }
+}
+
+# sense resolve: the outputs move in step with the 0.1 ns SAE edge from
+# 0.5 ns, so the split reaches 0.9 VDD when SAE reaches 2.97 V over the
+# swing, 0.1 ns * 2.97 / 2.971 - 0.05 ns after SAE crosses 50 %
+foreach {name swing result} {
+    swing_inside  2.971  0.0499663
+    swing_past    2.969  "resolves the wrong way or not at all"
+} {
+    set cells [edge_cells resolve_$name senseamp [list sa_q0 0 sa_offset 0 sa_high $swing sa_low 0] [list $cell]]
+    if {[string is double -strict $result]} {
+        expect_edge sense_resolve $name sense_resolve $cells {} time_ns $result 1e-4
+    } else {
+        expect_refusal sense_resolve $name sense_resolve $cells tt_27 {} time_ns $result
+    }
+}
 
 harness::finish bench

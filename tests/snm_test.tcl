@@ -7,14 +7,17 @@ source [file join $here lib harness.tcl]
 source [file join $here cases snm_cases.tcl]
 
 set root      $harness::root
-set env(ROOT) $root
+foreach part {input sweep} {
+    source [file join $root tool lib $part.tcl]
+}
 set tolerance 0.003
 set defaults  {vdd 3.3 vmr 1.65 vml 1.65 volr 0 voll 0 vohr 3.3 vohl 3.3 voh 3.3 dl 0.0005}
 
 # Deck
 # The bench is used as signoff uses it: its title dropped, the case's
 # parameters and cell put in front, and $ROOT pointed at the project. The
-# nested include of snm.inc reads $ROOT from the environment.
+# nested include of snm.inc reads $ROOT from the environment, which the
+# runner sets.
 proc write_deck {folder bench cell parameters} {
     global root defaults
     set channel [open [file join $root $bench]]
@@ -63,14 +66,10 @@ proc run_case {name bench cell parameters expect tolerance} {
     file delete -force $folder
     file mkdir $folder
     set deck [write_deck $folder $bench $cell $parameters]
-    set failed [catch {exec ngspice -b $deck 2>@1} log]
-    set channel [open [file join $folder run.log] w]
-    puts $channel $log
-    close $channel
-    lassign [read_figure $log] kind figure
-    if {$failed && $kind eq "value"} {
-        set kind fail
-        set figure "ngspice exited with an error"
+    if {[catch {olax::sweep::ngspice $folder [file tail $deck] "snm case $name"} log]} {
+        lassign [list fail [lindex [split $log \n] 0]] kind figure
+    } else {
+        lassign [read_figure $log] kind figure
     }
 
     if {$expect eq "fail"} {

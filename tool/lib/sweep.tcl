@@ -35,6 +35,22 @@ namespace eval olax::sweep {
         axon    {role ax}
         axoff   {role ax}
     }
+
+    # .spiceinit of each kind of run. Benches run in the mode that signoff
+    # sets for its own runs, so a bench judged here is judged alike there.
+    # The sweeps keep the default mode, in which a deck takes half the time.
+    variable modes {
+        sweep {
+            "set num_threads=1"
+        }
+        bench {
+            "set num_threads=1"
+            "set ng_nomodcheck"
+            "set norefvalue"
+            "set numdgt=10"
+            "set ngbehavior=hsa"
+        }
+    }
 }
 
 proc olax::sweep::key {table w l} {
@@ -257,10 +273,13 @@ proc olax::sweep::write_text {path text} {
 # line or a non-zero exit fails the run. ROOT names the project, because the
 # benches include their control scripts through $ROOT, also from inside
 # other included files, where only the environment reaches.
-proc olax::sweep::ngspice {folder deck what} {
+proc olax::sweep::ngspice {folder deck what {mode bench}} {
     variable root
-    # The deck keeps ngspice's default mode; the hsa mode doubles a sweep's time.
-    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    variable modes
+    if {![dict exists $modes $mode]} {
+        error "$what: no ngspice mode $mode"
+    }
+    write_text [file join $folder .spiceinit] "[join [dict get $modes $mode] \n]\n"
     set here [pwd]
     cd $folder
     set failed [catch {exec env ROOT=$root ngspice -b $deck >& ngspice.log} message]
@@ -286,7 +305,7 @@ proc olax::sweep::run {design corner folder} {
     lassign [deck $design $corner] text sense parts devices
     write_text [file join $folder sweep.sp] $text
     write_text [file join $folder sense.sp] $sense
-    ngspice $folder sweep.sp "sweep $corner"
+    ngspice $folder sweep.sp "sweep $corner" sweep
     pack $design $corner $folder $parts
     foreach raw [dict keys $parts] {
         file delete [file join $folder $raw]

@@ -131,6 +131,8 @@ The tolerance exceeds the largest measured prediction error of the three scored 
 
 `olax sweep` writes one ngspice deck per corner into build/sweep/CORNER and runs it there with one thread. Every grid device of every table sits in that deck, and one nested DC sweep moves its two terminal voltages from 0 to VDD in 133 points (25 mV). gmin is 1e-17 S, because at -40 °C the default 1 pS carries more current than an off pull-up. Each terminal carries the diffusion area and perimeter of the layout: a contacted end reaches 0.29 µm past the gate, and a device owns half of a storage-node diffusion that it shares. In the extracted cell of the timed CI run of commit 35ac9d0 every terminal followed this rule but the VDD2 end of Q3, which Magic extracted 0.44 µm long. That junction sits at zero bias in hold.
 
+Every ngspice run of the project goes through one runner, `olax::sweep::ngspice`, which writes a .spiceinit into the run's folder. The sweeps run in ngspice's default mode. Every bench run outside `signoff` (the short benches of `olax size`, and the bench, SNM, sense and second-simulation tests) runs in the mode that `signoff` sets for its own runs: one thread, `ngbehavior=hsa`, `ng_nomodcheck`, `norefvalue` and `numdgt=10`. The hsa mode doubled the run time of a sweep deck (runs/ci-minutes.md). The table currents of the second simulations, taken in the hsa mode, lay within 0.011 % of the default-mode tables at tt_27 and sf_150, and the one-step offsets of runs/sense.md did not move by 0.01 mV at any corner.
+
 The tables are given in the following table. A pull-up is stored in NMOS coordinates, with ID_N = -ID_P at VGS = VDD - V1 and VDS = VDD - V2, where V1 is the inverter's input and V2 its output.
 
 | Table | Device | Bias | First axis | Second axis | Value |
@@ -275,7 +277,7 @@ shrink_pulldown takes Q1 to the 0.42 µm width rule and then weakens it by lengt
 | Suite | File | What it checks |
 |---|---|---|
 | snm | tests/snm_test.tcl | the hold bench, and the transfer sweeps and resampling of the retention bench, on behavioural inverter pairs with hand-known SNM |
-| bench | tests/bench_test.tcl | the sense offset with XPAIRL and with XPAIRR one grid step wider, which must have opposite signs; a pair three times wider on either side, an early read and a resolve bench without SAE or tail, which must fail; the slower resolve side picked with either output made weaker; the write bench, the read current and the leakage bench started from the wrong state, which must fail; a read turned into a write, which must fail; pull-downs 0.42 µm wide and 20 µm long, which must still give both read figures; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail |
+| bench | tests/bench_test.tcl | the sense offset with XPAIRL and with XPAIRR one grid step wider, which must have opposite signs; a pair three times wider on either side, an early read and a resolve bench without SAE or tail, which must fail; the slower resolve side picked with either output made weaker; the write bench, the read current and the leakage bench started from the wrong state, which must fail; a read turned into a write, which must fail; pull-downs 0.42 µm wide and 20 µm long, which must still give both read figures; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail; and every run condition of the benches just inside and just past its threshold on the stand-in cells of tests/cases/edges, as given below |
 | sizes | tests/sizes_test.tcl | netlist sizes of both cells against their sizes files, a device one step wider or longer, a missing instance, a garbled width and an ideal source in the amplifier, which must be reported |
 | sense | tests/sense_test.tcl | the Pelgrom arithmetic against a hand calculation, the kit coefficient missing or garbled, a wrong kit (nokit), sense settings missing or garbled, the worst corner with unequal values in both orders, sweeps missing, truncated or garbled, the offset sigma target just past and just inside the chosen pair, the predicted resolve time against the resolve bench at tt_27 and the predicted one-step offset against the offset bench with either pair device one step wider (each within a factor of 2) |
 | labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
@@ -286,6 +288,21 @@ shrink_pulldown takes Q1 to the 0.42 µm width rule and then weakens it by lengt
 | size_bench | tests/size_bench_test.tcl | the pick: the greatest score with unequal values in both orders, two cells within the tolerance with the smaller area first and second, a score at the tolerance and one 0.1 mV past it in both orders, equal areas falling to the second-least margin in both orders, and grid order; the search on stand-in predictions over a small grid: no cell under the leakage target at the first length, so the next is taken, no cell at any length, which must fail, a cell whose old data holds at 0 V, passed over without stopping the run, any other engine error, which must stop it, a cell worse at a corner outside the screen, whose score must come from every corner, a retention miss, and the prediction bound at and one over the count needed; stand-in workers whose values come back in order, and one that writes a garbled value, too few values or fails, which must stop the run; the three worst corners with unequal values in both orders and with ties, benches at the read and write targets, and 0.1 mV under them, which must stop the run naming figure, corner and error; the deck and netlist, and a bench that fails or prints a missing, garbled or repeated figure, which must stop `olax size` before it writes anything |
 | compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
+
+The threshold cases of the bench suite put behavioural stand-ins in place of the cells, so that each answer follows by hand from the case's parameters. A case inside its threshold must pass with that answer, and a case past it must fail with the bench's own message. They are given in the following table, at 3.3 V.
+
+| Bench | Condition | Threshold | Inside | Past | Answer inside |
+|---|---|---|---|---|---|
+| write | stored 1 at the first point | QL - QR ≥ 2.970 V | 2.971 V | 2.969 V | trip 2.0025 V |
+| write | crossings of QL - QR | exactly 1 | 1 | 2 | trip 2.0025 V |
+| write | new data at the last point | QL - QR ≤ -1.650 V | -1.651 V | -1.649 V | trip 1.10046 V |
+| read | stored 0 at the first point | QR - QL ≥ 2.970 V | 2.971 V | 2.969 V | 3.3 µA |
+| read | no flip as WL1 rises | QR - QL > 0 at every point | +1 mV at the last point | -1 mV | 3.3 µA |
+| leakage | stored state of each cell | held ≥ 2.970 V | 2.971 V | 2.969 V | 3.3 nA |
+| retention | move at the tenfold smaller gmin | < 10 mV | one 6.4 mV step | two steps, 12.9 mV | a move of 6.4 mV |
+| sense_offset | decided at the read | \|Q - QB\| ≥ 2.640 V | 2.641 V | 2.639 V | 10 mV |
+| sense_offset | outputs low before SAE | Q, QB ≤ 0.330 V | 0.329 V | 0.331 V | 10 mV |
+| sense_resolve | each side apart in its own direction | ≥ 2.970 V at the end | 2.971 V | 2.969 V | 0.04997 ns |
 
 The second simulations run after the sweeps and take the committed sizes. They are given in the following table.
 

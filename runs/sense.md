@@ -12,7 +12,7 @@ The figures below come from three runs, given in the following table.
 |---|---|
 | `olax size-sense` on fresh sweeps of commit 25ca58e | every predicted figure (build/size/sense.tsv) |
 | `signoff run signoff/olax.toml` on the tree of commit 25ca58e, pinned to four cores | offset without mismatch at 15 corners, offset sigma of 40 samples at tt_m40, tt_27 and tt_150, resolve time at 15 corners, in ngspice's hsa mode |
-| `tclsh runs/sense_step_offset.tcl` on commit 25ca58e | the offset bench at 15 corners on the schematic with XPAIRL one grid step wider (2.50 µm), in ngspice's default mode |
+| `tclsh runs/sense_step_offset.tcl` on commit 25ca58e, and again on the working tree of commit 0f1a484 after the runner took the sign-off's hsa mode | the offset bench at 15 corners on the schematic with XPAIRL one grid step wider (2.50 µm), first in ngspice's default mode, then in the hsa mode, which gave the same figures to 0.01 mV at every corner |
 | `olax size-sense` and `signoff run signoff/olax.toml` on the working tree of commit f0b1dc3, with the bitline wire of its extracted bit cell (1.38 fF) in the dict | the predicted and simulated resolve times of section 5 |
 
 ## 3. Offset
@@ -90,4 +90,4 @@ The trip point is held to 1 % and misses it by 1.1 %, because the tables hold th
 
 ## 6. Not run
 
-No figure here comes from an extracted amplifier, and the one-step offset was simulated in ngspice's default mode only. The offset bench makes 14 transients in one run, one for each trial input, where the budget of the specification counts one transient per sample. The latch node wire of 1 fF in the prediction is an estimate until the layout exists.
+No figure here comes from an extracted amplifier. The offset bench makes 14 transients in one run, one for each trial input, where the budget of the specification counts one transient per sample. The latch node wire of 1 fF in the prediction is an estimate until the layout exists.

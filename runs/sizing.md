@@ -73,7 +73,7 @@ The predictions for the chosen cell (L 1.00 µm, Q1 0.90, Q2 and Q3 1.25, Q4 and
 | fs_27  | 1.2315 | 0.8841 | 1.0860 | 0.1771 | 0.0001 |
 | fs_150 | 1.1206 | 0.8198 | 1.0860 | 0.1578 | 0.2423 |
 
-The short benches on the schematic with the sweep's diffusion geometry gave a read SNM of 0.7370, 0.7505 and 0.7772 V at sf_150, ff_150 and sf_27, and a write trip of 1.0882, 1.0882 and 1.1031 V at fs_150, fs_27 and fs_m40, each within 2.2 mV of its prediction. runs/prediction.md sets every prediction beside the extracted cell.
+The short benches on the schematic with the sweep's diffusion geometry, in the sign-off's hsa mode, gave a read SNM of 0.7370, 0.7510 and 0.7772 V at sf_150, ff_150 and sf_27, and a write trip of 1.0882, 1.0882 and 1.1031 V at fs_150, fs_27 and fs_m40, each within 2.2 mV of its prediction. In ngspice's default mode, in the run of section 1, the read SNM at ff_150 was 0.7505 V and the other five figures were the same. runs/prediction.md sets every prediction beside the extracted cell.
 
 ## 5. Three cells beside their predictions
 
