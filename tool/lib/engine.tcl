@@ -131,48 +131,46 @@ proc olax::engine::solve {node mirrored supply {extra_node {}} {extra_mirrored {
             lappend mirrored_rows $row
         }
     }
-    set low 0.0
-    set at_low [node_current $nodes $mirrored_rows $supply $low]
+    set at_low [node_current $nodes $mirrored_rows $supply 0.0]
     if {$at_low <= 0} {
-        return $low
+        return 0.0
     }
-    set high $supply
-    set at_high [node_current $nodes $mirrored_rows $supply $high]
+    set at_high [node_current $nodes $mirrored_rows $supply $supply]
     if {$at_high >= 0} {
-        return $high
+        return $supply
     }
+    set bounds [list 0.0 $at_low $supply $at_high]
     set step $olax::tables::step
     set first 0
     set last [expr {int(ceil($supply / $step - 1e-9))}]
     while {$last - $first > 1} {
         set middle [expr {($first + $last) / 2}]
-        set v2 [expr {$middle * $step}]
-        set current [node_current $nodes $mirrored_rows $supply $v2]
-        if {$current > 0} {
+        set bounds [narrow $nodes $mirrored_rows $supply [expr {$middle * $step}] $bounds]
+        if {[lindex $bounds 0] == $middle * $step} {
             set first $middle
-            set low $v2
-            set at_low $current
         } else {
             set last $middle
-            set high $v2
-            set at_high $current
         }
     }
 
     # a grid point of supply - V2 inside the interval
+    lassign $bounds low
     set offset [expr {$supply - $step * floor($supply / $step + 1e-9)}]
-    set inner [expr {$low + $offset}]
-    if {$offset > 1e-12 && $inner < $high - 1e-12} {
-        set current [node_current $nodes $mirrored_rows $supply $inner]
-        if {$current > 0} {
-            set low $inner
-            set at_low $current
-        } else {
-            set high $inner
-            set at_high $current
-        }
+    if {$offset > 1e-12 && $low + $offset < [lindex $bounds 2] - 1e-12} {
+        set bounds [narrow $nodes $mirrored_rows $supply [expr {$low + $offset}] $bounds]
     }
+    lassign $bounds low at_low high at_high
     expr {$low + ($high - $low) * $at_low / ($at_low - $at_high)}
+}
+
+# The interval {low current high current} with V2 as its new low end when
+# the current there is still positive, else as its new high end
+proc olax::engine::narrow {nodes mirrored_rows supply v2 bounds} {
+    set current [node_current $nodes $mirrored_rows $supply $v2]
+    if {$current > 0} {
+        return [lreplace $bounds 0 1 $v2 $current]
+    }
+    lreplace $bounds 2 3 $v2 $current
 }
 
 # Zero of the sum of two rows on the sweep grid, linear between points

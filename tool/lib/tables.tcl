@@ -126,24 +126,10 @@ proc olax::tables::bracket {name a} {
 
 # Row at any a inside the swept range, linear between grid rows
 proc olax::tables::row {name a} {
-    variable step
-    variable corner
-    set points [points]
-    set position [expr {$a / $step}]
-    if {$position < -1e-9 || $position > $points - 1 + 1e-9} {
-        error "lookup of $name at $a V is outside the swept range of corner $corner"
+    lassign [bracket $name $a] low high fraction
+    if {$fraction == 0} {
+        return $low
     }
-    set index [expr {min(int(floor($position)), $points - 2)}]
-    set index [expr {max($index, 0)}]
-    set fraction [expr {$position - $index}]
-    if {$fraction < 1e-12} {
-        return [grid_row $name $index]
-    }
-    if {$fraction > 1.0 - 1e-12} {
-        return [grid_row $name [expr {$index + 1}]]
-    }
-    set low [grid_row $name $index]
-    set high [grid_row $name [expr {$index + 1}]]
     lmap first $low second $high {expr {$first + $fraction * ($second - $first)}}
 }
 
