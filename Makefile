@@ -11,7 +11,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 OLAX    := tclsh tool/olax
 JOBS    ?= $(shell nproc)
 
-CELLS   := olax_bitcell
+CELLS   := olax_bitcell olax_senseamp
 GDS     := $(CELLS:%=build/layout/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
@@ -52,6 +52,14 @@ build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.
 	$(MAGIC) layout/olax_bitcell.tcl </dev/null
 	test -s build/layout/olax_bitcell.gds
 	test -s build/lef/olax_bitcell.lef
+
+# the amplifier takes its width and bit line tracks from the bit cell's plan
+build/layout/olax_senseamp.gds build/lef/olax_senseamp.lef &: layout/olax_senseamp.tcl layout/olax_bitcell_outline.tcl \
+                                                             design/olax_senseamp.sizes.tcl design/olax_bitcell.sizes.tcl
+	rm -f build/layout/olax_senseamp.gds build/lef/olax_senseamp.lef
+	$(MAGIC) layout/olax_senseamp.tcl </dev/null
+	test -s build/layout/olax_senseamp.gds
+	test -s build/lef/olax_senseamp.lef
 
 signoff: layout
 	signoff run signoff/olax.toml
