@@ -17,8 +17,8 @@ XLATCHR SLB  SL   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.60 l=0.50
 XTAIL   TAIL SAE  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.00 l=0.50
 
 * isolation, open while SAE is high
-XISOL   BL   SAE  SL   VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.20 l=0.50
-XISOR   BLB  SAE  SLB  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.20 l=0.50
+XISOL   BL   SAE  SL   VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.50 l=0.50
+XISOR   BLB  SAE  SLB  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.50 l=0.50
 
 * output inverters, Q follows BL
 XOUTNL  QB   SL   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.50
