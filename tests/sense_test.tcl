@@ -214,17 +214,6 @@ proc run_sense_bench {name bench cells figure} {
 }
 
 set predicted [figures_from $sweeps tt_27]
-set amp [file join $root cells olax_senseamp.spice]
-set column [file join $root cells olax_bitcell.spice]
-
-if {[catch {run_sense_bench resolve sense_resolve [list $amp $column] time_ns} simulated]} {
-    harness::record sense resolve_tt_27 0 "bench failed: $simulated"
-} else {
-    set model [expr {[dict get $predicted resolve] * 1e9}]
-    set ratio [expr {$model / $simulated}]
-    harness::record sense resolve_tt_27 [within $ratio 0.5 2.0] \
-        [format "predicted %.3f ns, transient %.3f ns, ratio %.2f" $model $simulated $ratio]
-}
 
 set step [dict get $predicted step_offset]
 set wider [olax::size::size_text [dict get $predicted step_width]]
@@ -269,6 +258,17 @@ proc amplifier_as_predicted {} {
 set amp_as_predicted [amplifier_as_predicted]
 set cell_as_predicted [file join $scratch olax_bitcell_as_predicted.spice]
 olax::sweep::write_text $cell_as_predicted [olax::size::cell_netlist $design $bitcell]
+
+# The resolve prediction carries the dict's latch node wire and the
+# column's junctions, so the bench runs on netlists that carry them too.
+if {[catch {run_sense_bench resolve sense_resolve [list $amp_as_predicted $cell_as_predicted] time_ns} simulated]} {
+    harness::record sense resolve_tt_27 0 "bench failed: $simulated"
+} else {
+    set model [expr {[dict get $predicted resolve] * 1e9}]
+    set ratio [expr {$model / $simulated}]
+    harness::record sense resolve_tt_27 [within $ratio 0.5 2.0] \
+        [format "predicted %.3f ns, transient %.3f ns, ratio %.2f" $model $simulated $ratio]
+}
 
 proc simulate {name body control} {
     global scratch design amp_as_predicted cell_as_predicted

@@ -74,10 +74,24 @@ The sizes are chosen by `olax size-sense` and written to design/olax_senseamp.si
 | PAIR | XPAIRL, XPAIRR | cross-coupled NMOS input pair | 2.40 | 0.50 |
 | LATCH | XLATCHL, XLATCHR | cross-coupled PMOS pull-ups | 0.60 | 0.50 |
 | TAIL | XTAIL | NMOS tail switch on SAE | 2.00 | 0.50 |
-| ISO | XISOL, XISOR | PMOS isolation, gate on SAE | 1.20 | 0.50 |
+| ISO | XISOL, XISOR | PMOS isolation, gate on SAE | 1.50 | 0.50 |
 | OUTN, OUTP | XOUTNL, XOUTPL, XOUTNR, XOUTPR | output inverters | 0.42, 0.84 | 0.50 |
 
 The predicted and simulated offset sigma, one-step offset and resolve time are set side by side in runs/sense.md.
+
+layout/olax_senseamp.tcl draws the amplifier in Magic from the same sizes file and writes build/layout/olax_senseamp.gds and build/lef/olax_senseamp.lef, of which lef/olax_senseamp.lef is the committed copy. The cell is 6.70 × 9.64 µm (64.588 µm²), one bit cell column wide, and takes its width and bitline tracks from the bit cell's outline procedure, so BL and BLB continue the column's metal 2 lines. From bottom to top it holds the VSS rail over the p-tap, the tail switch (two 1.00 µm fingers) between the two output NMOS, the input pair in two rows, the PMOS strip of isolation devices and latch pull-ups, the SAE line and the n-tap under the VDD rail. Each pair device has one 1.20 µm finger in each row, in the order SL, PAIRL, TAIL, PAIRR, SLB in the upper row and mirrored in the lower one, so the two devices share one centroid. A 1.20/0.50 µm dummy with gate, source and drain on VSS closes each end of each row, and LVS drops it as a shorted device. The latch pull-ups, 0.60 µm wide, are too narrow for two fingers and are drawn as a mirrored pair about a shared VDD source.
+
+The wiring of SL and SLB is drawn as a mirror image with one crossing between the two pair rows. In the first drawing the SAE and VDD coupling to SL and SLB differed by about 40 aF, which gave an offset of up to 14.9 mV (ss_150) on the extracted amplifier, against ±0.02 mV with the wire capacitances removed. In the mirrored wiring SL and SLB carry 3.58 fF each, and their couplings to SAE differ by 3 aF and to VDD by 5 aF (signoff extract of the committed layout). That wire is the dict's latch node wire, with which `olax size-sense` widened the isolation devices from 1.20 to 1.50 µm. The ports lie on metal as given in the following table.
+
+| Port | Layer | Position |
+|---|---|---|
+| BL, BLB | metal 2, vertical | the bit cell's tracks, x 0.315 to 0.635 and 6.065 to 6.385 µm, up to the top edge |
+| SAE | metal 1, horizontal | below the n-tap |
+| Q, QB | metal 1 | beside the output devices |
+| VDD | metal 1, horizontal | top edge |
+| VSS | metal 1, horizontal | bottom edge |
+
+SL and SLB carry plain labels on metal, so a bench reaches them under a layout fault. The script stops before drawing on a size that is off the 5 nm grid, not positive, garbled or missing, on a pair or tail width that does not split into two fingers on the grid, and on a pair and latch of different lengths, which share one poly column.
 
 ## 4. Specification
 
@@ -280,8 +294,8 @@ shrink_pulldown takes Q1 to the 0.42 µm width rule and then weakens it by lengt
 | bench | tests/bench_test.tcl | the sense offset with XPAIRL and with XPAIRR one grid step wider, which must have opposite signs; a pair three times wider on either side, an early read and a resolve bench without SAE or tail, which must fail; the slower resolve side picked with either output made weaker; the write bench, the read current and the leakage bench started from the wrong state, which must fail; a read turned into a write, which must fail; pull-downs 0.42 µm wide and 20 µm long, which must still give both read figures; the lower write side and the larger leakage state with the two sides unequal in both orders; the retention bench with its second pass at gmin 1e-12 S at sf_m40, and with lobes closed at the full supply, which must fail; and every run condition of the benches just inside and just past its threshold on the stand-in cells of tests/cases/edges, as given below |
 | sizes | tests/sizes_test.tcl | netlist sizes of both cells against their sizes files, a device one step wider or longer, a missing instance, a garbled width and an ideal source in the amplifier, which must be reported |
 | sense | tests/sense_test.tcl | the Pelgrom arithmetic against a hand calculation, the kit coefficient missing or garbled, a wrong kit (nokit), sense settings missing or garbled, the worst corner with unequal values in both orders, sweeps missing, truncated or garbled, the offset sigma target just past and just inside the chosen pair, the predicted resolve time against the resolve bench at tt_27 and the predicted one-step offset against the offset bench with either pair device one step wider (each within a factor of 2) |
-| labels | tests/labels_test.py | port labels and the QL and QR labels in the GDS |
-| layout | tests/layout_test.py | the layout script stops on a size that is off the 5 nm grid, zero, garbled or missing |
+| labels | tests/labels_test.py | port labels on pin shapes and the plain QL, QR, SL and SLB labels in the GDS of both cells; a missing QR, SLB or Q label, a VDD2 port without a label and SAE labelled but not made a port, which must be reported; a garbled or missing GDS |
+| layout | tests/layout_test.py | each layout script stops on a width or a length off the 5 nm grid and on a zero, garbled or missing size, and the amplifier's also on a negative length and on a pair width that does not split into two fingers, each case leaving no GDS and no LEF; a width on the grid is drawn |
 | outline | tests/outline_test.py | the committed cell and two other grid cells drawn by Magic, whose LEF size and GDS outline must equal `olax::outline::size` to the nm, and a garbled size, which must be refused; with `--signoff`, the committed cell's area against the sign-off's olax_bitcell.area_um2, and a report that is missing, not JSON, without the figure or with a figure that is not a number, which must fail |
 | dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), a search tolerance or prediction bound that is missing, garbled or out of range, a screen that lacks a figure, names no corner or names a corner outside its row, and a missing, empty, truncated or garbled dict or limits file |
 | engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and the worst margin of a min and a max row on set values, with the worst corner first and last, and a corner without a write trip, tables and raw files that are missing, short or garbled, capacitances between biases, outside them and in a caps.tcl that is missing, truncated or garbled, printed capacitances that are missing or not finite, and a deck that ngspice refuses |
