@@ -276,15 +276,18 @@ The metal of each port is given in the following table. The y values are the rai
 
 The cell abuts its mirror in both directions. The horizontal rails run across the whole width and join those of the neighbouring cell in the row, and the bitlines run the whole height. Of the horizontal rails only VDD reaches the top or bottom edge, at the top, where it is shared with the mirrored row. WL1 stays 0.125 µm inside the bottom edge, so the wordlines of mirrored rows are 0.25 µm apart and never merge, and VDD2 lies inside the cell. QL and QR carry plain labels on metal 1 pads above the VSS rail, so a bench reaches them by name under any layout fault. The tiled array olax_array8x8, which will prove abutment in the sign-off, is not built yet.
 
-Three planted faults guard the cell. They are patches in tests/faults/ that the sign-off applies to a copy before `make layout`, as given in the following table.
+Four planted faults guard the two cells. They are patches in tests/faults/ that the sign-off applies to a copy before `make layout`, which redraws only the cells whose sources changed, as given in the following table.
 
 | Fault | Change | Must fail |
 |---|---|---|
 | open_vdd2_strap | the contact from the VDD2 pull-up sources to the VDD2 rail removed | lvs |
 | wordline_spacing | WL2 drawn 0.12 µm from WL1, under the 0.14 µm metal 1 spacing | drc |
 | shrink_pulldown | Q1L and Q1R 0.42 µm wide and 20 µm long in the sizes file and the netlist | spec:read_snm |
+| sense_pair_mismatch | XPAIRL of the amplifier 2.50 µm wide, one pair grid step over XPAIRR, in the netlist and the layout | spec:sense_offset |
 
 shrink_pulldown takes Q1 to the 0.42 µm width rule and then weakens it by length. The kit's models stop at 20.2 µm for that width. Q1 20 µm long at 0.90 µm wide left the read SNM at 0.311 V at sf_m40 on the schematic, over the row. In the fault run that caught it (the `signoff run` of commit f0b1dc3's working tree), the extracted read SNM was 0.242 V at sf_m40, two corners lay under the 0.30 V row, and the highest corner gave 0.610 V. The layout script places the p-tap as far out as the longer of the two n rows beside it, so a long pull-down stays within the latch-up distance of a tap. At the design's own sizes both rows end at the same place and the drawn cell is unchanged.
+
+sense_pair_mismatch leaves the sizes file alone, because PAIR sizes both devices. Each of XPAIRL's two fingers grows from 1.20 to 1.25 µm, and its diffusion steps back down one poly spacing short of XPAIRR's gate. To hold that step within the rules, the patch widens the centre regions of the diffusion strips and moves the gates of each half 40 nm outwards, so the faulted cell is 50 nm taller, and it passes DRC and LVS. In the fault run that caught it (`signoff run --only faults` on a copy of commit acaaf47 with the patch and its entry), the extracted offset was 11.7 to 15.1 mV over the 15 corners and exceeded the ±15 mV row at ss_150 alone, by 0.11 mV.
 
 ## 8. Tests
 
