@@ -51,7 +51,7 @@ With XPAIRL one grid step wider (2.40 to 2.50 µm, 4.2 %), the offset of the sch
 | fs_27 | +8.01 | +9.20 | 0.87 |
 | fs_150 | +10.25 | +10.91 | 0.94 |
 
-The sign agrees at every corner, and tests/sense_test.tcl holds the tt_27 pair (both sides) within a factor of 2. These schematic runs were made with the isolation devices at 1.20 µm. With 1.50 µm, the run of tests/sense_test.tcl at tt_27 gave +9.50 mV with XPAIRL wider and -9.50 mV with XPAIRR wider, against +9.11 mV before. The largest simulated shift on the schematic is 11.30 mV, under the ±15 mV row. On the extracted amplifier the planted fault sense_pair_mismatch, with XPAIRL's two fingers drawn 1.25 µm wide, gave 11.7 to 15.1 mV over the 15 corners and exceeded the row at ss_150 alone, by 0.11 mV (README section 7), so it is caught with almost no margin. The drawn offset of the committed layout, +0.27 to +0.37 mV, adds to the step, and the patch also moves the gates of both halves 40 nm outwards to make room for the wider fingers. A hand prototype with a 1.90 µm pair and 1.00 µm pull-ups gave +17.65 mV for one 0.10 µm step, because its trip point sat higher. The narrower pull-ups of the chosen sizes lower the trip point and the pair's overdrive there.
+The sign agrees at every corner, and tests/sense_test.tcl holds the tt_27 pair (both sides) within a factor of 2. These schematic runs were made with the isolation devices at 1.20 µm. With 1.50 µm, the run of tests/sense_test.tcl at tt_27 gave +9.50 mV with XPAIRL wider and -9.50 mV with XPAIRR wider, against +9.11 mV before. The largest simulated shift on the schematic is 11.30 mV, under the ±15 mV row. On the extracted amplifier the planted fault sense_pair_mismatch, with XPAIRL's two fingers drawn 1.25 µm wide, gave 11.7 to 15.1 mV over the 15 corners and exceeded the row at ss_150 alone, by 0.11 mV (README section 7), so it is caught with almost no margin. The committed layout's own offset, +0.27 to +0.37 mV, has the same sign as the step, and the patch also moves the gates of both halves 40 nm outwards to make room for the wider fingers. A hand prototype with a 1.90 µm pair and 1.00 µm pull-ups gave +17.65 mV for one 0.10 µm step, because its trip point sat higher. The narrower pull-ups of the chosen sizes lower the trip point and the pair's overdrive there.
 
 ## 5. Resolve time
 
