@@ -46,7 +46,7 @@ size-sense: sweep
 
 layout: $(GDS) $(LEF)
 
-build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.tcl layout/olax_bitcell_outline.tcl \
+build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.tcl layout/olax_bitcell_outline.tcl layout/draw.tcl \
                                                            design/olax_bitcell.sizes.tcl
 	rm -f build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef
 	$(MAGIC) layout/olax_bitcell.tcl </dev/null
@@ -54,7 +54,7 @@ build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.
 	test -s build/lef/olax_bitcell.lef
 
 # the amplifier takes its width and bit line tracks from the bit cell's plan
-build/layout/olax_senseamp.gds build/lef/olax_senseamp.lef &: layout/olax_senseamp.tcl layout/olax_bitcell_outline.tcl \
+build/layout/olax_senseamp.gds build/lef/olax_senseamp.lef &: layout/olax_senseamp.tcl layout/olax_bitcell_outline.tcl layout/draw.tcl \
                                                              design/olax_senseamp.sizes.tcl design/olax_bitcell.sizes.tcl
 	rm -f build/layout/olax_senseamp.gds build/lef/olax_senseamp.lef
 	$(MAGIC) layout/olax_senseamp.tcl </dev/null

@@ -26,11 +26,11 @@ proc olax::outline::on_grid {value} {
 }
 
 # A size off the 5 nm grid stops the script, because drawing it rounded
-# would leave the layout different from the netlist.
-proc olax::outline::devices {sizes} {
-    set drawn {}
-    foreach device {Q1 Q2 Q3 Q4 Q5} {
-        set index [string index $device 1]
+# would leave the layout different from the netlist. Returns the sizes in
+# nm, {device {w W l L}}.
+proc olax::outline::checked {sizes devices} {
+    set checked {}
+    foreach device $devices {
         foreach key {w l} {
             if {![dict exists $sizes $device $key]} {
                 error "sizes file has no $device $key"
@@ -43,7 +43,18 @@ proc olax::outline::devices {sizes} {
             if {abs($value - [on_grid $value]) > 1e-6} {
                 error "$device $key = $given um is off the 5 nm grid"
             }
-            dict set drawn $key$index [on_grid $value]
+            dict set checked $device $key [on_grid $value]
+        }
+    }
+    return $checked
+}
+
+proc olax::outline::devices {sizes} {
+    set drawn {}
+    dict for {device size} [checked $sizes {Q1 Q2 Q3 Q4 Q5}] {
+        set index [string index $device 1]
+        dict for {key value} $size {
+            dict set drawn $key$index $value
         }
     }
     return $drawn

@@ -5,6 +5,7 @@
 source design/olax_bitcell.sizes.tcl
 source design/olax_senseamp.sizes.tcl
 source layout/olax_bitcell_outline.tcl
+source layout/draw.tcl
 
 namespace import olax::outline::on_grid olax::outline::cuts olax::outline::middle
 
@@ -16,20 +17,9 @@ namespace import olax::outline::on_grid olax::outline::cuts olax::outline::middl
 # bit cell: a size drawn rounded would leave the layout unlike the netlist.
 proc sense_sizes {sizes} {
     set drawn {}
-    foreach device {PAIR LATCH TAIL ISO OUTN OUTP} {
-        foreach key {w l} {
-            if {![dict exists $sizes $device $key]} {
-                error "sizes file has no $device $key"
-            }
-            set given [dict get $sizes $device $key]
-            if {![string is double -strict $given] || $given <= 0} {
-                error "$device $key = $given is not a positive size in um"
-            }
-            set value [expr {1000.0 * $given}]
-            if {abs($value - [on_grid $value]) > 1e-6} {
-                error "$device $key = $given um is off the 5 nm grid"
-            }
-            dict set drawn [string tolower $device]_$key [on_grid $value]
+    dict for {device size} [olax::outline::checked $sizes {PAIR LATCH TAIL ISO OUTN OUTP}] {
+        dict for {key value} $size {
+            dict set drawn [string tolower $device]_$key $value
         }
     }
 
@@ -225,26 +215,10 @@ set height  [expr {$ntap_y + $cut + $nwell_ntap}]
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc um {value} {
-    format %.3fum [expr {$value / 1000.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 # A contact or via cut with its lower left corner at (x, y).
 proc square {layer x y} {
     global cut
     rect $layer $x $y [expr {$x + $cut}] [expr {$y + $cut}]
-}
-
-# A rectangle of the left half and its image in the right half.
-proc pair {layer x1 y1 x2 y2} {
-    global width
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
 }
 
 # A rectangle that straddles the centre line, given by its left half.
@@ -293,21 +267,6 @@ proc via_at {cx cy} {
     rect m2 [expr {$cx - $via_pad}] [expr {$cy - $via / 2}] [expr {$cx + $via_pad}] [expr {$cy + $via / 2}]
 }
 
-# A strip of two gates whose widths may differ, bottoms aligned. Where they
-# differ, the wider diffusion stays clear of the narrower gate's end cap.
-proc step_strip {layer y left gate_a middle right width_a width_b} {
-    global poly_diff
-    set narrow [expr {min($width_a, $width_b)}]
-    pair $layer $left $y $gate_a [expr {$y + $width_a}]
-    pair $layer $middle $y $right [expr {$y + $width_b}]
-    pair $layer $gate_a $y $middle [expr {$y + $narrow}]
-    if {$width_a > $width_b} {
-        pair $layer $gate_a $y [expr {$middle - $poly_diff}] [expr {$y + $width_a}]
-    } elseif {$width_b > $width_a} {
-        pair $layer [expr {$gate_a + $poly_diff}] $y $middle [expr {$y + $width_b}]
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
@@ -350,7 +309,7 @@ set ptap_cuts [tap_cuts mvpsc $diff_edge $ptap_cut_y]
 # ----------------------------------------------------------------------------
 
 # tail strip: QB | OUTNL | VSS | tail | TAIL | tail | VSS | OUTNR | Q
-step_strip mvndiff $tail_y $out_left $outn_right $tail_left $centre $outn_w $tail_finger
+strip mvndiff $tail_y $out_left $outn_right $tail_left $centre $outn_w $tail_finger
 
 # Pair rows between their dummies, upper SL | PAIRL | TAIL | PAIRR | SLB and
 # lower SLB | PAIRR | TAIL | PAIRL | SL: each device has one finger in each
@@ -361,7 +320,7 @@ foreach y [list $row2_y $row1_y] {
 }
 
 # PMOS strip: BL | ISOL | SL | LATCHL | VDD | LATCHR | SLB | ISOR | BLB
-step_strip mvpdiff $p_y $bl_left $iso_right $pair_left $centre $iso_w $latch_w
+strip mvpdiff $p_y $bl_left $iso_right $pair_left $centre $iso_w $latch_w
 
 # output PMOS: QB below the gate, VDD above
 pair mvpdiff $outp_left $p_y $outp_right $outp_top

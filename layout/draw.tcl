@@ -1,0 +1,36 @@
+# ============================================================================
+# draw.tcl    Magic painting helpers of the olax-ratio cells
+# ============================================================================
+# Coordinates are in nm. Mirrored shapes reflect about the centre line of a
+# cell whose width is in the global width.
+
+proc um {value} {
+    format %.3fum [expr {$value / 1000.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A rectangle of the left half and its image in the right half
+proc pair {layer x1 y1 x2 y2} {
+    global width
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
+}
+
+# Diffusion strip of two gates sharing the middle region, bottoms aligned.
+# A step in width stays one poly space clear of the narrower gate's end cap.
+proc strip {layer y left gate_a middle right width_a width_b} {
+    global poly_diff
+    set narrow [expr {min($width_a, $width_b)}]
+    pair $layer $left $y $gate_a [expr {$y + $width_a}]
+    pair $layer $middle $y $right [expr {$y + $width_b}]
+    pair $layer $gate_a $y $middle [expr {$y + $narrow}]
+    if {$width_a > $width_b} {
+        pair $layer $gate_a $y [expr {$middle - $poly_diff}] [expr {$y + $width_a}]
+    } elseif {$width_b > $width_a} {
+        pair $layer [expr {$gate_a + $poly_diff}] $y $middle [expr {$y + $width_b}]
+    }
+}
