@@ -13,12 +13,13 @@ JOBS    ?= $(shell nproc)
 
 CELLS   := olax_bitcell olax_senseamp
 GDS     := $(CELLS:%=build/layout/%.gds)
+ARRAY   := build/layout/olax_array8x8.gds build/layout/olax_array8x8.spice
 LEF     := $(CELLS:%=build/lef/%.lef)
 CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
            sf_m40 sf_27 sf_150 fs_m40 fs_27 fs_150
 SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 
-.PHONY: all sweep size sizing-map size-sense layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test outline-check compare-check pending clean
+.PHONY: all sweep size sizing-map size-sense layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -44,7 +45,7 @@ sizing-map: size
 size-sense: sweep
 	$(OLAX) size-sense
 
-layout: $(GDS) $(LEF)
+layout: $(GDS) $(LEF) $(ARRAY)
 
 build/layout/olax_bitcell.gds build/lef/olax_bitcell.lef &: layout/olax_bitcell.tcl layout/olax_bitcell_outline.tcl layout/draw.tcl \
                                                            design/olax_bitcell.sizes.tcl
@@ -60,6 +61,18 @@ build/layout/olax_senseamp.gds build/lef/olax_senseamp.lef &: layout/olax_sensea
 	$(MAGIC) layout/olax_senseamp.tcl </dev/null
 	test -s build/layout/olax_senseamp.gds
 	test -s build/lef/olax_senseamp.lef
+
+# the array redraws whenever either cell does; its schematic is typed by the
+# same script
+$(ARRAY) &: layout/olax_array.tcl layout/olax_array_netlist.tcl layout/draw.tcl $(GDS)
+	rm -f $(ARRAY)
+	$(MAGIC) layout/olax_array.tcl </dev/null
+	test -s build/layout/olax_array8x8.gds
+	test -s build/layout/olax_array8x8.spice
+
+# refreshes the committed array schematic from the layout script
+array-schematic: build/layout/olax_array8x8.spice
+	cp build/layout/olax_array8x8.spice cells/olax_array8x8.spice
 
 signoff: layout
 	signoff run signoff/olax.toml
@@ -82,7 +95,7 @@ define reproduced
 	@echo "$@: $(2) reproduced"
 endef
 
-test: unit bench-test sweep size-check map-check sense-check sense-test second-sim layout layout-test signoff outline-check compare-check pending
+test: unit bench-test sweep size-check map-check sense-check sense-test second-sim layout layout-test array-check signoff outline-check compare-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
@@ -121,6 +134,11 @@ layout-test: layout
 	$(PYTHON) tests/labels_test.py
 	$(PYTHON) tests/layout_test.py
 	$(PYTHON) tests/outline_test.py
+
+# the committed array schematic must be what the layout script types
+array-check: build/layout/olax_array8x8.spice
+	tclsh tests/array_test.tcl
+	$(call reproduced,build/layout/olax_array8x8.spice,cells/olax_array8x8.spice,layout/olax_array.tcl)
 
 # the outline procedure's area against the sign-off figure
 outline-check: signoff

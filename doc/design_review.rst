@@ -57,7 +57,7 @@ The findings are given in the following table.
      - medium
      - With VDD2 at a cell edge, the mirrored row merges VDD2 of two rows, which single-cell DRC and LVS cannot see.
      - Only VDD, VSS and the bitlines may sit at an edge, and olax_array8x8 is tiled by a script and signed off as a cell.
-     - The bit cell layout keeps WL1, WL2 and VDD2 clear of its top and bottom edges, where only VDD and the bitlines reach. DRC and LVS of olax_array8x8 and the array bench will prove the abutment (todo:olax_array8x8).
+     - The bit cell layout keeps WL1, WL2 and VDD2 clear of its top and bottom edges, where only VDD and the bitlines reach. layout/olax_array.tcl tiles olax_array8x8 with even rows mirrored, and its DRC and LVS pass in `signoff run --only drc,lvs,pex`. In copies of the project, the wordline_spacing fault failed the array's DRC and open_vdd2_strap its LVS. The array bench will prove the tiled rows in operation (todo:bench-array).
    * - R9
      - medium
      - At sf, -40 °C the default gmin carries more current than the off pull-ups, so the retention figure is set by the simulator.

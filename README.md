@@ -15,8 +15,9 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make sizing-map` | `make size`, then gnuplot draws the map at the chosen length into runs/sizing_map.svg |
 | `make size-sense` | `olax size-sense` sizes the sense amplifier and rewrites design/olax_senseamp.sizes.tcl |
 | `make` | sweeps, sizing, layout from the sizes file, `signoff run signoff/olax.toml`, then `olax compare` |
+| `make array-schematic` | draws the array when it is out of date and copies the schematic typed by its script to cells/olax_array8x8.spice |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
-| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the whole sign-off, the outline area against the sign-off's, the prediction report reproduction check, then prints signoff/pending |
+| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the outline area against the sign-off's, the prediction report reproduction check, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -274,9 +275,9 @@ The metal of each port is given in the following table. The y values are the rai
 | BL | metal 2 | vertical | x 0.315 to 0.635 µm |
 | BLB | metal 2 | vertical | x 6.065 to 6.385 µm |
 
-The cell abuts its mirror in both directions. The horizontal rails run across the whole width and join those of the neighbouring cell in the row, and the bitlines run the whole height. Of the horizontal rails only VDD reaches the top or bottom edge, at the top, where it is shared with the mirrored row. WL1 stays 0.125 µm inside the bottom edge, so the wordlines of mirrored rows are 0.25 µm apart and never merge, and VDD2 lies inside the cell. QL and QR carry plain labels on metal 1 pads above the VSS rail, so a bench reaches them by name under any layout fault. The tiled array olax_array8x8, which will prove abutment in the sign-off, is not built yet.
+The cell abuts its mirror in both directions. The horizontal rails run across the whole width and join those of the neighbouring cell in the row, and the bitlines run the whole height. Of the horizontal rails only VDD reaches the top or bottom edge, at the top, where it is shared with the mirrored row. WL1 stays 0.125 µm inside the bottom edge, so the wordlines of mirrored rows are 0.25 µm apart and never merge, and VDD2 lies inside the cell. QL and QR carry plain labels on metal 1 pads above the VSS rail, so a bench reaches them by name under any layout fault.
 
-Four planted faults guard the two cells. They are patches in tests/faults/ that the sign-off applies to a copy before `make layout`, which redraws only the cells whose sources changed, as given in the following table.
+Four planted faults guard the two cells. They are patches in tests/faults/ that the sign-off applies to a copy before `make layout`, which redraws only the cells whose sources changed and the array when a cell is redrawn. The faults are given in the following table.
 
 | Fault | Change | Must fail |
 |---|---|---|
@@ -289,6 +290,28 @@ shrink_pulldown takes Q1 to the 0.42 µm width rule and then weakens it by lengt
 
 sense_pair_mismatch leaves the sizes file alone, because PAIR sizes both devices. Each of XPAIRL's two fingers grows from 1.20 to 1.25 µm, and its diffusion steps back down one poly spacing short of XPAIRR's gate. To hold that step within the rules, the patch widens the centre regions of the diffusion strips and moves the gates of each half 40 nm outwards, so the faulted cell is 50 nm taller, and it passes DRC and LVS. In the fault run that caught it (`signoff run --only faults` on a copy of commit acaaf47 with the patch and its entry), the extracted offset was 11.7 to 15.1 mV over the 15 corners and exceeded the ±15 mV row at ss_150 alone, by 0.11 mV.
 
+### 7.1 Array
+
+layout/olax_array.tcl tiles the two cells into olax_array8x8, an array of eight columns of eight bit cells with one sense amplifier at the foot of each column. `make layout` runs it after the cells, on build/layout/olax_bitcell.gds and build/layout/olax_senseamp.gds, which it places as subcells, and it writes build/layout/olax_array8x8.gds. The script takes the column width, the cell heights, the rails and the bitline tracks from the cells' outlines and port labels, so a change to either cell redraws the array to match. It deletes its outputs and stops with an error when a cell GDS is missing.
+
+The columns are 6.70 µm wide, with column 0 at the left. Odd columns are mirrored left to right, so neighbouring columns face each other with their BLB or their BL tracks, and each amplifier is mirrored like its column. The eight amplifiers fill y 0 to 9.64 µm, and rows 0 to 7 of bit cells lie above them, row 0 nearest the amplifiers. Even rows are mirrored top to bottom. Row 0 thus turns its VDD rail and n-well down to those at the amplifiers' top edge, rows 0 and 1 face each other with WL1 0.25 µm apart, rows 1 and 2 share a VDD rail, and row 7 ends with VDD at the top edge. WL1, WL2 and VDD2 stay within each row. The amplifiers' VDD rail is joined to row 0's with metal 1 across the 0.30 µm between them.
+
+The VDD and VSS rails of the rows and of the amplifiers run past both edges of the array onto vertical metal 2 straps, 0.50 µm wide, one per supply on each side. The VSS straps lie 0.50 µm outside the cells and the VDD straps 1.50 µm, and the VDD rails cross the VSS straps on metal 1. Rails that touch are merged and take one via on each strap. The array measures 57.60 × 59.96 µm with the straps (3453.7 µm²), of which 53.60 µm of the width is cells.
+
+The ports lie on metal in the top cell as given in the following table. They are numbered in the order of the schematic's port list, which is the order of the table (r is the row and c the column).
+
+| Port | Layer | Position |
+|---|---|---|
+| BLc, BLBc | metal 2 | the column's bitline tracks, at the top edge |
+| WL1_r, WL2_r, VDD2_r | metal 1 | the row's rails, at the left edge |
+| SAE | metal 1 | the amplifiers' SAE rail, at the left edge |
+| Qc, QBc | metal 1 | the outputs of the column's amplifier |
+| VDD, VSS | metal 2 | the left straps |
+
+The schematic cells/olax_array8x8.spice holds the bit cells XR0C0 to XR7C7 (row, then column) and the amplifiers XSA0 to XSA7. It is typed by layout/olax_array_netlist.tcl, a plain Tcl file that the layout script sources and that also gives the port order of the labels. `make layout` writes it to build/layout/olax_array8x8.spice, `make test` fails when the committed copy differs, and `make array-schematic` refreshes the committed copy.
+
+The sign-off lists the array as a cell with wire resistance (`parasitics = "rc"`), because the wordline and bitline resistance shapes its timing, and without a LEF, because nothing places it as a block. On the committed layout, `signoff run signoff/olax.toml --only drc,lvs,pex` found no DRC violation in the array, matched its 728 devices and 59 ports, and extracted 833.7 fF of wiring. In copies of the project with a fault patch applied, the redrawn array failed DRC (metal 1 spacing) under wordline_spacing and LVS (VDD2 sources) under open_vdd2_strap, and passed DRC and LVS under the other two.
+
 ## 8. Tests
 
 | Suite | File | What it checks |
@@ -298,6 +321,7 @@ sense_pair_mismatch leaves the sizes file alone, because PAIR sizes both devices
 | sizes | tests/sizes_test.tcl | netlist sizes of both cells against their sizes files, a device one step wider or longer, a missing instance, a garbled width and an ideal source in the amplifier, which must be reported |
 | sense | tests/sense_test.tcl | the Pelgrom arithmetic against a hand calculation, the kit coefficient missing or garbled, a wrong kit (nokit), sense settings missing or garbled, the worst corner with unequal values in both orders, sweeps missing, truncated or garbled, the offset sigma target just past and just inside the chosen pair, the predicted resolve time against the resolve bench at tt_27 and the predicted one-step offset against the offset bench with either pair device one step wider (each within a factor of 2) |
 | labels | tests/labels_test.py | port labels on pin shapes and the plain QL, QR, SL and SLB labels in the GDS of both cells; a missing QR, SLB or Q label, a VDD2 port without a label and SAE labelled but not made a port, which must be reported; a garbled or missing GDS |
+| array | tests/array_test.tcl | the committed array schematic's port order, its 64 bit cells and 8 amplifiers and the nets of each |
 | layout | tests/layout_test.py | each layout script stops on a width or a length off the 5 nm grid and on a zero, garbled or missing size, and the amplifier's also on a negative length and on a pair width that does not split into two fingers, each case leaving no GDS and no LEF; a width on the grid is drawn |
 | outline | tests/outline_test.py | the committed cell and two other grid cells drawn by Magic, whose LEF size and GDS outline must equal `olax::outline::size` to the nm, and a garbled size, which must be refused; with `--signoff`, the committed cell's area against the sign-off's olax_bitcell.area_um2, and a report that is missing, not JSON, without the figure or with a figure that is not a number, which must fail |
 | dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), a search tolerance or prediction bound that is missing, garbled or out of range, a screen that lacks a figure, names no corner or names a corner outside its row, and a missing, empty, truncated or garbled dict or limits file |
