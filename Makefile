@@ -19,7 +19,7 @@ CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
            sf_m40 sf_27 sf_150 fs_m40 fs_27 fs_150
 SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 
-.PHONY: all sweep size sizing-map size-sense layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic outline-check compare-check pending clean
+.PHONY: all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -44,6 +44,10 @@ sizing-map: size
 # the sense amplifier from the same sweeps, before any layout
 size-sense: sweep
 	$(OLAX) size-sense
+
+# the array bench's sources, from the vector file that the column model reads
+array-stimulus:
+	tclsh tool/array stimulus -vectors tests/cases/array_pattern.vec -out benches/array_stimulus.inc
 
 layout: $(GDS) $(LEF) $(ARRAY)
 
@@ -104,6 +108,7 @@ unit:
 	tclsh tests/engine_test.tcl
 	tclsh tests/size_bench_test.tcl
 	tclsh tests/compare_test.tcl
+	tclsh tests/array_bench_test.tcl
 
 # state, side and gmin checks of the cell benches, on the schematic
 bench-test:

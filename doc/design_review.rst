@@ -37,7 +37,7 @@ The findings are given in the following table.
      - high
      - The 8x8 array at 15 corners costs 21 to 42 minutes on two cores.
      - array_pattern runs at tt_27 and the four stressing corners, and its cycle and step come from a timed ss_m40 run.
-     - The array bench and its timed run (todo:bench-array).
+     - benches/array.sp runs at the row's five corners in `signoff run`. Its cycle, time step and solver were set from timed runs at ss_m40 on the extracted array, recorded in runs/ci-minutes.md with the whole CI time on two cores.
    * - R5
      - high
      - I-V tables as Tcl objects need 5 to 8 GB, and re-reading them per candidate costs about two hours.
@@ -57,7 +57,7 @@ The findings are given in the following table.
      - medium
      - With VDD2 at a cell edge, the mirrored row merges VDD2 of two rows, which single-cell DRC and LVS cannot see.
      - Only VDD, VSS and the bitlines may sit at an edge, and olax_array8x8 is tiled by a script and signed off as a cell.
-     - The bit cell layout keeps WL1, WL2 and VDD2 clear of its top and bottom edges, where only VDD and the bitlines reach. layout/olax_array.tcl tiles olax_array8x8 with even rows mirrored, and its DRC and LVS pass in `signoff run --only drc,lvs,pex`. In copies of the project, the wordline_spacing fault failed the array's DRC and open_vdd2_strap its LVS. The array bench will prove the tiled rows in operation (todo:bench-array).
+     - The bit cell layout keeps WL1, WL2 and VDD2 clear of its top and bottom edges, where only VDD and the bitlines reach. layout/olax_array.tcl tiles olax_array8x8 with even rows mirrored, and its DRC and LVS pass in `signoff run --only drc,lvs,pex`. In copies of the project, the wordline_spacing fault failed the array's DRC and open_vdd2_strap its LVS. The array bench writes and reads every row of the extracted array at the five corners of array_pattern, with each row's VDD2 dropped in its own writes only.
    * - R9
      - medium
      - At sf, -40 °C the default gmin carries more current than the off pull-ups, so the retention figure is set by the simulator.

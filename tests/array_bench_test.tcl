@@ -1,0 +1,195 @@
+# ============================================================================
+# array_bench_test.tcl    vectors, stimulus and error count of the array bench
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib harness.tcl]
+set root $harness::root
+source [file join $root tool lib array.tcl]
+
+set vectors  [file join $root tests cases array_pattern.vec]
+set stimulus [file join $root benches array_stimulus.inc]
+set run_log  [file join $here cases array run_ss_m40.log]
+set scratch  [file join $root build tests array]
+file delete -force $scratch
+file mkdir $scratch
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A copy of a file with one line replaced, in a folder of its own under its
+# own name, so that the stimulus header names the same vector file
+proc copy_with {case path old new} {
+    global scratch
+    set text [read_text $path]
+    if {[string first $old $text] < 0} {
+        error "[file tail $path] has no '$old'"
+    }
+    set copy [file join $scratch $case [file tail $path]]
+    write_text $copy [string map [list $old $new] $text]
+    return $copy
+}
+
+# The tool's errors verb; returns {ok output}
+proc count_run {vectors log {vdd 3.3}} {
+    global root stimulus
+    set command [list [info nameofexecutable] [file join $root tool array] errors \
+        -vectors $vectors -stimulus $stimulus -log $log -vdd $vdd]
+    set ok [expr {![catch {exec {*}$command 2>@1} output]}]
+    return [list $ok $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+proc expect_count {name vectors log errors} {
+    lassign [count_run $vectors $log] ok output
+    if {!$ok} {
+        harness::record array_bench $name 0 "refused: [lindex [split $output \n] 0]"
+        return
+    }
+    set counted [figure $output errors]
+    harness::record array_bench $name [expr {$counted == $errors}] "errors $counted, expected $errors"
+}
+
+proc expect_refused {name vectors log {vdd 3.3}} {
+    lassign [count_run $vectors $log $vdd] ok output
+    harness::record array_bench $name [expr {!$ok}] \
+        [expr {$ok ? "counted where it must fail: [join $output {, }]" : "refused: [lindex [split $output \n] 0]"}]
+}
+
+# ----------------------------------------------------------------------------
+# Committed vectors and stimulus
+# ----------------------------------------------------------------------------
+
+set cycles [olax::array::read_vectors $vectors]
+set reads [llength [lsearch -all -index 0 $cycles R]]
+harness::record array_bench vectors [expr {[llength $cycles] == 32 && $reads == 16}] \
+    "[llength $cycles] cycles, $reads reads"
+
+set inverse 1
+foreach cycle [lrange $cycles 16 end] twin [lrange $cycles 0 15] {
+    set flipped [string map {0 1 1 0} [lindex $twin 2]]
+    if {[lrange $cycle 0 1] ne [lrange $twin 0 1] || [lindex $cycle 2] ne $flipped} {
+        set inverse 0
+    }
+}
+harness::record array_bench inverse $inverse "the second half is the first with every bit inverted"
+
+set regenerated [olax::array::stimulus $cycles [file tail $vectors]]
+harness::record array_bench stimulus [expr {$regenerated eq [read_text $stimulus]}] \
+    "benches/array_stimulus.inc against the vectors"
+
+# The mode table: VDD2 falls after both word lines rise and returns before
+# they fall, and WL2 never rises in a read
+set events [olax::array::events $cycles]
+set order 1
+dict with olax::array::timing {
+    set rises [expr {$write_wl + $edge <= $vdd2_off}]
+    set falls [expr {$vdd2_on + $edge <= $write_end}]
+    set sense [expr {$read_wl + $edge <= $sae_on && $strobe + $edge <= $sae_off && $read_end < $precharge}]
+}
+set wl2_reads 0
+set start [dict get $olax::array::timing lead]
+foreach cycle $cycles {
+    lassign $cycle op row
+    if {$op eq "R"} {
+        foreach change [dict get $events wl2_$row] {
+            lassign $change time level
+            if {$level && $time >= $start && $time < $start + [dict get $olax::array::timing cycle]} {
+                incr wl2_reads
+            }
+        }
+    }
+    set start [expr {$start + [dict get $olax::array::timing cycle]}]
+}
+harness::record array_bench mode_order [expr {$rises && $falls && $sense && $wl2_reads == 0}] \
+    "VDD2 inside the word line pulse $rises/$falls, read order $sense, WL2 rises in reads $wl2_reads"
+
+# ----------------------------------------------------------------------------
+# Error count
+# ----------------------------------------------------------------------------
+
+expect_count run_values $vectors $run_log 0
+
+# one expected bit flipped, a 0 and a 1
+expect_count flipped_zero [copy_with flipped_zero $vectors "R 0 01010101" "R 0 11010101"] $run_log 1
+expect_count flipped_one  [copy_with flipped_one  $vectors "R 7 01010101" "R 7 01010100"] $run_log 1
+
+# a wrong output in the run, Q and QB each
+set q_line  [lindex [regexp -inline -line {^q_01_0 .*$} [read_text $run_log]] 0]
+expect_count wrong_q  $vectors [copy_with wrong_q  $run_log $q_line "q_01_0 = 3.3"] 1
+set qb_line [lindex [regexp -inline -line {^qb_05_3 .*$} [read_text $run_log]] 0]
+expect_count wrong_qb $vectors [copy_with wrong_qb $run_log $qb_line "qb_05_3 = 3.3"] 1
+
+# levels at 0.9 and 0.1 VDD are decided, 1 mV inside the band is not
+set q_line  [lindex [regexp -inline -line {^q_02_0 .*$}  [read_text $run_log]] 0]
+set qb_line [lindex [regexp -inline -line {^qb_02_0 .*$} [read_text $run_log]] 0]
+set q_value [lindex $q_line end]
+set q_high [expr {$q_value > 1.65}]
+expect_count q_at_edge    $vectors [copy_with q_at_edge    $run_log $q_line [expr {$q_high ? "q_02_0 = 2.97" : "q_02_0 = 0.33"}]] 0
+expect_count q_past_edge  $vectors [copy_with q_past_edge  $run_log $q_line [expr {$q_high ? "q_02_0 = 2.969" : "q_02_0 = 0.331"}]] 1
+expect_count qb_at_edge   $vectors [copy_with qb_at_edge   $run_log $qb_line [expr {$q_high ? "qb_02_0 = 0.33" : "qb_02_0 = 2.97"}]] 0
+expect_count qb_past_edge $vectors [copy_with qb_past_edge $run_log $qb_line [expr {$q_high ? "qb_02_0 = 0.331" : "qb_02_0 = 2.969"}]] 1
+
+# missing or garbled vectors
+expect_refused missing_write  [copy_with missing_write  $vectors "W 3 10101010\n" ""] $run_log
+expect_refused missing_rewrite [copy_with missing_rewrite $vectors "W 3 01010101\n" ""] $run_log
+expect_refused missing_read   [copy_with missing_read   $vectors "R 3 10101010\n" ""] $run_log
+expect_refused garbled_op     [copy_with garbled_op     $vectors "W 3 10101010" "X 3 10101010"] $run_log
+expect_refused garbled_row    [copy_with garbled_row    $vectors "W 3 10101010" "W 8 10101010"] $run_log
+expect_refused short_data     [copy_with short_data     $vectors "R 3 10101010" "R 3 1010101"] $run_log
+expect_refused garbled_data   [copy_with garbled_data   $vectors "R 3 10101010" "R 3 1010101x"] $run_log
+expect_refused extra_field    [copy_with extra_field    $vectors "R 3 10101010" "R 3 10101010 1"] $run_log
+expect_refused no_vectors     [file join $scratch absent.vec] $run_log
+expect_refused read_first     [copy_with read_first     $vectors "W 0 01010101\n" "R 0 01010101\nW 0 01010101\n"] $run_log
+
+# missing or garbled run values
+expect_refused no_log         $vectors [file join $scratch absent.log]
+expect_refused missing_value  $vectors [copy_with missing_value  $run_log $q_line ""]
+expect_refused failed_value   $vectors [copy_with failed_value   $run_log $q_line "q_02_0 = failed"]
+expect_refused repeated_value $vectors [copy_with repeated_value $run_log $q_line "$q_line\n$q_line"]
+expect_refused extra_value    $vectors [copy_with extra_value    $run_log $q_line "$q_line\nq_17_0 = 3.3"]
+expect_refused garbled_vdd    $vectors $run_log 3.3V
+
+# ----------------------------------------------------------------------------
+# Least bit line split, towards the expected data
+# ----------------------------------------------------------------------------
+
+set two [list {W 0 10000000} {R 0 10000000} {R 0 10000000}]
+proc values_of {first second} {
+    set values {}
+    foreach index {1 2} split [list $first $second] {
+        for {set column 0} {$column < 8} {incr column} {
+            set tag [format %02d_%d $index $column]
+            set bit [expr {$column == 0}]
+            dict set values q_$tag  [expr {$bit ? 3.3 : 0}]
+            dict set values qb_$tag [expr {$bit ? 0 : 3.3}]
+            dict set values bl_$tag  3.3
+            dict set values blb_$tag [expr {3.3 - ($bit ? $split : -0.5)}]
+        }
+    }
+    return $values
+}
+foreach {name first second} {least_first 0.2 0.3 least_second 0.3 0.2} {
+    lassign [olax::array::count $two [values_of $first $second] 3.3] errors count split
+    harness::record array_bench $name [expr {$errors == 0 && abs($split - 200.0) < 1e-6}] \
+        "splits $first and $second V give $split mV"
+}
+
+harness::finish array_bench

@@ -1,0 +1,303 @@
+# ============================================================================
+# array.tcl    pattern vectors, stimulus and error count of the array
+# ============================================================================
+
+namespace eval olax::array {
+    variable rows    8
+    variable columns 8
+
+    # Cycle plan in ns, set from the timed ss_m40 run of runs/ci-minutes.md.
+    # Every edge takes `edge`. A write drives the bit lines first, raises
+    # WL1 and WL2, drops VDD2 and restores it before the word lines fall. A
+    # read floats the precharged bit lines, raises WL1 alone and fires SAE,
+    # which isolates the latch, before WL1 falls.
+    variable timing {
+        lead        2.0
+        cycle       6.0
+        edge        0.1
+        step        0.2
+        write_wl    0.5
+        vdd2_off    1.0
+        vdd2_on     4.0
+        write_end   4.5
+        release     5.0
+        read_wl     0.5
+        sae_on      2.0
+        read_end    2.0
+        strobe      4.0
+        sae_off     4.5
+        precharge   4.5
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Vector file
+# ----------------------------------------------------------------------------
+
+# Lines are "W ROW DATA" or "R ROW DATA", DATA holding one bit per column
+# from column 0 on the left. A read's data is what the amplifiers must
+# give. Returns a list of {op row data} in file order.
+proc olax::array::read_vectors {path} {
+    variable rows
+    variable columns
+    if {![file exists $path]} {
+        error "vector file $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set cycles {}
+    set written {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([WR])\s+(\d+)\s+([01]+)$} $line -> op row data]
+                || $row >= $rows || [string length $data] != $columns} {
+            error "$path:$number: not a vector line: '$line'"
+        }
+        set row [scan $row %d]
+        if {$op eq "R" && $row ni $written} {
+            error "$path:$number: row $row is read before it is written"
+        }
+        if {$op eq "W"} {
+            lappend written $row
+        }
+        lappend cycles [list $op $row $data]
+    }
+    if {![llength [lsearch -all -index 0 $cycles R]]} {
+        error "vector file $path holds no read"
+    }
+    return $cycles
+}
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+# Level changes {time level} of every driver input, levels 0 or 1 in the
+# sense of the driven node: a row's WL1, WL2 and VDD2, each bit line's
+# pull-up (1 on) and pull-down (1 on), and SAE.
+proc olax::array::events {cycles} {
+    variable rows
+    variable columns
+    variable timing
+    dict with timing {}
+
+    set events {}
+    for {set row 0} {$row < $rows} {incr row} {
+        dict set events wl1_$row  [list {0 0}]
+        dict set events wl2_$row  [list {0 0}]
+        dict set events vdd2_$row [list {0 1}]
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        foreach line [list bl$column blb$column] {
+            dict set events pu_$line [list {0 1}]
+            dict set events pd_$line [list {0 0}]
+        }
+    }
+    dict set events sae [list {0 0}]
+
+    set start $lead
+    foreach vector $cycles {
+        lassign $vector op row data
+        if {$op eq "W"} {
+            for {set column 0} {$column < $columns} {incr column} {
+                set low [expr {[string index $data $column] ? "blb$column" : "bl$column"}]
+                dict lappend events pu_$low [list $start 0]
+                dict lappend events pd_$low [list $start 1]
+                dict lappend events pd_$low [list [expr {$start + $release}] 0]
+                dict lappend events pu_$low [list [expr {$start + $release}] 1]
+            }
+            foreach line [list wl1_$row wl2_$row] {
+                dict lappend events $line [list [expr {$start + $write_wl}] 1]
+                dict lappend events $line [list [expr {$start + $write_end}] 0]
+            }
+            dict lappend events vdd2_$row [list [expr {$start + $vdd2_off}] 0]
+            dict lappend events vdd2_$row [list [expr {$start + $vdd2_on}] 1]
+        } else {
+            for {set column 0} {$column < $columns} {incr column} {
+                foreach line [list bl$column blb$column] {
+                    dict lappend events pu_$line [list $start 0]
+                    dict lappend events pu_$line [list [expr {$start + $precharge}] 1]
+                }
+            }
+            dict lappend events wl1_$row [list [expr {$start + $read_wl}] 1]
+            dict lappend events wl1_$row [list [expr {$start + $read_end}] 0]
+            dict lappend events sae [list [expr {$start + $sae_on}] 1]
+            dict lappend events sae [list [expr {$start + $sae_off}] 0]
+        }
+        set start [expr {$start + $cycle}]
+    }
+    return $events
+}
+
+# Times of the reads: {sae strobe}, in ns, in file order
+proc olax::array::read_times {cycles} {
+    variable timing
+    set times {}
+    set start [dict get $timing lead]
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] eq "R"} {
+            lappend times [list [expr {$start + [dict get $timing sae_on]}] \
+                               [expr {$start + [dict get $timing strobe]}]]
+        }
+        set start [expr {$start + [dict get $timing cycle]}]
+    }
+    return $times
+}
+
+proc olax::array::ns {value} {
+    return [format %.3fn $value]
+}
+
+# A PWL source whose level follows the changes, each taking one edge, and
+# is the inverse of the driven node's level where `inverted` is set
+proc olax::array::source {name node changes inverted} {
+    variable timing
+    set edge [dict get $timing edge]
+    set level [lindex $changes 0 1]
+    set points [list 0 [volts [expr {$inverted ? !$level : $level}]]]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time next
+        if {$next == $level} {
+            continue
+        }
+        lappend points [ns $time] [volts [expr {$inverted ? !$level : $level}]] \
+            [ns [expr {$time + $edge}]] [volts [expr {$inverted ? !$next : $next}]]
+        set level $next
+    }
+    set lines [list "$name $node 0 PWL("]
+    foreach {time value} $points {
+        lappend lines "+ $time $value"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+proc olax::array::volts {level} {
+    return [expr {$level ? "{vdd}" : 0}]
+}
+
+proc olax::array::stimulus {cycles vectors_name} {
+    variable rows
+    variable columns
+    variable timing
+    set events [events $cycles]
+    set stop [expr {[dict get $timing lead] + [llength $cycles] * [dict get $timing cycle]}]
+
+    set text [list \
+        "* ============================================================================" \
+        "* array_stimulus.inc    driver inputs and reads of the array bench" \
+        "* ============================================================================" \
+        "* Generated by tool/array stimulus from $vectors_name; not edited by hand." \
+        "* The row and SAE sources drive inverter inputs and the pull-up sources" \
+        "* PMOS gates, so each is the inverse of its line. The pull-down sources" \
+        "* drive NMOS gates directly." \
+        ""]
+    dict for {signal changes} $events {
+        set sorted [lsort -real -index 0 [lrange $changes 1 end]]
+        set changes [list [lindex $changes 0] {*}$sorted]
+        switch -glob -- $signal {
+            pu_* {lappend text [source V$signal [string map {pu_ pub_} $signal] $changes 1]}
+            pd_* {lappend text [source V$signal $signal $changes 0]}
+            default {lappend text [source V$signal ${signal}_in $changes 1]}
+        }
+    }
+
+    lappend text "" ".tran [ns [dict get $timing step]] [ns $stop]" ""
+    set index 0
+    foreach pair [read_times $cycles] {
+        incr index
+        lassign $pair sae strobe
+        for {set column 0} {$column < $columns} {incr column} {
+            set tag [format %02d_%d $index $column]
+            lappend text ".meas tran bl_$tag find v(bl$column) at=[ns $sae]"
+            lappend text ".meas tran blb_$tag find v(blb$column) at=[ns $sae]"
+            lappend text ".meas tran q_$tag find v(q$column) at=[ns $strobe]"
+            lappend text ".meas tran qb_$tag find v(qb$column) at=[ns $strobe]"
+        }
+    }
+    return "[join $text \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Error count
+# ----------------------------------------------------------------------------
+
+# Measured values name = number from an ngspice log
+proc olax::array::measures {path} {
+    if {![file exists $path]} {
+        error "run log $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*((?:q|qb|bl|blb)_\d+_\d+)\s*=\s*(\S+)} $line -> name value]} {
+            if {[dict exists $values $name]} {
+                error "$path: $name is printed twice"
+            }
+            if {![string is double -strict $value]} {
+                error "$path: $name = '$value' is not a number"
+            }
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# A read is right when Q is at or over 0.9 VDD and QB at or under 0.1 VDD
+# for a 1, and the other way round for a 0. An output between the two
+# levels is undecided and counts as an error. Returns {errors reads split}
+# with split the least bit line difference at SAE in mV, signed towards
+# the expected data.
+proc olax::array::count {cycles values vdd} {
+    variable columns
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "supply '$vdd' is not a positive number"
+    }
+    set high [expr {0.9 * $vdd}]
+    set low  [expr {0.1 * $vdd}]
+    set errors 0
+    set reads 0
+    set split {}
+    set index 0
+    foreach cycle $cycles {
+        lassign $cycle op row data
+        if {$op ne "R"} {
+            continue
+        }
+        incr index
+        for {set column 0} {$column < $columns} {incr column} {
+            set tag [format %02d_%d $index $column]
+            foreach name [list q_$tag qb_$tag bl_$tag blb_$tag] {
+                if {![dict exists $values $name]} {
+                    error "the run printed no $name"
+                }
+            }
+            set q  [dict get $values q_$tag]
+            set qb [dict get $values qb_$tag]
+            set bit [string index $data $column]
+            set right [expr {$bit ? ($q >= $high && $qb <= $low) : ($q <= $low && $qb >= $high)}]
+            if {!$right} {
+                incr errors
+            }
+            incr reads
+            set difference [expr {[dict get $values bl_$tag] - [dict get $values blb_$tag]}]
+            set toward [expr {1000.0 * $difference * ($bit ? 1 : -1)}]
+            if {$split eq "" || $toward < $split} {
+                set split $toward
+            }
+        }
+    }
+    set expected [expr {$index * $columns * 4}]
+    if {[dict size $values] != $expected} {
+        error "the run printed [dict size $values] read values where the vectors ask for $expected"
+    }
+    return [list $errors $reads $split]
+}

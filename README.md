@@ -231,6 +231,7 @@ The benches are ngspice decks in benches/. Each prints its figures as `name = va
 | leakage | leakage.current_na | hold mode, current from VDD, VDD2, BL and BLB, the larger of the two stored states |
 | sense_offset | sense_offset.offset_mv | input difference V(BL) - V(BLB) at which Q flips, bisected over ±100 mV in 12 steps, one transient per trial |
 | sense_resolve | sense_resolve.time_ns | SAE at 50 % to an output difference of 0.9 VDD at 100 mV input, each bitline loaded by eight bit cells in hold, the slower of the two polarities |
+| array | array.errors | the extracted olax_array8x8 with drivers of kit devices, every row written with the checkerboard and then read, then the same for the inverse, the count of wrong amplifier outputs |
 
 The hold bench traces both half-cells in the 45° rotated frame. A behavioural source drives one storage node so that QL - QR follows the swept abscissa, and the other node settles on its inverter, so both curves share each abscissa. The gap between the curves, divided by √2, is the side of a square. benches/lobes.inc searches its largest value between consecutive crossings, and the smaller of the two lobes is the SNM. With fewer than three crossings the pair is monostable and the SNM is minus the largest gap of the wrong sign inside the supply square. A run whose sweep is incomplete or whose lobes have the wrong orientation prints an error and no figure. The read bench uses the same arithmetic. Curve A comes from the right half of one instance and curve B from the left half of another, so under mismatch the butterfly is still made of independent devices.
 
@@ -256,6 +257,14 @@ signoff samples read_snm_mc at tt_m40 only, while the specification asks for 40 
 `olax compare` sets the predictions beside these figures in runs/prediction.md. Every hold SNM, read SNM and write trip lay within 60 mV of its prediction at all 15 corners, the largest errors being 0.6 mV, 0.9 mV and 7.6 mV.
 
 The sense offset bench holds the higher bitline at VDD and the lower one a drop below it, both from ideal sources. Each trial is one transient of one SAE edge from its own operating point, in which the latch nodes have settled to the bitlines, and the decision is read 3 ns after SAE crosses 50 %. The two ends of the range are tried first and must give opposite decisions. The bisection then leaves an interval of 0.049 mV, and the figure is its middle, positive when BL must exceed BLB before Q goes high. A run fails when an output is high before SAE, when Q and QB are less than 0.8 VDD apart at the read, or when the flip lies outside the range. A run of the sign-off is one mismatch sample, so every trial of a run sees the same devices. The resolve bench senses with two amplifiers at once, one with BL and one with BLB 100 mV low. Each bitline floats from an initial condition with eight bit cells in hold on it, so under the sign-off the load is the extracted cell's own bitline wire and access junctions. The run fails unless each side ends 0.9 VDD apart in its own direction.
+
+The array bench drives the extracted olax_array8x8 from devices of the kit. Each row's WL1, WL2 and VDD2 come from an inverter of its own (VDD2 from one four times wider), each bitline has a PMOS pull-up for precharge and an NMOS pull-down for writes (both 4 µm wide), and SAE comes from one inverter for all eight amplifiers. Ideal sources drive only the inputs of these drivers. The stimulus comes from the vector file tests/cases/array_pattern.vec, one line for each cycle, which the column model will also read. `tool/array stimulus` turns it into benches/array_stimulus.inc, the driver inputs, the transient and the measures at each read, and `make array-stimulus` rewrites it. The vectors write rows 0 to 7 with the checkerboard, read rows 0 to 7, and repeat both for the inverse, 32 cycles of 6 ns after a 2 ns start.
+
+The cycles follow the mode table of section 2. A write drives one bitline of each column low at the start of its cycle, raises WL1 and WL2 at 0.5 ns, drops VDD2 at 1.0 ns and restores it at 4.0 ns, lowers the wordlines at 4.5 ns and releases the bitlines to precharge at 5.0 ns. A read turns the precharge off at the start, raises WL1 alone at 0.5 ns, and at 2.0 ns raises SAE, which isolates the latch from the bitlines, and lowers WL1. The outputs are read at 4.0 ns, and SAE falls and the precharge returns at 4.5 ns. Every edge takes 0.1 ns. The run's time step is 0.2 ns, and the deck selects ngspice's KLU solver. The cycle, the step and the solver were set from timed runs at ss_m40 (runs/ci-minutes.md).
+
+After each run the bench's post step (`tool/array errors`) reads the values that the run printed and counts the amplifier outputs that differ from the data that the vectors expect. An output is right when Q is at least 0.9 VDD and QB at most 0.1 VDD for a 1, and the other way round for a 0. An output between those levels is undecided and counts as wrong. The step fails, and with it the run, when the vector file has a garbled line, reads a row before writing it or is missing, when benches/array_stimulus.inc is not the one that the vectors give, and when a read value is missing, repeated, not a number or not asked for. It also prints the number of reads and the least bitline difference at SAE in the direction of the expected data (split_mv), which the rows do not judge.
+
+In `signoff sim signoff/olax.toml array` on the extracted array of commit e5bc671 with the committed bench, array_pattern held at its five corners with no wrong output in 128 reads. The least bitline difference at SAE was 1.83 V at tt_27, 2.11 V at ss_m40, 1.41 V at ff_150, 1.32 V at sf_150 and 2.20 V at fs_m40, so the amplifiers sensed far above their ±15 mV offset row.
 
 ## 7. Layout
 
@@ -322,6 +331,7 @@ The sign-off lists the array as a cell with wire resistance (`parasitics = "rc"`
 | sense | tests/sense_test.tcl | the Pelgrom arithmetic against a hand calculation, the kit coefficient missing or garbled, a wrong kit (nokit), sense settings missing or garbled, the worst corner with unequal values in both orders, sweeps missing, truncated or garbled, the offset sigma target just past and just inside the chosen pair, the predicted resolve time against the resolve bench at tt_27 and the predicted one-step offset against the offset bench with either pair device one step wider (each within a factor of 2) |
 | labels | tests/labels_test.py | port labels on pin shapes and the plain QL, QR, SL and SLB labels in the GDS of both cells; a missing QR, SLB or Q label, a VDD2 port without a label and SAE labelled but not made a port, which must be reported; a garbled or missing GDS |
 | array | tests/array_test.tcl | the committed array schematic's port order, its 64 bit cells and 8 amplifiers and the nets of each |
+| array_bench | tests/array_bench_test.tcl | the committed vectors (32 cycles, the second half the inverse of the first), the committed stimulus against the vectors, the mode order of the cycle plan; on the values of the ss_m40 run in tests/cases/array, no error, exactly one with one expected bit flipped either way or with a wrong Q or QB, outputs at 0.9 and 0.1 VDD and 1 mV inside them; vectors with a missing write, rewrite or read, a garbled op, row, data or field, a read before its row is written and no file, and run values missing, failed, repeated, extra or without a file, and a garbled supply, which must fail; the least bitline difference with unequal values in both orders |
 | layout | tests/layout_test.py | each layout script stops on a width or a length off the 5 nm grid and on a zero, garbled or missing size, and the amplifier's also on a negative length and on a pair width that does not split into two fingers, each case leaving no GDS and no LEF; a width on the grid is drawn |
 | outline | tests/outline_test.py | the committed cell and two other grid cells drawn by Magic, whose LEF size and GDS outline must equal `olax::outline::size` to the nm, and a garbled size, which must be refused; with `--signoff`, the committed cell's area against the sign-off's olax_bitcell.area_um2, and a report that is missing, not JSON, without the figure or with a figure that is not a number, which must fail |
 | dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), a search tolerance or prediction bound that is missing, garbled or out of range, a screen that lacks a figure, names no corner or names a corner outside its row, and a missing, empty, truncated or garbled dict or limits file |
