@@ -9,7 +9,7 @@ source [file join $root tool lib array.tcl]
 
 set vectors  [file join $root tests cases array_pattern.vec]
 set stimulus [file join $root benches array_stimulus.inc]
-set run_log  [file join $here cases array run_ss_m40.log]
+set run_log  [file join $here cases array run_ss_m40.txt]
 set scratch  [file join $root build tests array]
 file delete -force $scratch
 file mkdir $scratch
@@ -166,6 +166,29 @@ expect_refused failed_value   $vectors [copy_with failed_value   $run_log $q_lin
 expect_refused repeated_value $vectors [copy_with repeated_value $run_log $q_line "$q_line\n$q_line"]
 expect_refused extra_value    $vectors [copy_with extra_value    $run_log $q_line "$q_line\nq_17_0 = 3.3"]
 expect_refused garbled_vdd    $vectors $run_log 3.3V
+
+# ----------------------------------------------------------------------------
+# Read sequence
+# ----------------------------------------------------------------------------
+
+proc sequence_of {log} {
+    global vectors
+    olax::array::sequence [olax::array::read_vectors $vectors] [olax::array::measures $log] 3.3
+}
+
+set expected {}
+foreach cycle $cycles {
+    if {[lindex $cycle 0] eq "R"} {
+        lappend expected [lrange $cycle 1 2]
+    }
+}
+harness::record array_bench sequence [expr {[sequence_of $run_log] eq $expected}] \
+    "16 reads of the run against the vectors' data"
+
+set undecided [lindex [sequence_of [copy_with seq_undecided $run_log $q_line "q_02_0 = 1.65"]] 1 1]
+harness::record array_bench sequence_undecided [expr {$undecided eq "X0101010"}] "read 2 gives $undecided"
+set agree [lindex [sequence_of [copy_with seq_agree $run_log $qb_line "qb_02_0 = 3.3"]] 1 1]
+harness::record array_bench sequence_agree [expr {$agree eq "X0101010"}] "read 2 gives $agree"
 
 # ----------------------------------------------------------------------------
 # Least bit line split, towards the expected data

@@ -301,3 +301,41 @@ proc olax::array::count {cycles values vdd} {
     }
     return [list $errors $reads $split]
 }
+
+# The read sequence of a run, one {row data} a read in file order, each bit
+# 1, 0, or X where the outputs are undecided or agree
+proc olax::array::sequence {cycles values vdd} {
+    variable columns
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "supply '$vdd' is not a positive number"
+    }
+    set sequence {}
+    set index 0
+    foreach cycle $cycles {
+        lassign $cycle op row
+        if {$op ne "R"} {
+            continue
+        }
+        incr index
+        set data ""
+        for {set column 0} {$column < $columns} {incr column} {
+            set tag [format %02d_%d $index $column]
+            foreach name [list q_$tag qb_$tag] {
+                if {![dict exists $values $name]} {
+                    error "the run printed no $name"
+                }
+            }
+            set q  [dict get $values q_$tag]
+            set qb [dict get $values qb_$tag]
+            if {$q >= 0.9 * $vdd && $qb <= 0.1 * $vdd} {
+                append data 1
+            } elseif {$q <= 0.1 * $vdd && $qb >= 0.9 * $vdd} {
+                append data 0
+            } else {
+                append data X
+            }
+        }
+        lappend sequence [list $row $data]
+    }
+    return $sequence
+}
