@@ -156,6 +156,12 @@ expect_refused garbled_row    [copy_with garbled_row    $vectors "W 3 10101010" 
 expect_refused short_data     [copy_with short_data     $vectors "R 3 10101010" "R 3 1010101"] $run_log
 expect_refused garbled_data   [copy_with garbled_data   $vectors "R 3 10101010" "R 3 1010101x"] $run_log
 expect_refused extra_field    [copy_with extra_field    $vectors "R 3 10101010" "R 3 10101010 1"] $run_log
+# a row of 08 is row 8, which the reader itself must refuse; the errors
+# verb would also fail on the stimulus, which this vector file changes
+set octal [copy_with octal_row $vectors "W 3 10101010" "W 3 10101010\nW 08 10101010"]
+set refused [catch {olax::array::read_vectors $octal} message]
+harness::record array_bench octal_row [expr {$refused && [string match "*not a vector line: 'W 08 10101010'" $message]}] \
+    [expr {$refused ? "refused: $message" : "read where it must fail"}]
 expect_refused no_vectors     [file join $scratch absent.vec] $run_log
 expect_refused read_first     [copy_with read_first     $vectors "W 0 01010101\n" "R 0 01010101\nW 0 01010101\n"] $run_log
 

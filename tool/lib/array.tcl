@@ -55,8 +55,10 @@ proc olax::array::read_vectors {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
+        # The row is scanned as decimal before the range check, because expr
+        # reads 010 as octal and compares 08 and 09 as strings.
         if {![regexp {^([WR])\s+(\d+)\s+([01]+)$} $line -> op row data]
-                || $row >= $rows || [string length $data] != $columns} {
+                || [scan $row %d] >= $rows || [string length $data] != $columns} {
             error "$path:$number: not a vector line: '$line'"
         }
         set row [scan $row %d]
