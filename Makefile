@@ -19,7 +19,10 @@ CORNERS := tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150 \
            sf_m40 sf_27 sf_150 fs_m40 fs_27 fs_150
 SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 
-.PHONY: all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic outline-check compare-check pending clean
+# the array bench's tt_27 run in the sign-off, which column-check reads
+ARRAY_RUN := build/signoff/olax/spec/array/tt_27/run.log
+
+.PHONY: all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -99,7 +102,7 @@ define reproduced
 	@echo "$@: $(2) reproduced"
 endef
 
-test: unit bench-test sweep size-check map-check sense-check sense-test second-sim layout layout-test array-check signoff outline-check compare-check pending
+test: unit bench-test sweep size-check map-check sense-check sense-test second-sim layout layout-test array-check signoff column-check outline-check compare-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
@@ -109,6 +112,7 @@ unit:
 	tclsh tests/size_bench_test.tcl
 	tclsh tests/compare_test.tcl
 	tclsh tests/array_bench_test.tcl
+	tclsh tests/column_test.tcl
 
 # state, side and gmin checks of the cell benches, on the schematic
 bench-test:
@@ -144,6 +148,16 @@ layout-test: layout
 array-check: build/layout/olax_array8x8.spice
 	tclsh tests/array_test.tcl
 	$(call reproduced,build/layout/olax_array8x8.spice,cells/olax_array8x8.spice,layout/olax_array.tcl)
+
+# the column model's reads against the array bench's tt_27 run, then the
+# planted model bug, which the same comparison must catch
+column-check: signoff
+	rm -rf build/column
+	mkdir -p build/column
+	tclsh tool/array reads -log $(ARRAY_RUN) -vdd 3.3 > build/column/spice_tt_27.txt
+	tclsh tool/column reads -build build/column/model > build/column/model.txt
+	tclsh tool/column compare build/column/model.txt build/column/spice_tt_27.txt
+	tclsh tests/column_test.tcl --signoff build/column/spice_tt_27.txt
 
 # the outline procedure's area against the sign-off figure
 outline-check: signoff

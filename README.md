@@ -4,7 +4,7 @@ olax-ratio sizes, draws and signs off a tunable 10-transistor SRAM bit cell and 
 
 ## 1. Set-up
 
-The flow needs the sky130A kit under `PDK_ROOT`, ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and the sign-off command `signoff`, which the project does not build. `.ci/run` installs the Debian packages that are missing and stops with a message when a kit tool is absent.
+The flow needs the sky130A kit under `PDK_ROOT`, ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, Icarus Verilog (iverilog and vvp) for the column model, and the sign-off command `signoff`, which the project does not build. `.ci/run` installs the Debian packages that are missing and stops with a message when a kit tool is absent.
 
 The commands are given in the following table. Make runs as many corner sweeps at once as `nproc` reports, or `JOBS` when it is set.
 
@@ -16,8 +16,9 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make size-sense` | `olax size-sense` sizes the sense amplifier and rewrites design/olax_senseamp.sizes.tcl |
 | `make` | sweeps, sizing, layout from the sizes file, `signoff run signoff/olax.toml`, then `olax compare` |
 | `make array-schematic` | draws the array when it is out of date and copies the schematic typed by its script to cells/olax_array8x8.spice |
+| `make column-check` | after the sign-off, compares the column model's reads of the vectors with those of the array bench's tt_27 run (section 8) |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
-| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the outline area against the sign-off's, the prediction report reproduction check, then prints signoff/pending |
+| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction report reproduction check, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -258,7 +259,7 @@ signoff samples read_snm_mc at tt_m40 only, while the specification asks for 40 
 
 The sense offset bench holds the higher bitline at VDD and the lower one a drop below it, both from ideal sources. Each trial is one transient of one SAE edge from its own operating point, in which the latch nodes have settled to the bitlines, and the decision is read 3 ns after SAE crosses 50 %. The two ends of the range are tried first and must give opposite decisions. The bisection then leaves an interval of 0.049 mV, and the figure is its middle, positive when BL must exceed BLB before Q goes high. A run fails when an output is high before SAE, when Q and QB are less than 0.8 VDD apart at the read, or when the flip lies outside the range. A run of the sign-off is one mismatch sample, so every trial of a run sees the same devices. The resolve bench senses with two amplifiers at once, one with BL and one with BLB 100 mV low. Each bitline floats from an initial condition with eight bit cells in hold on it, so under the sign-off the load is the extracted cell's own bitline wire and access junctions. The run fails unless each side ends 0.9 VDD apart in its own direction.
 
-The array bench drives the extracted olax_array8x8 from devices of the kit. Each row's WL1, WL2 and VDD2 come from an inverter of its own (VDD2 from one four times wider), each bitline has a PMOS pull-up for precharge and an NMOS pull-down for writes (both 4 µm wide), and SAE comes from one inverter for all eight amplifiers. Ideal sources drive only the inputs of these drivers. The stimulus comes from the vector file tests/cases/array_pattern.vec, one line for each cycle, which the column model will also read. `tool/array stimulus` turns it into benches/array_stimulus.inc, the driver inputs, the transient and the measures at each read, and `make array-stimulus` rewrites it. The vectors write rows 0 to 7 with the checkerboard, read rows 0 to 7, and repeat both for the inverse, 32 cycles of 6 ns after a 2 ns start.
+The array bench drives the extracted olax_array8x8 from devices of the kit. Each row's WL1, WL2 and VDD2 come from an inverter of its own (VDD2 from one four times wider), each bitline has a PMOS pull-up for precharge and an NMOS pull-down for writes (both 4 µm wide), and SAE comes from one inverter for all eight amplifiers. Ideal sources drive only the inputs of these drivers. The stimulus comes from the vector file tests/cases/array_pattern.vec, one line for each cycle, which the column model's testbench also reads (section 8). `tool/array stimulus` turns it into benches/array_stimulus.inc, the driver inputs, the transient and the measures at each read, and `make array-stimulus` rewrites it. The vectors write rows 0 to 7 with the checkerboard, read rows 0 to 7, and repeat both for the inverse, 32 cycles of 6 ns after a 2 ns start.
 
 The cycles follow the mode table of section 2. A write drives one bitline of each column low at the start of its cycle, raises WL1 and WL2 at 0.5 ns, drops VDD2 at 1.0 ns and restores it at 4.0 ns, lowers the wordlines at 4.5 ns and releases the bitlines to precharge at 5.0 ns. A read turns the precharge off at the start, raises WL1 alone at 0.5 ns, and at 2.0 ns raises SAE, which isolates the latch from the bitlines, and lowers WL1. The outputs are read at 4.0 ns, and SAE falls and the precharge returns at 4.5 ns. Every edge takes 0.1 ns. The run's time step is 0.2 ns, and the deck selects ngspice's KLU solver. The cycle, the step and the solver were set from timed runs at ss_m40 (runs/ci-minutes.md).
 
@@ -321,7 +322,45 @@ The schematic cells/olax_array8x8.spice holds the bit cells XR0C0 to XR7C7 (row,
 
 The sign-off lists the array as a cell with wire resistance (`parasitics = "rc"`), because the wordline and bitline resistance shapes its timing, and without a LEF, because nothing places it as a block. On the committed layout, `signoff run signoff/olax.toml --only drc,lvs,pex` found no DRC violation in the array, matched its 728 devices and 59 ports, and extracted 833.7 fF of wiring. In copies of the project with a fault patch applied, the redrawn array failed DRC (metal 1 spacing) under wordline_spacing and LVS (VDD2 sources) under open_vdd2_strap, and passed DRC and LVS under the other two.
 
-## 8. Tests
+## 8. Column model
+
+verilog/olax_column8.v (module olax_column8) is the behavioural view of one column of olax_array8x8, eight bit cells and their sense amplifier, for digital simulation. Eight instances that share the row lines make the array. The ports are given in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| wl1[7:0], wl2[7:0] | input | WL1 and WL2 of rows 0 to 7 |
+| vdd2[7:0] | input | VDD2 of rows 0 to 7, 1 at VDD and 0 when driven to 0 V |
+| pre | input | bitline precharge on |
+| we | input | write driver on |
+| d | input | write data, 1 for QL high |
+| sae | input | sense enable, active high |
+| q | output | amplifier output, 1 for a stored 1 (QL high) |
+
+A write follows the mode table of section 2. The data is driven with the precharge off, WL1 and WL2 of one row rise, VDD2 falls after both and returns before either wordline falls. A read turns the precharge off and raises WL1 of one row, and q takes the stored bit when SAE rises and holds it while SAE is high. While SAE is low, q is X, because the amplifier then gives no data (both of its outputs are low). The floating bitlines keep the split of the row that was read after WL1 falls, until the precharge or the write driver returns, so SAE may rise in the same step as WL1 falls, as it does in the array bench. A pulse of WL1 alone never writes, even with the write driver on.
+
+The model judges a write over the whole wordline pulse (review case C1), not at one instant. The inputs are judged once per time step, after every change of that step has landed, so edges at the same instant count as simultaneous. The rules are given in the following table, and an unknown row line counts as an illegal level.
+
+| Condition | Result |
+|---|---|
+| WL1 and WL2 stop being both high, and the last data driven in the pulse was driven while VDD2 was low | the row stores that data |
+| WL1 and WL2 stop being both high, and VDD2 never went low in the pulse, no data was driven, or the last data was driven only after VDD2 returned | the row stores X |
+| VDD2 low while WL1 and WL2 are not both high | the row stores X, and so does every write pulse until the row is back in hold (WL1 and WL2 low, VDD2 up) |
+| WL1 or WL2 high in two or more rows | every selected row stores X, and the bitlines carry no split |
+| WL1 and WL2 high with VDD2 up (a read with WL2 high) | the row stores X, as in a write with VDD2 on |
+| SAE rises after a read with WL2 high or with two rows, with the precharge or the write driver on, or on a row that stores X | q is X |
+
+The testbench verilog/olax_column8_tb.v places eight columns on shared row lines and reads the vector file given by `+vectors=PATH` (tests/cases/array_pattern.vec by default). It refuses a file as olax::array::read_vectors does: a missing file, a line other than a comment, a blank line or exactly `W|R ROW DATA` with ROW 0 to 7 and DATA eight bits of 0 or 1, a read of a row not yet written, and a file without a read. It reads the file as bytes and so takes only ASCII spaces and digits, where Tcl's reader also takes other Unicode ones. A refusal stops the run with `$fatal`, which makes vvp 13 exit with status 1. The cycles are driven with the plan and times of the array bench (section 6), and at the strobe, 4.0 ns into each read, one line `R ROW DATA` is printed in the format of `tool/array reads`, DATA being the eight q bits of columns 0 to 7 as 0, 1 or X. The last line, `column testbench: N reads of M cycles`, is printed only by a run that reaches the end of the vectors.
+
+`tool/column reads` compiles the model and the testbench with `iverilog -g2005` into build/column/model, runs them with vvp and prints the read sequence. It fails when either tool is missing or fails, and when the output does not end in the closing line, holds any other line or counts a different number of reads. `tool/column compare MODEL SPICE` compares two read sequences bit by bit, an X matching only an X, and fails on any difference, on a missing or extra line and on an empty sequence. `make column-check` runs after the sign-off. It takes the read sequence of the array bench's tt_27 run with `tool/array reads -log build/signoff/olax/spec/array/tt_27/run.log -vdd 3.3`, the model's with `tool/column reads`, compares the two, and then runs the planted model bug against the same tt_27 sequence.
+
+Two deliberate model bugs are kept as patches in tests/cases/column. tests/column_test.tcl applies each to a copy of the model under build/tests/column, and the product holds no switch for them. The comparison must catch the first one, and the directed bench is the only check that catches the second one. They are given in the following table.
+
+| Bug | Change | Caught by |
+|---|---|---|
+| write_instant | the write is judged at the instant its wordlines fall, the fault of review case C1; VDD2 has returned by then in a legal write, so every write stores X and every read of the vectors gives X | the comparison, against the ss_m40 run values of tests/cases/array in the unit suite and against the tt_27 run in `make column-check` |
+| ignore_sae | q follows the bitlines at every instant | the directed read case, which looks at q before SAE rises; the bitlines keep their split from the fall of WL1 at 2.0 ns until the precharge returns at 4.5 ns, after the strobe at 4.0 ns, so the read sequence of the vectors is unchanged and the comparison cannot see this bug |
+
+## 9. Tests
 
 | Suite | File | What it checks |
 |---|---|---|
@@ -331,7 +370,9 @@ The sign-off lists the array as a cell with wire resistance (`parasitics = "rc"`
 | sense | tests/sense_test.tcl | the Pelgrom arithmetic against a hand calculation, the kit coefficient missing or garbled, a wrong kit (nokit), sense settings missing or garbled, the worst corner with unequal values in both orders, sweeps missing, truncated or garbled, the offset sigma target just past and just inside the chosen pair, the predicted resolve time against the resolve bench at tt_27 and the predicted one-step offset against the offset bench with either pair device one step wider (each within a factor of 2) |
 | labels | tests/labels_test.py | port labels on pin shapes and the plain QL, QR, SL and SLB labels in the GDS of both cells; a missing QR, SLB or Q label, a VDD2 port without a label and SAE labelled but not made a port, which must be reported; a garbled or missing GDS |
 | array | tests/array_test.tcl | the committed array schematic's port order, its 64 bit cells and 8 amplifiers and the nets of each |
-| array_bench | tests/array_bench_test.tcl | the committed vectors (32 cycles, the second half the inverse of the first), the committed stimulus against the vectors, the mode order of the cycle plan; on the values of the ss_m40 run in tests/cases/array, no error, exactly one with one expected bit flipped either way or with a wrong Q or QB, outputs at 0.9 and 0.1 VDD and 1 mV inside them; vectors with a missing write, rewrite or read, a garbled op, row, data or field, a read before its row is written and no file, and run values missing, failed, repeated, extra or without a file, and a garbled supply, which must fail; the read sequence of the run, with an undecided output and with Q and QB agreeing, each of which must read X; the least bitline difference with unequal values in both orders |
+| array_bench | tests/array_bench_test.tcl | the committed vectors (32 cycles, the second half the inverse of the first), the committed stimulus against the vectors, the mode order of the cycle plan; on the values of the ss_m40 run in tests/cases/array, no error, exactly one with one expected bit flipped either way or with a wrong Q or QB, outputs at 0.9 and 0.1 VDD and 1 mV inside them; vectors with a missing write, rewrite or read, a garbled op, row, data or field, a read before its row is written and no file, and run values missing, failed, repeated, extra or without a file, and a garbled supply, which must fail; the read sequence of the run, with an undecided output and with Q and QB agreeing, each of which must read X; the least bitline difference with unequal values in both orders; a row written as 08, which the vector reader itself must refuse |
+| column | tests/column_test.tcl | directed runs of one column model (tests/cases/column/directed_tb.v): writes in the legal order, with WL1 and WL2 rising and falling apart, with new data while VDD2 is low and beside another row, which must store the data; VDD2 never low, falling before or between the wordline rises, returning after or between their falls, data changed after VDD2 returns, data released before VDD2 falls and two rows selected, which must store X; q X before SAE rises and after it falls and held while SAE is high; a read with WL2 high, with two rows, with the write driver or the precharge on at SAE and of an unwritten row, which must give X; the ignore_sae bug, which the directed read must see; the testbench's cycle plan against olax::array::timing and its reads of the committed vectors; vector files that the Tcl reader and the testbench must both refuse at the same line (no file, an empty file, no read, a garbled or lower-case op, row 8, 08 or +3, short, long or garbled data, X in the data, an extra, missing or joined field, NUL inside a line, trailing text, a read before its write) or both read alike (CR and CRLF line ends, tabs and leading zeros, no final newline, an indented comment); vvp's exit status on a refused file; testbench output without the closing line, with a wrong count or a stray line, and a model that does not compile, which must fail; the comparison of equal sequences, and of one bit, a row, a missing or extra line, an X for a 0 or a 1 and empty sequences, which must fail; the model against the read sequence of the ss_m40 run of tests/cases/array, which must be equal, and the write_instant bug against it, which must differ |
+| column_signoff | tests/column_test.tcl --signoff | the write_instant bug against the read sequence of the array bench's tt_27 run, which must differ (in `make column-check`) |
 | layout | tests/layout_test.py | each layout script stops on a width or a length off the 5 nm grid and on a zero, garbled or missing size, and the amplifier's also on a negative length and on a pair width that does not split into two fingers, each case leaving no GDS and no LEF; a width on the grid is drawn |
 | outline | tests/outline_test.py | the committed cell and two other grid cells drawn by Magic, whose LEF size and GDS outline must equal `olax::outline::size` to the nm, and a garbled size, which must be refused; with `--signoff`, the committed cell's area against the sign-off's olax_bitcell.area_um2, and a report that is missing, not JSON, without the figure or with a figure that is not a number, which must fail |
 | dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), a search tolerance or prediction bound that is missing, garbled or out of range, a screen that lacks a figure, names no corner or names a corner outside its row, and a missing, empty, truncated or garbled dict or limits file |
