@@ -34,3 +34,15 @@ proc strip {layer y left gate_a middle right width_a width_b} {
         pair $layer [expr {$gate_a + $poly_diff}] $y $middle [expr {$y + $width_b}]
     }
 }
+
+# Fixes the outline, writes the GDS and LEF of the cell and prints its size
+proc write_views {cell} {
+    global width height
+    property FIXED_BBOX "0um 0um [um $width] [um $height]"
+    file mkdir build/layout build/lef
+    gds datestamp 0
+    gds write build/layout/$cell.gds
+    lef write build/lef/$cell.lef
+    puts [format "%s: %.3f x %.3f um, %.3f um2" $cell \
+        [expr {$width / 1000.0}] [expr {$height / 1000.0}] [expr {$width * $height / 1.0e6}]]
+}

@@ -256,17 +256,9 @@ foreach {name x} [list QL $mid_cut QR [expr {$width - $mid_cut - $cut}]] {
     label $name center metal1
 }
 
-property FIXED_BBOX "0um 0um [um $width] [um $height]"
-
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
 
-file mkdir build/layout build/lef
-gds datestamp 0
-gds write build/layout/olax_bitcell.gds
-lef write build/lef/olax_bitcell.lef
-
-puts [format "olax_bitcell: %.3f x %.3f um, %.3f um2" \
-    [expr {$width / 1000.0}] [expr {$height / 1000.0}] [expr {$width * $height / 1.0e6}]]
+write_views olax_bitcell
 quit -noprompt

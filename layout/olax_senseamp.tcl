@@ -570,17 +570,9 @@ pin VSS  metal1 0 0 $width $vss_top 7 ground inout
 node_label SL   metal1 $node_cut $row2_y [expr {$node_cut + $cut}] $row2_top
 node_label SLB  metal1 $mirror_node $row2_y [expr {$mirror_node + $cut}] $row2_top
 
-property FIXED_BBOX "0um 0um [um $width] [um $height]"
-
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
 
-file mkdir build/layout build/lef
-gds datestamp 0
-gds write build/layout/olax_senseamp.gds
-lef write build/lef/olax_senseamp.lef
-
-puts [format "olax_senseamp: %.3f x %.3f um, %.3f um2" \
-    [expr {$width / 1000.0}] [expr {$height / 1000.0}] [expr {$width * $height / 1.0e6}]]
+write_views olax_senseamp
 quit -noprompt

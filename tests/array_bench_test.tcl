@@ -14,19 +14,7 @@ set scratch  [file join $root build tests array]
 file delete -force $scratch
 file mkdir $scratch
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+namespace import harness::read_text harness::write_text
 
 # A copy of a file with one line replaced, in a folder of its own under its
 # own name, so that the stimulus header names the same vector file

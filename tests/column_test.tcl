@@ -15,20 +15,7 @@ set vectors   [file join $here cases array_pattern.vec]
 set run_log   [file join $here cases array run_ss_m40.txt]
 set scratch   [file join $root build tests column]
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation binary
-    puts -nonewline $channel $text
-    close $channel
-}
+namespace import harness::read_text harness::write_text
 
 # A copy of the model with a patch of tests/cases/column applied, under build
 proc patched_model {name} {

@@ -3,6 +3,7 @@
 # ============================================================================
 
 namespace eval harness {
+    namespace export read_text write_text
     variable results {}
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
@@ -17,6 +18,21 @@ proc harness::committed_design {} {
     uplevel #0 [list source [file join $root layout olax_bitcell_outline.tcl]]
     set limits [olax::input::read_limits [file join $root signoff olax.limits.toml]]
     olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits
+}
+
+proc harness::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc harness::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # One ngspice run of a deck built from its lines as signoff builds a bench,
