@@ -265,7 +265,7 @@ The cycles follow the mode table of section 2. A write drives one bitline of eac
 
 After each run the bench's post step (`tool/array errors`) reads the values that the run printed and counts the amplifier outputs that differ from the data that the vectors expect. An output is right when Q is at least 0.9 VDD and QB at most 0.1 VDD for a 1, and the other way round for a 0. An output between those levels is undecided and counts as wrong. The step fails, and with it the run, when the vector file has a garbled line, reads a row before writing it or is missing, when benches/array_stimulus.inc is not the one that the vectors give, and when a read value is missing, repeated, not a number or not asked for. It also prints the number of reads and the least bitline difference at SAE in the direction of the expected data (split_mv), which the rows do not judge.
 
-In `signoff sim signoff/olax.toml array` on the extracted array of commit e5bc671 with the committed bench, array_pattern held at its five corners with no wrong output in 128 reads. The least bitline difference at SAE was 1.83 V at tt_27, 2.11 V at ss_m40, 1.41 V at ff_150, 1.32 V at sf_150 and 2.20 V at fs_m40, so the amplifiers sensed far above their ±15 mV offset row.
+In the sign-off of the `.ci/run` of commit 696193a (runs/ci-minutes.md), array_pattern held at its five corners on the RC-extracted array with no wrong output in 128 reads. The least bitline difference at SAE was 1.83 V at tt_27, 2.11 V at ss_m40, 1.41 V at ff_150, 1.32 V at sf_150 and 2.20 V at fs_m40, so the amplifiers sensed far above their ±15 mV offset row. The sign-off notes that the deck holds kit devices that are in no layout, which are the bench's drivers.
 
 ## 7. Layout
 

@@ -2,62 +2,86 @@
 
 ## 1. Run
 
-Every part below was timed on one clean clone of commit 27fcf43 with an empty HOME, pinned to two cores with `taskset -c 2,3` (nproc reports 2 inside the run). Wall time and peak resident memory were read with `/usr/bin/time -f "%e s %M kB"`, which gives the largest single process of a part. The machine has 8 cores. While the parts ran, the whole `.ci/run` of section 4 ran on two other cores, and nothing else ran on the two pinned ones. CI must end within 60 minutes on two cores.
+Every part below was timed on one clean clone of commit 696193a with an empty HOME, pinned to two cores with `taskset -c 2,3` (nproc reports 2 inside the run). Wall time and peak resident memory were read with `/usr/bin/time -f "%e s %M kB"`, which gives the largest single process of a part. The machine has 8 cores. While the parts ran, the whole `.ci/run` of section 5 ran on two other cores, and short test runs of the working tree ran on the remaining ones. CI must end within 60 minutes on two cores.
 
 ## 2. Parts of `make test`
 
-Each part was run on its own with `make PART`, in test order, from an empty build/ folder. The comparison was run as the command that `compare-check` runs, because its make target would rerun `olax size` and the sign-off. The simulator runs of each part are counted in the last column.
+Each part was run with `make PART` in test order. Parts whose make target names a phony part already run (map-check, outline-check, column-check and compare-check) were run with `make -o` on that part, so that they did their own work alone. The times are given in the following table.
 
-| Part            | What it runs                                                  | Wall time | Minutes | Peak memory | ngspice runs |
-|-----------------|---------------------------------------------------------------|-----------|---------|-------------|--------------|
-| `unit`          | SNM (26), sizes (10), dict (30), engine (47), short-bench (33) and compare (43) tests | 9.90 s | 0.17 | 14 MB | 26 |
-| `bench-test`    | bench tests (21) on the schematic                             | 132.56 s  | 2.21    | 165 MB      | 21           |
-| `sweep`         | `olax sweep` at 15 corners, two at a time                     | 427.46 s  | 7.12    | 400 MB      | 15           |
-| `size-check`    | `olax size` with its short benches, compared with the sizes file | 71.94 s | 1.20   | 79 MB       | 6            |
-| `sense-check`   | `olax size-sense`, compared with its sizes file               | 46.47 s   | 0.77    | 15 MB       | 0            |
-| `sense-test`    | sense sizing tests (26)                                       | 144.14 s  | 2.40    | 166 MB      | 6            |
-| `second-sim`    | second simulations (15)                                       | 85.54 s   | 1.43    | 79 MB       | 17           |
-| `layout`        | Magic paints olax_bitcell, writes GDS and LEF                 | 0.32 s    | 0.01    | 69 MB       | 0            |
-| `layout-test`   | labels (5) and layout script (6) tests                        | 2.15 s    | 0.04    | 77 MB       | 0            |
-| `signoff`       | `signoff run signoff/olax.toml`, all sections                 | 515.85 s  | 8.60    | 411 MB      | 335, and 15 in the faults |
-| `compare-check` | `olax compare` into build/compare, then `cmp`                 | 0.06 s    | 0.00    | 7 MB        | 0            |
+| Part            | What it runs                                                         | Wall time | Minutes | Peak memory |
+|-----------------|----------------------------------------------------------------------|-----------|---------|-------------|
+| `unit`          | SNM, sizes, dict, engine, short-bench, compare, array bench and column tests | 18.15 s | 0.30 | 14 MB |
+| `bench-test`    | bench tests (41) on the schematic                                    | 309.59 s  | 5.16    | 133 MB      |
+| `sweep`         | `olax sweep` at 15 corners, two at a time                            | 446.43 s  | 7.44    | 400 MB      |
+| `size-check`    | `olax size` with its short benches, compared with the sizes file     | 228.49 s  | 3.81    | 79 MB       |
+| `map-check`     | gnuplot draws the sizing map, compared with runs/sizing_map.svg      | 0.09 s    | 0.00    | 13 MB       |
+| `sense-check`   | `olax size-sense`, compared with its sizes file                      | 70.29 s   | 1.17    | 16 MB       |
+| `sense-test`    | sense sizing tests                                                   | 168.03 s  | 2.80    | 133 MB      |
+| `second-sim`    | second simulations                                                   | 93.36 s   | 1.56    | 79 MB       |
+| `layout`        | Magic draws both cells and the array, and writes GDS, LEF and the array schematic | 1.16 s | 0.02 | 72 MB |
+| `layout-test`   | labels, layout script and outline tests                              | 6.64 s    | 0.11    | 81 MB       |
+| `array-check`   | array schematic tests and its reproduction check                     | 0.01 s    | 0.00    | 5 MB        |
+| `signoff`       | `signoff run signoff/olax.toml`, all sections                        | 1355.98 s | 22.60   | 411 MB      |
+| `column-check`  | the column model's reads against the array bench's tt_27 run, and the planted model bug | 0.50 s | 0.01 | 11 MB |
+| `outline-check` | the outline area against the sign-off's                              | 1.48 s    | 0.02    | 78 MB       |
+| `compare-check` | `olax compare` into build/compare, then `cmp`                        | 0.12 s    | 0.00    | 7 MB        |
 
-The parts add up to 1436 s (23.9 minutes), 484 s more than the parts of commit 6ef7310: 125 s more in the sweeps, 191 s in the new sense sizing check and tests, 53 s more in the bench tests and 123 s more in the sign-off.
+The parts add up to 2700 s (45.0 minutes). The sign-off takes half of it, and the array bench, new in this commit range, about 12 minutes of the sign-off.
 
-Each sweep deck holds the bit cell's 245 devices, whose 265 currents are swept over 133 × 133 points, and then sources a second circuit of the 42 sense devices and 10 access probes, which is swept the same way and measured by small signals at 11 biases. The sense devices stay out of the bit cell's circuit, because a larger matrix changed the solver's iterations and moved bit cell table points by up to 0.1 %. One deck took 37 to 42 s on an idle core before the sense devices and 49 to 53 s with them (timed on one core on commit fac6283, before the small-signal capacitances and the wider pair and isolation grids), most of the difference being ngspice loading the kit's models a second time. The deck of commit 27fcf43 was not timed alone. The tables of all corners fill 612 MB under build/sweep. The sweep decks keep ngspice's default mode, because the hsa compatibility mode that `signoff` uses for its benches doubled the run time of a deck (65 s against 36 s, one deck timed both ways on one core, on commit 35ac9d0).
+Each sweep deck holds the bit cell's 245 devices, whose 265 currents are swept over 133 × 133 points, and then sources a second circuit of the 42 sense devices and 10 access probes, which is swept the same way and measured by small signals at 11 biases. The tables of all corners fill 612 MB under build/sweep. The sweep decks keep ngspice's default mode, because the hsa compatibility mode that `signoff` uses for its benches doubled the run time of a deck (65 s against 36 s, one deck timed both ways on one core, on commit 35ac9d0).
 
-`olax size` holds one corner's tables at a time and keeps every prediction it makes, so the chosen cell's final table repeats none of them. Its six short benches (read and write at three corners each) took 34.9 s of the part, 4.9 to 6.6 s a run, when timed on their own on commit adb0eb7, and one of them sets the peak memory. `olax size-sense` runs no simulator, and the sense tests run it twice more for the offset sigma target just past and just inside the chosen pair. Each of the 17 runs of the second simulations takes about 5 s.
+`olax size` made 8078 predictions, under the bound of 12000 in the design dict. The lengths 0.50, 0.60 and 0.80 µm cost 1080 predictions each, because all 216 cells of each lie over the leakage target, and 1.00 µm cost 4828, with 28 cells taken to all 15 corners. The part took 3.81 minutes on two cores, within the five minutes that the search was given, and holds one corner's tables at a time.
 
-The sections of the `signoff run`, as it printed them, are listed next. It rounds to whole seconds.
+## 3. Sign-off sections
+
+The sections of the `signoff run` of section 2, as it printed them, are given in the following table. It rounds to whole seconds.
 
 | Section | Items | Seconds |
 |---------|-------|---------|
-| lef     | 3     | 0       |
-| rebuilt | 1     | 0       |
+| lef     | 6     | 0       |
+| rebuilt | 2     | 0       |
 | lock    | 3     | 0       |
-| lvs     | 1     | 1       |
-| pex     | 1     | 1       |
-| drc     | 1     | 3       |
-| spec    | 10    | 455     |
-| faults  | 3     | 61      |
+| drc     | 3     | 6       |
+| lvs     | 3     | 7       |
+| pex     | 3     | 11      |
+| spec    | 9     | 1242    |
+| faults  | 4     | 114     |
 
-## 3. Benches and mismatch
+The spec section makes 340 ngspice runs: hold, read, write and retention at 15 corners, leakage at the five 150 °C corners, 40 mismatch samples of the read bench at each typical corner, the sense offset at 15 corners with 40 samples at each typical corner, the sense resolve bench at 15 corners, and the array bench at the five corners of array_pattern. Against the sign-off in the whole `.ci/run` of commit 68fd5e1, before the array, the array added 8 s to pex, 4 s to LVS, 1 s to DRC and 710 s to the spec section in the `.ci/run` of section 5. The fault runs redraw the array with each patched cell, and the two layout faults repeat DRC or LVS of all three cells.
 
-The spec section runs 335 ngspice runs: on the extracted cell hold, read, write and retention at 15 corners, leakage at the five 150 °C corners, and 40 mismatch samples of the read bench at each of tt_m40, tt_27 and tt_150, and on the schematic amplifier the sense offset at 15 corners with 40 samples at each typical corner and the sense resolve bench at 15 corners. Each bench was timed alone with `signoff sim signoff/olax.toml BENCH` on the working tree of commit 5bf4d83 (the benches are those of 6ef7310 except the read current's state check), pinned with `taskset -c 2,3`. The times are given in the following table.
+The bit cell and sense benches were last timed alone on earlier commits, as given in the following table (`signoff sim signoff/olax.toml BENCH`, pinned with `taskset -c 2,3`).
 
-| Bench              | Runs | Wall time | Note |
-|--------------------|------|-----------|------|
-| hold               | 15   | 8.8 s     | |
-| read               | 15   | 10.6 s    | `--samples 0` |
-| read with mismatch | 135  | 87.8 s    | the 15 nominal runs and the 120 samples |
-| write              | 15   | 17.5 s    | two DC sweeps of 1321 points a run |
-| retention          | 15   | 257.2 s   | 20 DC sweeps a run, 9 bisection steps and the full supply at each of two gmin values |
-| leakage            | 5    | 1.5 s     | one operating point a run |
-| sense_offset       | 135  | 100.8 s   | 15 corners and 120 samples, 14 transients a run; timed on commit 27fcf43 |
-| sense_resolve      | 15   | 21.3 s    | two amplifiers and 16 extracted bit cells, one transient a run; timed on commit 27fcf43 |
+| Bench              | Runs | Wall time | Commit | Note |
+|--------------------|------|-----------|--------|------|
+| hold               | 15   | 8.8 s     | 5bf4d83 | |
+| read               | 15   | 10.6 s    | 5bf4d83 | `--samples 0` |
+| read with mismatch | 135  | 87.8 s    | 5bf4d83 | the 15 nominal runs and the 120 samples |
+| write              | 15   | 17.5 s    | 5bf4d83 | two DC sweeps of 1321 points a run |
+| retention          | 15   | 257.2 s   | 5bf4d83 | 20 DC sweeps a run, 9 bisection steps and the full supply at each of two gmin values |
+| leakage            | 5    | 1.5 s     | 5bf4d83 | one operating point a run |
+| sense_offset       | 135  | 100.8 s   | 27fcf43 | 15 corners and 120 samples, 14 transients a run, on the schematic amplifier |
+| sense_resolve      | 15   | 21.3 s    | 27fcf43 | on the schematic amplifier |
 
-The read SNM mismatch samples take about 77 s, and 40 samples at tt_27 alone took 33.6 s. The sense benches add about 122 s on two cores. The retention bench took 70 % of the spec section of commit 6ef7310. The shrink_pulldown fault reruns the read bench at 15 corners on its faulted layout, which with the patch, the redrawn layout and the extraction took 29 s.
+## 4. Array bench
 
-## 4. Whole `.ci/run`
+The array bench is the longest single run. The extracted olax_array8x8 holds 728 devices, 10378 resistors and 9160 capacitors. Its cycle, time step and solver were set from runs at ss_m40 on one core of the working tree between commits e5bc671 and 3fad8d9, given in the following table. The analysis time is ngspice's own (`.option acct`). The least split is the smallest bitline difference at SAE in the direction of the expected data over the 128 reads.
 
-The whole `.ci/run` of commit 27fcf43, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 0,1`, took 1422 s (23.7 minutes) and ended with exit status 0 and SIGNOFF OPEN. No apt package was missing, so the install step did no work. By the part times of section 2, the sign-off takes about 36 % of it and the sweeps 30 %. The whole `.ci/run` of commit 6ef7310, before the sense amplifier, took 950.4 s.
+| Solver | Cycle | Step    | Span               | Analysis time | Wrong reads | Least split |
+|--------|-------|---------|--------------------|---------------|-------------|-------------|
+| Sparse | 8 ns  | 0.05 ns | 258 ns             | not finished when `signoff sim` stopped it at its 30-minute run limit | | |
+| Sparse | 8 ns  | 0.05 ns | first 20 ns        | 574.6 s       |             | |
+| KLU    | 8 ns  | 0.05 ns | first 20 ns        | 48.7 s        |             | |
+| KLU    | 8 ns  | 0.1 ns  | first 20 ns        | 38.8 s        |             | |
+| KLU    | 8 ns  | 0.2 ns  | first 20 ns        | 30.6 s        |             | |
+| KLU    | 8 ns  | 0.2 ns  | 258 ns             | 360.2 s       | 0           | 2113.2 mV |
+| KLU    | 6 ns  | 0.1 ns  | 194 ns             | 347.0 s       | 0           | 2128.7 mV |
+| KLU    | 6 ns  | 0.2 ns  | 194 ns             | 294.6 s       | 0           | 2109.5 mV |
+| KLU    | 6 ns  | 0.5 ns  | 194 ns             | 277.7 s       | 0           | 2075.9 mV |
+
+KLU gave the same value as Sparse at 20 ns to seven digits, with a fourteenth of the matrix factor time, which had been nine tenths of the run. The 6 ns cycle drives the wordlines, VDD2, SAE and the bitline drivers at fewer distinct instants than the 8 ns cycle. Halving the step from 0.2 to 0.1 ns moved no read and changed the least split by 19 mV, and doubling it to 0.5 ns saved 6 % of the time, so the bench runs at 6 ns and 0.2 ns. The split is far above the amplifier's ±15 mV offset row at every step, and a schematic run at ss_m40 with the same read timing gave 3260 mV.
+
+In the sign-off of section 2 the five array runs took 261 to 306 s each of analysis time (ss_m40 the longest), about 12 minutes on two cores.
+
+## 5. Whole `.ci/run`
+
+The whole `.ci/run` of commit 696193a, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 2682 s (44.7 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while the parts of section 2 ran on two other cores. No apt package was missing, so the install step did no work. The whole `.ci/run` of commit 68fd5e1, before the array, took 1853 s in the same set-up.
