@@ -13,6 +13,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A contact or via cut with its lower left corner at (x, y).
+proc square {layer x y} {
+    global cut
+    rect $layer $x $y [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
 # A rectangle of the left half and its image in the right half
 proc pair {layer x1 y1 x2 y2} {
     global width
@@ -33,6 +39,21 @@ proc strip {layer y left gate_a middle right width_a width_b} {
     } elseif {$width_b > $width_a} {
         pair $layer [expr {$gate_a + $poly_diff}] $y $middle [expr {$y + $width_b}]
     }
+}
+
+# Contacts spread along a tap strip that starts at left and ends at its
+# mirror image; returns their left edges.
+proc tap_cuts {type left y} {
+    global width tap_cut cut
+    set run   [expr {$width - 2 * ($left + $tap_cut) - $cut}]
+    set count [expr {$run / 480 + 1}]
+    set edges {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [olax::outline::on_grid [expr {$left + $tap_cut + $i * $run / double(max(1, $count - 1))}]]
+        lappend edges $x
+        square $type $x $y
+    }
+    return $edges
 }
 
 # Fixes the outline, writes the GDS and LEF of the cell and prints its size

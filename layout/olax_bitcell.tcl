@@ -30,22 +30,14 @@ load olax_bitcell
 rect nwell 0 [expr {$p_y - $nwell_pdiff}] $width $height
 
 # n-tap under the VDD rail
-set ntap_left [expr {$nwell_ntap}]
-rect mvnsd $ntap_left $ntap_y [expr {$width - $ntap_left}] [expr {$ntap_y + $cut}]
-set run   [expr {$width - 2 * ($ntap_left + $tap_cut) - $cut}]
-set count [expr {$run / 480 + 1}]
-set ntap_cuts {}
-for {set i 0} {$i < $count} {incr i} {
-    set x [on_grid [expr {$ntap_left + $tap_cut + $i * $run / double(max(1, $count - 1))}]]
-    lappend ntap_cuts $x
-    rect mvnsc $x $ntap_y [expr {$x + $cut}] [expr {$ntap_y + $cut}]
-}
+rect mvnsd $nwell_ntap $ntap_y [expr {$width - $nwell_ntap}] [expr {$ntap_y + $cut}]
+set ntap_cuts [tap_cuts mvnsc $nwell_ntap $ntap_y]
 
 # p-tap under the VSS rail
 rect mvpsd [expr {$ptap_cut - $tap_cut}] $ptap_y [expr {$width - $ptap_cut + $tap_cut}] [expr {$ptap_y + $ptap_h}]
 set ptap_cuts [list $ptap_cut $centre_cut [expr {$width - $ptap_cut - $cut}]]
 foreach x $ptap_cuts {
-    rect mvpsc $x $ptap_cut_y [expr {$x + $cut}] [expr {$ptap_cut_y + $cut}]
+    square mvpsc $x $ptap_cut_y
 }
 
 # ----------------------------------------------------------------------------

@@ -215,12 +215,6 @@ set height  [expr {$ntap_y + $cut + $nwell_ntap}]
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-# A contact or via cut with its lower left corner at (x, y).
-proc square {layer x y} {
-    global cut
-    rect $layer $x $y [expr {$x + $cut}] [expr {$y + $cut}]
-}
-
 # A rectangle that straddles the centre line, given by its left half.
 proc across {layer x1 y1 y2} {
     global width
@@ -280,21 +274,6 @@ load olax_senseamp
 # ----------------------------------------------------------------------------
 
 rect nwell 0 [expr {$p_y - $nwell_pdiff}] $width $height
-
-# Contacts spread along a tap strip that starts at left and ends at its
-# mirror image; returns their left edges.
-proc tap_cuts {type left y} {
-    global width tap_cut cut
-    set run   [expr {$width - 2 * ($left + $tap_cut) - $cut}]
-    set count [expr {$run / 480 + 1}]
-    set edges {}
-    for {set i 0} {$i < $count} {incr i} {
-        set x [on_grid [expr {$left + $tap_cut + $i * $run / double(max(1, $count - 1))}]]
-        lappend edges $x
-        square $type $x $y
-    }
-    return $edges
-}
 
 # n-tap under the VDD rail
 rect mvnsd $nwell_ntap $ntap_y [expr {$width - $nwell_ntap}] [expr {$ntap_y + $cut}]

@@ -19,13 +19,7 @@ set scratch [file join $root build tests compare]
 file delete -force $scratch
 file mkdir $scratch
 
-proc read_text {path} {
-    set channel [open $path]
-    fconfigure $channel -translation binary
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace import harness::read_text harness::write_text
 
 proc changed {text old new} {
     if {[string first $old $text] < 0} {
@@ -37,7 +31,7 @@ proc changed {text old new} {
 # Edits one file of a case folder in place
 proc edit {folder name old new} {
     set path [file join $folder $name]
-    fixture::write_file $path [changed [read_text $path] $old $new]
+    write_text $path [changed [read_text $path] $old $new]
 }
 
 # Writes a case folder from data, with both pending files beside it
@@ -45,8 +39,8 @@ proc case {name data} {
     global scratch
     set folder [file join $scratch $name]
     fixture::write $folder $data
-    fixture::write_file [file join $folder pending_listed] [fixture::pending_text 1]
-    fixture::write_file [file join $folder pending_unlisted] [fixture::pending_text 0]
+    write_text [file join $folder pending_listed] [fixture::pending_text 1]
+    write_text [file join $folder pending_unlisted] [fixture::pending_text 0]
     return $folder
 }
 
@@ -202,7 +196,7 @@ foreach {name old new pass} {
     guard_leakage_above {value 1.50} {value 1.8599} 1
 } {
     set path [file join $scratch $name.dict]
-    fixture::write_file $path [changed [read_text $dict_path] $old $new]
+    write_text $path [changed [read_text $dict_path] $old $new]
     file delete [file join $folder prediction.md]
     if {$pass} {
         expect_pass $name $folder pending_unlisted $path
@@ -217,7 +211,7 @@ foreach {name old new pass} {
 # ----------------------------------------------------------------------------
 # The unmet case misses the write trip by 80 mV, so its guard band is widened.
 set wide [file join $scratch wide.dict]
-fixture::write_file $wide [changed [read_text $dict_path] {value 0.56} {value 0.5801}]
+write_text $wide [changed [read_text $dict_path] {value 0.56} {value 0.5801}]
 set met [case pending_met $base]
 set unmet [case pending_unmet $eleven]
 expect_pass    pending_met_unlisted $met pending_unlisted
@@ -299,22 +293,22 @@ expect_refusal garbled_figure {figure spec.read_snm .* is not a number} $folder
 
 set folder [case truncated_values $base]
 set text [read_text [file join $folder spec values.csv]]
-fixture::write_file [file join $folder spec values.csv] [string range $text 0 [expr {[string length $text] / 2}]]
+write_text [file join $folder spec values.csv] [string range $text 0 [expr {[string length $text] / 2}]]
 expect_refusal truncated_values {values.csv ends in the middle of a line, so it is truncated} $folder
 
 set folder [case truncated_values_at_line_end $base]
 set text [read_text [file join $folder spec values.csv]]
-fixture::write_file [file join $folder spec values.csv] [string range $text 0 [string first "retention_voltage,tt_m40" $text]-1]
+write_text [file join $folder spec values.csv] [string range $text 0 [string first "retention_voltage,tt_m40" $text]-1]
 expect_refusal truncated_values_at_line_end {has no value of row retention_voltage at tt_m40} $folder
 
 set folder [case truncated_report $base]
 set text [read_text [file join $folder report.json]]
-fixture::write_file [file join $folder report.json] [string range $text 0 [expr {[string length $text] / 2}]]
+write_text [file join $folder report.json] [string range $text 0 [expr {[string length $text] / 2}]]
 expect_refusal truncated_report {is not a JSON object} $folder
 
 set folder [case truncated_predicted $base]
 set text [read_text [file join $folder predicted.tsv]]
-fixture::write_file [file join $folder predicted.tsv] [string range $text 0 [expr {[string length $text] / 2}]]
+write_text [file join $folder predicted.tsv] [string range $text 0 [expr {[string length $text] / 2}]]
 expect_refusal truncated_predicted {predicted.tsv ends in the middle of a line, so it is truncated} $folder
 
 set folder [case schematic_netlist $base]

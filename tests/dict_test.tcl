@@ -9,12 +9,7 @@ foreach part {input} {
     source [file join $root tool lib $part.tcl]
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace import harness::read_text
 
 set committed [read_text [file join $root design olax.dict]]
 set limits_path [file join $root signoff olax.limits.toml]

@@ -20,8 +20,11 @@ proc harness::committed_design {} {
     olax::input::check [olax::input::read_dict [file join $root design olax.dict]] $limits
 }
 
+# Files are read and written as bytes, so that a copy with a planted change
+# differs from its source only there.
 proc harness::read_text {path} {
     set channel [open $path]
+    fconfigure $channel -translation binary
     set text [read $channel]
     close $channel
     return $text

@@ -6,6 +6,10 @@
 # variants with the same writers. The values are made up for the tests and
 # come from no simulation.
 
+if {![namespace exists harness]} {
+    source [file join [file dirname [file normalize [info script]]] .. .. lib harness.tcl]
+}
+
 namespace eval fixture {
     variable corners {
         tt_m40 tt_27 tt_150 ff_m40 ff_27 ff_150 ss_m40 ss_27 ss_150
@@ -77,14 +81,6 @@ proc fixture::base {} {
         }
     }
     return $data
-}
-
-proc fixture::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation binary
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc fixture::predicted_text {data} {
@@ -165,9 +161,9 @@ proc fixture::report_text {data} {
 
 # Writes report.json, spec/values.csv and predicted.tsv into a folder
 proc fixture::write {folder data} {
-    write_file [file join $folder report.json] [report_text $data]
-    write_file [file join $folder spec values.csv] [values_text $data]
-    write_file [file join $folder predicted.tsv] [predicted_text $data]
+    harness::write_text [file join $folder report.json] [report_text $data]
+    harness::write_text [file join $folder spec values.csv] [values_text $data]
+    harness::write_text [file join $folder predicted.tsv] [predicted_text $data]
 }
 
 proc fixture::pending_text {listed} {
@@ -184,7 +180,7 @@ proc fixture::pending_text {listed} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [file dirname [file normalize [info script]]]
     fixture::write $folder [fixture::base]
-    fixture::write_file [file join $folder pending_listed] [fixture::pending_text 1]
-    fixture::write_file [file join $folder pending_unlisted] [fixture::pending_text 0]
+    harness::write_text [file join $folder pending_listed] [fixture::pending_text 1]
+    harness::write_text [file join $folder pending_unlisted] [fixture::pending_text 0]
     puts "fixtures written to $folder"
 }
