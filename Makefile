@@ -22,7 +22,7 @@ SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 # the array bench's tt_27 run in the sign-off, which column-check reads
 ARRAY_RUN := build/signoff/olax/spec/array/tt_27/run.log
 
-.PHONY: all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
+.PHONY: crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -88,6 +88,11 @@ signoff: layout
 compare: size signoff
 	$(OLAX) compare
 
+# the corner crossing study on a copy of the last commit, outside CI; it
+# rewrites runs/crossings.md
+crossings:
+	tclsh runs/crossings.tcl -jobs $(JOBS)
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
@@ -113,6 +118,7 @@ unit:
 	tclsh tests/compare_test.tcl
 	tclsh tests/array_bench_test.tcl
 	tclsh tests/column_test.tcl
+	tclsh tests/crossings_test.tcl
 
 # state, side and gmin checks of the cell benches, on the schematic
 bench-test:
