@@ -5,7 +5,7 @@ olax-ratio design review findings
 1. Findings
 ===========
 
-The plan was reviewed before design work began, for ordinary operation, for limits and mode changes, and for budgets. A second review of the plan added case C1. Each finding below is stated in the project's terms with its fix and the test or run that covers it. Where that test does not exist yet, the entry names the step that will add it, and signoff/pending carries the open part.
+The plan was reviewed before design work began, for ordinary operation, for limits and mode changes, and for budgets. A second review of the plan added case C1. R13 to R18 come from the review of the sizing rule, and R19 to R23 from the review of the first release's close and the next release. Each finding below is stated in the project's terms with its fix and the test or run that covers it. Where that test does not exist yet, the entry names the step that will add it, and signoff/pending carries the open part.
 
 The findings are given in the following table.
 
@@ -108,6 +108,31 @@ The findings are given in the following table.
      - Margins divided by their limits make hold SNM the whole score, and margins in guard bands would make leakage the score.
      - The score is the least of the three noise margins in volts beyond their targets; retention and leakage are constraints; near-ties go to the smaller area, then the greater second-least margin, then grid order.
      - tests/size_bench_test.tcl checks the pick with unequal scores, areas and second-least margins, each in both orders, a score at the tolerance and one 0.1 mV past it, and grid order, and a retention miss that disqualifies the best stand-in cell.
+   * - R19
+     - high
+     - About 15 minutes of CI remain on two cores, and the array's 12 minutes stay because array_pattern is a locked row. A full checkerboard of the 16x16 tile (about 3,000 devices, 64 operations) costs 36 to 42 minutes a corner at the array's rate, over signoff's 30-minute run limit.
+     - The tile's pattern is trimmed to rows 0, 1, 14 and 15 before its row is locked, its extraction mode follows a timed comparison of "c" against "rc", and every new bench is timed on two cores before its row is locked.
+     - Not built yet. The column and tile issues add the timed runs to runs/ci-minutes.md, and signoff/pending carries todo:next-column and todo:tile16x16 until then.
+   * - R20
+     - high
+     - A column that takes SAE as an input measures the edge written into its bench, and at 1 to 3.5 V/ns of bitline slope the split exceeds a 90 mV floor for every replica depth, so a late SAE is never caught.
+     - The column bench runs the replica timer beside the column with the SAE load of 16 amplifiers, the split is predicted as the replica term plus the bitline slope times the inverter and buffer delay, and an access-time row of 2.5 ns and a stretch row on the largest split are added.
+     - Not built yet. The column bench at 15 corners beside the predictions of olax size-column comes with the column issue, and signoff/pending carries todo:next-column.
+   * - R21
+     - high
+     - signoff applies a corner's res and cap settings by choosing the kit's passive-device sections, which the extracted R and C never use. Every sign-off corner therefore simulates nominal wires, the ss corners never saw high wires, and slow devices with heavy bitlines had never been simulated.
+     - The sign-off corners are stated to use nominal wires, with a tool: row in signoff/pending. The crossing study scales every extracted R and C by the kit's high and low factors itself and checks one bitline's capacitance.
+     - runs/crossings.tcl and its report runs/crossings.md: the scaled-wire benches of signoff/crossings.toml (tool/crossings wires) at ss, -40 °C and ff, 150 °C with high and with low wires, each against the deck itself at typ settings; the summed capacitance of array bitline BL0 before and after scaling at every wire crossing, and a simulation of that bitline with only its own capacitors scaled. tests/crossings_test.tcl checks the factors against the kit's rule tables by hand, the scaling and the bitline sum on a hand-summed netlist, a factor of 2, a swapped factor and an unscaled netlist, which must fail, and the margins just past each row.
+   * - R22
+     - medium
+     - A replica column that abuts the data columns with full-width row lines joins row r's WL1, WL2 and VDD2 to replica cell r, which shorts a wordline driver, raises k data wordlines on every replica pulse and discharges the replica bitline on every write.
+     - The replica cell stops WL1, WL2 and VDD2 short of both side edges, straps WL1 to RWL or VSS, WL2 to VSS and VDD2 to VDD, sits at the tile edge away from the row drivers, and its bitline load is confirmed by extraction.
+     - Not built yet. LVS of the replica timer and the tile and the extracted replica bitline capacitance come with the column and tile issues, and signoff/pending carries todo:next-column and todo:tile16x16.
+   * - R23
+     - medium
+     - A datasheet committed in commit C is generated before C exists, so a datasheet that names its commit differs from the one that CI regenerates at C on every landing.
+     - The datasheet names the command and a digest of the committed inputs, never a commit, and CI compares it with cmp.
+     - Not built yet. The datasheet's reproduction check in make test comes with the datasheet issue, and signoff/pending carries todo:datasheet.
    * - C1
      - medium
      - The column model marks a write with VDD2 on as illegal, but the required order restores VDD2 before the wordlines fall, so a correct write reads back X. The forbidden order, with VDD2 dropped before the wordlines rise, passes.

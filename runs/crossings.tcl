@@ -205,7 +205,23 @@ foreach plain [dict keys $olax::crossings::benches] {
             lappend figures r_factor c_factor
         }
         set outcome [olax::crossings::sim_figures $text $bench $corners $figures $log]
-        dict set values $bench [dict get $outcome printed]
+        set printed [dict get $outcome printed]
+
+        # a line cut short: the figures come from the run's own output,
+        # which for the array is its post step
+        foreach corner [dict get $outcome cut] {
+            set output [file join $runs $corner [expr {$plain eq "array" ? "post.log" : "run.log"}]]
+            set text [olax::input::slurp $output "output of $bench at $corner"]
+            foreach figure $figures {
+                set value [olax::size::bench_figure $text $figure "$bench at $corner ($output)"]
+                if {[dict exists $printed $corner $figure] &&
+                    abs([dict get $printed $corner $figure] - $value) > 1e-4 * max(1.0, abs($value))} {
+                    fail "$bench at $corner printed $figure [dict get $printed $corner $figure] and wrote $value"
+                }
+                dict set printed $corner $figure $value
+            }
+        }
+        dict set values $bench $printed
         dict set failed $bench [dict get $outcome failed]
         dict set folders $bench $runs
         dict for {corner reason} [dict get $outcome failed] {

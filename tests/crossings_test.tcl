@@ -242,6 +242,11 @@ set outcome [olax::crossings::sim_figures $failed_output hold $corners snm_v fix
 harness::record crossings sim_failed_run [dict exists $outcome failed ss_m40_3v0] \
     "failed run kept: [dict get $outcome failed]"
 
+set cut_output [changed $output "hold ss_m40_3v0: snm_v=1.2631" "hold ss_m40_3v0: bl_0=1.2419, blb_0=3.0852 and 485 more"]
+set outcome [olax::crossings::sim_figures $cut_output hold $corners snm_v fixture]
+harness::record crossings sim_cut_line [expr {[dict get $outcome cut] eq "ss_m40_3v0" &&
+    ![dict exists $outcome failed ss_m40_3v0]}] "cut: [dict get $outcome cut]"
+
 refused sim_garbled_value {
     olax::crossings::sim_figures [changed $output "snm_v=1.2631" "snm_v=1.26.31"] hold $corners snm_v fixture
 }

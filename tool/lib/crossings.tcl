@@ -334,13 +334,17 @@ proc olax::crossings::least {entries what} {
 # Output of signoff sim
 # ----------------------------------------------------------------------------
 
-# Returns {printed {CORNER {NAME VALUE ...} ...} failed {CORNER TEXT ...}}
-# from what signoff sim prints for one bench. A run that failed is printed
-# as words; a run printed as figures must give every one as a finite
-# number. A corner that is missing or repeated, or an unknown line, fails.
+# Returns {printed {CORNER {NAME VALUE ...} ...} failed {CORNER TEXT ...}
+# cut {CORNER ...}} from what signoff sim prints for one bench. A run that
+# failed is printed as words; a run printed as figures must give every one
+# as a finite number. signoff cuts a long line of figures short with
+# "and N more", so such a corner is listed in cut and its figures must be
+# read from its run folder. A corner that is missing or repeated, or an
+# unknown line, fails.
 proc olax::crossings::sim_figures {text bench corners figures what} {
     set printed {}
     set failed {}
+    set cut {}
     foreach line [split [string trimright $text \n] \n] {
         if {[regexp "^$bench (\\S+): (.*)\$" $line -> corner rest]} {
             if {$corner ni $corners} {
@@ -348,6 +352,10 @@ proc olax::crossings::sim_figures {text bench corners figures what} {
             }
             if {[dict exists $printed $corner] || [dict exists $failed $corner]} {
                 error "$what: $bench printed corner $corner twice"
+            }
+            if {[regexp {^(.*) and \d+ more$} $rest -> shown]} {
+                lappend cut $corner
+                set rest $shown
             }
             if {![regexp {^\w+=\S*(, \w+=\S*)*$} $rest]} {
                 dict set failed $corner $rest
@@ -373,7 +381,7 @@ proc olax::crossings::sim_figures {text bench corners figures what} {
         }
     }
     foreach corner $corners {
-        if {[dict exists $failed $corner]} {
+        if {[dict exists $failed $corner] || $corner in $cut} {
             continue
         }
         if {![dict exists $printed $corner]} {
@@ -385,7 +393,7 @@ proc olax::crossings::sim_figures {text bench corners figures what} {
             }
         }
     }
-    dict create printed $printed failed $failed
+    dict create printed $printed failed $failed cut $cut
 }
 
 # ----------------------------------------------------------------------------
