@@ -323,6 +323,7 @@ set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 set results [dict create commit $revision cores $jobs seconds $seconds limits $limits \
     corners $crossings values $values failed $failed factors $factors unity $unity \
     unity_corner $unity_corner bitline $bitline simulated $simulated]
+olax::sweep::write_text [file join $folder results.tcl] "$results\n"
 olax::sweep::write_text $out.part [olax::crossings::report_text $results]
 file rename -force $out.part $out
 puts [format "report %s in %.1f min" $out [expr {$seconds / 60.0}]]

@@ -301,9 +301,15 @@ proc report_case {first second} {
         dict set values ${bench}sense_resolve $name time_ns 0.3
         dict set values ${bench}array $name [dict create errors 0 reads 128 split_mv 1500]
     }
+    # each bench at the sign-off corners of its rows only, as the study runs it
     foreach corner [dict get $limits corner] {
         set name [dict get $corner name]
-        foreach bench {hold read write leakage sense_offset sense_resolve array} {
+        foreach bench {hold read write sense_offset sense_resolve} {
+            dict set values $bench $name [dict get $values $bench a_3v0]
+        }
+    }
+    foreach row {leakage array_pattern} bench {leakage array} {
+        foreach name [dict get [olax::input::spec_row $limits $row] corners] {
             dict set values $bench $name [dict get $values $bench a_3v0]
         }
     }

@@ -505,11 +505,14 @@ proc olax::crossings::holds_at {row corner} {
 }
 
 # Returns {ROW {CORNER {value V margin M} or {failed TEXT} ...} ...} over
-# the given corners for every row that holds there.
-proc olax::crossings::margins {limits corners values failed} {
+# the given corners for every row that holds there, or for the given rows.
+proc olax::crossings::margins {limits corners values failed {only {}}} {
     variable rows
     set result {}
     dict for {row entry} $rows {
+        if {[llength $only] && $row ni $only} {
+            continue
+        }
         set spec [olax::input::spec_row $limits $row]
         dict set result $row {}
         dict for {name corner} $corners {
@@ -746,7 +749,7 @@ proc olax::crossings::report_text {results} {
     dict for {row entry} $rows {
         set spec [olax::input::spec_row $limits $row]
         set across [least_of [dict get $crossing_margins $row] "row $row at the crossings"]
-        set own [margins $limits [row_corners $limits $row] $values $failed]
+        set own [margins $limits [row_corners $limits $row] $values $failed [list $row]]
         set home [least_of [dict get $own $row] "row $row at the sign-off corners"]
         set line [list $row [limit_text $spec]]
         foreach pick [list $across $home] {

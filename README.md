@@ -18,6 +18,7 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make array-schematic` | draws the array when it is out of date and copies the schematic typed by its script to cells/olax_array8x8.spice |
 | `make column-check` | after the sign-off, compares the column model's reads of the vectors with those of the array bench's tt_27 run (section 8) |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
+| `make crossings` | the corner crossing study of section 10 on a copy of the last commit, outside CI; it rewrites runs/crossings.md |
 | `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction report reproduction check, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
@@ -380,6 +381,7 @@ Two deliberate model bugs are kept as patches in tests/cases/column. tests/colum
 | size_bench | tests/size_bench_test.tcl | the pick: the greatest score with unequal values in both orders, two cells within the tolerance with the smaller area first and second, a score at the tolerance and one 0.1 mV past it in both orders, equal areas falling to the second-least margin in both orders, and grid order; the search on stand-in predictions over a small grid: no cell under the leakage target at the first length, so the next is taken, no cell at any length, which must fail, a cell whose old data holds at 0 V, passed over without stopping the run, any other engine error, which must stop it, a cell worse at a corner outside the screen, whose score must come from every corner, a retention miss, and the prediction bound at and one over the count needed; stand-in workers whose values come back in order, and one that writes a garbled value, too few values or fails, which must stop the run; the three worst corners with unequal values in both orders and with ties, benches at the read and write targets, and 0.1 mV under them, which must stop the run naming figure, corner and error; the deck and netlist, and a bench that fails or prints a missing, garbled or repeated figure, which must stop `olax size` before it writes anything |
 | compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
+| crossings | tests/crossings_test.tcl | the crossing study's wire factors against the kit's rule tables by hand and on fixture rules with the extremes on either layer; rule files missing, garbled, short, unordered, without a layer or with coupling in the last entry, which must fail; the scaling of every R and C with devices unchanged, and a garbled value, a short line, an unknown element, no subcircuit, no capacitor and no netlist, which must fail; the bitline sum on a hand-summed netlist, before and after scaling, and with only the bitline's capacitors scaled; the bitline check with a factor of 2, a swapped factor and an unscaled netlist, which must fail; each row 1 % past and 1 % inside its limit; the least margin with unequal values in both orders and with a failed run; the output of signoff sim with a failed run, a line cut short, and a garbled value, a missing corner or figure, a repeated corner, an unknown line and no output, which must fail; the study's corners; the report with a row just past its limit at either crossing; and the scaled-wire bench on the schematic cell at typ settings against the hold deck itself, at high settings with the kit's factors, and with an unknown setting or no netlist, which must fail |
 
 The threshold cases of the bench suite put behavioural stand-ins in place of the cells, so that each answer follows by hand from the case's parameters. A case inside its threshold must pass with that answer, and a case past it must fail with the bench's own message. They are given in the following table, at 3.3 V.
 
