@@ -619,6 +619,18 @@ proc olax::crossings::row_corners {limits row} {
     return $own
 }
 
+# The sign-off corner with a crossing's process, temperature and supply
+proc olax::crossings::base_corner {limits corner} {
+    foreach entry [dict get $limits corner] {
+        if {[dict get $entry process] eq [dict get $corner process] &&
+            [dict get $entry temp] == [dict get $corner temp] &&
+            abs([dict get $entry vdd] - [dict get $corner vdd]) < 1e-9} {
+            return [dict get $entry name]
+        }
+    }
+    error "no sign-off corner has the devices and supply of a [dict get $corner process] crossing at [dict get $corner temp] C and [dict get $corner vdd] V"
+}
+
 proc olax::crossings::report_text {results} {
     variable rows
     variable blocks
@@ -697,8 +709,46 @@ proc olax::crossings::report_text {results} {
             [dict get $simulated expected] [expr {100 * [dict get $simulated tolerance]}]] ""
     }
 
+    # wires against nominal
+    lappend text "## 4. Wire crossings beside nominal wires" ""
+    lappend text "Each wire crossing is set beside the sign-off corner of the same devices and supply, whose wires are nominal, in the following table. The bit cell's benches are DC sweeps and its extraction holds no resistance, so only the transient benches of the amplifier and the array can see the wires." ""
+    set table {}
+    set sources {}
+    dict for {name corner} $corners {
+        if {![wired $corner]} {
+            continue
+        }
+        set base [base_corner $limits $corner]
+        dict set sources $base [dict get $corner res] $name
+    }
+    dict for {base settings} $sources {
+        foreach {row figure bench} {
+            hold_snm      snm_v      hold
+            read_snm      snm_v      read
+            write_trip    trip_v     write
+            sense_offset  offset_mv  sense_offset
+            sense_resolve time_ns    sense_resolve
+            array_pattern split_mv   array
+        } {
+            if {![dict exists $values $bench $base $figure]} {
+                continue
+            }
+            set line [list $base $bench.$figure [format %.6g [dict get $values $bench $base $figure]]]
+            foreach setting {high low} {
+                if {[dict exists $settings $setting] &&
+                    [dict exists $values wires_$bench [dict get $settings $setting] $figure]} {
+                    lappend line [format %.6g [dict get $values wires_$bench [dict get $settings $setting] $figure]]
+                } else {
+                    lappend line -
+                }
+            }
+            lappend table $line
+        }
+    }
+    lappend text {*}[olax::compare::table {Corner Figure "Nominal wires" "High wires" "Low wires"} $table] ""
+
     # blocks
-    set section 3
+    set section 4
     dict for {block entry} $blocks {
         incr section
         lappend text "## $section. [dict get $entry title]" ""
