@@ -414,3 +414,41 @@ The second simulations run after the sweeps and take the committed sizes. They a
 | workers | tt_27, sf_150 | all five figures of the committed cell made by two worker processes of `olax size` | the same figures made in the test's own process | equal |
 
 A case that fails stays in and is listed as a `miss:` row of signoff/pending. A suite fails when a case fails that is not listed, or when a listed case passes.
+
+## 10. Crossing study
+
+The sign-off holds every row at the 15 corners of the specification, all at 3.3 V and, as signoff applies them, with nominal wires. The crossing study runs the shortest bench of each block once more at the crossings that the ranges allow, outside CI. `make crossings` runs `tclsh runs/crossings.tcl` on a copy of the last commit, and the script writes runs/crossings.md, which gives every figure and margin of the run.
+
+The crossings are the supply at 3.0 and 3.6 V (3.3 V less and more the customary 10 %) with slow devices cold, fast devices hot and the skewed devices at both temperature ends, and the extracted wires scaled high and low under slow devices at -40 °C and fast devices at 150 °C. They are given in the following table.
+
+| Crossing | Devices | Temperature | VDD | Wires |
+|---|---|---|---|---|
+| ss_m40_3v0 | ss | -40 °C | 3.0 V | nominal |
+| ff_150_3v0, ff_150_3v6 | ff | 150 °C | 3.0, 3.6 V | nominal |
+| sf_m40_3v0, sf_m40_3v6, fs_m40_3v0, fs_m40_3v6 | sf, fs | -40 °C | 3.0, 3.6 V | nominal |
+| sf_150_3v0, sf_150_3v6, fs_150_3v0, fs_150_3v6 | sf, fs | 150 °C | 3.0, 3.6 V | nominal |
+| ss_m40_wires_high, ss_m40_wires_low | ss | -40 °C | 3.3 V | R and C high, low |
+| ff_150_wires_high, ff_150_wires_low | ff | 150 °C | 3.3 V | R and C high, low |
+
+signoff/crossings.toml includes signoff/olax.toml, so the cells, benches and the 15 corners are those of the sign-off, and adds the crossings as corners. The study runs each bench with `signoff sim signoff/crossings.toml BENCH --samples 0 --corner LIST`: hold, read, write, the sense offset without mismatch, the sense resolve time and the array pattern at every crossing and at the sign-off corners of their rows, and leakage at the 150 °C ones.
+
+signoff applies a corner's res and cap settings by choosing the kit's passive-device sections, which the extracted R and C elements never use, so the bench decks run nominal wires at every corner. signoff/pending carries this as the `tool:` row wires:corners. For the wire crossings the configuration adds a bench of the command form for each deck, `tool/crossings wires BENCH`. It reads the extracted netlist that signoff hands it, scales every resistor and every capacitor by the factor of the corner's res and cap setting, writes the scaled netlist into the run folder and runs the unchanged deck on it, with signoff's header and ngspice settings. The array's error count comes from the same post step as in the sign-off. The factors are the ratios of the kit's OpenRCX rule files (min, nom and max, the calibre set under the kit's openlane folder) for li1, met1 and met2, the layers that the cells draw. The extracted elements carry no layer, so high wires take the largest ratio of the three layers (R × 1.3451 on met1 and met2, C × 1.0786 on li1) and low wires the smallest (R × 0.7472 and C × 0.9240, both on li1). The factors apply to poly and diffusion pieces too, and the device junctions keep their model capacitance. The study configuration holds the rows of the specification at the wire crossings as its own rows (hold_snm_wires and the others), with the specification's limits.
+
+Three checks guard the scaled-wire benches in each run of the study. At tt_27, whose settings are typ, every scaled-wire bench must print exactly what its deck prints. At every wire crossing the extracted capacitance on all pieces of array bitline BL0 is summed in the extracted and in the scaled netlist, and the ratio must equal the factor that the corner asks for within 0.01 %. At ss_m40_wires_high ngspice measures the capacitance of BL0 in the unpowered array at 1 MHz, on the extracted netlist and on a copy with only BL0's capacitors scaled, and the difference must lie within 2 % of the factor's share of the summed capacitance. In the run that wrote runs/crossings.md, BL0 holds 11.877 fF of extracted capacitance (12.811 fF high, 10.974 fF low), and the simulated difference was 0.9322 fF against 0.9339 fF from the sum.
+
+In that run every block met every row at every crossing. The least margin of each row at the crossings is given beside its least at the sign-off corners in the following table.
+
+| Row | Limit | Least margin at the crossings | Crossing | Least margin at the sign-off corners | Corner |
+|---|---|---|---|---|---|
+| hold_snm | ≥ 0.9 V | 0.1332 V | ff_150_3v0 | 0.2049 V | ff_150 |
+| read_snm | ≥ 0.30 V | 0.3876 V | sf_150_3v0 | 0.4370 V | sf_150 |
+| write_trip | ≥ 0.5 V | 0.4211 V | fs_150_3v0 | 0.5882 V | fs_27 |
+| leakage | ≤ 2 nA | 1.071 nA | sf_150_3v6 | 1.084 nA | sf_150 |
+| read_current (stretch) | ≥ 20 µA | 39.1 µA | ss_m40_3v0 | 53.0 µA | ss_m40 |
+| sense_offset | ±15 mV | 14.63 mV | ss_m40_3v0 | 14.63 mV | tt_27 |
+| sense_resolve (stretch) | ≤ 2 ns | 1.625 ns | fs_150_3v0 | 1.625 ns | ss_150 |
+| array_pattern | ≤ 0 reads | 0 | every crossing | 0 | every corner |
+
+The supply sets the cell's margins. At 3.0 V the hold SNM falls to 1.033 V at ff_150 and the write trip to 0.921 V at fs_150, and the array's least bitline split at SAE to 867 mV at fs_150, still far above the amplifier's offset. The bit cell's benches are DC sweeps on an extraction without resistance, so its figures do not move with the wires. High wires slow the resolve time at ss_m40 from 0.225 to 0.231 ns and cut the array's least split there from 2109.5 to 1971.8 mV, and low wires raise it to 2245.5 mV.
+
+tests/crossings_test.tcl (section 9) runs in `make test`. The study itself does not run in CI, where the array alone would add about 20 runs of 4 to 5 minutes.

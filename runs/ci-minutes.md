@@ -85,3 +85,7 @@ In the sign-off of section 2 the five array runs took 261 to 306 s each of analy
 ## 5. Whole `.ci/run`
 
 The whole `.ci/run` of commit 696193a, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 2682 s (44.7 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while the parts of section 2 ran on two other cores. No apt package was missing, so the install step did no work. The whole `.ci/run` of commit 68fd5e1, before the array, took 1853 s in the same set-up.
+
+## 6. Crossing study
+
+The crossing study adds tests/crossings_test.tcl to the `unit` part. Timed alone on commit 51079d6 with `/usr/bin/time` and `taskset -c 6,7`, it took 12.82 s at a peak of 79 MB, most of it two ngspice runs of the hold bench. The study itself runs outside CI. Its run on a copy of commit 51079d6, with six ngspice runs at a time on the 8-core machine while other work shared it, took 22.7 minutes, of which the array bench at 16 corners took 914 s and the scaled-wire array bench at 5 corners most of the rest.
