@@ -22,7 +22,7 @@ SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 # the array bench's tt_27 run in the sign-off, which column-check reads
 ARRAY_RUN := build/signoff/olax/spec/array/tt_27/run.log
 
-.PHONY: crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
+.PHONY: spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -107,7 +107,7 @@ define reproduced
 	@echo "$@: $(2) reproduced"
 endef
 
-test: unit bench-test sweep size-check map-check sense-check sense-test second-sim layout layout-test array-check signoff column-check outline-check compare-check pending
+test: unit bench-test sweep size-check map-check sense-check sense-test second-sim spread-test layout layout-test array-check signoff column-check outline-check compare-check spread-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
@@ -145,6 +145,10 @@ sense-test: sweep
 second-sim: sweep
 	tclsh tests/second_sim_test.tcl
 
+# the spread arithmetic, the sample reader and one slope against ngspice
+spread-test: sweep
+	tclsh tests/spread_test.tcl
+
 layout-test: layout
 	$(PYTHON) tests/labels_test.py
 	$(PYTHON) tests/layout_test.py
@@ -174,6 +178,16 @@ compare-check: size-check signoff
 	rm -f build/compare/prediction.md
 	$(OLAX) compare -out build/compare/prediction.md
 	$(call reproduced,build/compare/prediction.md,runs/prediction.md,olax compare)
+
+# the committed spread report must be what this run's samples give
+spread-check: sweep signoff
+	rm -f build/spread/spread.md
+	$(OLAX) spread -out build/spread/spread.md
+	$(call reproduced,build/spread/spread.md,runs/spread.md,olax spread)
+
+# the predicted read SNM spread beside the sign-off's samples
+spread: sweep signoff
+	$(OLAX) spread
 
 pending:
 	@echo "---- signoff/pending ----"

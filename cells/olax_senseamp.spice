@@ -6,8 +6,8 @@
 .subckt olax_senseamp BL BLB SAE Q QB VDD VSS
 
 * input pair, cross-coupled on the latch nodes SL and SLB
-XPAIRL  SL   SLB  TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.40 l=0.50
-XPAIRR  SLB  SL   TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.40 l=0.50
+XPAIRL  SL   SLB  TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.30 l=0.50
+XPAIRR  SLB  SL   TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.30 l=0.50
 
 * latch pull-ups
 XLATCHL SL   SLB  VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.60 l=0.50

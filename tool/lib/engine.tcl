@@ -1,11 +1,12 @@
 # ============================================================================
 # engine.tcl    load-line transfer curves, butterflies and cell figures
 # ============================================================================
-# A half cell is a list of terms {table coefficient a_kind a_value b_kind}.
-# a_kind is input (a = V1), supply (a = supply - V1) or fixed (a = a_value),
-# and b_kind is node (b = V2) or supply (b = supply - V2). Each term adds
-# coefficient times the table's current into the output node, and V2 is
-# where the sum is zero.
+# A half cell is a list of terms {table coefficient a_kind a_value b_kind
+# ?shift?}. a_kind is input (a = V1), supply (a = supply - V1) or fixed
+# (a = a_value), and b_kind is node (b = V2) or supply (b = supply - V2).
+# A shift (V) raises the device's threshold by moving a down, so it acts
+# on terms whose a is the gate drive. Each term adds coefficient times the
+# table's current into the output node, and V2 is where the sum is zero.
 
 namespace eval olax::engine {
     variable settings {}
@@ -15,6 +16,7 @@ proc olax::engine::configure {design} {
     variable settings
     set settings [dict get $design engine]
     dict set settings vdd [dict get $design vdd]
+    dict set settings shift [dict get $design mismatch shift]
 }
 
 proc olax::engine::setting {key} {
@@ -27,7 +29,10 @@ proc olax::engine::setting {key} {
 # ----------------------------------------------------------------------------
 
 # mode is hold, read or write; bitline is the level on this side's bitline.
-proc olax::engine::half_cell {sizes mode bitline} {
+# shifts gives threshold shifts (V) of Q1 to Q4 in read mode; Q4's shift
+# picks the access table swept at a gate that much lower or higher, so it
+# must be the dict's mismatch shift either way.
+proc olax::engine::half_cell {sizes mode bitline {shifts {}}} {
     foreach device {Q1 Q2 Q3 Q4 Q5} {
         set w($device) [dict get $sizes $device w]
         set l($device) [dict get $sizes $device l]
@@ -42,9 +47,34 @@ proc olax::engine::half_cell {sizes mode bitline} {
     }
     set q4 [expr {$mode eq "hold" ? "axoff" : "axon"}]
     set q5 [expr {$mode eq "write" ? "axon" : "axoff"}]
+    if {[dict size $shifts]} {
+        if {$mode ne "read"} {
+            error "threshold shifts are predicted in read mode only, not in $mode"
+        }
+        set q4 [access_table [dict get $shifts Q4]]
+        foreach index {0 1 2} device {Q1 Q2 Q3} {
+            lset terms $index [linsert [lindex $terms $index] end [dict get $shifts $device]]
+        }
+    }
     lappend terms [list [olax::tables::key $q4 $w(Q4) $l(Q4)] 1 fixed $bitline node]
     lappend terms [list [olax::tables::key $q5 $w(Q5) $l(Q5)] 1 fixed $bitline node]
     return $terms
+}
+
+# Access table of a read-mode threshold shift: the gate lower by the
+# shift for a higher threshold
+proc olax::engine::access_table {shift} {
+    set step [setting shift]
+    if {abs($shift) < 1e-12} {
+        return axon
+    }
+    if {abs($shift - $step) < 1e-12} {
+        return axonlo
+    }
+    if {abs($shift + $step) < 1e-12} {
+        return axonhi
+    }
+    error "Q4 threshold shift $shift V is not 0 or the swept shift of ±$step V"
 }
 
 # ----------------------------------------------------------------------------
@@ -58,11 +88,14 @@ proc olax::engine::half_cell {sizes mode bitline} {
 proc olax::engine::rows_at {terms supply input {node {}} {mirrored {}}} {
     set folded [expr {abs($supply - [setting vdd]) < 1e-12}]
     foreach term $terms {
-        lassign $term name coefficient a_kind a_value b_kind
+        lassign $term name coefficient a_kind a_value b_kind shift
         switch -- $a_kind {
             input  {set a $input}
             supply {set a [expr {$supply - $input}]}
             fixed  {set a $a_value}
+        }
+        if {$shift ne "" && $shift != 0} {
+            set a [expr {$a - $shift}]
         }
         if {$b_kind eq "node"} {
             set node [accumulate $node $name $a $coefficient 0]
@@ -78,7 +111,7 @@ proc olax::engine::rows_at {terms supply input {node {}} {mirrored {}}} {
 # Adds coefficient times the table's row at a to a sum, reversed along b
 # where asked
 proc olax::engine::accumulate {sum name a coefficient reversed} {
-    lassign [olax::tables::bracket $name $a] low high fraction
+    lassign [olax::tables::bracket_beyond $name $a] low high fraction
     if {$reversed} {
         set low [lreverse $low]
         set high [lreverse $high]

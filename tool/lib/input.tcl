@@ -273,6 +273,21 @@ proc olax::input::check {design limits} {
         number [require $design [list engine $key] "the dict"] "engine $key" 1
     }
 
+    # mismatch prediction
+    set shift [number [require $design {mismatch shift} "the dict"] "mismatch shift" 1]
+    if {$shift > 0.1} {
+        error "design dict: mismatch shift = $shift V is over 0.1 V, too far for a first-order slope"
+    }
+    set corners [require $design {mismatch corners} "the dict"]
+    if {[catch {llength $corners} size] || !$size} {
+        error "design dict: mismatch corners names no corner"
+    }
+    foreach corner $corners {
+        if {![dict exists $design corners $corner]} {
+            error "design dict: mismatch corner '$corner' is not a corner of the dict"
+        }
+    }
+
     # search settings
     set tolerance [number [require $design {size tolerance} "the dict"] "size tolerance"]
     if {!($tolerance >= 0 && $tolerance < 1)} {

@@ -146,19 +146,46 @@ proc olax::sense::threshold {name w l} {
     expr {0.5 * ($low + $high)}
 }
 
+# The pair's source sits on the tail node, so its current and slopes are
+# taken between the table at zero source-body bias and the one at the
+# dict's tail drop, linear in the bias and held at the drop beyond it.
+proc olax::sense::pair {w l} {
+    list [table pair $w $l] [olax::tables::key pairvsb $w $l] [setting tail_drop]
+}
+
+proc olax::sense::pair_current {pair a b vsb} {
+    lassign $pair grounded biased swept
+    set share [expr {min(max($vsb, 0.0), $swept) / $swept}]
+    set low [current $grounded $a $b]
+    expr {$low + $share * ([current $biased $a $b] - $low)}
+}
+
+proc olax::sense::pair_slope {pair a b axis vsb} {
+    set step $olax::tables::step
+    set vdd [dict get $olax::tables::meta vdd]
+    set here [expr {$axis eq "a" ? $a : $b}]
+    set low  [expr {max(0.0, $here - $step)}]
+    set high [expr {min($vdd, $here + $step)}]
+    if {$axis eq "a"} {
+        expr {([pair_current $pair $high $b $vsb] - [pair_current $pair $low $b $vsb]) / ($high - $low)}
+    } else {
+        expr {([pair_current $pair $a $high $vsb] - [pair_current $pair $a $low $vsb]) / ($high - $low)}
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Trip point
 # ----------------------------------------------------------------------------
 
 # Latch node voltage where the latch pull-up carries the pair's current,
-# for a given tail voltage. The pair's body effect is left out.
+# for a given tail voltage, which is also the pair's source-body bias
 proc olax::sense::node_voltage {pair latch vdd vtail} {
     set low $vtail
     set high $vdd
     for {set step 0} {$step < [setting solve_steps]} {incr step} {
         set vm [expr {0.5 * ($low + $high)}]
         set drive [expr {$vm - $vtail}]
-        if {[current $latch [expr {$vdd - $vm}] [expr {$vdd - $vm}]] > [current $pair $drive $drive]} {
+        if {[current $latch [expr {$vdd - $vm}] [expr {$vdd - $vm}]] > [pair_current $pair $drive $drive $vtail]} {
             set low $vm
         } else {
             set high $vm
@@ -171,20 +198,20 @@ proc olax::sense::node_voltage {pair latch vdd vtail} {
 # where the tail switch carries both pair currents
 proc olax::sense::trip {sizes} {
     set vdd   [dict get $olax::tables::meta vdd]
-    set pair  [table pair  {*}[dict get $sizes pair]]
+    set pair  [pair {*}[dict get $sizes pair]]
     set latch [table latch {*}[dict get $sizes latch]]
     set tail  [table tail  {*}[dict get $sizes tail]]
     set low 0.0
     set high [expr {0.5 * $vdd}]
     set vm [node_voltage $pair $latch $vdd $high]
-    if {[current $tail $vdd $high] < 2.0 * [current $pair [expr {$vm - $high}] [expr {$vm - $high}]]} {
+    if {[current $tail $vdd $high] < 2.0 * [pair_current $pair [expr {$vm - $high}] [expr {$vm - $high}] $high]} {
         error "tail switch $tail cannot carry the pair's current at half the supply"
     }
     for {set step 0} {$step < [setting solve_steps]} {incr step} {
         set vtail [expr {0.5 * ($low + $high)}]
         set vm [node_voltage $pair $latch $vdd $vtail]
         set drive [expr {$vm - $vtail}]
-        if {[current $tail $vdd $vtail] < 2.0 * [current $pair $drive $drive]} {
+        if {[current $tail $vdd $vtail] < 2.0 * [pair_current $pair $drive $drive $vtail]} {
             set low $vtail
         } else {
             set high $vtail
@@ -193,7 +220,7 @@ proc olax::sense::trip {sizes} {
     set vtail [expr {0.5 * ($low + $high)}]
     set vm [node_voltage $pair $latch $vdd $vtail]
     set drive [expr {$vm - $vtail}]
-    dict create vm $vm vtail $vtail current [current $pair $drive $drive]
+    dict create vm $vm vtail $vtail current [pair_current $pair $drive $drive $vtail]
 }
 
 # ----------------------------------------------------------------------------
@@ -214,7 +241,7 @@ proc olax::sense::bitline {cell} {
 
 proc olax::sense::figures {design sizes cell} {
     set vdd [dict get $design vdd]
-    set pair  [table pair  {*}[dict get $sizes pair]]
+    set pair  [pair {*}[dict get $sizes pair]]
     set latch [table latch {*}[dict get $sizes latch]]
     set tail  [table tail  {*}[dict get $sizes tail]]
     set iso   [table iso   {*}[dict get $sizes iso]]
@@ -225,8 +252,8 @@ proc olax::sense::figures {design sizes cell} {
     set rise  [expr {$vdd - $vm}]
 
     # small signal at the trip point
-    set gm_n  [slope $pair  $drive $drive a]
-    set gds_n [slope $pair  $drive $drive b]
+    set gm_n  [pair_slope $pair $drive $drive a $vtail]
+    set gds_n [pair_slope $pair $drive $drive b $vtail]
     set gm_p  [slope $latch $rise $rise a]
     set gds_p [slope $latch $rise $rise b]
     set gain [expr {$gm_n + $gm_p - $gds_n - $gds_p}]
@@ -263,7 +290,7 @@ proc olax::sense::figures {design sizes cell} {
     set on  [expr {$edge * [threshold $tail {*}[dict get $sizes tail]] / $vdd}]
     set off [expr {$edge * ($vdd - [threshold $iso {*}[dict get $sizes iso]]) / $vdd}]
     set start [expr {$vdd - $vtail}]
-    set fall_current [expr {0.5 * ([current $pair $start $start] + [dict get $point current])}]
+    set fall_current [expr {0.5 * ([pair_current $pair $start $start $vtail] + [dict get $point current])}]
     set loaded_fall [expr {$fall_current * max(0.0, $off - $on) / ($common_node + $column)}]
     if {$loaded_fall >= $rise} {
         set common [expr {$on + $rise * ($common_node + $column) / $fall_current}]
@@ -287,8 +314,8 @@ proc olax::sense::figures {design sizes cell} {
     # one device of the pair one grid step wider: XPAIRL, on the BL side,
     # pulls SL down harder, so BL must start higher
     set wider [next_width pair [lindex [dict get $sizes pair] 0]]
-    set wide_table [table pair $wider [lindex [dict get $sizes pair] 1]]
-    set step_offset [expr {([current $wide_table $drive $drive] - [dict get $point current]) / $gm_n}]
+    set wide_pair [pair $wider [lindex [dict get $sizes pair] 1]]
+    set step_offset [expr {([pair_current $wide_pair $drive $drive $vtail] - [dict get $point current]) / $gm_n}]
 
     dict create vm $vm vtail $vtail gm_n $gm_n gm_p $gm_p node $node bitline $column \
         tau $tau resolve $resolve tracking $tracking sigma $sigma sigma_pair $sigma_pair \

@@ -17,8 +17,16 @@
 #   ROLE    sense NMOS         gate          drain         current into the drain
 #   ROLE    sense PMOS         VDD - gate    VDD - drain   current out of the drain
 #
+#   axonlo  Q4, Q5 on          bitline       storage node  as axon, gate at vdd - shift
+#   axonhi  Q4, Q5 on          bitline       storage node  as axon, gate at vdd + shift
+#   pairvsb sense pair         gate          drain         as pair, body at -vsb
+#
 # A sense table is named after its sense_grid role (pair, latch, tail, iso,
 # out_n, out_p) and takes the bias of pd or pu by the model's polarity.
+# The access tables at a shifted gate give the read-mode threshold shift
+# of section mismatch, and the pair at a source-body bias its body effect
+# on the tail node; both form a third circuit (shift.sp), so the tables of
+# the first two are not moved by a larger matrix.
 # The sense devices form a second circuit (sense.sp) that the same ngspice
 # run sources after the bit cell's sweep. After each DC sweep, Va and Vb are
 # set to every bias of `sweep caps` and driven in turn by a small signal.
@@ -238,12 +246,48 @@ proc olax::sweep::deck {design corner} {
     }
     dict set circuits sense_grid [concat [dict get $circuits sense_grid] $lines]
 
+    # access devices at a shifted gate, the pair on a biased body
+    set shift [dict get $design mismatch shift]
+    set vsb [dict get $design sense tail_drop]
+    set lines [prelude $design $corner "olax sweep $corner shifted devices"]
+    lappend lines "Vwllo wllo 0 [format %.6g [expr {$vdd - $shift}]]" \
+        "Vwlhi wlhi 0 [format %.6g [expr {$vdd + $shift}]]" \
+        "Vvsb  vsb  0 [format %.6g [expr {-$vsb}]]"
+    dict set saved shift {}
+    dict set map shift {}
+    dict set devices shift {}
+    set model [dict get $design grid ax model]
+    foreach table {axonlo axonhi} gate {wllo wlhi} {
+        lappend lines "" "* $table"
+        foreach l [dict get $design grid ax l] {
+            foreach w [dict get $design grid ax w] {
+                incr index
+                lappend lines "Vs$index b n$index 0" \
+                    "X$index n$index $gate a 0 $model w=$w l=$l [geometry $design ax $w]"
+                dict lappend saved shift "vs$index#branch"
+                dict set map shift [key $table $w $l] [list i(vs$index) -1 $w $l]
+            }
+        }
+    }
+    set model [dict get $design sense_grid pair model]
+    lappend lines "" "* pairvsb"
+    foreach l [dict get $design sense_grid pair l] {
+        foreach w [dict get $design sense_grid pair w] {
+            incr index
+            lappend lines "Vs$index b n$index 0" \
+                "X$index n$index a 0 vsb $model w=$w l=$l [geometry $design pair $w sense_grid]"
+            dict lappend saved shift "vs$index#branch"
+            dict set map shift [key pairvsb $w $l] [list i(vs$index) 1 $w $l]
+        }
+    }
+    dict set circuits shift $lines
+
     # sweep, then capacitances at operating points
     set sweep [format "%.9g" $step]
     set control [list "" ".control" "set num_threads=1" "set filetype=binary" "set numdgt=10"]
-    foreach section {grid sense_grid} raw {sweep.raw sense.raw} {
-        if {$section eq "sense_grid"} {
-            lappend control "source sense.sp"
+    foreach section {grid sense_grid shift} raw {sweep.raw sense.raw shift.raw} {
+        if {$section ne "grid"} {
+            lappend control "source [dict get {sense_grid sense.sp shift shift.sp} $section]"
         }
         lappend control "save [join [dict get $saved $section] { }]" \
             "dc Vb 0 $vdd $sweep Va 0 $vdd $sweep" "write $raw"
@@ -254,9 +298,12 @@ proc olax::sweep::deck {design corner} {
     lappend control "quit" ".endc"
     set deck  [concat [dict get $circuits grid] $control [list ".end"]]
     set sense [concat [dict get $circuits sense_grid] [list ".end"]]
+    set shifted [concat [dict get $circuits shift] [list ".end"]]
     return [list "[join $deck \n]\n" "[join $sense \n]\n" \
-        [list sweep.raw [dict get $map grid] sense.raw [dict get $map sense_grid]] \
-        [dict merge [dict get $devices grid] [dict get $devices sense_grid]]]
+        [list sweep.raw [dict get $map grid] sense.raw [dict get $map sense_grid] \
+            shift.raw [dict get $map shift]] \
+        [dict merge [dict get $devices grid] [dict get $devices sense_grid]] \
+        "[join $shifted \n]\n"]
 }
 
 # ----------------------------------------------------------------------------
@@ -302,9 +349,10 @@ proc olax::sweep::run {design corner folder} {
     }
     file delete -force $folder
     file mkdir $folder
-    lassign [deck $design $corner] text sense parts devices
+    lassign [deck $design $corner] text sense parts devices shifted
     write_text [file join $folder sweep.sp] $text
     write_text [file join $folder sense.sp] $sense
+    write_text [file join $folder shift.sp] $shifted
     ngspice $folder sweep.sp "sweep $corner" sweep
     pack $design $corner $folder $parts
     foreach raw [dict keys $parts] {

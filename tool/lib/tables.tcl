@@ -124,6 +124,22 @@ proc olax::tables::bracket {name a} {
     list [grid_row $name $index] [grid_row $name [expr {$index + 1}]] $fraction
 }
 
+# bracket, except that a shifted gate may reach past the swept range: below
+# it the first row stands, because the device is off there, and above it
+# the last two rows are extended linearly.
+proc olax::tables::bracket_beyond {name a} {
+    variable step
+    set top [expr {([points] - 1) * $step}]
+    if {$a < -1e-9} {
+        return [bracket $name 0.0]
+    }
+    if {$a <= $top + 1e-9} {
+        return [bracket $name $a]
+    }
+    set last [expr {[points] - 1}]
+    list [grid_row $name [expr {$last - 1}]] [grid_row $name $last] [expr {1.0 + ($a - $top) / $step}]
+}
+
 # Row at any a inside the swept range, linear between grid rows
 proc olax::tables::row {name a} {
     lassign [bracket $name $a] low high fraction
