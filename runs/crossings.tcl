@@ -7,6 +7,7 @@ package require Tcl 8.6
 package require cmdline
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root runs scratch.tcl]
 
 set usage {tclsh runs/crossings.tcl ?options?
 
@@ -33,46 +34,12 @@ set simulated_corner ss_m40_wires_high
 set simulated_tolerance 0.02
 
 proc fail {message} {
-    puts stderr "crossings: error: $message"
-    exit 1
-}
-
-# ----------------------------------------------------------------------------
-# Scratch copy
-# ----------------------------------------------------------------------------
-
-proc scratch_copy {root commit folder} {
-    set main [file join $folder main]
-    file delete -force $main
-    file mkdir $main
-    if {[catch {exec git -C $root rev-parse --short $commit} revision]} {
-        fail "no commit $commit in $root: $revision"
-    }
-    if {[catch {exec git -C $root archive --format=tar $revision | tar -x -C $main} message]} {
-        fail "cannot copy $revision of $root: $message"
-    }
-
-    # signoff compares the lock in ../shared beside the project's root
-    set shared [file join [file dirname $root] shared]
-    set link [file join $folder shared]
-    file delete -force $link
-    if {[file isdirectory $shared]} {
-        file link -symbolic $link $shared
-    }
-    return [list $main $revision]
+    scratch::fail $message
 }
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-proc in_folder {folder script} {
-    set here [pwd]
-    cd $folder
-    set code [catch {uplevel 1 $script} result options]
-    cd $here
-    return -options $options $result
-}
 
 # signoff sim exits 1 when a row is missed or a run gave no value, which
 # the report shows; any other status is a failed study.
@@ -80,30 +47,11 @@ proc run_sim {main bench corners jobs} {
     set out [file join build crossings $bench]
     set command [list signoff sim signoff/crossings.toml $bench --samples 0 \
         --corner [join $corners ,] -j $jobs --out $out]
-    set start [clock milliseconds]
-    set output [in_folder $main {
-        if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
-            fail "cannot start signoff sim $bench: $channel"
-        }
-        set text [read $channel]
-        set status 0
-        if {[catch {close $channel} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                fail "signoff sim $bench: $message"
-            }
-            set status [lindex $code 2]
-        }
-        list $status $text
-    }]
-    lassign $output status text
     set log [file join $main $out.log]
-    file mkdir [file dirname $log]
-    olax::sweep::write_text $log "[join $command { }]\n$text"
+    lassign [scratch::command $main $command $log] status text seconds
     if {$status ni {0 1}} {
         fail "signoff sim $bench exited $status, see $log"
     }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     puts [format "  %-20s %2d corners  %7.1f s  exit %d" $bench [llength $corners] $seconds $status]
     list $text $log [file join $main $out spec $bench]
 }
@@ -173,7 +121,7 @@ set jobs [dict get $settings jobs]
 set out [file normalize [dict get $settings out]]
 set folder [file normalize [dict get $settings scratch]]
 file mkdir $folder
-lassign [scratch_copy $root [dict get $settings commit] $folder] main revision
+lassign [scratch::copy $root [dict get $settings commit] $folder] main revision
 
 # The libraries come from the copy, because the working tree may hold
 # half-made edits of them.
@@ -186,7 +134,7 @@ set factors [olax::crossings::factors [file join $env(PDK_ROOT) sky130A libs.tec
 puts "crossing study of commit $revision in $main, $jobs runs at a time"
 
 set start [clock milliseconds]
-in_folder $main {
+scratch::in_folder $main {
     if {[catch {exec make layout >& [file join $folder layout.log]} message]} {
         fail "make layout failed, see [file join $folder layout.log]"
     }

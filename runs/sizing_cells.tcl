@@ -7,6 +7,7 @@ package require Tcl 8.6
 package require cmdline
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root runs scratch.tcl]
 
 set usage {tclsh runs/sizing_cells.tcl ?options? LABEL L W1 W2 W4
 
@@ -106,31 +107,6 @@ proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-# ----------------------------------------------------------------------------
-# Scratch copy
-# ----------------------------------------------------------------------------
-
-proc scratch_copy {root commit folder} {
-    set main [file join $folder main]
-    file delete -force $main
-    file mkdir $main
-    if {[catch {exec git -C $root rev-parse --short $commit} revision]} {
-        fail "no commit $commit in $root: $revision"
-    }
-    if {[catch {exec git -C $root archive --format=tar $revision | tar -x -C $main} message]} {
-        fail "cannot copy $revision of $root: $message"
-    }
-
-    # signoff may read ../shared beside the project's root
-    set shared [file join [file dirname $root] shared]
-    set link [file join $folder shared]
-    file delete -force $link
-    if {[file isdirectory $shared]} {
-        file link -symbolic $link $shared
-    }
-    return [list $main $revision]
 }
 
 # ----------------------------------------------------------------------------
@@ -355,7 +331,7 @@ set out [file normalize $out]
 
 set folder [file normalize [file join [dict get $settings scratch] $label]]
 file mkdir $folder
-lassign [scratch_copy $root [dict get $settings commit] $folder] main revision
+lassign [scratch::copy $root [dict get $settings commit] $folder] main revision
 
 # The libraries come from the copy, because the working tree may hold
 # half-made edits of them.
