@@ -145,6 +145,19 @@ expect_refusal caps_above_vdd {sweep caps 3.4 V is outside 0 to vdd 3.3 V} \
 # ----------------------------------------------------------------------------
 # Search settings
 # ----------------------------------------------------------------------------
+# mismatch prediction settings
+set without_shift [olax::input::read_dict [write_case base.dict $committed]]
+dict unset without_shift mismatch shift
+expect_refusal mismatch_shift_missing {the dict has no mismatch shift} $without_shift
+expect_refusal mismatch_shift_garbled {mismatch shift = '0.02S' is not a number} \
+    [changed $committed {shift    0.025} {shift    0.02S}]
+expect_refusal mismatch_shift_large {mismatch shift = 0.11 V is over 0.1 V} \
+    [changed $committed {shift    0.025} {shift    0.11}]
+expect_refusal mismatch_corner_unknown {mismatch corner 'tt_85' is not a corner of the dict} \
+    [changed $committed {corners  {tt_m40 tt_27 tt_150}} {corners  {tt_m40 tt_85 tt_150}}]
+expect_refusal mismatch_corners_empty {mismatch corners names no corner} \
+    [changed $committed {corners  {tt_m40 tt_27 tt_150}} {corners  {}}]
+
 set without_tolerance [olax::input::read_dict [write_case base.dict $committed]]
 dict unset without_tolerance size tolerance
 expect_refusal tolerance_missing {the dict has no size tolerance} $without_tolerance

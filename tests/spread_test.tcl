@@ -161,6 +161,23 @@ set coefficient [olax::sense::coefficient $design sky130_fd_pr__nfet_g5v0d10v5]
 harness::record spread sigma_q1 [near [dict get $sigmas Q1] [expr {$coefficient / sqrt(0.90 * 1.00)}] 1e-12] \
     [format "Q1 %.3f mV from %.4f V um" [expr {[dict get $sigmas Q1] * 1000}] $coefficient]
 
+# The access device's shift must be a swept one, and shifts are read-mode
+olax::engine::configure $design
+refused access_shift_unswept {
+    olax::engine::access_table 0.01
+}
+harness::record spread access_shift_tables [expr {[olax::engine::access_table 0.025] eq "axonlo" &&
+    [olax::engine::access_table -0.025] eq "axonhi" && [olax::engine::access_table 0] eq "axon"}] \
+    "+25 mV axonlo, -25 mV axonhi, 0 axon"
+if {[catch {
+    olax::tables::open_corner [file join $root build sweep] tt_27
+    olax::engine::half_cell $sizes hold 3.3 {Q1 0.025 Q2 0 Q3 0 Q4 0}
+} message]} {
+    harness::record spread shift_in_hold [string match "*read mode only*" $message] "refused: $message"
+} else {
+    harness::record spread shift_in_hold 0 "gave a half cell where it must fail"
+}
+
 # ----------------------------------------------------------------------------
 # One slope against a second simulation
 # ----------------------------------------------------------------------------

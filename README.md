@@ -19,6 +19,7 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make column-check` | after the sign-off, compares the column model's reads of the vectors with those of the array bench's tt_27 run (section 8) |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
 | `make crossings` | the corner crossing study of section 10 on a copy of the last commit, outside CI; it rewrites runs/crossings.md |
+| `make spread` | after the sign-off, `olax spread` sets the predicted read SNM mean and sigma under mismatch beside the sign-off's samples and rewrites runs/spread.md |
 | `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction report reproduction check, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
@@ -74,7 +75,7 @@ The sizes are chosen by `olax size-sense` and written to design/olax_senseamp.si
 
 | Device | Instances | Function | W (µm) | L (µm) |
 |---|---|---|---|---|
-| PAIR | XPAIRL, XPAIRR | cross-coupled NMOS input pair | 2.40 | 0.50 |
+| PAIR | XPAIRL, XPAIRR | cross-coupled NMOS input pair | 2.30 | 0.50 |
 | LATCH | XLATCHL, XLATCHR | cross-coupled PMOS pull-ups | 0.60 | 0.50 |
 | TAIL | XTAIL | NMOS tail switch on SAE | 2.00 | 0.50 |
 | ISO | XISOL, XISOR | PMOS isolation, gate on SAE | 1.50 | 0.50 |
@@ -82,7 +83,7 @@ The sizes are chosen by `olax size-sense` and written to design/olax_senseamp.si
 
 The predicted and simulated offset sigma, one-step offset and resolve time are set side by side in runs/sense.md.
 
-layout/olax_senseamp.tcl draws the amplifier in Magic from the same sizes file and writes build/layout/olax_senseamp.gds and build/lef/olax_senseamp.lef, of which lef/olax_senseamp.lef is the committed copy. The cell is 6.70 × 9.64 µm (64.588 µm²), one bit cell column wide, and takes its width and bitline tracks from the bit cell's outline procedure, so BL and BLB continue the column's metal 2 lines. From bottom to top it holds the VSS rail over the p-tap, the tail switch (two 1.00 µm fingers) between the two output NMOS, the input pair in two rows, the PMOS strip of isolation devices and latch pull-ups, the SAE line and the n-tap under the VDD rail. Each pair device has one 1.20 µm finger in each row, in the order SL, PAIRL, TAIL, PAIRR, SLB in the upper row and mirrored in the lower one, so the two devices share one centroid. A 1.20/0.50 µm dummy with gate, source and drain on VSS closes each end of each row, and LVS drops it as a shorted device. The latch pull-ups, 0.60 µm wide, are too narrow for two fingers and are drawn as a mirrored pair about a shared VDD source.
+layout/olax_senseamp.tcl draws the amplifier in Magic from the same sizes file and writes build/layout/olax_senseamp.gds and build/lef/olax_senseamp.lef, of which lef/olax_senseamp.lef is the committed copy. The cell is 6.70 × 9.565 µm (64.086 µm²), one bit cell column wide, and takes its width and bitline tracks from the bit cell's outline procedure, so BL and BLB continue the column's metal 2 lines. From bottom to top it holds the VSS rail over the p-tap, the tail switch (two 1.00 µm fingers) between the two output NMOS, the input pair in two rows, the PMOS strip of isolation devices and latch pull-ups, the SAE line and the n-tap under the VDD rail. Each pair device has one 1.15 µm finger in each row, in the order SL, PAIRL, TAIL, PAIRR, SLB in the upper row and mirrored in the lower one, so the two devices share one centroid. A 1.15/0.50 µm dummy with gate, source and drain on VSS closes each end of each row, and LVS drops it as a shorted device. The latch pull-ups, 0.60 µm wide, are too narrow for two fingers and are drawn as a mirrored pair about a shared VDD source.
 
 The wiring of SL and SLB is drawn as a mirror image with one crossing between the two pair rows. In the first drawing the SAE and VDD coupling to SL and SLB differed by about 40 aF, which gave an offset of up to 14.9 mV (ss_150) on the extracted amplifier, against ±0.02 mV with the wire capacitances removed. In the mirrored wiring SL and SLB carry 3.58 fF each, and their couplings to SAE differ by 3 aF and to VDD by 5 aF (signoff extract of the committed layout). That wire is the dict's latch node wire, with which `olax size-sense` widened the isolation devices from 1.20 to 1.50 µm. The ports lie on metal as given in the following table.
 
@@ -214,11 +215,17 @@ A prediction is within when it lies no more than 60 mV from the simulated value,
 
 ### 5.6 Sense amplifier sizing
 
-`olax size-sense` works on the tables of the same sweeps. All six devices are 0.50 µm long. The trip point of the enabled latch is found by nested bisection: the latch node voltage at which a pull-up carries the current of a pair device, and the tail voltage at which the tail switch carries both pair currents. The pair's body effect is left out, which the tail voltage of 0.05 to 0.13 V keeps small.
+`olax size-sense` works on the tables of the same sweeps. All six devices are 0.50 µm long. The trip point of the enabled latch is found by nested bisection: the latch node voltage at which a pull-up carries the current of a pair device, and the tail voltage at which the tail switch carries both pair currents. The pair's source sits on the tail node, 0.05 to 0.12 V above its body, so its current and slopes are interpolated linearly in the source-body bias between the pair table at zero bias and a second table, pairvsb, swept with the body at minus the dict's tail drop (0.15 V), and held at that table beyond it. At tt_27 the predicted trip point is then 1.182 V against 1.182 V in an operating point of the schematic amplifier (tests/sense_test.tcl), where the tables without body bias had put it 13 mV low.
 
 The offset sigma is a Pelgrom estimate. The kit's models shift the threshold of each thick-oxide device by sw_mm_vth0 over the square root of W·L (8.2 mV·µm for the NMOS and 12 mV·µm for the PMOS), which `olax size-sense` reads from the kit's mismatch file. The threshold difference of the pair is √2 times that of one device, and the latch pull-ups add theirs weighted by gm_p/gm_n at the trip point. The resolve time is the regeneration time constant, the latch node capacitance over the net transconductance gm_n + gm_p - gds_n - gds_p, times ln(0.9 VDD / 100 mV), plus the common-mode fall from VDD to the trip point. Until the isolation devices open on the SAE edge, that fall also discharges the bitline, eight rows of bit cell wire (1.38 fF a cell, from the extracted cell) and the bitline ends of two access devices a row. The node capacitance sums the gate capacitance of the far pair and pull-up devices and of the output inverter, the drain capacitance of the pair, pull-up and isolation devices, the gate-drain capacitance of the pair and pull-up once more (the far node swings the other way), and 1 fF of wire. Each comes from the sweep's small-signal capacitances at the trip point's bias. The common-mode fall leaves out the capacitance between the two latch nodes, which carries no current while both fall together. The one-step offset is the difference in pair current when XPAIRL is one grid step wider, divided by gm_n at the trip point.
 
-The search takes pair widths from the smallest up. For each, the pull-ups take the first grid width of at least a quarter of the pair, the tail switch the smallest width that holds the tail node under 0.15 V at every corner, and the isolation devices the smallest width whose on-conductance charges the latch node within 0.1 ns. The pair is the first whose worst offset sigma over the 15 corners meets the 13 mV target, and the tool stops when the worst resolve time then misses its 1.5 ns target. `make test` reruns `olax size-sense` from fresh sweeps and fails unless the sizes file equals the committed one byte for byte.
+The search takes pair widths from the smallest up. For each, the pull-ups take the first grid width of at least a quarter of the pair, the tail switch the smallest width that holds the tail node under 0.15 V at every corner, and the isolation devices the smallest width whose on-conductance charges the latch node within 0.1 ns. The pair is the first whose worst offset sigma over the 15 corners meets the 13 mV target, and the tool stops when the worst resolve time then misses its 1.5 ns target. `make test` reruns `olax size-sense` from fresh sweeps and fails unless the sizes file equals the committed one byte for byte. With the pair's body effect in the tables the predicted offset sigma fell by about 0.3 mV, and the pair came out 2.30 µm (12.99 mV at ff_150) where it had been 2.40 µm, so the amplifier, its layout and the planted fault sense_pair_mismatch were redrawn to the new size.
+
+### 5.7 Mismatch prediction
+
+`olax spread` predicts the spread of the read SNM under threshold mismatch from the same sweeps, at the three typical corners of the dict's mismatch section, and sets it beside the read bench's 40 fixed-seed samples in the sign-off. Each of the four devices of a half cell that conduct in read mode (Q1, Q2, Q3 and Q4; Q5 is off) takes a threshold sigma of the kit's sw_mm_vth0 coefficient over the square root of its area, as in section 5.6. The slope of each lobe of the read butterfly to one device's threshold comes from two predictions with that threshold 25 mV higher and lower. The pull-down and pull-up tables are shifted along their gate axis, and the access device, whose gate sits at the fixed wordline level, takes the tables axonlo and axonhi, swept with the gate 25 mV below and above VDD. A shifted gate that reaches past the swept range extends the last two rows of the table linearly. The sweep runs these tables and pairvsb in a third circuit of the same ngspice run, so the tables of the first two circuits are byte for byte those of a sweep without them (tt_27 compared file by file).
+
+The lobes' variances and covariance follow to first order from the slopes and the device sigmas, the two halves' devices being independent. The figure is the smaller lobe, so its mean and sigma are those of the minimum of two correlated normal variables (Clark's moments), as in Shinohara, Nii and Onodera, "Analytical Model of Static Noise Margin in CMOS SRAM for Variation Consideration" (section 3). A prediction is within when its sigma lies inside ±22 % of the sampled sigma, the 95 % band of a sigma from 40 samples, and its mean within one sampled sigma. `make spread-check` reruns `olax spread` after the sign-off and fails unless its report equals runs/spread.md byte for byte, and the corners outside their band stand in signoff/pending as miss:spread/CORNER rows, which `olax spread` checks.
 
 ## 6. Benches
 
@@ -295,17 +302,17 @@ Four planted faults guard the two cells. They are patches in tests/faults/ that 
 | open_vdd2_strap | the contact from the VDD2 pull-up sources to the VDD2 rail removed | lvs |
 | wordline_spacing | WL2 drawn 0.12 µm from WL1, under the 0.14 µm metal 1 spacing | drc |
 | shrink_pulldown | Q1L and Q1R 0.42 µm wide and 20 µm long in the sizes file and the netlist | spec:read_snm |
-| sense_pair_mismatch | XPAIRL of the amplifier 2.50 µm wide, one pair grid step over XPAIRR, in the netlist and the layout | spec:sense_offset |
+| sense_pair_mismatch | XPAIRL of the amplifier 2.40 µm wide, one pair grid step over XPAIRR, in the netlist and the layout | spec:sense_offset |
 
 shrink_pulldown takes Q1 to the 0.42 µm width rule and then weakens it by length. The kit's models stop at 20.2 µm for that width. Q1 20 µm long at 0.90 µm wide left the read SNM at 0.311 V at sf_m40 on the schematic, over the row. In the fault run that caught it (the `signoff run` of commit f0b1dc3's working tree), the extracted read SNM was 0.242 V at sf_m40, two corners lay under the 0.30 V row, and the highest corner gave 0.610 V. The layout script places the p-tap as far out as the longer of the two n rows beside it, so a long pull-down stays within the latch-up distance of a tap. At the design's own sizes both rows end at the same place and the drawn cell is unchanged.
 
-sense_pair_mismatch leaves the sizes file alone, because PAIR sizes both devices. Each of XPAIRL's two fingers grows from 1.20 to 1.25 µm, and its diffusion steps back down one poly spacing short of XPAIRR's gate. To hold that step within the rules, the patch widens the centre regions of the diffusion strips and moves the gates of each half 40 nm outwards, so the faulted cell is 50 nm taller, and it passes DRC and LVS. In the fault run that caught it (`signoff run --only faults` on a copy of commit acaaf47 with the patch and its entry), the extracted offset was 11.7 to 15.1 mV over the 15 corners and exceeded the ±15 mV row at ss_150 alone, by 0.11 mV.
+sense_pair_mismatch leaves the sizes file alone, because PAIR sizes both devices. Each of XPAIRL's two fingers grows from 1.15 to 1.20 µm, and its diffusion steps back down one poly spacing short of XPAIRR's gate. To hold that step within the rules, the patch widens the centre regions of the diffusion strips and moves the gates of each half 40 nm outwards, so the faulted cell is 50 nm taller, and it passes DRC and LVS. In the fault run that caught it (`signoff run --only faults` on a copy of commit acaaf47 with the patch and its entry), the extracted offset was 11.7 to 15.1 mV over the 15 corners and exceeded the ±15 mV row at ss_150 alone, by 0.11 mV.
 
 ### 7.1 Array
 
 layout/olax_array.tcl tiles the two cells into olax_array8x8, an array of eight columns of eight bit cells with one sense amplifier at the foot of each column. `make layout` runs it after the cells, on build/layout/olax_bitcell.gds and build/layout/olax_senseamp.gds, which it places as subcells, and it writes build/layout/olax_array8x8.gds. The script takes the column width, the cell heights, the rails and the bitline tracks from the cells' outlines and port labels, so a change to either cell redraws the array to match. It deletes its outputs and stops with an error when a cell GDS is missing.
 
-The columns are 6.70 µm wide, with column 0 at the left. Odd columns are mirrored left to right, so neighbouring columns face each other with their BLB or their BL tracks, and each amplifier is mirrored like its column. The eight amplifiers fill y 0 to 9.64 µm, and rows 0 to 7 of bit cells lie above them, row 0 nearest the amplifiers. Even rows are mirrored top to bottom. Row 0 thus turns its VDD rail and n-well down to those at the amplifiers' top edge, rows 0 and 1 face each other with WL1 0.25 µm apart, rows 1 and 2 share a VDD rail, and row 7 ends with VDD at the top edge. WL1, WL2 and VDD2 stay within each row. The amplifiers' VDD rail is joined to row 0's with metal 1 across the 0.30 µm between them.
+The columns are 6.70 µm wide, with column 0 at the left. Odd columns are mirrored left to right, so neighbouring columns face each other with their BLB or their BL tracks, and each amplifier is mirrored like its column. The eight amplifiers fill y 0 to 9.565 µm, and rows 0 to 7 of bit cells lie above them, row 0 nearest the amplifiers. Even rows are mirrored top to bottom. Row 0 thus turns its VDD rail and n-well down to those at the amplifiers' top edge, rows 0 and 1 face each other with WL1 0.25 µm apart, rows 1 and 2 share a VDD rail, and row 7 ends with VDD at the top edge. WL1, WL2 and VDD2 stay within each row. The amplifiers' VDD rail is joined to row 0's with metal 1 across the 0.30 µm between them.
 
 The VDD and VSS rails of the rows and of the amplifiers run past both edges of the array onto vertical metal 2 straps, 0.50 µm wide, one per supply on each side. The VSS straps lie 0.50 µm outside the cells and the VDD straps 1.50 µm, and the VDD rails cross the VSS straps on metal 1. Rails that touch are merged and take one via on each strap. The array measures 57.60 × 59.96 µm with the straps (3453.7 µm²), of which 53.60 µm of the width is cells.
 
@@ -376,11 +383,12 @@ Two deliberate model bugs are kept as patches in tests/cases/column. tests/colum
 | column_signoff | tests/column_test.tcl --signoff | the write_instant bug against the read sequence of the array bench's tt_27 run, which must differ (in `make column-check`) |
 | layout | tests/layout_test.py | each layout script stops on a width or a length off the 5 nm grid and on a zero, garbled or missing size, and the amplifier's also on a negative length and on a pair width that does not split into two fingers, each case leaving no GDS and no LEF; a width on the grid is drawn |
 | outline | tests/outline_test.py | the committed cell and two other grid cells drawn by Magic, whose LEF size and GDS outline must equal `olax::outline::size` to the nm, and a garbled size, which must be refused; with `--signoff`, the committed cell's area against the sign-off's olax_bitcell.area_um2, and a report that is missing, not JSON, without the figure or with a figure that is not a number, which must fail |
-| dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), a search tolerance or prediction bound that is missing, garbled or out of range, a screen that lacks a figure, names no corner or names a corner outside its row, and a missing, empty, truncated or garbled dict or limits file |
+| dict | tests/dict_test.tcl | the dict check refuses a target looser than its limit, a grid size off the grid or under the rules, a missing sense role, an off-grid pair width, pair steps under and at 4 %, garbled and out-of-range capacitance biases, a corner list that differs from the specification, a wrong kit (nokit), a search tolerance or prediction bound that is missing, garbled or out of range, a mismatch shift that is missing, garbled or over 0.1 V, mismatch corners that are empty or name a corner outside the dict, a screen that lacks a figure, names no corner or names a corner outside its row, and a missing, empty, truncated or garbled dict or limits file |
 | engine | tests/engine_test.tcl | the engine's SNM on the hold bench's inverter pairs, each target one step either side, the worst-corner pick and the worst margin of a min and a max row on set values, with the worst corner first and last, and a corner without a write trip, tables and raw files that are missing, short or garbled, capacitances between biases, outside them and in a caps.tcl that is missing, truncated or garbled, printed capacitances that are missing or not finite, and a deck that ngspice refuses |
 | size_bench | tests/size_bench_test.tcl | the pick: the greatest score with unequal values in both orders, two cells within the tolerance with the smaller area first and second, a score at the tolerance and one 0.1 mV past it in both orders, equal areas falling to the second-least margin in both orders, and grid order; the search on stand-in predictions over a small grid: no cell under the leakage target at the first length, so the next is taken, no cell at any length, which must fail, a cell whose old data holds at 0 V, passed over without stopping the run, any other engine error, which must stop it, a cell worse at a corner outside the screen, whose score must come from every corner, a retention miss, and the prediction bound at and one over the count needed; stand-in workers whose values come back in order, and one that writes a garbled value, too few values or fails, which must stop the run; the three worst corners with unequal values in both orders and with ties, benches at the read and write targets, and 0.1 mV under them, which must stop the run naming figure, corner and error; the deck and netlist, and a bench that fails or prints a missing, garbled or repeated figure, which must stop `olax size` before it writes anything |
 | compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
+| spread | tests/spread_test.tcl | the minimum of two equal independent lobes against its hand mean μ - σ/√π and sigma, unequal lobes in both orders, a lobe far below the other and lobes that move as one; a covariance over the product of the sigmas, a negative sigma and a garbled mean, which must fail; the sample mean and sigma by hand; the sample reader with a missing, extra, garbled and failed sample, which must fail; the band with the sigma 22 % off either way and the mean one sigma off either way, inside and just past; the kit coefficient garbled or missing, which must fail, and Q1's sigma by hand; and the slope of the smaller read lobe to Q1L's threshold against the read bench with Q1L's gate behind a 25 mV source at tt_27, within a quarter |
 | crossings | tests/crossings_test.tcl | the crossing study's wire factors against the kit's rule tables by hand and on fixture rules with the extremes on either layer; rule files missing, garbled, short, unordered, without a layer or with coupling in the last entry, which must fail; the scaling of every R and C with devices unchanged, and a garbled value, a short line, an unknown element, no subcircuit, no capacitor and no netlist, which must fail; the bitline sum on a hand-summed netlist, before and after scaling, and with only the bitline's capacitors scaled; the bitline check with a factor of 2, a swapped factor and an unscaled netlist, which must fail; each row 1 % past and 1 % inside its limit; the least margin with unequal values in both orders and with a failed run; the output of signoff sim with a failed run, a line cut short, and a garbled value, a missing corner or figure, a repeated corner, an unknown line and no output, which must fail; the study's corners; the report with a row just past its limit at either crossing; and the scaled-wire bench on the schematic cell at typ settings against the hold deck itself, at high settings with the kit's factors, and with an unknown setting or no netlist, which must fail |
 
 The threshold cases of the bench suite put behavioural stand-ins in place of the cells, so that each answer follows by hand from the case's parameters. A case inside its threshold must pass with that answer, and a case past it must fail with the bench's own message. They are given in the following table, at 3.3 V.
