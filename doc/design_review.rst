@@ -72,7 +72,7 @@ The findings are given in the following table.
      - medium
      - A one-step mismatch of the sense pair on the 5 nm grid moves the offset by only 1.4 to 3.4 mV, so sense_pair_mismatch can never trip the ±15 mV row.
      - The grid steps of the input pair are at least 4 % of its width, size-sense prints the one-step offset, and a fault that cannot trip is listed as a miss.
-     - tests/dict_test.tcl refuses a pair width step under 4 % and passes one of exactly 4 %. olax size-sense writes the predicted one-step offset into design/olax_senseamp.sizes.tcl, and tests/sense_test.tcl compares it with the offset bench run on the schematic with XPAIRL and with XPAIRR one grid step wider (within a factor of 2, with the sign). On the schematic one step (2.40 to 2.50 µm) moved the offset by 8.0 to 11.3 mV over the 15 corners (runs/sense.md), under the ±15 mV row, so the fault was not expected to trip at these sizes. On the extracted layout, with XPAIRL's two fingers drawn 1.25 µm wide, the sense_pair_mismatch fault run gave 11.7 to 15.1 mV and tripped the row at ss_150 alone, by 0.11 mV.
+     - tests/dict_test.tcl refuses a pair width step under 4 % and passes one of exactly 4 %. olax size-sense writes the predicted one-step offset into design/olax_senseamp.sizes.tcl, and tests/sense_test.tcl compares it with the offset bench run on the schematic with XPAIRL and with XPAIRR one grid step wider (within a factor of 2, with the sign). Since the pair came out 2.30 µm, one step on the schematic (2.30 to 2.40 µm) moves the offset by 9.11 to 12.72 mV over the 15 corners (runs/sense.md), under the ±15 mV row. On the extracted layout, with XPAIRL's two fingers drawn 1.20 µm wide, the sense_pair_mismatch fault in the sign-off of commit 0015739 gave 12.72 to 16.38 mV and tripped the row at four corners, by up to 1.38 mV at ss_150. At the former pair of 2.40 µm the same fault had tripped it at ss_150 alone, by 0.11 mV.
    * - R12
      - low
      - The sense amplifier was drawn before it was sized, so CI drew old sizes.

@@ -108,15 +108,7 @@ proc simulated_capacitance {folder header cells net} {
 # Main
 # ----------------------------------------------------------------------------
 
-if {[catch {::cmdline::getoptions argv $options} settings]} {
-    puts stderr $settings
-    puts stderr $usage
-    exit 2
-}
-if {[llength $argv]} {
-    puts stderr $usage
-    exit 2
-}
+set settings [lindex [scratch::options $argv $options $usage 0] 0]
 set jobs [dict get $settings jobs]
 set out [file normalize [dict get $settings out]]
 set folder [file normalize [dict get $settings scratch]]

@@ -30,6 +30,21 @@ proc scratch::copy {root commit folder} {
     return [list $main $revision]
 }
 
+# The settings and the arguments left over of a study script; exits 2 with
+# the usage on a bad option or when COUNT arguments are not left over
+proc scratch::options {arguments options usage count} {
+    if {[catch {::cmdline::getoptions arguments $options} settings]} {
+        puts stderr $settings
+        puts stderr $usage
+        exit 2
+    }
+    if {[llength $arguments] != $count} {
+        puts stderr $usage
+        exit 2
+    }
+    list $settings $arguments
+}
+
 proc scratch::in_folder {folder script} {
     set here [pwd]
     cd $folder

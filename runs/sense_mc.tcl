@@ -68,15 +68,7 @@ proc sigma_band {sigma count} {
 # Main
 # ----------------------------------------------------------------------------
 
-if {[catch {::cmdline::getoptions argv $options} settings]} {
-    puts stderr $settings
-    puts stderr $usage
-    exit 2
-}
-if {[llength $argv]} {
-    puts stderr $usage
-    exit 2
-}
+set settings [lindex [scratch::options $argv $options $usage 0] 0]
 set count [dict get $settings samples]
 set jobs [dict get $settings jobs]
 set folder [file normalize [dict get $settings scratch]]

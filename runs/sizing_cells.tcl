@@ -160,26 +160,7 @@ proc run_bench {main bench corners jobs log} {
         lappend command -j $jobs
     }
 
-    set start [clock milliseconds]
-    set here [pwd]
-    cd $main
-    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
-        cd $here
-        fail "cannot start signoff sim $bench: $channel"
-    }
-    set output [read $channel]
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            cd $here
-            fail "signoff sim $bench: $message"
-        }
-        set status [lindex $code 2]
-    }
-    cd $here
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    write_file $log "[join $command { }]\n$output"
+    lassign [scratch::command $main $command $log] status output seconds
     return [list status $status output $output seconds $seconds \
         values [file join $main $out spec values.csv]]
 }
@@ -305,16 +286,8 @@ proc bench_figures {limits bench corners run log} {
 # Main
 # ----------------------------------------------------------------------------
 
-if {[catch {::cmdline::getoptions argv $options} settings]} {
-    puts stderr $settings
-    puts stderr $usage
-    exit 2
-}
-if {[llength $argv] != 5} {
-    puts stderr $usage
-    exit 2
-}
-lassign $argv label length w1 w2 w4
+lassign [scratch::options $argv $options $usage 5] settings arguments
+lassign $arguments label length w1 w2 w4
 if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $label]} {
     fail "label '$label' is not a plain file name"
 }

@@ -111,18 +111,23 @@ proc olax::sense::current {name a b} {
     expr {$low_value + $fraction_a * ($high_value - $low_value)}
 }
 
-# Slopes by central differences of one table step, one-sided at the edges
-proc olax::sense::slope {name a b axis} {
+# Slopes by central differences of one table step, one-sided at the edges,
+# of the current that the command prefix CURRENT gives at {A B}
+proc olax::sense::slope_of {current a b axis} {
     set step $olax::tables::step
     set vdd [dict get $olax::tables::meta vdd]
     set here [expr {$axis eq "a" ? $a : $b}]
     set low  [expr {max(0.0, $here - $step)}]
     set high [expr {min($vdd, $here + $step)}]
     if {$axis eq "a"} {
-        expr {([current $name $high $b] - [current $name $low $b]) / ($high - $low)}
+        expr {([{*}$current $high $b] - [{*}$current $low $b]) / ($high - $low)}
     } else {
-        expr {([current $name $a $high] - [current $name $a $low]) / ($high - $low)}
+        expr {([{*}$current $a $high] - [{*}$current $a $low]) / ($high - $low)}
     }
+}
+
+proc olax::sense::slope {name a b axis} {
+    slope_of [list current $name] $a $b $axis
 }
 
 # Gate voltage at which the current at full drain voltage reaches 100 nA
@@ -161,16 +166,7 @@ proc olax::sense::pair_current {pair a b vsb} {
 }
 
 proc olax::sense::pair_slope {pair a b axis vsb} {
-    set step $olax::tables::step
-    set vdd [dict get $olax::tables::meta vdd]
-    set here [expr {$axis eq "a" ? $a : $b}]
-    set low  [expr {max(0.0, $here - $step)}]
-    set high [expr {min($vdd, $here + $step)}]
-    if {$axis eq "a"} {
-        expr {([pair_current $pair $high $b $vsb] - [pair_current $pair $low $b $vsb]) / ($high - $low)}
-    } else {
-        expr {([pair_current $pair $a $high $vsb] - [pair_current $pair $a $low $vsb]) / ($high - $low)}
-    }
+    slope_of [list apply {{pair vsb a b} {pair_current $pair $a $b $vsb} ::olax::sense} $pair $vsb] $a $b $axis
 }
 
 # ----------------------------------------------------------------------------

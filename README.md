@@ -164,6 +164,8 @@ The tables are given in the following table. A pull-up is stored in NMOS coordin
 | axb | Q4, Q5 | G = 0, B = 0 | bitline | storage node | current out of the body |
 | pair, tail, out_n | sense NMOS | S = B = 0 | gate | drain | current into the drain |
 | latch, iso, out_p | sense PMOS | S = B = VDD | VDD - gate | VDD - drain | current out of the drain |
+| axonlo, axonhi | Q4, Q5 | G = VDD - 25 mV, VDD + 25 mV, B = 0 | bitline | storage node | current into the node |
+| pairvsb | sense pair | S = 0, B = -0.15 V | gate | drain | current into the drain |
 
 A sense table is named after its role in the sense grid and takes the bias of pd or pu by the polarity of its model. The sense devices form a second circuit, sense.sp, which the same ngspice run sources after the bit cell's sweep. In one shared circuit the solver's iterations changed, and bit cell table points moved by up to 0.1 % and two predicted hold SNMs by 0.1 mV. With two circuits, all 3825 bit cell tables of the 15 corners came out identical byte for byte to a sweep without the sense devices.
 
@@ -177,7 +179,7 @@ After each DC sweep, both swept terminals are set to every bias of `sweep caps`,
 
 `olax::tables::capacitance KEY PARAM BIAS` returns a value of the open corner, interpolated linearly between biases. It fails on a missing or garbled caps.tcl, an unknown key or parameter and a bias outside the listed range.
 
-Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 133 points, with an index of sizes and bounds in tables.tcl. A corner holds 291 tables, 36 of them for the sense amplifier. The sweep fails when ngspice prints an error, when the raw file is missing or short, when its point count differs from the dict or its sweep order from the one the tables assume, and when a table is short. The engine opens one corner at a time, reads only the tables that a prediction needs, and refuses a lookup outside the swept range.
+Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 133 points, with an index of sizes and bounds in tables.tcl. A corner holds 335 tables, 38 of them at a shifted gate or body (section 5.7). The sweep fails when ngspice prints an error, when the raw file is missing or short, when its point count differs from the dict or its sweep order from the one the tables assume, and when a table is short. The engine opens one corner at a time, reads only the tables that a prediction needs, and refuses a lookup outside the swept range.
 
 ### 5.3 Engine
 
@@ -215,7 +217,7 @@ A prediction is within when it lies no more than 60 mV from the simulated value,
 
 ### 5.6 Sense amplifier sizing
 
-`olax size-sense` works on the tables of the same sweeps. All six devices are 0.50 µm long. The trip point of the enabled latch is found by nested bisection: the latch node voltage at which a pull-up carries the current of a pair device, and the tail voltage at which the tail switch carries both pair currents. The pair's source sits on the tail node, 0.05 to 0.12 V above its body, so its current and slopes are interpolated linearly in the source-body bias between the pair table at zero bias and a second table, pairvsb, swept with the body at minus the dict's tail drop (0.15 V), and held at that table beyond it. At tt_27 the predicted trip point is then 1.182 V against 1.182 V in an operating point of the schematic amplifier (tests/sense_test.tcl), where the tables without body bias had put it 13 mV low.
+`olax size-sense` works on the tables of the same sweeps. All six devices are 0.50 µm long. The trip point of the enabled latch is found by nested bisection: the latch node voltage at which a pull-up carries the current of a pair device, and the tail voltage at which the tail switch carries both pair currents. The pair's source sits on the tail node, 0.05 to 0.12 V above its body, so its current and slopes are interpolated linearly in the source-body bias between the pair table at zero bias and a second table, pairvsb, swept with the body at minus the dict's tail drop (0.15 V), and held at that table beyond it. At tt_27 the predicted trip point is then 1.187 V against 1.188 V in an operating point of the schematic amplifier (tests/sense_test.tcl), where the tables without body bias had put it 13 mV low.
 
 The offset sigma is a Pelgrom estimate. The kit's models shift the threshold of each thick-oxide device by sw_mm_vth0 over the square root of W·L (8.2 mV·µm for the NMOS and 12 mV·µm for the PMOS), which `olax size-sense` reads from the kit's mismatch file. The threshold difference of the pair is √2 times that of one device, and the latch pull-ups add theirs weighted by gm_p/gm_n at the trip point. The resolve time is the regeneration time constant, the latch node capacitance over the net transconductance gm_n + gm_p - gds_n - gds_p, times ln(0.9 VDD / 100 mV), plus the common-mode fall from VDD to the trip point. Until the isolation devices open on the SAE edge, that fall also discharges the bitline, eight rows of bit cell wire (1.38 fF a cell, from the extracted cell) and the bitline ends of two access devices a row. The node capacitance sums the gate capacitance of the far pair and pull-up devices and of the output inverter, the drain capacitance of the pair, pull-up and isolation devices, the gate-drain capacitance of the pair and pull-up once more (the far node swings the other way), and 1 fF of wire. Each comes from the sweep's small-signal capacitances at the trip point's bias. The common-mode fall leaves out the capacitance between the two latch nodes, which carries no current while both fall together. The one-step offset is the difference in pair current when XPAIRL is one grid step wider, divided by gm_n at the trip point.
 
@@ -306,7 +308,7 @@ Four planted faults guard the two cells. They are patches in tests/faults/ that 
 
 shrink_pulldown takes Q1 to the 0.42 µm width rule and then weakens it by length. The kit's models stop at 20.2 µm for that width. Q1 20 µm long at 0.90 µm wide left the read SNM at 0.311 V at sf_m40 on the schematic, over the row. In the fault run that caught it (the `signoff run` of commit f0b1dc3's working tree), the extracted read SNM was 0.242 V at sf_m40, two corners lay under the 0.30 V row, and the highest corner gave 0.610 V. The layout script places the p-tap as far out as the longer of the two n rows beside it, so a long pull-down stays within the latch-up distance of a tap. At the design's own sizes both rows end at the same place and the drawn cell is unchanged.
 
-sense_pair_mismatch leaves the sizes file alone, because PAIR sizes both devices. Each of XPAIRL's two fingers grows from 1.15 to 1.20 µm, and its diffusion steps back down one poly spacing short of XPAIRR's gate. To hold that step within the rules, the patch widens the centre regions of the diffusion strips and moves the gates of each half 40 nm outwards, so the faulted cell is 50 nm taller, and it passes DRC and LVS. In the fault run that caught it (`signoff run --only faults` on a copy of commit acaaf47 with the patch and its entry), the extracted offset was 11.7 to 15.1 mV over the 15 corners and exceeded the ±15 mV row at ss_150 alone, by 0.11 mV.
+sense_pair_mismatch leaves the sizes file alone, because PAIR sizes both devices. Each of XPAIRL's two fingers grows from 1.15 to 1.20 µm, and its diffusion steps back down one poly spacing short of XPAIRR's gate. To hold that step within the rules, the patch widens the centre regions of the diffusion strips and moves the gates of each half 40 nm outwards, so the faulted cell is 50 nm taller, and it passes DRC and LVS. In the fault run that caught it (the faults section of the `signoff run` of commit 0015739), the extracted offset was 12.72 to 16.38 mV over the 15 corners and exceeded the ±15 mV row at four corners, by up to 1.38 mV at ss_150. At the former pair of 2.40 µm, with the fingers growing from 1.20 to 1.25 µm, the same fault had given 11.7 to 15.1 mV and exceeded the row at ss_150 alone, by 0.11 mV.
 
 ### 7.1 Array
 

@@ -89,3 +89,16 @@ The whole `.ci/run` of commit 696193a, from a fresh clone with an empty HOME and
 ## 6. Crossing study
 
 The crossing study adds tests/crossings_test.tcl to the `unit` part. Timed alone on commit 51079d6 with `/usr/bin/time` and `taskset -c 6,7`, it took 12.82 s at a peak of 79 MB, most of it two ngspice runs of the hold bench. The study itself runs outside CI. Its run on a copy of commit 51079d6, with six ngspice runs at a time on the 8-core machine while other work shared it, took 22.7 minutes, of which the array bench at 16 corners took 914 s and the scaled-wire array bench at 5 corners most of the rest.
+
+## 7. Spread prediction
+
+The spread prediction of commit 0015739 adds a third circuit to every sweep deck (the access tables at a shifted gate and the pair table at a body bias), the `spread-test` and `spread-check` parts, and more work to `sense-test`. Timed on commit 0015739 with `/usr/bin/time` and `taskset -c 6,7`, the parts that changed took the times given in the following table.
+
+| Part          | Before (section 2) | Commit 0015739 | Peak memory |
+|---------------|--------------------|----------------|-------------|
+| `sweep`       | 446.43 s           | 615.02 s       | 411 MB      |
+| `sense-check` | 70.29 s            | 95.48 s        | 17 MB       |
+| `sense-test`  | 168.03 s           | 270.05 s       | 133 MB      |
+| `spread-test` | none               | 14.25 s        | 79 MB       |
+
+Together they add 5.2 minutes to the 45.0 of section 2. `spread-check` reads the read bench's samples of the sign-off and makes no ngspice run; it was not timed alone.
