@@ -455,10 +455,10 @@ In that run every block met every row at every crossing. The least margin of eac
 | write_trip | ≥ 0.5 V | 0.4211 V | fs_150_3v0 | 0.5882 V | fs_27 |
 | leakage | ≤ 2 nA | 1.071 nA | sf_150_3v6 | 1.084 nA | sf_150 |
 | read_current (stretch) | ≥ 20 µA | 39.1 µA | ss_m40_3v0 | 53.0 µA | ss_m40 |
-| sense_offset | ±15 mV | 14.63 mV | ss_m40_3v0 | 14.63 mV | tt_27 |
-| sense_resolve (stretch) | ≤ 2 ns | 1.625 ns | fs_150_3v0 | 1.625 ns | ss_150 |
+| sense_offset | ±15 mV | 14.63 mV | fs_150_3v6 | 14.63 mV | ss_27 |
+| sense_resolve (stretch) | ≤ 2 ns | 1.626 ns | fs_150_3v0 | 1.625 ns | ss_150 |
 | array_pattern | ≤ 0 reads | 0 | every crossing | 0 | every corner |
 
-The supply sets the cell's margins. At 3.0 V the hold SNM falls to 1.033 V at ff_150 and the write trip to 0.921 V at fs_150, and the array's least bitline split at SAE to 867 mV at fs_150, still far above the amplifier's offset. The bit cell's benches are DC sweeps on an extraction without resistance, so its figures do not move with the wires. High wires slow the resolve time at ss_m40 from 0.225 to 0.231 ns and cut the array's least split there from 2109.5 to 1971.8 mV, and low wires raise it to 2245.5 mV.
+The supply sets the cell's margins. At 3.0 V the hold SNM falls to 1.033 V at ff_150 and the write trip to 0.921 V at fs_150, and the array's least bitline split at SAE to 872 mV at fs_150, still far above the amplifier's offset. The bit cell's benches are DC sweeps on an extraction without resistance, so its figures do not move with the wires. High wires slow the resolve time at ss_m40 from 0.226 to 0.232 ns and cut the array's least split there from 2120.9 to 1980.2 mV, and low wires raise it to 2253.7 mV.
 
 tests/crossings_test.tcl (section 9) runs in `make test`. The study itself does not run in CI, where the array alone would add about 20 runs of 4 to 5 minutes.

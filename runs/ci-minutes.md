@@ -88,7 +88,7 @@ The whole `.ci/run` of commit 696193a, from a fresh clone with an empty HOME and
 
 ## 6. Crossing study
 
-The crossing study adds tests/crossings_test.tcl to the `unit` part. Timed alone on commit 51079d6 with `/usr/bin/time` and `taskset -c 6,7`, it took 12.82 s at a peak of 79 MB, most of it two ngspice runs of the hold bench. The study itself runs outside CI. Its run on a copy of commit 51079d6, with six ngspice runs at a time on the 8-core machine while other work shared it, took 22.7 minutes, of which the array bench at 16 corners took 914 s and the scaled-wire array bench at 5 corners most of the rest.
+The crossing study adds tests/crossings_test.tcl to the `unit` part. Timed alone on commit 51079d6 with `/usr/bin/time` and `taskset -c 6,7`, it took 12.82 s at a peak of 79 MB, most of it two ngspice runs of the hold bench. The study itself runs outside CI. Its run on a copy of commit 51079d6, with six ngspice runs at a time on the 8-core machine while other work shared it, took 22.7 minutes, of which the array bench at 16 corners took 914 s and the scaled-wire array bench at 5 corners most of the rest. Its run on a copy of commit a827bad, with the amplifier at 2.30 µm and four ngspice runs at a time while CI and other work shared the machine, took 37.0 minutes, of which the array bench at 16 corners took 1495 s.
 
 ## 7. Spread prediction
 
