@@ -22,12 +22,13 @@ SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 # the array bench's tt_27 run in the sign-off, which column-check reads
 ARRAY_RUN := build/signoff/olax/spec/array/tt_27/run.log
 
-.PHONY: spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
+.PHONY: datasheet datasheet-check curves-test spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
 all: size size-sense signoff compare
+	$(MAKE) datasheet
 
 # one ngspice run per corner, as many at once as there are cores
 sweep:
@@ -88,6 +89,11 @@ signoff: layout
 compare: size signoff
 	$(OLAX) compare
 
+# the datasheet and its figures from the outputs of the sign-off and the
+# sizing that make leaves, and the study reports
+datasheet:
+	$(OLAX) datasheet
+
 # the corner crossing study on a copy of the last commit, outside CI; it
 # rewrites runs/crossings.md
 crossings:
@@ -107,7 +113,7 @@ define reproduced
 	@echo "$@: $(2) reproduced"
 endef
 
-test: unit bench-test sweep size-check map-check sense-check sense-test second-sim spread-test layout layout-test array-check signoff column-check outline-check compare-check spread-check pending
+test: unit bench-test sweep size-check map-check sense-check sense-test second-sim spread-test layout layout-test array-check signoff column-check outline-check compare-check spread-check curves-test datasheet-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
@@ -119,6 +125,7 @@ unit:
 	tclsh tests/array_bench_test.tcl
 	tclsh tests/column_test.tcl
 	tclsh tests/crossings_test.tcl
+	tclsh tests/datasheet_test.tcl
 
 # state, side and gmin checks of the cell benches, on the schematic
 bench-test:
@@ -153,6 +160,7 @@ layout-test: layout
 	$(PYTHON) tests/labels_test.py
 	$(PYTHON) tests/layout_test.py
 	$(PYTHON) tests/outline_test.py
+	$(PYTHON) tests/render_test.py
 
 # the committed array schematic must be what the layout script types
 array-check: build/layout/olax_array8x8.spice
@@ -184,6 +192,35 @@ spread-check: sweep signoff
 	rm -f build/spread/spread.md
 	$(OLAX) spread -out build/spread/spread.md
 	$(call reproduced,build/spread/spread.md,runs/spread.md,olax spread)
+
+# the datasheet's curves: readers, and one point of the read butterfly
+# rerun from the sign-off beside the prediction
+curves-test: sweep signoff
+	tclsh tests/curves_test.tcl
+
+# The committed datasheet and its SVG figures must be what this run's
+# sign-off gives, byte for byte. The layout pictures are PNG from KLayout,
+# whose bytes carry KLayout's own view box, so they are compared by image
+# size only.
+DATASHEET_SVG := $(notdir $(wildcard doc/figures/*.svg))
+DATASHEET_PNG := $(notdir $(wildcard doc/figures/*.png))
+datasheet-check: size-check sense-check signoff
+	rm -rf build/datasheet/doc
+	$(OLAX) datasheet -out build/datasheet/doc/olax_datasheet.md -figures build/datasheet/doc/figures
+	$(call reproduced,build/datasheet/doc/olax_datasheet.md,doc/olax_datasheet.md,olax datasheet)
+	@if [ "$$(cd build/datasheet/doc/figures && ls)" != "$$(cd doc/figures && ls *.svg *.png | sort)" ]; then \
+	    echo "error: olax datasheet draws other figures than doc/figures holds"; exit 1; \
+	fi
+	@for figure in $(DATASHEET_SVG); do \
+	    if ! cmp -s build/datasheet/doc/figures/$$figure doc/figures/$$figure; then \
+	        echo "error: olax datasheet does not reproduce doc/figures/$$figure"; exit 1; \
+	    fi; \
+	done
+	@for figure in $(DATASHEET_PNG); do \
+	    $(PYTHON) -c 'import sys; built, kept = (open(p, "rb").read()[12:24] for p in sys.argv[1:]); sys.exit(0 if built[:4] == b"IHDR" and built == kept else "error: " + sys.argv[2] + " differs in size from the picture drawn")' \
+	        build/datasheet/doc/figures/$$figure doc/figures/$$figure || exit 1; \
+	done
+	@echo "datasheet-check: doc/olax_datasheet.md and $(words $(DATASHEET_SVG)) SVG figures reproduced, $(words $(DATASHEET_PNG)) pictures of the same size"
 
 # the predicted read SNM spread beside the sign-off's samples
 spread: sweep signoff

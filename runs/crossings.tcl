@@ -117,7 +117,7 @@ lassign [scratch::copy $root [dict get $settings commit] $folder] main revision
 
 # The libraries come from the copy, because the working tree may hold
 # half-made edits of them.
-foreach part {input sweep size compare crossings} {
+foreach part {input sweep size report compare crossings} {
     source [file join $main tool lib $part.tcl]
 }
 set limits [olax::input::read_limits [file join $main signoff olax.limits.toml]]

@@ -74,7 +74,7 @@ set jobs [dict get $settings jobs]
 set folder [file normalize [dict get $settings scratch]]
 file mkdir $folder
 lassign [scratch::copy $root [dict get $settings commit] $folder] main revision
-foreach part {input sweep tables size sense compare spread} {
+foreach part {input sweep tables size sense report compare spread} {
     source [file join $main tool lib $part.tcl]
 }
 source [file join $main layout olax_bitcell_outline.tcl]
@@ -131,6 +131,6 @@ dict for {netlist entry} $results {
         [format "%.3f to %.3f" [dict get $entry low] [dict get $entry high]] [format %.3f $predicted] \
         [format %.3f [expr {$predicted / [dict get $entry sigma]}]]]
 }
-lappend lines {*}[olax::compare::table {Netlist "Mean (mV)" "σ (mV)" "95 % band of σ (mV)" "Predicted σ (mV)" "Predicted / sampled"} $table]
+lappend lines {*}[olax::report::table {Netlist "Mean (mV)" "σ (mV)" "95 % band of σ (mV)" "Predicted σ (mV)" "Predicted / sampled"} $table]
 olax::sweep::write_text [dict get $settings out] "[join $lines \n]\n"
 puts "report [dict get $settings out]"

@@ -209,4 +209,110 @@ foreach {name first second} {least_first 0.2 0.3 least_second 0.3 0.2} {
         "splits $first and $second V give $split mV"
 }
 
+# ----------------------------------------------------------------------------
+# Read waveform
+# ----------------------------------------------------------------------------
+
+# A run log of the committed stimulus' waveform points, node k at point i
+# holding k + i/1000 V, after the read values of the ss_m40 run
+set wave_lines {}
+set wave_times {}
+foreach {line name node time} [regexp -all -inline -line \
+        {^\.meas tran (wave_\S+) find v\((\S+)\) at=(\S+)n$} [read_text $stimulus]] {
+    set k [lsearch -exact [olax::array::wave_nodes] $node]
+    regexp {_(\d+)$} $name -> i
+    lappend wave_lines [format "%-20s=  %e" $name [expr {$k + [scan $i %d] / 1000.0}]]
+    lappend wave_times $time
+}
+set wave_log [file join $scratch wave run.log]
+write_text $wave_log "[read_text $run_log][join $wave_lines \n]\n"
+
+set count [olax::array::wave_count]
+set first [lindex [lsort -real $wave_times] 0]
+set last  [lindex [lsort -real $wave_times] end]
+set start [olax::array::wave_start $cycles]
+harness::record array_bench wave_stimulus \
+    [expr {[llength $wave_lines] == 5 * $count && $first == $start && $last == $start + 6.0}] \
+    "[llength $wave_lines] points from $first to $last ns, the read of row 0 starting at $start ns"
+
+proc wave_points_right {points} {
+    set step [dict get $olax::array::wave step]
+    if {[llength $points] != [olax::array::wave_count]} {
+        return 0
+    }
+    set i 0
+    foreach point $points {
+        set expected [list [expr {$i * $step}]]
+        for {set k 0} {$k < 5} {incr k} {
+            lappend expected [expr {$k + $i / 1000.0}]
+        }
+        foreach value $point want $expected {
+            if {$value eq "" || $want eq "" || abs($value - $want) > 1e-9} {
+                return 0
+            }
+        }
+        incr i
+    }
+    return 1
+}
+harness::record array_bench wave_read [wave_points_right [olax::array::wave $wave_log]] \
+    "$count points of time, BL0, BLB0, SAE, Q0 and QB0 in order"
+
+# the read values must not take the waveform's points
+expect_count wave_beside_reads $vectors $wave_log 0
+
+proc wave_file {log out} {
+    global root
+    exec [info nameofexecutable] [file join $root tool array] wave -log $log -out $out 2>@1
+    return [read_text $out]
+}
+set once  [wave_file $wave_log [file join $scratch wave once.dat]]
+set twice [wave_file $wave_log [file join $scratch wave twice.dat]]
+set rows [split [string trimright $once \n] \n]
+harness::record array_bench wave_file \
+    [expr {$once eq $twice && [llength $rows] == $count + 2
+           && [lindex $rows 3] eq "0.050000 0.001000 1.001000 2.001000 3.001000 4.001000"}] \
+    "[llength $rows] lines, the same bytes twice, second point '[lindex $rows 3]'"
+
+proc expect_wave_refused {name log expected} {
+    set refused [catch {olax::array::wave $log} message]
+    harness::record array_bench $name [expr {$refused && [string match $expected $message]}] \
+        [expr {$refused ? "refused: $message" : "read where it must fail"}]
+}
+set point [lindex [regexp -inline -line {^wave_sae_040 .*$} [read_text $wave_log]] 0]
+expect_wave_refused wave_missing  [copy_with wave_missing  $wave_log "$point\n" ""] "*printed no wave_sae_040"
+expect_wave_refused wave_repeated [copy_with wave_repeated $wave_log $point "$point\n$point"] "*wave_sae_040 is printed twice"
+expect_wave_refused wave_garbled  [copy_with wave_garbled  $wave_log $point "wave_sae_040 = 3.3e"] "*'3.3e' is not a number"
+expect_wave_refused wave_failed   [copy_with wave_failed   $wave_log $point "wave_sae_040 = failed"] "*'failed' is not a number"
+expect_wave_refused wave_extra    [copy_with wave_extra    $wave_log $point "$point\nwave_sae_121 = 3.3"] "*wave_sae_121 is not a waveform point"
+expect_wave_refused wave_no_log   [file join $scratch wave absent.log] "*is missing"
+
+set refused [catch {wave_file [copy_with wave_tool $wave_log $point "wave_sae_040 = 3.3e"] [file join $scratch wave refused.dat]} message]
+harness::record array_bench wave_tool_refused [expr {$refused && ![file exists [file join $scratch wave refused.dat]]}] \
+    [expr {$refused ? "refused, no file written: [lindex [split $message \n] 0]" : "written where it must fail"}]
+
+# the datasheet figure, drawn twice from the same points
+proc wave_figure {data out} {
+    global root
+    set script [file join $root doc figures array_read.gp]
+    exec gnuplot -e "data='$data'; out='$out'" $script 2>@1
+    return [read_text $out]
+}
+set data [file join $scratch wave once.dat]
+set drawn [catch {
+    set first  [wave_figure $data [file join $scratch wave first.svg]]
+    set second [wave_figure $data [file join $scratch wave second.svg]]
+} message]
+harness::record array_bench wave_figure \
+    [expr {!$drawn && $first eq $second && [string match "<?xml*</svg>*" $first]}] \
+    [expr {$drawn ? "gnuplot failed: [lindex [split $message \n] 0]" : "[string length $first] bytes, the same twice"}]
+set drawn [catch {wave_figure [file join $scratch wave absent.dat] [file join $scratch wave absent.svg]} message]
+harness::record array_bench wave_figure_no_data \
+    [expr {$drawn && ![file exists [file join $scratch wave absent.svg]]}] \
+    [expr {$drawn ? "refused: [lindex [split $message \n] 0]" : "drawn where it must fail"}]
+
+set refused [catch {olax::array::wave_start [list {W 1 10101010} {R 1 10101010}]} message]
+harness::record array_bench wave_no_read [expr {$refused && [string match "*never read row 0*" $message]}] \
+    [expr {$refused ? "refused: $message" : "a window found where row 0 is never read"}]
+
 harness::finish array_bench

@@ -6,7 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib harness.tcl]
 source [file join $here cases compare fixtures.tcl]
 set root $harness::root
-foreach part {input size compare} {
+foreach part {input size report compare} {
     source [file join $root tool lib $part.tcl]
 }
 

@@ -6,7 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib harness.tcl]
 set root $harness::root
 set design [harness::committed_design]
-foreach part {compare crossings} {
+foreach part {report compare crossings} {
     source [file join $root tool lib $part.tcl]
 }
 

@@ -7,7 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib harness.tcl]
 set root $harness::root
 set design [harness::committed_design]
-foreach part {sense compare spread} {
+foreach part {sense report compare spread} {
     source [file join $root tool lib $part.tcl]
 }
 set sizes [olax::size::read_sizes [file join $root design olax_bitcell.sizes.tcl]]

@@ -1,5 +1,5 @@
 # ============================================================================
-# array.tcl    pattern vectors, stimulus and error count of the array
+# array.tcl    vectors, stimulus, error count and waveform of the array
 # ============================================================================
 
 namespace eval olax::array {
@@ -27,6 +27,15 @@ namespace eval olax::array {
         strobe      4.0
         sae_off     4.5
         precharge   4.5
+    }
+
+    # Read waveform for the datasheet, sampled over the whole cycle of the
+    # first read of the row. The 50 ps step is a quarter of the run's time
+    # step, so the points between ngspice's own steps are interpolated.
+    variable wave {
+        row         0
+        column      0
+        step        0.05
     }
 }
 
@@ -188,6 +197,7 @@ proc olax::array::stimulus {cycles vectors_name} {
     variable rows
     variable columns
     variable timing
+    variable wave
     set events [events $cycles]
     set stop [expr {[dict get $timing lead] + [llength $cycles] * [dict get $timing cycle]}]
 
@@ -223,7 +233,103 @@ proc olax::array::stimulus {cycles vectors_name} {
             lappend text ".meas tran qb_$tag find v(qb$column) at=[ns $strobe]"
         }
     }
+
+    set step [dict get $wave step]
+    set start [wave_start $cycles]
+    lappend text "" "* read waveform of row [dict get $wave row], column [dict get $wave column]"
+    foreach node [wave_nodes] {
+        for {set index 0} {$index < [wave_count]} {incr index} {
+            set time [expr {$start + $index * $step}]
+            lappend text ".meas tran [wave_name $node $index] find v($node) at=[ns $time]"
+        }
+    }
     return "[join $text \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Read waveform
+# ----------------------------------------------------------------------------
+
+proc olax::array::wave_nodes {} {
+    variable wave
+    set column [dict get $wave column]
+    return [list bl$column blb$column sae q$column qb$column]
+}
+
+proc olax::array::wave_count {} {
+    variable timing
+    variable wave
+    return [expr {round([dict get $timing cycle] / [dict get $wave step]) + 1}]
+}
+
+# The prefix keeps these names clear of the read values that measures takes.
+proc olax::array::wave_name {node index} {
+    return [format wave_%s_%03d $node $index]
+}
+
+# Start in ns of the first read of the waveform's row
+proc olax::array::wave_start {cycles} {
+    variable timing
+    variable wave
+    set start [dict get $timing lead]
+    foreach cycle $cycles {
+        lassign $cycle op row
+        if {$op eq "R" && $row == [dict get $wave row]} {
+            return $start
+        }
+        set start [expr {$start + [dict get $timing cycle]}]
+    }
+    error "the vectors never read row [dict get $wave row], whose first read the waveform shows"
+}
+
+proc olax::array::run_log {path} {
+    if {![file exists $path]} {
+        error "run log $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The waveform's points from an ngspice log, one {time bl blb sae q qb} a
+# point, time in ns from the start of the read cycle and voltages in V
+proc olax::array::wave {path} {
+    variable wave
+    set text [run_log $path]
+
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(wave_\w+)\s*=(.*)$} $line -> name value]} {
+            continue
+        }
+        set value [string trim $value]
+        if {[dict exists $values $name]} {
+            error "$path: $name is printed twice"
+        }
+        if {![string is double -strict $value]} {
+            error "$path: $name = '$value' is not a number"
+        }
+        dict set values $name $value
+    }
+
+    set points {}
+    for {set index 0} {$index < [wave_count]} {incr index} {
+        set point [list [expr {$index * [dict get $wave step]}]]
+        foreach node [wave_nodes] {
+            set name [wave_name $node $index]
+            if {![dict exists $values $name]} {
+                error "$path: the run printed no $name"
+            }
+            lappend point [dict get $values $name]
+            dict unset values $name
+        }
+        lappend points $point
+    }
+    if {[dict size $values]} {
+        error "$path: [lindex [dict keys $values] 0] is not a waveform point"
+    }
+    return $points
 }
 
 # ----------------------------------------------------------------------------
@@ -232,12 +338,7 @@ proc olax::array::stimulus {cycles vectors_name} {
 
 # Measured values name = number from an ngspice log
 proc olax::array::measures {path} {
-    if {![file exists $path]} {
-        error "run log $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [run_log $path]
     set values {}
     foreach line [split $text \n] {
         if {[regexp {^\s*((?:q|qb|bl|blb)_\d+_\d+)\s*=\s*(\S+)} $line -> name value]} {

@@ -654,7 +654,7 @@ proc olax::crossings::report_text {results} {
         lappend table [list $name [dict get $corner process] "[dict get $corner temp] °C" \
             "[format %.1f [dict get $corner vdd]] V" [wires_text $corner]]
     }
-    lappend text {*}[olax::compare::table {Crossing Process Temperature VDD Wires} $table] ""
+    lappend text {*}[olax::report::table {Crossing Process Temperature VDD Wires} $table] ""
 
     # factors
     lappend text "## 2. Wire factors" ""
@@ -668,7 +668,7 @@ proc olax::crossings::report_text {results} {
         }
         lappend table $row
     }
-    lappend text {*}[olax::compare::table {Layer "R min/nom" "R max/nom" "C min/nom" "C max/nom"} $table] ""
+    lappend text {*}[olax::report::table {Layer "R min/nom" "R max/nom" "C min/nom" "C max/nom"} $table] ""
     lappend text [format "The extracted elements do not carry their layer, so one factor scales every resistor and one every capacitor, poly and diffusion pieces included. High wires take the largest ratio over the three layers (R × %.4f, C × %.4f) and low wires the smallest (R × %.4f, C × %.4f)." \
         [dict get $factors r_high] [dict get $factors c_high] [dict get $factors r_low] [dict get $factors c_low]] ""
 
@@ -683,7 +683,7 @@ proc olax::crossings::report_text {results} {
                 [expr {$deck == $wires ? "equal" : "differ"}]]
         }
     }
-    lappend text {*}[olax::compare::table {Figure Deck "Scaled-wire bench" Result} $table] ""
+    lappend text {*}[olax::report::table {Figure Deck "Scaled-wire bench" Result} $table] ""
     lappend text "The extracted capacitance on every piece of bitline BL0 of the array was summed from the netlist that signoff extracted and from the scaled netlist that the array bench simulated at each wire crossing. The ratio of the two must equal the capacitance factor that the corner asks for within [format %g [expr {$olax::crossings::ratio_tolerance * 100}]] %. The sums are given in the following table." ""
     set table {}
     dict for {name entry} [dict get $results bitline] {
@@ -691,7 +691,7 @@ proc olax::crossings::report_text {results} {
             [format "%.3f fF" [dict get $entry original]] [format "%.3f fF" [dict get $entry scaled]] \
             [format %.5f [dict get $entry ratio]]]
     }
-    lappend text {*}[olax::compare::table {Crossing "C factor" "BL0 extracted" "BL0 scaled" Ratio} $table] ""
+    lappend text {*}[olax::report::table {Crossing "C factor" "BL0 extracted" "BL0 scaled" Ratio} $table] ""
     if {[dict exists $results simulated]} {
         set simulated [dict get $results simulated]
         set extracted [dict get $simulated extracted]
@@ -703,7 +703,7 @@ proc olax::crossings::report_text {results} {
                 [format "%+.4f fF" [expr {[dict get $simulated alone] - $extracted}]]] \
             [list "bench netlist" [format "%.4f fF" [dict get $simulated scaled]] \
                 [format "%+.4f fF" [expr {[dict get $simulated scaled] - $extracted}]]]]
-        lappend text {*}[olax::compare::table {Netlist "BL0 capacitance" Change} $table] ""
+        lappend text {*}[olax::report::table {Netlist "BL0 capacitance" Change} $table] ""
         lappend text [format "With only its own capacitors scaled the bitline moved by %.1f %% of the %.4f fF that the factor adds to the summed capacitance, inside the study's %.0f %% bound. The bench netlist moves it further, because the capacitors of the floating cell and amplifier nodes that couple to BL0 are scaled too." \
             [expr {100.0 * ([dict get $simulated alone] - $extracted) / [dict get $simulated expected]}] \
             [dict get $simulated expected] [expr {100 * [dict get $simulated tolerance]}]] ""
@@ -745,7 +745,7 @@ proc olax::crossings::report_text {results} {
             lappend table $line
         }
     }
-    lappend text {*}[olax::compare::table {Corner Figure "Nominal wires" "High wires" "Low wires"} $table] ""
+    lappend text {*}[olax::report::table {Corner Figure "Nominal wires" "High wires" "Low wires"} $table] ""
 
     # blocks
     set section 4
@@ -787,7 +787,7 @@ proc olax::crossings::report_text {results} {
             lappend table $line
         }
         lappend text "The figures of the [string tolower [dict get $entry title]] at each crossing and their margins to the rows are given in the following table. A dash marks a row that is not stated at that crossing." ""
-        lappend text {*}[olax::compare::table $header $table] ""
+        lappend text {*}[olax::report::table $header $table] ""
     }
 
     # least margins
@@ -816,7 +816,7 @@ proc olax::crossings::report_text {results} {
         }
         lappend table $line
     }
-    lappend text {*}[olax::compare::table {Row Limit "Least margin, crossings" Crossing "Least margin, sign-off" Corner} $table] ""
+    lappend text {*}[olax::report::table {Row Limit "Least margin, crossings" Crossing "Least margin, sign-off" Corner} $table] ""
     if {[llength $misses]} {
         lappend text "The following cases miss a row or stopped working, and each stands in signoff/pending." ""
         foreach miss $misses {

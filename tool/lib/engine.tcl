@@ -542,12 +542,11 @@ proc olax::engine::retention_voltage {sizes} {
     return $high
 }
 
-# The stored state QL low, then the currents that reach VSS: both
-# pull-downs (channel and drain junction) and the bodies of the four
-# access devices. Returns nA.
-proc olax::engine::leakage {sizes} {
+# The stored state with QL low in a mode, settled by turns through the two
+# halves. Returns {QL QR}.
+proc olax::engine::stored_state {sizes mode} {
     set vdd [setting vdd]
-    set terms [half_cell $sizes hold $vdd]
+    set terms [half_cell $sizes $mode $vdd]
     set low 0.0
     set high $vdd
     for {set step 0} {$step < 60} {incr step} {
@@ -561,8 +560,16 @@ proc olax::engine::leakage {sizes} {
         }
     }
     if {$change >= 1e-9 || $high - $low < 0.5 * $vdd} {
-        error "the hold state did not settle (QL $low V, QR $high V)"
+        error "the $mode state did not settle (QL $low V, QR $high V)"
     }
+    list $low $high
+}
+
+# The currents that reach VSS in hold: both pull-downs (channel and drain
+# junction) and the bodies of the four access devices. Returns nA.
+proc olax::engine::leakage {sizes} {
+    set vdd [setting vdd]
+    lassign [stored_state $sizes hold] low high
     set pd [olax::tables::key pd [dict get $sizes Q1 w] [dict get $sizes Q1 l]]
     set total [expr {[olax::tables::value $pd $high $low] + [olax::tables::value $pd $low $high]}]
     foreach device {Q4 Q5} {
@@ -572,4 +579,17 @@ proc olax::engine::leakage {sizes} {
         }
     }
     expr {$total * 1e9}
+}
+
+# The current out of BL at VDD through the access devices of the low side
+# in read mode. Returns uA.
+proc olax::engine::read_current {sizes} {
+    set vdd [setting vdd]
+    set low [lindex [stored_state $sizes read] 0]
+    set total 0.0
+    foreach device {Q4 Q5} table {axon axoff} {
+        set key [olax::tables::key $table [dict get $sizes $device w] [dict get $sizes $device l]]
+        set total [expr {$total + [olax::tables::value $key $vdd $low]}]
+    }
+    expr {$total * 1e6}
 }

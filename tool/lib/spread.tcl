@@ -168,15 +168,15 @@ proc olax::spread::predict {design sizes} {
 
 # read.snm_v of every mismatch sample of the read bench at a corner, from
 # the run folders of a sign-off; exactly the given count, numbered 1 to it
-proc olax::spread::samples {folder corner count} {
+proc olax::spread::samples {folder corner count {figure snm_v} {bench read}} {
     set values {}
     for {set sample 1} {$sample <= $count} {incr sample} {
         set path [file join $folder ${corner}_sample_$sample run.log]
-        set log [olax::input::slurp $path "read bench log of sample $sample at $corner"]
-        lappend values [olax::size::bench_figure $log snm_v "read sample $sample at $corner"]
+        set log [olax::input::slurp $path "$bench bench log of sample $sample at $corner"]
+        lappend values [olax::size::bench_figure $log $figure "$bench sample $sample at $corner"]
     }
     if {[file exists [file join $folder ${corner}_sample_[expr {$count + 1}]]]} {
-        error "the sign-off holds more than $count read samples at $corner"
+        error "the sign-off holds more than $count $bench samples at $corner"
     }
     return $values
 }
@@ -199,22 +199,22 @@ proc olax::spread::judge {predicted_mean predicted_sigma sampled_mean sampled_si
 # ----------------------------------------------------------------------------
 
 # Pending rows miss:spread/CORNER must name exactly the corners outside
-proc olax::spread::pending_failures {outside path} {
+proc olax::spread::pending_failures {outside path {key spread}} {
     set listed {}
     foreach line [split [olax::input::slurp $path "pending list" 1] \n] {
-        if {[regexp {^miss:spread/(\S+)} $line -> corner]} {
+        if {[regexp "^miss:$key/(\\S+)" $line -> corner]} {
             lappend listed $corner
         }
     }
     set failures {}
     foreach corner $outside {
         if {$corner ni $listed} {
-            lappend failures "the prediction at $corner is outside its band and $path has no row miss:spread/$corner"
+            lappend failures "the prediction at $corner is outside its band and $path has no row miss:$key/$corner"
         }
     }
     foreach corner $listed {
         if {$corner ni $outside} {
-            lappend failures "the prediction at $corner is within its band, so the row miss:spread/$corner of $path is stale"
+            lappend failures "the prediction at $corner is within its band, so the row miss:$key/$corner of $path is stale"
         }
     }
     return $failures
@@ -246,7 +246,7 @@ proc olax::spread::report_text {design sizes results count} {
                 [format %+.4f $slope0] [format %+.4f $slope1]]
         }
     }
-    lappend text {*}[olax::compare::table {Device Role "W / L (µm)" "σ Vth (mV)" "Lobe 1 slope" "Lobe 2 slope"} $table] ""
+    lappend text {*}[olax::report::table {Device Role "W / L (µm)" "σ Vth (mV)" "Lobe 1 slope" "Lobe 2 slope"} $table] ""
 
     lappend text "## 2. Prediction beside the samples" ""
     lappend text [format "The predicted mean, sigma and mean minus three sigma of the read SNM are given beside those of the sign-off's %d fixed-seed samples of the extracted cell in the following table, in mV. A prediction is within when its sigma lies inside ±%.0f %% of the sampled sigma and its mean within one sampled sigma of the sampled mean." $count [expr {$sigma_band * 100}]] ""
@@ -268,7 +268,7 @@ proc olax::spread::report_text {design sizes results count} {
             lappend outside $corner
         }
     }
-    lappend text {*}[olax::compare::table {Corner "Predicted lobes" "Mean, predicted" "Mean, sampled" "σ, predicted" "σ, sampled" "σ ratio" "Mean error (σ)" "Mean − 3σ, predicted" "Mean − 3σ, sampled" Result} $table] ""
+    lappend text {*}[olax::report::table {Corner "Predicted lobes" "Mean, predicted" "Mean, sampled" "σ, predicted" "σ, sampled" "σ ratio" "Mean error (σ)" "Mean − 3σ, predicted" "Mean − 3σ, sampled" Result} $table] ""
     if {[llength $outside]} {
         lappend text "The prediction lies outside its band at [join $outside {, }], and each such corner is listed in signoff/pending as miss:spread/CORNER."
     } else {
@@ -277,9 +277,8 @@ proc olax::spread::report_text {design sizes results count} {
     list "[join $text \n]\n" $outside
 }
 
-proc olax::spread::run {design limits sweeps sizes_path signoff_folder pending_path out_path} {
-    variable rows
-    set sizes [olax::size::read_sizes $sizes_path]
+# Prediction, samples and judgement at each mismatch corner of the dict
+proc olax::spread::collect {design limits sweeps sizes signoff_folder} {
     set count [dict get [olax::input::spec_row $limits read_snm_mc] samples]
     olax::engine::configure $design
     set results {}
@@ -289,11 +288,21 @@ proc olax::spread::run {design limits sweeps sizes_path signoff_folder pending_p
         set values [samples $signoff_folder $corner $count]
         set sampled [sampled $values "read samples at $corner"]
         set judged [judge [dict get $predicted mean] [dict get $predicted sigma] {*}$sampled]
-        dict set results $corner [dict create predicted $predicted sampled $sampled judged $judged]
+        dict set results $corner [dict create predicted $predicted sampled $sampled judged $judged values $values]
+    }
+    list $results $count
+}
+
+proc olax::spread::run {design limits sweeps sizes_path signoff_folder pending_path out_path} {
+    set sizes [olax::size::read_sizes $sizes_path]
+    lassign [collect $design $limits $sweeps $sizes $signoff_folder] results count
+    dict for {corner result} $results {
+        set predicted [dict get $result predicted]
+        set sampled [dict get $result sampled]
         puts [format "  %-7s predicted %.2f ± %.2f mV, sampled %.2f ± %.2f mV, %s" $corner \
             [expr {[dict get $predicted mean] * 1000}] [expr {[dict get $predicted sigma] * 1000}] \
             [expr {[lindex $sampled 0] * 1000}] [expr {[lindex $sampled 1] * 1000}] \
-            [expr {[dict get $judged within] ? "within" : "outside"}]]
+            [expr {[dict get $result judged within] ? "within" : "outside"}]]
     }
     lassign [report_text $design $sizes $results $count] text outside
     set failures [pending_failures $outside $pending_path]

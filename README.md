@@ -2,6 +2,8 @@
 
 olax-ratio sizes, draws and signs off a tunable 10-transistor SRAM bit cell and its latch-type sense amplifier on SKY130. The memory runs at 3.3 V on the thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` and must work from -40 to 150 °C. The cell is the tunable cell of the SiC SRAM dissertation (section 4.2), with two pull-ups per side (one on VDD, one on a second supply VDD2) and two access devices per side (on WL1 and WL2). Dropping VDD2 and raising WL2 during a write weakens the pull-up and strengthens the access path, so the cell ratio can be chosen for read stability and the pull-up ratio for writability.
 
+The figures of the three blocks, worst over the corners, predicted beside simulated, under mismatch and at the crossings, are collected in the datasheet, doc/olax_datasheet.md. This file covers set-up and the flow.
+
 ## 1. Set-up
 
 The flow needs the sky130A kit under `PDK_ROOT`, ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, Icarus Verilog (iverilog and vvp) for the column model, and the sign-off command `signoff`, which the project does not build. `.ci/run` installs the Debian packages that are missing and stops with a message when a kit tool is absent.
@@ -19,8 +21,9 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make column-check` | after the sign-off, compares the column model's reads of the vectors with those of the array bench's tt_27 run (section 8) |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
 | `make crossings` | the corner crossing study of section 10 on a copy of the last commit, outside CI; it rewrites runs/crossings.md |
+| `make datasheet` | after `make`, `olax datasheet` writes doc/olax_datasheet.md and its figures in doc/figures from the sign-off run, the sizing outputs and the study reports (section 11) |
 | `make spread` | after the sign-off, `olax spread` sets the predicted read SNM mean and sigma under mismatch beside the sign-off's samples and rewrites runs/spread.md |
-| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction report reproduction check, then prints signoff/pending |
+| `make test` | unit tests, the bench tests on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction, spread and datasheet reproduction checks, then prints signoff/pending |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -269,7 +272,7 @@ signoff samples read_snm_mc at tt_m40 only, while the specification asks for 40 
 
 The sense offset bench holds the higher bitline at VDD and the lower one a drop below it, both from ideal sources. Each trial is one transient of one SAE edge from its own operating point, in which the latch nodes have settled to the bitlines, and the decision is read 3 ns after SAE crosses 50 %. The two ends of the range are tried first and must give opposite decisions. The bisection then leaves an interval of 0.049 mV, and the figure is its middle, positive when BL must exceed BLB before Q goes high. A run fails when an output is high before SAE, when Q and QB are less than 0.8 VDD apart at the read, or when the flip lies outside the range. A run of the sign-off is one mismatch sample, so every trial of a run sees the same devices. The resolve bench senses with two amplifiers at once, one with BL and one with BLB 100 mV low. Each bitline floats from an initial condition with eight bit cells in hold on it, so under the sign-off the load is the extracted cell's own bitline wire and access junctions. The run fails unless each side ends 0.9 VDD apart in its own direction.
 
-The array bench drives the extracted olax_array8x8 from devices of the kit. Each row's WL1, WL2 and VDD2 come from an inverter of its own (VDD2 from one four times wider), each bitline has a PMOS pull-up for precharge and an NMOS pull-down for writes (both 4 µm wide), and SAE comes from one inverter for all eight amplifiers. Ideal sources drive only the inputs of these drivers. The stimulus comes from the vector file tests/cases/array_pattern.vec, one line for each cycle, which the column model's testbench also reads (section 8). `tool/array stimulus` turns it into benches/array_stimulus.inc, the driver inputs, the transient and the measures at each read, and `make array-stimulus` rewrites it. The vectors write rows 0 to 7 with the checkerboard, read rows 0 to 7, and repeat both for the inverse, 32 cycles of 6 ns after a 2 ns start.
+The array bench drives the extracted olax_array8x8 from devices of the kit. Each row's WL1, WL2 and VDD2 come from an inverter of its own (VDD2 from one four times wider), each bitline has a PMOS pull-up for precharge and an NMOS pull-down for writes (both 4 µm wide), and SAE comes from one inverter for all eight amplifiers. Ideal sources drive only the inputs of these drivers. The stimulus comes from the vector file tests/cases/array_pattern.vec, one line for each cycle, which the column model's testbench also reads (section 8). `tool/array stimulus` turns it into benches/array_stimulus.inc, the driver inputs, the transient and the measures at each read, and `make array-stimulus` rewrites it. The stimulus also measures BL0, BLB0, SAE, Q0 and QB0 every 50 ps over the first read of row 0 (121 points each, named wave_NODE_INDEX), which `tool/array wave` writes out for the datasheet's figure. The run's time step is 0.2 ns, so most of these points are interpolated by ngspice. The vectors write rows 0 to 7 with the checkerboard, read rows 0 to 7, and repeat both for the inverse, 32 cycles of 6 ns after a 2 ns start.
 
 The cycles follow the mode table of section 2. A write drives one bitline of each column low at the start of its cycle, raises WL1 and WL2 at 0.5 ns, drops VDD2 at 1.0 ns and restores it at 4.0 ns, lowers the wordlines at 4.5 ns and releases the bitlines to precharge at 5.0 ns. A read turns the precharge off at the start, raises WL1 alone at 0.5 ns, and at 2.0 ns raises SAE, which isolates the latch from the bitlines, and lowers WL1. The outputs are read at 4.0 ns, and SAE falls and the precharge returns at 4.5 ns. Every edge takes 0.1 ns. The run's time step is 0.2 ns, and the deck selects ngspice's KLU solver. The cycle, the step and the solver were set from timed runs at ss_m40 (runs/ci-minutes.md).
 
@@ -380,7 +383,7 @@ Two deliberate model bugs are kept as patches in tests/cases/column. tests/colum
 | sense | tests/sense_test.tcl | the Pelgrom arithmetic against a hand calculation, the kit coefficient missing or garbled, a wrong kit (nokit), sense settings missing or garbled, the worst corner with unequal values in both orders, sweeps missing, truncated or garbled, the offset sigma target just past and just inside the chosen pair, the predicted resolve time against the resolve bench at tt_27 and the predicted one-step offset against the offset bench with either pair device one step wider (each within a factor of 2) |
 | labels | tests/labels_test.py | port labels on pin shapes and the plain QL, QR, SL and SLB labels in the GDS of both cells; a missing QR, SLB or Q label, a VDD2 port without a label and SAE labelled but not made a port, which must be reported; a garbled or missing GDS |
 | array | tests/array_test.tcl | the committed array schematic's port order, its 64 bit cells and 8 amplifiers and the nets of each |
-| array_bench | tests/array_bench_test.tcl | the committed vectors (32 cycles, the second half the inverse of the first), the committed stimulus against the vectors, the mode order of the cycle plan; on the values of the ss_m40 run in tests/cases/array, no error, exactly one with one expected bit flipped either way or with a wrong Q or QB, outputs at 0.9 and 0.1 VDD and 1 mV inside them; vectors with a missing write, rewrite or read, a garbled op, row, data or field, a read before its row is written and no file, and run values missing, failed, repeated, extra or without a file, and a garbled supply, which must fail; the read sequence of the run, with an undecided output and with Q and QB agreeing, each of which must read X; the least bitline difference with unequal values in both orders; a row written as 08, which the vector reader itself must refuse |
+| array_bench | tests/array_bench_test.tcl | the committed vectors (32 cycles, the second half the inverse of the first), the committed stimulus against the vectors, the mode order of the cycle plan; on the values of the ss_m40 run in tests/cases/array, no error, exactly one with one expected bit flipped either way or with a wrong Q or QB, outputs at 0.9 and 0.1 VDD and 1 mV inside them; vectors with a missing write, rewrite or read, a garbled op, row, data or field, a read before its row is written and no file, and run values missing, failed, repeated, extra or without a file, and a garbled supply, which must fail; the read sequence of the run, with an undecided output and with Q and QB agreeing, each of which must read X; the least bitline difference with unequal values in both orders; a row written as 08, which the vector reader itself must refuse; the read waveform of row 0 read back point by point from a log of the committed stimulus, the read values unaffected by it and the data file repeated byte for byte, a point missing, repeated, garbled, failed or extra and no log, which must fail, vectors that never read row 0, which the stimulus must refuse, and the figure drawn twice alike |
 | column | tests/column_test.tcl | directed runs of one column model (tests/cases/column/directed_tb.v): writes in the legal order, with WL1 and WL2 rising and falling apart, with new data while VDD2 is low and beside another row, which must store the data; VDD2 never low, falling before or between the wordline rises, returning after or between their falls, data changed after VDD2 returns, data released before VDD2 falls and two rows selected, which must store X; q X before SAE rises and after it falls and held while SAE is high; a read with WL2 high, with two rows, with the write driver or the precharge on at SAE and of an unwritten row, which must give X; the ignore_sae bug, which the directed read must see; the testbench's cycle plan against olax::array::timing and its reads of the committed vectors; vector files that the Tcl reader and the testbench must both refuse at the same line (no file, an empty file, no read, a garbled or lower-case op, row 8, 08 or +3, short, long or garbled data, X in the data, an extra, missing or joined field, NUL inside a line, trailing text, a read before its write) or both read alike (CR and CRLF line ends, tabs and leading zeros, no final newline, an indented comment); vvp's exit status on a refused file; testbench output without the closing line, with a wrong count or a stray line, and a model that does not compile, which must fail; the comparison of equal sequences, and of one bit, a row, a missing or extra line, an X for a 0 or a 1 and empty sequences, which must fail; the model against the read sequence of the ss_m40 run of tests/cases/array, which must be equal, and the write_instant bug against it, which must differ |
 | column_signoff | tests/column_test.tcl --signoff | the write_instant bug against the read sequence of the array bench's tt_27 run, which must differ (in `make column-check`) |
 | layout | tests/layout_test.py | each layout script stops on a width or a length off the 5 nm grid and on a zero, garbled or missing size, and the amplifier's also on a negative length and on a pair width that does not split into two fingers, each case leaving no GDS and no LEF; a width on the grid is drawn |
@@ -391,6 +394,9 @@ Two deliberate model bugs are kept as patches in tests/cases/column. tests/colum
 | compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
 | spread | tests/spread_test.tcl | the minimum of two equal independent lobes against its hand mean μ - σ/√π and sigma, unequal lobes in both orders, a lobe far below the other and lobes that move as one; a covariance over the product of the sigmas, a negative sigma and a garbled mean, which must fail; the sample mean and sigma by hand; the sample reader with a missing, extra, garbled and failed sample, which must fail; the band with the sigma 22 % off either way and the mean one sigma off either way, inside and just past; the kit coefficient garbled or missing, which must fail, and Q1's sigma by hand; and the slope of the smaller read lobe to Q1L's threshold against the read bench with Q1L's gate behind a 25 mV source at tt_27, within a quarter |
+| datasheet | tests/datasheet_test.tcl | the sign-off values with a row removed, a corner removed, a garbled value, a short line, a wrong unit, a wrong header, a schematic value and no file, which must fail; the worst figure of a min row and of a two-sided row; margins at and just past a lower bound, an upper bound and either end of a window, and a negative margin printed; the worst place with unequal values in both orders for a min row and a window; the least-margin table of the crossing report, and a report without it or with a garbled line, which must fail; the LEF reader, a missing macro and a pin without USE, which must fail, and a LEF pin that the datasheet does not describe; the faults of a sign-off report, a fault not caught and a report without faults, which must fail; the digest against a one-byte change and in either order of patterns, and a pattern that matches nothing; and the offset sigma misses against the pending list, unlisted, stale and listed |
+| curves | tests/curves_test.tcl | the datasheet's curve readers on a behavioural hold run with a curve known by hand, a missing run folder, a garbled data line and a failed ngspice run, which must fail; and, after the sign-off, the read butterfly rerun at tt_27 against the engine's predicted curve at QL = 2.0 V within 5 mV, with the curve halved and the halves swapped, which must fall outside, and the engine's read current at ss_m40 against the sign-off's within 2 %, with QL taken at the high node, which must fall outside (in `make curves-test`) |
+| render | tests/render_test.py | the layout pictures of the three cells at a fixed width, their size against the cell's bounding box, two renders byte for byte, and a missing GDS, a missing cell, an unreadable GDS, no layer properties and a width under 16 pixels, which must fail |
 | crossings | tests/crossings_test.tcl | the crossing study's wire factors against the kit's rule tables by hand and on fixture rules with the extremes on either layer; rule files missing, garbled, short, unordered, without a layer or with coupling in the last entry, which must fail; the scaling of every R and C with devices unchanged, and a garbled value, a short line, an unknown element, no subcircuit, no capacitor and no netlist, which must fail; the bitline sum on a hand-summed netlist, before and after scaling, and with only the bitline's capacitors scaled; the bitline check with a factor of 2, a swapped factor and an unscaled netlist, which must fail; each row 1 % past and 1 % inside its limit; the least margin with unequal values in both orders and with a failed run; the output of signoff sim with a failed run, a line cut short, and a garbled value, a missing corner or figure, a repeated corner, an unknown line and no output, which must fail; the study's corners; the report with a row just past its limit at either crossing; and the scaled-wire bench on the schematic cell at typ settings against the hold deck itself, at high settings with the kit's factors, and with an unknown setting or no netlist, which must fail |
 
 The threshold cases of the bench suite put behavioural stand-ins in place of the cells, so that each answer follows by hand from the case's parameters. A case inside its threshold must pass with that answer, and a case past it must fail with the bench's own message. They are given in the following table, at 3.3 V.
@@ -462,3 +468,21 @@ In that run every block met every row at every crossing. The least margin of eac
 The supply sets the cell's margins. At 3.0 V the hold SNM falls to 1.033 V at ff_150 and the write trip to 0.921 V at fs_150, and the array's least bitline split at SAE to 872 mV at fs_150, still far above the amplifier's offset. The bit cell's benches are DC sweeps on an extraction without resistance, so its figures do not move with the wires. High wires slow the resolve time at ss_m40 from 0.226 to 0.232 ns and cut the array's least split there from 2120.9 to 1980.2 mV, and low wires raise it to 2253.7 mV.
 
 tests/crossings_test.tcl (section 9) runs in `make test`. The study itself does not run in CI, where the array alone would add about 20 runs of 4 to 5 minutes.
+
+## 11. Datasheet
+
+doc/olax_datasheet.md is the user's document for the three blocks, with its figures in doc/figures. `olax datasheet` (tool/lib/datasheet.tcl) writes it after `make` from the sign-off run (report.json, spec/values.csv and the run folders of the read, sense offset and array benches), build/size/predicted.tsv and sense.tsv, the sweeps, the sizes files, the LEF, the array schematic, the project's own rows in signoff/olax.toml, and runs/crossings.md and runs/sense_mc.md. The tables of the prediction comparison come from the same writer as runs/prediction.md (tool/lib/report.tcl), and the read SNM spread from the same collection as runs/spread.md. Every table and figure names the command that made it and a digest of the committed inputs, the first 12 hex digits of a SHA-256 over the names and bytes of the files of one source. The datasheet names no commit, because it is committed before its commit exists.
+
+The figures are given in the following table.
+
+| Figures | Drawn by | From |
+|---|---|---|
+| corners_ROW.svg, one for each row with a value at every corner of its own | doc/figures/corners.gp | the sign-off's values |
+| curves_hold.svg, curves_read.svg, curves_write.svg | doc/figures/butterfly.gp, doc/figures/write_sweep.gp | the sign-off's deck of the worst corner, rerun with its curves written out (tool/lib/curves.tcl), which must give the sign-off's figure to 1e-6, and the engine's curves at that corner |
+| histogram_read_snm.svg, histogram_sense_offset.svg | doc/figures/histogram.gp | the 40 samples at tt_27 and the predicted normal curve |
+| array_read.svg | doc/figures/array_read.gp | the waveform points that the array bench's tt_27 run prints (section 6) |
+| olax_bitcell.png, olax_senseamp.png, olax_array8x8.png | layout/render.py in KLayout with the kit's layer properties | the GDS of `make layout` |
+
+The datasheet also sets the engine's read current at ss_m40 beside the sign-off's (73.1 against 73.0 µA in the sign-off of the commit that added it) and the outline procedure's bit cell area beside the drawn one.
+
+`make datasheet-check`, in `make test`, writes the datasheet into build/datasheet/doc from the run's own sign-off and fails unless the text and every SVG equal the committed ones byte for byte and the same figures are drawn. The PNG files hold KLayout's own view rectangle as text, so they are compared by image size only. Two renders of each cell on this machine were equal byte for byte. The generator stops, writing nothing, on a missing or garbled value, a row without a value at one of its corners, a missing report section (the faults, the least-margin table of the crossing report, the 400-sample table), an unparsed table line, a LEF pin that it does not describe, a curve rerun that does not give the sign-off's figure, and an offset sigma outside its band without its `miss:sense_sigma/CORNER` row in signoff/pending, or such a row where the sigma is within.
