@@ -131,6 +131,6 @@ dict for {netlist entry} $results {
         [format "%.3f to %.3f" [dict get $entry low] [dict get $entry high]] [format %.3f $predicted] \
         [format %.3f [expr {$predicted / [dict get $entry sigma]}]]]
 }
-lappend lines {*}[olax::report::table {Netlist "Mean (mV)" "σ (mV)" "95 % band of σ (mV)" "Predicted σ (mV)" "Predicted / sampled"} $table]
+lappend lines {*}[olax::report::table {Netlist "Mean (mV)" "\u03c3 (mV)" "95 % band of \u03c3 (mV)" "Predicted \u03c3 (mV)" "Predicted / sampled"} $table]
 olax::sweep::write_text [dict get $settings out] "[join $lines \n]\n"
 puts "report [dict get $settings out]"

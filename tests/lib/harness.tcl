@@ -2,6 +2,9 @@
 # harness.tcl    case bookkeeping and listed misses for test suites
 # ============================================================================
 
+# the project's text is UTF-8, whatever the locale
+encoding system utf-8
+
 namespace eval harness {
     namespace export read_text write_text
     variable results {}

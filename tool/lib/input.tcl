@@ -2,6 +2,10 @@
 # input.tcl    design dict and specification limits for olax
 # ============================================================================
 
+# Sources, reports and tables hold UTF-8 text. Under a C locale Tcl would
+# read and write them as Latin-1 and pad table columns by bytes.
+encoding system utf-8
+
 namespace eval olax::input {
     # Device rules of the thick-oxide devices (um)
     variable rules {
