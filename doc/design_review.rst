@@ -132,7 +132,7 @@ The findings are given in the following table.
      - medium
      - A datasheet committed in commit C is generated before C exists, so a datasheet that names its commit differs from the one that CI regenerates at C on every landing.
      - The datasheet names the command and a digest of the committed inputs, never a commit, and CI compares it with cmp.
-     - Not built yet. The datasheet's reproduction check in make test comes with the datasheet issue, and signoff/pending carries todo:datasheet.
+     - make datasheet-check, in make test, regenerates doc/olax_datasheet.md and its figures from the run's own sign-off and compares the text and every SVG with cmp. Each table and figure names its command and a 12-digit SHA-256 digest of its committed inputs (section 11 of the datasheet lists them), and the text holds no commit.
    * - C1
      - medium
      - The column model marks a write with VDD2 on as illegal, but the required order restores VDD2 before the wordlines fall, so a correct write reads back X. The forbidden order, with VDD2 dropped before the wordlines rise, passes.

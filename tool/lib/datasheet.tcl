@@ -558,7 +558,7 @@ proc olax::datasheet::text {data} {
         lappend rows [list [dict get $olax::sense::devices $role] [format %.2f [lindex $size 0]] [format %.2f [lindex $size 1]]]
     }
     lappend lines {*}[olax::report::table {Device "W (µm)" "L (µm)"} $rows] "" [source_line $digests size] ""
-    lappend lines "olax_array8x8 tiles eight columns of eight bit cells with one amplifier at the foot of each column. Even rows are mirrored, so neighbouring rows share their supply rails."
+    lappend lines "olax_array8x8 tiles eight columns of eight bit cells with one amplifier at the foot of each column. Even rows are mirrored top to bottom and odd columns left to right, so neighbouring rows share their VDD rail and neighbouring columns face each other with their BL or their BLB tracks."
 
     # ports
     lappend lines "" "## 2. Ports" ""

@@ -102,3 +102,18 @@ The spread prediction of commit 0015739 adds a third circuit to every sweep deck
 | `spread-test` | none               | 14.25 s        | 79 MB       |
 
 Together they add 5.2 minutes to the 45.0 of section 2. `spread-check` reads the read bench's samples of the sign-off and makes no ngspice run; it was not timed alone.
+
+## 8. Datasheet
+
+The datasheet adds three suites and one reproduction check to `make test`. Timed alone on commit 278c0b9 with `/usr/bin/time` and `taskset -c 4,5`, while other work shared the machine, they took the times given in the following table.
+
+| Part or suite                    | Where             | Wall time | Peak memory |
+|----------------------------------|-------------------|-----------|-------------|
+| tests/datasheet_test.tcl         | `unit`            | 0.21 s    | 8 MB        |
+| tests/render_test.py             | `layout-test`     | 2.90 s    | 99 MB       |
+| tests/curves_test.tcl            | `curves-test`     | 2.02 s    | 38 MB       |
+| `olax datasheet` into build/     | `datasheet-check` | 9.87 s    | 99 MB       |
+
+The datasheet's own run reruns the hold, read and write decks once each at their worst corners and draws 13 SVG figures and 3 pictures. The array bench's 605 waveform measures added no time that could be told from the machine's noise (376 s for one run at tt_27 with them and 414 s without, on the same two cores with other work running).
+
+The whole `.ci/run` of commit 278c0b9, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 3054 s (50.9 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while a four-core benchmark run shared the machine on other cores. Its sign-off spent 1214 s in the spec section and 94 s on the faults. The `.ci/run` of commit a827bad before it, with the crossing study and a second sign-off sharing the machine, failed at spread-check after 3310 s, on the locale fault that commit 278c0b9 mends.
