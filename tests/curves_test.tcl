@@ -59,32 +59,6 @@ proc planted {name file text} {
 }
 
 # ----------------------------------------------------------------------------
-# Worst corner
-# ----------------------------------------------------------------------------
-
-harness::record curves worst_hold [expr {[olax::curves::worst_corner $fixture hold_snm] eq {ff_150 1.1049117263}}] \
-    "hold_snm [olax::curves::worst_corner $fixture hold_snm]"
-harness::record curves worst_tie [expr {[lindex [olax::curves::worst_corner $fixture read_snm] 0] eq "ff_150"}] \
-    "read_snm [olax::curves::worst_corner $fixture read_snm], equal at ff_150 and sf_150"
-
-set values [read_text [file join $fixture spec values.csv]]
-foreach {name old new pattern} {
-    worst_garbled    1.1049117263,V,layout  1.10491x7263,V,layout  "*not a number*"
-    worst_schematic  1.1049117263,V,layout  1.1049117263,V,schematic "*schematic netlist*"
-    worst_repeated   hold_snm,sf_150        hold_snm,ff_150        "*given twice*"
-    worst_short      1.1049117263,V,layout  1.1049117263,V         "*garbled*"
-} {
-    set copy [file join $scratch $name]
-    write_text [file join $copy spec values.csv] [string map [list $old $new] $values]
-    refused $name $pattern {
-        olax::curves::worst_corner $copy hold_snm
-    }
-}
-refused worst_no_row "*hold no retention_voltage*" {
-    olax::curves::worst_corner $fixture retention_voltage
-}
-
-# ----------------------------------------------------------------------------
 # Sweep of a deck
 # ----------------------------------------------------------------------------
 

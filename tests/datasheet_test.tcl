@@ -59,6 +59,10 @@ refused corner_removed {row write_trip has no value at fs_150} {
     olax::datasheet::spec_rows $limits [olax::datasheet::read_values \
         [values_case corner_removed "write_trip,fs_150,1.08822,V,layout\r\n" ""] $limits]
 }
+refused corner_repeated {row hold_snm has a second value at ff_150} {
+    olax::datasheet::spec_rows $limits [olax::datasheet::read_values \
+        [values_case corner_repeated "hold_snm,ss_150," "hold_snm,ff_150,"] $limits]
+}
 refused value_garbled {line \d+: row hold_snm is not a number: '1.10x'} {
     olax::datasheet::read_values [values_case value_garbled "hold_snm,ff_150,1.1049117263" "hold_snm,ff_150,1.10x"] $limits
 }

@@ -2,7 +2,6 @@
 # curves.tcl    simulated and predicted curves of the datasheet figures
 # ============================================================================
 
-package require csv
 
 namespace eval olax::curves {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -30,54 +29,6 @@ proc olax::curves::bench {name} {
         error "no curves of bench $name: the figures are drawn for [join [dict keys $benches] {, }]"
     }
     dict get $benches $name
-}
-
-# ----------------------------------------------------------------------------
-# Worst corner of a row
-# ----------------------------------------------------------------------------
-
-# Least value of a row in the sign-off's spec/values.csv, with equal
-# values taken in corner name order. Returns {corner value}.
-proc olax::curves::worst_corner {signoff row} {
-    set path [file join $signoff spec values.csv]
-    set text [olax::input::slurp $path "sign-off values"]
-    set lines [split [string trimright $text \n] \n]
-    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
-        error "sign-off values $path do not start with the header row,where,value,unit,netlist"
-    }
-    set found {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
-            error "sign-off values $path line $number is garbled: '$line'"
-        }
-        lassign $fields name corner value unit netlist
-        if {$name ne $row} {
-            continue
-        }
-        if {![olax::tables::finite $value]} {
-            error "sign-off values $path line $number: $row at $corner is '$value', not a number"
-        }
-        if {$netlist ne "layout"} {
-            error "sign-off values $path line $number: $row at $corner comes from the $netlist netlist, not the extracted layout"
-        }
-        if {[dict exists $found $corner]} {
-            error "sign-off values $path line $number: $row at $corner is given twice"
-        }
-        dict set found $corner $value
-    }
-    if {![dict size $found]} {
-        error "sign-off values $path hold no $row"
-    }
-    set pick ""
-    foreach corner [lsort [dict keys $found]] {
-        set value [dict get $found $corner]
-        if {$pick eq "" || $value < [lindex $pick 1]} {
-            set pick [list $corner $value]
-        }
-    }
-    return $pick
 }
 
 # ----------------------------------------------------------------------------
@@ -464,9 +415,10 @@ proc olax::curves::draw {bench simulated_path predicted_path heading svg} {
 # One figure from the sign-off to the SVG: the worst corner of the bench's
 # row, both sets of curves, their data files and the drawing. Returns the
 # corner, both figures, the data files and the gnuplot command.
-proc olax::curves::figure {bench signoff design sweeps sizes scratch folder svg} {
-    set entry [bench $bench]
-    lassign [worst_corner $signoff [dict get $entry row]] corner worst
+# The figure of a bench at the corner where the sign-off found its row's
+# worst value WORST
+proc olax::curves::figure {bench corner worst signoff design sweeps sizes scratch folder svg} {
+    bench $bench
     set simulated [simulated $bench $corner $signoff $scratch]
     if {abs([dict get $simulated figure] - $worst) > 1e-6 * max(abs($worst), 1e-3)} {
         error "$bench figure: the rerun at $corner gives [dict get $simulated figure] where the sign-off has $worst"

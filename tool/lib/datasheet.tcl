@@ -809,7 +809,9 @@ proc olax::datasheet::figures {root data paths folder scratch} {
 
     set curve_corners {}
     foreach bench {hold read write} {
-        set drawn [olax::curves::figure $bench [dict get $paths signoff] [dict get $data design] \
+        set row [dict get [olax::curves::bench $bench] row]
+        lassign [dict get $data specification $row worst] corner worst
+        set drawn [olax::curves::figure $bench $corner $worst [dict get $paths signoff] [dict get $data design] \
             [dict get $paths sweeps] [dict get $data bitcell] [file join $scratch curves] \
             $scratch [file join $folder curves_$bench.svg]]
         dict set curve_corners $bench [dict get $drawn corner]
