@@ -49,7 +49,7 @@ set usage {cost.tcl VERB ?options?
                       the same three searches on three cells at one corner
   report  ?-build DIR? ?-out FILE?
                       the report from the results of a run
-  search  NAME -build DIR -workers N ?-form full|short?
+  search  -build DIR -workers N ?-form full|short? NAME
   score   -cells FILE -out FILE -build DIR -workers N ?-form full|short?
   work    -jobs FILE -out FILE
                       parts of a run, started by the verbs above
@@ -438,11 +438,11 @@ proc olax::cost::pool {commands workers logs} {
         while {[llength $queue] && [llength $running] < $workers} {
             lassign [lindex $queue 0] command log
             set queue [lrange $queue 1 end]
-            lappend running [open |[concat $command [list >& $log]] r] $log
+            lappend running [open |[concat $command [list 2>@1]] r] $log
         }
         lassign $running pipe log
         set running [lrange $running 2 end]
-        read $pipe
+        olax::sweep::write_text $log [read $pipe]
         if {[catch {close $pipe}]} {
             lappend failures "see $log"
         }
@@ -738,8 +738,8 @@ proc olax::cost::run_all {design build workers form} {
         file delete -force $folder
         file mkdir $folder
         puts "== $name search ($form form, $workers workers)"
-        lassign [measure $name $folder [list [info nameofexecutable] $script search $name \
-            -build $folder -workers $workers -form $form]] runs cpu wall
+        lassign [measure $name $folder [list [info nameofexecutable] $script search \
+            -build $folder -workers $workers -form $form $name]] runs cpu wall
         set result [olax::input::slurp [file join $folder result.tcl] "result of the $name search"]
         dict set result runs $runs
         dict set result cpu $cpu
@@ -967,11 +967,11 @@ proc main {argv} {
     set build [dict get $settings build]
     switch -- $verb {
         run {
-            run_all $design $build $workers full
+            olax::cost::run_all $design $build $workers full
             olax::cost::write_report $design $build [dict get $settings out]
         }
         short {
-            run_all $design $build $workers short
+            olax::cost::run_all $design $build $workers short
             puts "short form: results in $build"
         }
         report {
