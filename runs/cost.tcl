@@ -247,7 +247,7 @@ proc olax::cost::simulate {design tasks folder workers} {
         }
         foreach task $jobs($index) text $values {
             lassign $task name corner sizes
-            dict set olax::size::known [olax::size::key $tag $corner $name $sizes] \
+            dict set ::olax::size::known [olax::size::key $tag $corner $name $sizes] \
                 [value $text $name "worker $index"]
         }
     }
@@ -266,13 +266,14 @@ proc olax::cost::scored {design sizes corners order} {
     olax::size::scored_row $design $tag [dict create order $order sizes $sizes stage screen] $corners
 }
 
-# Retention and leakage at their worst corners against their targets
-proc olax::cost::constrained {design row} {
+# Retention and leakage at their worst corners of the corner sets
+# {figure corners} given, against their targets
+proc olax::cost::constrained {design row corners} {
     variable tag
     set sizes [dict get $row sizes]
     foreach name {retention_voltage leakage} field {retention leakage} {
         set target [dict get $design targets $name]
-        set values [olax::size::values $tag [dict get $design targets $name corners] $name $sizes]
+        set values [olax::size::values $tag [dict get $corners $name] $name $sizes]
         lassign [olax::size::worst $values [dict get $target sense]] corner value
         dict set row $field $value
         if {[dict get $row qualifies] && ![olax::size::meets $value $target]} {
@@ -328,7 +329,7 @@ proc olax::cost::grid_search {design cells screen full folder workers} {
             dict set full_row screen_score [dict get $row score]
             dict set full_row stage full
             if {[dict exists $full_row score]} {
-                set full_row [constrained $design $full_row]
+                set full_row [constrained $design $full_row $full]
             }
             lset rows $index $full_row
         }
@@ -487,7 +488,7 @@ proc olax::cost::tool {design folder workers form} {
             lappend tasks [list $short_corner $name $sizes]
         }
     }
-    set olax::size::made 0
+    set ::olax::size::made 0
     olax::size::evaluate $design $sweeps $tasks [file join $build work]
     set rows {}
     set order 0
@@ -682,7 +683,7 @@ proc olax::cost::load_values {path} {
         }
         lassign $line key value
         lassign $key corner name sizes
-        dict set olax::size::known [olax::size::key $tag $corner $name $sizes] [value $value $name $path]
+        dict set ::olax::size::known [olax::size::key $tag $corner $name $sizes] [value $value $name $path]
     }
 }
 
@@ -710,7 +711,7 @@ proc olax::cost::check {design folder workers form results} {
     dict for {search result} $results {
         set row [scored $design [dict get $result sizes] $full 0]
         if {[dict exists $row score]} {
-            set row [constrained $design $row]
+            set row [constrained $design $row $full]
         }
         dict set checked $search $row
     }
