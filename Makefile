@@ -22,7 +22,7 @@ SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 # the array bench's tt_27 run in the sign-off, which column-check reads
 ARRAY_RUN := build/signoff/olax/spec/array/tt_27/run.log
 
-.PHONY: datasheet datasheet-check curves-test spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
+.PHONY: cost-test datasheet datasheet-check curves-test spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -113,7 +113,7 @@ define reproduced
 	@echo "$@: $(2) reproduced"
 endef
 
-test: unit bench-test sweep size-check map-check sense-check sense-test second-sim spread-test layout layout-test array-check signoff column-check outline-check compare-check spread-check curves-test datasheet-check pending
+test: unit cost-test bench-test sweep size-check map-check sense-check sense-test second-sim spread-test layout layout-test array-check signoff column-check outline-check compare-check spread-check curves-test datasheet-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
@@ -126,6 +126,13 @@ unit:
 	tclsh tests/column_test.tcl
 	tclsh tests/crossings_test.tcl
 	tclsh tests/datasheet_test.tcl
+
+# the cost benchmark's scoring, picking and reading, then the short form of
+# its three searches (three cells at tt_27) against a hand count of runs;
+# the full benchmark, `tclsh runs/cost.tcl run`, runs outside CI
+cost-test:
+	$(PYTHON) tests/cost_evolution_test.py
+	PYTHON_EXE=$(PYTHON) tclsh tests/cost_test.tcl
 
 # state, side and gmin checks of the cell benches, on the schematic
 bench-test:

@@ -171,12 +171,18 @@ proc olax::cost::work {design jobs_path out_path} {
     olax::sweep::write_text $out_path "[join $lines \n]\n"
 }
 
-# A worker's value: a finite number, or nowrite for a write trip
+# Whether a text is a finite number in plain decimal or exponent form, as
+# ngspice prints one (not NaN or Inf, which Tcl takes as doubles)
+proc olax::cost::number {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && abs($text) <= 1e30}
+}
+
+# A worker's value: a number, or nowrite for a write trip
 proc olax::cost::value {text name what} {
     if {$text eq "nowrite" && $name eq "write_trip"} {
         return nowrite
     }
-    if {![string is double -strict $text] || abs($text) > 1e30} {
+    if {![number $text]} {
         error "$what gave a garbled $name: '$text'"
     }
     return $text
@@ -576,7 +582,7 @@ proc olax::cost::optimiser {design folder workers form} {
         --axes [join $axes ,] --seed $seed --form $form --workers $workers \
         --build [file normalize $folder] --log $log \
         --score [list [info nameofexecutable] [file join $::olax_root runs cost.tcl]] >@ stdout 2>@ stderr
-    set evaluations [read_evaluations $log]
+    set evaluations [read_evaluations $log [llength $axes]]
     set best ""
     foreach entry $evaluations {
         lassign $entry index cell score
@@ -591,14 +597,16 @@ proc olax::cost::optimiser {design folder workers form} {
         evaluations $evaluations
 }
 
-# Evaluation log of the optimiser: one "index cell score" line each
-proc olax::cost::read_evaluations {path} {
+# Evaluation log of the optimiser: one "index cell score" line each, the
+# indexes counting up from 1 and each cell of COUNT grid indexes
+proc olax::cost::read_evaluations {path count} {
     set entries {}
     set number 0
     foreach line [split [string trimright [olax::input::slurp $path "optimiser log"] \n] \n] {
         incr number
         if {![regexp {^(\d+)\s+(\d+(?:,\d+)*)\s+(\S+)$} $line -> index cell score] ||
-            ($score ne "nowrite" && ![string is double -strict $score])} {
+            $index != $number || [llength [split $cell ,]] != $count ||
+            ($score ne "nowrite" && ![number $score])} {
             error "optimiser log $path line $number is garbled: '$line'"
         }
         lappend entries [list $index [split $cell ,] $score]

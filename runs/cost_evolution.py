@@ -113,7 +113,7 @@ def main():
             text = score if score == "nowrite" else f"{score:.6f}"
             log.write(f"{index} {','.join(map(str, cell))} {text}\n")
     best = tuple(int(round(value)) for value in result.x)
-    print(f"optimiser: {result.nfev} evaluations, {len(scorer.order)} distinct cells, "
+    print(f"optimiser: {scorer.batches} batches, {len(scorer.order)} distinct cells, "
           f"best {best} at {-result.fun:.4f} V")
 
 

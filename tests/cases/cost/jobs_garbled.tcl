@@ -1,0 +1,1 @@
+{hold_snm tt_27}
