@@ -117,3 +117,9 @@ The datasheet adds three suites and one reproduction check to `make test`. Timed
 The datasheet's own run reruns the hold, read and write decks once each at their worst corners and draws 13 SVG figures and 3 pictures. The array bench's 605 waveform measures added no time that could be told from the machine's noise (376 s for one run at tt_27 with them and 414 s without, on the same two cores with other work running).
 
 The whole `.ci/run` of commit 278c0b9, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 3054 s (50.9 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while a four-core benchmark run shared the machine on other cores. Its sign-off spent 1214 s in the spec section and 94 s on the faults. The `.ci/run` of commit a827bad before it, with the crossing study and a second sign-off sharing the machine, failed at spread-check after 3310 s, on the locale fault that commit 278c0b9 mends.
+
+## 9. Cost benchmark
+
+The cost benchmark adds `cost-test` to `make test`: tests/cost_evolution_test.py, the unit cases of tests/cost_test.tcl, and the short form of the three searches (one sweep at tt_27 and two benches for the tool, 11 bench runs for the grid search and 9 for the optimiser, two at a time). Timed alone on commit c3aef2d with `/usr/bin/time` and `taskset -c 6,7`, while the full benchmark ran six ngspice runs at a time on six other cores, `make cost-test` took 189.96 s at a peak of 410 MB. Of the short form, the tool took 106.6 s (nearly all of it the sweep), the grid search 54.4 s and the optimiser 26.9 s. The full benchmark, `tclsh runs/cost.tcl run`, runs outside CI.
+
+The whole `.ci/run` of commit c3aef2d, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 3327.53 s (55.5 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while the full benchmark shared the machine on six other cores. It installed gnuplot-nox, which this machine lacked; SciPy was already in `PYTHON_EXE`, so its install step did no work.
