@@ -828,11 +828,27 @@ proc olax::cost::verdict {tool_row best tolerance} {
     expr {[dict get $tool_row score] >= $best - $tolerance - 1e-12}
 }
 
-# The best every-corner score of the grid search's qualifying rows
+# Why signoff/pending disagrees with the verdict on the tool's choice: the
+# row miss:cost/choice must stand exactly when the choice is not within
+# the tolerance of the grid search's best. Empty when they agree.
+proc olax::cost::pending_disagrees {within path} {
+    set text [olax::input::slurp $path "signoff/pending"]
+    set listed [regexp -line {^miss:cost/choice\s} $text]
+    if {$within && $listed} {
+        return "the tool's choice is within the tolerance, so the row miss:cost/choice of $path is stale"
+    }
+    if {!$within && !$listed} {
+        return "the tool's choice is not within the tolerance, and $path has no row miss:cost/choice"
+    }
+    return ""
+}
+
+# The best every-corner score of the grid search's qualifying rows, those
+# taken to every corner with a score and no reason against them
 proc olax::cost::grid_best {rows} {
     set best ""
     foreach row $rows {
-        if {[dict get $row stage] eq "full" && [dict exists $row score] && [dict get $row qualifies] &&
+        if {[dict get $row stage] eq "full" && [dict exists $row score] && [dict get $row reason] eq "" &&
             ($best eq "" || [dict get $row score] > [dict get $best score])} {
             set best $row
         }
@@ -883,6 +899,10 @@ proc olax::cost::write_report {design build out} {
     }
     set reached [runs_to_reach [dict get $optimiser evaluations] $screen_runs [dict get $grid best_screen] $tolerance]
     set within [verdict [dict get $checked tool] [dict get $best score] $tolerance]
+    set disagreement [pending_disagrees $within [file join $::olax_root signoff pending]]
+    if {$disagreement ne ""} {
+        error $disagreement
+    }
     set revision [expr {[catch {exec git -C $::olax_root rev-parse --short HEAD} text] ? "unknown" : $text}]
 
     set lines [list "# Cost of the sizing against a full-butterfly search" ""]
@@ -913,17 +933,18 @@ proc olax::cost::write_report {design build out} {
     lappend lines "" "## 3. Grid search" ""
     set stages [dict get $grid stages]
     set full_count [expr {[dict exists $stages full] ? [dict get $stages full] : 0}]
-    lappend lines [format "The grid search is the procedure of `olax size` with simulation in place of prediction. It ran the hold, read and write benches of every cell at the screen corners of design/olax.dict (%d runs a cell), which gave a best screen score of %.4f V. The cells screened within %.0f mV of the best every-corner score went to all 15 corners with the retention and leakage benches, until no such cell was left, which took %d cells to every corner. The best every-corner score is %.4f V (cell %s), and the rule of `olax size` (the smallest area within %.0f mV of the best) chose cell %s at %.4f V." \
-        $screen_runs [dict get $grid best_screen] [expr {1000 * $tolerance}] $full_count \
+    lappend lines [format "The grid search is the procedure of `olax size` with simulation in place of prediction. It ran the hold, read and write benches of every cell at the screen corners of design/olax.dict (%d runs a cell), which gave a best screen score of %.4f V. The cells screened within %.0f mV of the best every-corner score went to all 15 corners with the retention and leakage benches, until no such cell was left, which took %s to every corner. The best every-corner score is %.4f V (cell %s), and the rule of `olax size` (the smallest area within %.0f mV of the best) chose cell %s at %.4f V." \
+        $screen_runs [dict get $grid best_screen] [expr {1000 * $tolerance}] \
+        [expr {$full_count == 1 ? "1 cell" : "$full_count cells"}] \
         [dict get $best score] [cell_text [dict get $best sizes]] [expr {1000 * $tolerance}] \
         [cell_text [dict get $grid sizes]] [dict get $grid score]]
 
     lappend lines "" "## 4. Optimiser" ""
     set evaluations [dict get $optimiser evaluations]
-    set text [format "The optimiser is SciPy's differential evolution on the integer indexes of the three widths, with seed %d, a population of 15, 10 generations after the first and no polishing, so it asks for at most 165 scores. Its score is the grid search's screen score, simulated, with a cell that cannot be written scored at -1 V, and a cell already seen is not simulated again. It simulated %d distinct cells and chose %s at a screen score of %.4f V." \
+    set text [format "The optimiser is SciPy's differential evolution on the integer indexes of the three widths, with seed %d, a population of 15, 10 generations after the first and no polishing, so it asks for at most 165 scores. Its score is the screen score of the grid search's rule, from its own simulations, with a cell that cannot be written scored at -1 V, and a cell already seen is not simulated again. It simulated %d distinct cells and chose %s at a screen score of %.4f V." \
         $seed [llength $evaluations] [cell_text [dict get $optimiser sizes]] [dict get $optimiser score]]
     if {[llength $reached]} {
-        append text [format " Its first cell within %.0f mV of the grid search's best screen score was its %d-th, after %d runs (%.4f V)." \
+        append text [format " Its first cell within %.0f mV of the grid search's best screen score was number %d of its log, after %d runs (%.4f V)." \
             [expr {1000 * $tolerance}] [lindex $reached 0] [lindex $reached 1] [lindex $reached 2]]
     } else {
         append text [format " No cell it simulated came within %.0f mV of the grid search's best screen score." [expr {1000 * $tolerance}]]

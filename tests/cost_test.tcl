@@ -135,6 +135,19 @@ dict set tool_row qualifies 0
 harness::record cost verdict_unqualified [expr {![olax::cost::verdict $tool_row 0.200 0.010]}] \
     "a better score that fails a constraint"
 
+write_text [file join $scratch pending_listed] "todo:other    not built\nmiss:cost/choice    the tool's cell scores 0.1899 V\n"
+write_text [file join $scratch pending_empty] "todo:other    not built\n"
+foreach {name within pending expected} {
+    listed_miss 0 pending_listed ""
+    listed_stale 1 pending_listed "*is stale*"
+    unlisted_miss 0 pending_empty "*has no row miss:cost/choice*"
+    unlisted_within 1 pending_empty ""
+} {
+    set text [olax::cost::pending_disagrees $within [file join $scratch $pending]]
+    harness::record cost pending_$name [string match $expected $text] "within $within, $pending: '$text'"
+}
+refused pending_missing {signoff/pending} {olax::cost::pending_disagrees 1 [file join $scratch none]}
+
 set evaluations [olax::cost::read_evaluations [file join $cases evaluations.txt] 3]
 set reached [olax::cost::runs_to_reach $evaluations 11 0.300 0.010]
 harness::record cost reach_order [expr {$reached eq {2 22 0.300000}}] "reached: $reached"
