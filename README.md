@@ -398,7 +398,7 @@ Two deliberate model bugs are kept as patches in tests/cases/column. tests/colum
 | spread | tests/spread_test.tcl | the minimum of two equal independent lobes against its hand mean μ - σ/√π and sigma, unequal lobes in both orders, a lobe far below the other and lobes that move as one; a covariance over the product of the sigmas, a negative sigma and a garbled mean, which must fail; the sample mean and sigma by hand; the sample reader with a missing, extra, garbled and failed sample, which must fail; the band with the sigma 22 % off either way and the mean one sigma off either way, inside and just past; the kit coefficient garbled or missing, which must fail, and Q1's sigma by hand; and the slope of the smaller read lobe to Q1L's threshold against the read bench with Q1L's gate behind a 25 mV source at tt_27, within a quarter |
 | datasheet | tests/datasheet_test.tcl | the sign-off values with a row removed, a corner removed, a corner repeated, a garbled value, a short line, a wrong unit, a wrong header, a schematic value and no file, which must fail; the worst figure of a min row and of a two-sided row; margins at and just past a lower bound, an upper bound and either end of a window, and a negative margin printed; the worst place with unequal values in both orders for a min row and a window; the least-margin table of the crossing report, and a report without it or with a garbled line, which must fail; the LEF reader, a missing macro and a pin without USE, which must fail, and a LEF pin that the datasheet does not describe; the faults of a sign-off report, a fault not caught and a report without faults, which must fail; the digest against a one-byte change and in either order of patterns, and a pattern that matches nothing; and the offset sigma misses against the pending list, unlisted, stale and listed |
 | curves | tests/curves_test.tcl | the datasheet's curve readers on a behavioural hold run with a curve known by hand, a missing run folder, a garbled data line and a failed ngspice run, which must fail; and, after the sign-off, the read butterfly rerun at tt_27 against the engine's predicted curve at QL = 2.0 V within 5 mV, with the curve halved and the halves swapped, which must fall outside, and the engine's read current at ss_m40 against the sign-off's within 2 %, with QL taken at the high node, which must fall outside (in `make curves-test`) |
-| cost | tests/cost_test.tcl | the cost benchmark's score on set values, retention and leakage at their limits and 0.001 past them, a margin 1 mV under target and a cell without a write trip; the pick with unequal scores in both orders, two cells 5 mV apart with the smaller area first and second, and 10.1 mV apart; the cells sent to every corner with the best first and second; the grid's best in both orders and with no qualifying cell, which must fail; the tool's verdict at 9.9 and 10.1 mV from the best and for a cell failing a constraint; the runs the optimiser took to reach a score, in log order and reversed and 1 mV past the tolerance; the ratio text; worker values NaN, Inf, empty, with a unit and nowrite for a hold SNM, an optimiser log with a short cell, a skipped index, a NaN and no file, a garbled values file, a garbled jobs file, a bench log without or with a garbled figure, a missing result and one without its run count, and a grid index off the grid, which must fail; the ngspice counter on two starts; the CPU seconds of a child against the child's own from /proc; and the short form of the three searches (three cells at tt_27, two workers) with its runs against a hand count, its CPU seconds above zero and within two workers' share of its wall time, the tool's predicted score of its cell against the grid's simulated one within 20 mV, and the optimiser's scores against the grid's screen scores of the same cells |
+| cost | tests/cost_test.tcl | the cost benchmark's score on set values, retention and leakage at their limits and 0.001 past them, a margin 1 mV under target and a cell without a write trip; the pick with unequal scores in both orders, two cells 5 mV apart with the smaller area first and second, and 10.1 mV apart; the cells sent to every corner with the best first and second; the grid's best in both orders and with no qualifying cell, which must fail; the tool's verdict at 9.9 and 10.1 mV from the best and for a cell failing a constraint; the row miss:cost/choice listed and not, with the choice within the tolerance and not, and no signoff/pending, which must fail; the runs the optimiser took to reach a score, in log order and reversed and 1 mV past the tolerance; the ratio text; worker values NaN, Inf, empty, with a unit and nowrite for a hold SNM, an optimiser log with a short cell, a skipped index, a NaN and no file, a garbled values file, a garbled jobs file, a bench log without or with a garbled figure, a missing result and one without its run count, and a grid index off the grid, which must fail; the ngspice counter on two starts; the CPU seconds of a child against the child's own from /proc; and the short form of the three searches (three cells at tt_27, two workers) with its runs against a hand count, its CPU seconds above zero and within two workers' share of its wall time, the tool's predicted score of its cell against the grid's simulated one within 20 mV, and the optimiser's scores against the grid's screen scores of the same cells |
 | cost_evolution | tests/cost_evolution_test.py | the optimiser's reader of score files on a good file, and on NaN, Inf, another cell, swapped lines, a short file, a unit, letters in a cell, an empty file and no file, which must fail |
 | render | tests/render_test.py | the layout pictures of the three cells at a fixed width, their size against the cell's bounding box, two renders byte for byte, and a missing GDS, a missing cell, an unreadable GDS, no layer properties and a width under 16 pixels, which must fail |
 | crossings | tests/crossings_test.tcl | the crossing study's wire factors against the kit's rule tables by hand and on fixture rules with the extremes on either layer; rule files missing, garbled, short, unordered, without a layer or with coupling in the last entry, which must fail; the scaling of every R and C with devices unchanged, and a garbled value, a short line, an unknown element, no subcircuit, no capacitor and no netlist, which must fail; the bitline sum on a hand-summed netlist, before and after scaling, and with only the bitline's capacitors scaled; the bitline check with a factor of 2, a swapped factor and an unscaled netlist, which must fail; each row 1 % past and 1 % inside its limit; the least margin with unequal values in both orders and with a failed run; the output of signoff sim with a failed run, a line cut short, and a garbled value, a missing corner or figure, a repeated corner, an unknown line and no output, which must fail; the study's corners; the report with a row just past its limit at either crossing; and the scaled-wire bench on the schematic cell at typ settings against the hold deck itself, at high settings with the kit's factors, and with an unknown setting or no netlist, which must fail |
