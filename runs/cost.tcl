@@ -760,7 +760,9 @@ proc olax::cost::run_all {design build workers form} {
     }
     olax::engine::configure $design
     lassign [check $design $build $workers $form $results] checked extra
-    olax::sweep::write_text [file join $build check.tcl] "[list checked $checked extra $extra workers $workers form $form]\n"
+    set revision [expr {[catch {exec git -C $::olax_root rev-parse --short HEAD} text] ? "unknown" : $text}]
+    olax::sweep::write_text [file join $build check.tcl] \
+        "[list checked $checked extra $extra workers $workers form $form revision $revision]\n"
     return $results
 }
 
@@ -879,7 +881,7 @@ proc olax::cost::write_report {design build out} {
     variable length
     variable seed
     lassign [read_results $build] results check
-    foreach key {checked extra workers form} {
+    foreach key {checked extra workers form revision} {
         if {![dict exists $check $key]} {
             error "the check of the chosen cells has no $key"
         }
@@ -903,10 +905,11 @@ proc olax::cost::write_report {design build out} {
     if {$disagreement ne ""} {
         error $disagreement
     }
-    set revision [expr {[catch {exec git -C $::olax_root rev-parse --short HEAD} text] ? "unknown" : $text}]
+    set revision [dict get $check revision]
+    set writer [expr {[catch {exec git -C $::olax_root rev-parse --short HEAD} text] ? "unknown" : $text}]
 
     set lines [list "# Cost of the sizing against a full-butterfly search" ""]
-    lappend lines "The sizing claims to reach the bit cell of a full-butterfly search for a small part of its simulations. This report measures the claim on the L = [olax::size::size_text $length] µm grid of design/olax.dict ([llength [dict get $design grid pd w]] pull-down, [llength [dict get $design grid pu w]] pull-up and [llength [dict get $design grid ax w]] access widths, [dict get $grid cells] cells). It was written by `tclsh runs/cost.tcl run -workers [dict get $check workers]` (runs/cost.tcl) on commit $revision, which ran the three searches one after the other on [dict get $check workers] ngspice runs at once, one thread each. A counting ngspice placed first on PATH counted every ngspice run of a search, and the CPU seconds are those of the search's process and all its children, read from /proc/self/stat."
+    lappend lines "The sizing claims to reach the bit cell of a full-butterfly search for a small part of its simulations. This report measures the claim on the L = [olax::size::size_text $length] µm grid of design/olax.dict ([llength [dict get $design grid pd w]] pull-down, [llength [dict get $design grid pu w]] pull-up and [llength [dict get $design grid ax w]] access widths, [dict get $grid cells] cells). `tclsh runs/cost.tcl run -workers [dict get $check workers]` (runs/cost.tcl) ran the three searches one after the other on commit $revision, with [dict get $check workers] ngspice runs at once, one thread each, and `tclsh runs/cost.tcl report` wrote this report from their results on commit $writer. A counting ngspice placed first on PATH counted every ngspice run of a search, and the CPU seconds are those of the search's process and all its children, read from /proc/self/stat."
     lappend lines "" "## 1. Searches side by side" ""
     lappend lines "The following table gives the cost and the choice of each search. A cell is given by its pull-down, pull-up and access widths (Q1 / Q2 / Q4, µm) at L = [olax::size::size_text $length] µm. The own score is what the search ranked by: the tool's predicted score, and the simulated screen-corner score for the optimiser. The every-corner score is the least of the hold SNM, read SNM and write trip margins beyond target at all 15 corners, simulated on the schematic, with retention and leakage against their targets. The ratios give the tool's saving against each search."
     lappend lines ""
