@@ -481,7 +481,11 @@ proc olax::cost::tool {design folder workers form} {
         set ::env(JOBS) $workers
         exec {*}$olax size -build $build -sizes $sizes_path >@ stdout 2>@ stderr
         unset ::env(JOBS)
-        set sizes [olax::size::read_sizes $sizes_path]
+        # the sizes file's layout of the dict, made plain so that the
+        # chosen cell's simulated values are found under the grid's keys
+        set sizes [dict map {device entry} [olax::size::read_sizes $sizes_path] {
+            dict create w [dict get $entry w] l [dict get $entry l]
+        }]
         return [dict create sizes $sizes score [map_score [file join $build size map.tsv]]]
     }
 
@@ -928,7 +932,7 @@ proc olax::cost::write_report {design build out} {
     lappend lines "" [format "The tool made %s ngspice runs than the grid search and spent %s CPU seconds, and made %s runs than the optimiser and spent %s CPU seconds." \
         [ratio_text [dict get $grid runs] [dict get $tool runs]] [ratio_text [dict get $grid cpu] [dict get $tool cpu]] \
         [ratio_text [dict get $optimiser runs] [dict get $tool runs]] [ratio_text [dict get $optimiser cpu] [dict get $tool cpu]]]
-    lappend lines "The every-corner scores of the cells that the grid search did not take to every corner came from [dict get $check extra] further runs after the searches, which are charged to no search."
+    lappend lines "The every-corner check of the three chosen cells took [dict get $check extra] ngspice runs after the searches, for the values that the grid search's own runs did not give under the same keys; they are charged to no search."
 
     lappend lines "" "## 2. Tool" ""
     lappend lines "The tool's run is the 15 I-V sweeps, `olax size` with its predictions at every length of the grid, and its six short benches (the read and write benches at the three worst predicted corners of the chosen cell). Its predictions run in Tcl and start no ngspice."
