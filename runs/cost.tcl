@@ -825,6 +825,14 @@ proc olax::cost::runs_to_reach {evaluations runs_per_cell score tolerance} {
     return {}
 }
 
+# A run count beside its hand count
+proc olax::cost::count_text {runs hand parts} {
+    if {$runs == $hand} {
+        return "which is the hand count of $parts"
+    }
+    return "which differs from the hand count of $hand ($parts)"
+}
+
 # Whether the tool's choice is within the tolerance of the grid search's
 # best every-corner score and meets retention and leakage
 proc olax::cost::verdict {tool_row best tolerance} {
@@ -935,16 +943,33 @@ proc olax::cost::write_report {design build out} {
     lappend lines "The every-corner check of the three chosen cells took [dict get $check extra] ngspice runs after the searches, for the values that the grid search's own runs did not give under the same keys; they are charged to no search."
 
     lappend lines "" "## 2. Tool" ""
-    lappend lines "The tool's run is the 15 I-V sweeps, `olax size` with its predictions at every length of the grid, and its six short benches (the read and write benches at the three worst predicted corners of the chosen cell). Its predictions run in Tcl and start no ngspice."
+    set corner_count [llength [dict keys [dict get $design corners]]]
+    lappend lines [format "The tool's run is the %d I-V sweeps, `olax size` with its predictions at every length of the grid, and its six short benches (the read and write benches at the three worst predicted corners of the chosen cell). Its predictions run in Tcl and start no ngspice. It made %d ngspice runs, %s. Its predicted score of %.4f V for its cell lies %.1f mV from the every-corner score simulated for the same cell." \
+        $corner_count [dict get $tool runs] [count_text [dict get $tool runs] [expr {$corner_count + 6}] "$corner_count sweeps and 6 benches"] \
+        [dict get $tool score] [expr {1000 * abs([dict get $tool score] - [dict get $checked tool score])}]]
 
     lappend lines "" "## 3. Grid search" ""
     set stages [dict get $grid stages]
     set full_count [expr {[dict exists $stages full] ? [dict get $stages full] : 0}]
+    lassign [corner_sets $design full] screen_set full_set
+    set full_runs 0
+    dict for {name corners} $full_set {
+        set screened [expr {[dict exists $screen_set $name] ? [dict get $screen_set $name] : {}}]
+        foreach corner $corners {
+            if {$corner ni $screened} {
+                incr full_runs
+            }
+        }
+    }
+    set grid_hand [expr {[dict get $grid cells] * $screen_runs + $full_count * $full_runs}]
     lappend lines [format "The grid search is the procedure of `olax size` with simulation in place of prediction. It ran the hold, read and write benches of every cell at the screen corners of design/olax.dict (%d runs a cell), which gave a best screen score of %.4f V. The cells screened within %.0f mV of the best every-corner score went to all 15 corners with the retention and leakage benches, until no such cell was left, which took %s to every corner. The best every-corner score is %.4f V (cell %s), and the rule of `olax size` (the smallest area within %.0f mV of the best) chose cell %s at %.4f V." \
         $screen_runs [dict get $grid best_screen] [expr {1000 * $tolerance}] \
         [expr {$full_count == 1 ? "1 cell" : "$full_count cells"}] \
         [dict get $best score] [cell_text [dict get $best sizes]] [expr {1000 * $tolerance}] \
         [cell_text [dict get $grid sizes]] [dict get $grid score]]
+    lset lines end "[lindex $lines end][format " It made %d ngspice runs, %s." [dict get $grid runs] \
+        [count_text [dict get $grid runs] $grid_hand \
+            "[dict get $grid cells] cells x $screen_runs screen runs and $full_count cells x $full_runs further runs at every corner"]]"
 
     lappend lines "" "## 4. Optimiser" ""
     set evaluations [dict get $optimiser evaluations]
@@ -956,14 +981,28 @@ proc olax::cost::write_report {design build out} {
     } else {
         append text [format " No cell it simulated came within %.0f mV of the grid search's best screen score." [expr {1000 * $tolerance}]]
     }
+    append text [format " It made %d ngspice runs, %s." [dict get $optimiser runs] \
+        [count_text [dict get $optimiser runs] [expr {[llength $evaluations] * $screen_runs}] \
+            "[llength $evaluations] cells x $screen_runs screen runs"]]
+    set near_count 0
+    foreach row [dict get $grid rows] {
+        set score [expr {[dict get $row stage] eq "full" ? [dict get $row screen_score] :
+            ([dict exists $row score] ? [dict get $row score] : "")}]
+        if {$score ne "" && $score >= [dict get $grid best_screen] - $tolerance - 1e-12} {
+            incr near_count
+        }
+    }
+    append text [format " Of the grid's %d cells, %d screen within %.0f mV of the best, so the optimiser cannot tell when it has reached one, and it runs to its limit of scores." \
+        [dict get $grid cells] $near_count [expr {1000 * $tolerance}]]
     lappend lines $text
 
     lappend lines "" "## 5. The tool's choice against the grid search's best" ""
     set tool_row [dict get $checked tool]
     if {$within} {
-        lappend lines [format "The tool's cell %s scores %s V at every corner, within the tolerance of %.0f mV of the grid search's best, %.4f V (cell %s), and meets retention and leakage." \
+        lappend lines [format "The tool's cell %s scores %s V at every corner, within the tolerance of %.0f mV of the grid search's best, %.4f V (cell %s), and meets retention and leakage. It %s the cell that the grid search's own rule chose." \
             [cell_text [dict get $tool sizes]] [score_text $tool_row] [expr {1000 * $tolerance}] \
-            [dict get $best score] [cell_text [dict get $best sizes]]]
+            [dict get $best score] [cell_text [dict get $best sizes]] \
+            [expr {[widths [dict get $tool sizes]] eq [widths [dict get $grid sizes]] ? "is" : "is not"}]]
     } else {
         lappend lines [format "The tool's cell %s scores %s V at every corner, which is not within the tolerance of %.0f mV of the grid search's best, %.4f V (cell %s). This is listed as the miss cost/choice in signoff/pending." \
             [cell_text [dict get $tool sizes]] [score_text $tool_row] [expr {1000 * $tolerance}] \

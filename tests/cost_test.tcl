@@ -160,6 +160,10 @@ foreach {value tool expected} {200 20 {10 x fewer} 30 20 {1.5 x fewer} 10 20 {2.
     set text [olax::cost::ratio_text $value $tool]
     harness::record cost ratio_$value [expr {$text eq $expected}] "$value against $tool: $text"
 }
+set text [olax::cost::count_text 21 21 "15 sweeps and 6 benches"]
+harness::record cost hand_count_equal [string match "which is the hand count*" $text] $text
+set text [olax::cost::count_text 22 21 "15 sweeps and 6 benches"]
+harness::record cost hand_count_differs [string match "which differs from the hand count of 21*" $text] $text
 refused ratio_zero {cannot take a ratio} {olax::cost::ratio_text 10 0}
 
 # ----------------------------------------------------------------------------

@@ -490,3 +490,27 @@ The figures are given in the following table.
 The datasheet also sets the engine's read current at ss_m40 beside the sign-off's (73.1 against 73.0 µA in the sign-off of the commit that added it) and the outline procedure's bit cell area beside the drawn one.
 
 `make datasheet-check`, in `make test`, writes the datasheet into build/datasheet/doc from the run's own sign-off and fails unless the text and every SVG equal the committed ones byte for byte and the same figures are drawn. The PNG files hold KLayout's own view rectangle as text, so they are compared by image size only. Two renders of each cell on this machine were equal byte for byte. The generator stops, writing nothing, on a missing or garbled value, a row without a value at one of its corners, a missing report section (the faults, the least-margin table of the crossing report, the 400-sample table), an unparsed table line, a LEF pin that it does not describe, a curve rerun that does not give the sign-off's figure, and an offset sigma outside its band without its `miss:sense_sigma/CORNER` row in signoff/pending, or such a row where the sigma is within.
+
+## 12. Cost benchmark
+
+runs/cost.md measures the sizing's claim, that the load-line engine reaches the cell of a full-butterfly search for a small part of its simulations (architecture, section 4.12). It is written by runs/cost.tcl, which runs three searches one after the other on the L = 1.00 µm grid (216 cells) with the same number of ngspice runs at once, one thread each:
+
+- the tool from cold: the 15 sweeps, then `olax size` with its short benches, in a build folder of its own;
+- a full-butterfly grid search, the procedure of `olax size` with simulation in place of prediction: the hold, read and write benches on the schematic of every cell at the dict's screen corners, then the cells screened within the tolerance (10 mV) of the best every-corner score at all 15 corners with the retention and leakage benches, until no such cell is left, each cell scored and picked by the rule of section 5.4;
+- SciPy's differential evolution (runs/cost_evolution.py) on the integer indexes of the three widths, with seed 7, a population of 15, 10 generations after the first and no polishing, on the grid search's screen score simulated a generation at a time.
+
+A counting ngspice placed first on PATH notes every start, and the CPU seconds are those of each search's process and all its children from /proc/self/stat. After the searches, each chosen cell is scored at every corner with retention and leakage, from the grid search's values where they are held; the runs this needs are charged to no search. The report gives each search's runs, CPU seconds, chosen cell and scores, each count beside its hand count, and the ratios as "N x fewer". When the tool's cell is not within the tolerance of the grid search's best every-corner score, the report says so and the row `miss:cost/choice` must stand in signoff/pending; the report fails when the row and the verdict disagree.
+
+The run of commit edcd5a2 with six ngspice runs at once, on the 8-core machine while CI ran on the other two cores, gave the figures of the following table (runs/cost.md).
+
+| Search | ngspice runs | CPU s | Cell (Q1 / Q2 / Q4, µm) | Every-corner score (V) |
+|---|---|---|---|---|
+| `olax size` from cold | 21 | 1668.0 | 0.90 / 1.25 / 0.42 | 0.1449 |
+| grid search | 3996 | 32161.0 | 0.90 / 1.25 / 0.42 | 0.1449 |
+| differential evolution | 891 | 6205.2 | 1.50 / 2.00 / 0.50 | 0.1529 |
+
+The tool made 190 x fewer runs than the grid search and spent 19 x fewer CPU seconds, and 42 x fewer runs and 3.7 x fewer CPU seconds than the optimiser. Its cell is the one that the grid search's own rule chose, 8.0 mV below the grid's best (1.50 / 2.00 / 0.50, the optimiser's choice), which is within the tolerance; the rule takes the smaller area there. The CPU ratio is smaller than the run ratio because the sweeps are long runs and the engine's predictions take CPU time in Tcl. The score is flat near the top: 30 of the 216 cells screen within 10 mV of the best, and the optimiser's third cell already did, after 33 runs, though it cannot tell so and runs to its limit.
+
+In that run the tool's chosen sizes kept the layout of the sizes file, so the every-corner check did not find them under the grid's keys and ran the tool's cell again at every corner (the 65 runs of runs/cost.md). Those 65 values, compared one by one with the grid search's values of the same cell, were equal. Commit 6b64ca0 makes the sizes plain so that later runs find them, and the searches were not run again after it.
+
+The benchmark runs outside CI (about 2.1 hours on six cores). `make cost-test` runs tests/cost_evolution_test.py and tests/cost_test.tcl (section 9), whose last part runs the short form, `tclsh runs/cost.tcl short`: the same three searches on three cells at tt_27 with two runs at once. Its counts are checked against the hand count: 3 runs for the tool (one sweep, the read and write benches), 9 for the grid's screen and 2 for each cell screened within the tolerance of the best, and 3 for each distinct cell in the optimiser's log.
