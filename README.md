@@ -501,7 +501,7 @@ runs/cost.md measures the sizing's claim, that the load-line engine reaches the 
 
 A counting ngspice placed first on PATH notes every start, and the CPU seconds are those of each search's process and all its children from /proc/self/stat. After the searches, each chosen cell is scored at every corner with retention and leakage, from the grid search's values where they are held; the runs this needs are charged to no search. The report gives each search's runs, CPU seconds, chosen cell and scores, each count beside its hand count, and the ratios as "N x fewer". When the tool's cell is not within the tolerance of the grid search's best every-corner score, the report says so and the row `miss:cost/choice` must stand in signoff/pending; the report fails when the row and the verdict disagree.
 
-The run of commit edcd5a2 with six ngspice runs at once, on the 8-core machine while CI ran on the other two cores, gave the figures of the following table (runs/cost.md).
+The run of commit edcd5a2 with six ngspice runs at once, on the 8-core machine while CI and tests ran on the other two cores for part of it, gave the figures of the following table (runs/cost.md).
 
 | Search | ngspice runs | CPU s | Cell (Q1 / Q2 / Q4, µm) | Every-corner score (V) |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Cost of the sizing against a full-butterfly search
 
-The sizing claims to reach the bit cell of a full-butterfly search for a small part of its simulations. This report measures the claim on the L = 1.00 µm grid of design/olax.dict (9 pull-down, 12 pull-up and 2 access widths, 216 cells). `tclsh runs/cost.tcl run -workers 6` (runs/cost.tcl) ran the three searches one after the other on commit edcd5a2, with 6 ngspice runs at once, one thread each, and `tclsh runs/cost.tcl report` wrote this report from their results on commit 6b64ca0. A counting ngspice placed first on PATH counted every ngspice run of a search, and the CPU seconds are those of the search's process and all its children, read from /proc/self/stat.
+The sizing claims to reach the bit cell of a full-butterfly search for a small part of its simulations. This report measures the claim on the L = 1.00 µm grid of design/olax.dict (9 pull-down, 12 pull-up and 2 access widths, 216 cells). `tclsh runs/cost.tcl run -workers 6` (runs/cost.tcl) ran the three searches one after the other on commit edcd5a2, with 6 ngspice runs at once, one thread each, and `tclsh runs/cost.tcl report` wrote this report from their results on commit 9305a4d. A counting ngspice placed first on PATH counted every ngspice run of a search, and the CPU seconds are those of the search's process and all its children, read from /proc/self/stat.
 
 ## 1. Searches side by side
 
