@@ -22,7 +22,7 @@ SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 # the array bench's tt_27 run in the sign-off, which column-check reads
 ARRAY_RUN := build/signoff/olax/spec/array/tt_27/run.log
 
-.PHONY: cost-test datasheet datasheet-check curves-test spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
+.PHONY: bench-cost sweep-tests cost-test datasheet datasheet-check curves-test spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -113,7 +113,7 @@ define reproduced
 	@echo "$@: $(2) reproduced"
 endef
 
-test: unit cost-test bench-test sweep size-check map-check sense-check sense-test second-sim spread-test layout layout-test array-check signoff column-check outline-check compare-check spread-check curves-test datasheet-check pending
+test: unit bench-cost sweep size-check map-check sense-check sweep-tests layout layout-test array-check signoff column-check outline-check compare-check spread-check curves-test datasheet-check pending
 
 unit:
 	tclsh tests/snm_test.tcl
@@ -126,6 +126,15 @@ unit:
 	tclsh tests/column_test.tcl
 	tclsh tests/crossings_test.tcl
 	tclsh tests/datasheet_test.tcl
+
+# Parts of `make test` that run one ngspice run at a time for most of
+# their length run side by side, two at a time, each printing its output
+# when it ends
+bench-cost:
+	$(MAKE) -j2 --output-sync=target bench-test cost-test
+
+sweep-tests: sweep
+	$(MAKE) -j2 --output-sync=target sense-test second-sim spread-test
 
 # the cost benchmark's scoring, picking and reading, then the short form of
 # its three searches (three cells at tt_27) against a hand count of runs;
