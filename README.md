@@ -25,7 +25,7 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make spread` | after the sign-off, `olax spread` sets the predicted read SNM mean and sigma under mismatch beside the sign-off's samples and rewrites runs/spread.md |
 | `make cost-test` | the cost benchmark's scoring and reading tests, then the short form of its three searches (section 12) |
 | `tclsh runs/cost.tcl run -workers N` | the cost benchmark of section 12 outside CI: the tool from cold, a full-butterfly grid search and an optimiser, side by side; it rewrites runs/cost.md |
-| `make test` | unit tests, the cost benchmark's tests and short form on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction, spread and datasheet reproduction checks, then prints signoff/pending |
+| `make test` | unit tests, the cost benchmark's tests and short form on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction, spread and datasheet reproduction checks, then prints signoff/pending; the bench tests beside the cost short form, and the sense, second-simulation and spread tests, run two at a time (`make bench-cost` and `make sweep-tests`) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 

@@ -123,3 +123,5 @@ The whole `.ci/run` of commit 278c0b9, from a fresh clone with an empty HOME and
 The cost benchmark adds `cost-test` to `make test`: tests/cost_evolution_test.py, the unit cases of tests/cost_test.tcl, and the short form of the three searches (one sweep at tt_27 and two benches for the tool, 11 bench runs for the grid search and 9 for the optimiser, two at a time). Timed alone on commit c3aef2d with `/usr/bin/time` and `taskset -c 6,7`, while the full benchmark ran six ngspice runs at a time on six other cores, `make cost-test` took 189.96 s at a peak of 410 MB. Of the short form, the tool took 106.6 s (nearly all of it the sweep), the grid search 54.4 s and the optimiser 26.9 s. The full benchmark, `tclsh runs/cost.tcl run`, runs outside CI.
 
 The whole `.ci/run` of commit c3aef2d, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 3327.53 s (55.5 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while the full benchmark shared the machine on six other cores. It installed gnuplot-nox, which this machine lacked; SciPy was already in `PYTHON_EXE`, so its install step did no work.
+
+The whole `.ci/run` of commit 9cfb609, the same way but with the machine otherwise idle, took 3931.91 s (65.5 minutes), over the 60-minute limit, and ended with exit status 0 and `SIGNOFF PASS`. Every part ran slower than in the run of c3aef2d (the sign-off's spec section 1525 s against 1355 s, its faults 114 s against 86 s), so the machine's speed moves the total by several minutes. Commit 1822a40 therefore runs parts of `make test` that are one ngspice run at a time for most of their length two at a time with `make -j2 --output-sync=target`: `bench-cost` runs `bench-test` beside `cost-test`, and `sweep-tests` runs `sense-test`, `second-sim` and `spread-test` side by side after the sweeps. Timed on commit 9cfb609's build with the same make commands, `/usr/bin/time` and `taskset -c 0,1`, while CI ran on two other cores, the pair took 290.37 s at a peak of 410 MB, where `bench-test` alone took 309.59 s (section 2) and `cost-test` alone 189.96 s, and the three took 260.10 s at a peak of 132 MB, where they had taken 270.05, 93.36 and 14.25 s one after the other (sections 2 and 7). The whole `.ci/run` of commit 1822a40 and of the commit after it that adds this paragraph are timed in the closing note of the cost benchmark's issue, because they ended after this paragraph was committed.
