@@ -347,7 +347,7 @@ proc wires_run {name res cap {netlist ""}} {
         write_text $netlist $cell
     }
     write_text [file join $folder header.spice] [join [list "* tt_27" \
-        ".lib \"[olax::input::model_library $design]\" tt" ".temp 27" ".param vdd=3.3" ""] \n]
+        ".include \"[olax::models::section $design tt]\"" ".temp 27" ".param vdd=3.3" ""] \n]
     set saved [array get env]
     array set env [list SIGNOFF_DIR $folder SIGNOFF_NETLIST $netlist \
         SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_VDD 3.3 SIGNOFF_RES $res SIGNOFF_CAP $cap]

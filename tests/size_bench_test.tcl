@@ -342,7 +342,7 @@ set deck [split [dict get $ngspice_seen deck] \n]
 set bench [split [olax::input::slurp [file join $root benches read.sp] "read bench"] \n]
 set include [file join $scratch bench read_snm_sf_m40 olax_bitcell.spice]
 set head [list "olax size short bench read_snm at sf_m40" \
-    ".lib \"[olax::input::model_library $design]\" sf" ".temp -40" ".param vdd=3.3" ".include \"$include\""]
+    ".include \"[olax::models::section $design sf]\"" ".temp -40" ".param vdd=3.3" ".include \"$include\""]
 # the bench follows unchanged, $ROOT included, which the runner sets
 set ok [expr {[lrange $deck 0 4] eq $head && [lrange $deck 5 end] eq [lrange $bench 1 end]}]
 harness::record size_bench deck $ok "deck head [join [lrange $deck 0 4] { | }], then the bench without its title"

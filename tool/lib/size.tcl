@@ -2,6 +2,8 @@
 # size.tcl    length, cell ratio and pull-up ratio from predictions
 # ============================================================================
 
+source [file join [file dirname [info script]] models.tcl]
+
 namespace eval olax::size {
     variable figures {hold_snm read_snm write_trip retention_voltage leakage}
     variable known   {}
@@ -687,7 +689,7 @@ proc olax::size::cell_netlist {design sizes} {
 proc olax::size::bench_deck {design text title corner args} {
     set info [dict get $design corners $corner]
     set deck [list $title \
-        ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
+        ".include \"[olax::models::section $design [dict get $info process]]\"" \
         ".temp [dict get $info temp]" \
         ".param vdd=[dict get $design vdd]"]
     foreach path $args {
