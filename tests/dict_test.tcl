@@ -141,6 +141,11 @@ expect_refusal caps_garbled {sweep caps = 'l.2' is not a number} \
     [changed $committed {1.0 1.2 1.4} {1.0 l.2 1.4}]
 expect_refusal caps_above_vdd {sweep caps 3.4 V is outside 0 to vdd 3.3 V} \
     [with_value {sweep caps} {1.0 2.0 3.4}]
+expect_refusal sweep_length_off_grid {sweep length 1.10 um is not a length of the grid} \
+    [with_value {sweep lengths} {1.00 1.10}]
+expect_refusal sweep_length_garbled {sweep lengths = '1.O0' is not a number} \
+    [changed $committed {lengths {1.00}} {lengths {1.O0}}]
+expect_refusal sweep_lengths_empty {sweep lengths names no length} [with_value {sweep lengths} {}]
 
 # ----------------------------------------------------------------------------
 # Search settings

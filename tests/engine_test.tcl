@@ -148,7 +148,7 @@ olax::tables::open_corner [file join $scratch sweep] tt_27
 set value [olax::tables::value pd_w0.420_l1.000 2.475 0.825]
 harness::record engine bilinear [expr {abs($value - 5.0) < 1e-12}] "value $value at a 1.5 steps, b 0.5 steps, 5 by hand"
 expect_error outside_range {outside the swept range} {olax::tables::value pd_w0.420_l1.000 3.4 0.0}
-expect_error size_not_swept {not in the sweep grid} {olax::tables::key pd 0.5 1.0}
+expect_error size_not_swept {not in the sweep of this corner} {olax::tables::key pd 0.5 1.0}
 
 set olax::tables::corner ""
 write_file [file join $scratch sweep tt_27 pd_w0.420_l1.000.d] [string range $table 0 63] wb
@@ -229,6 +229,53 @@ expect_error raw_point_count {4 points in sweep.raw, the dict asks for 9} {
     file copy -force [file join $scratch raw whole.raw] [file join $scratch raw sweep.raw]
     olax::sweep::pack $tiny tt_27 [file join $scratch raw] {sweep.raw {}}
 }
+
+# Two tables of one vector share one file and one index entry
+set header "Title: test\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\ti(vs1)\tcurrent\nBinary:\n"
+set body {}
+foreach a {0 1.65 3.3} {
+    foreach b {0 1.65 3.3} {
+        lappend body $b [expr {$a + $b}]
+    }
+}
+write_file [file join $scratch shared sweep.raw] "$header[binary format d* $body]" wb
+set index [olax::sweep::pack_raw $tiny tt_27 [file join $scratch shared sweep.raw] \
+    {pu_w1.000_l1.000 {i(vs1) -1 1.0 1.0} pu2on_w1.000_l1.000 {i(vs1) -1 1.0 1.0} pd_w1.000_l1.000 {i(vs1) 1 1.0 1.0}}]
+set files [lsort [glob -tails -directory [file join $scratch shared] *.d]]
+harness::record engine pack_shared [expr {[dict get $index pu2on_w1.000_l1.000] eq [dict get $index pu_w1.000_l1.000] &&
+    [dict get $index pu_w1.000_l1.000 file] eq "pu_w1.000_l1.000.d" && $files eq {pd_w1.000_l1.000.d pu_w1.000_l1.000.d}}] \
+    "files $files, pu2on [dict get $index pu2on_w1.000_l1.000]"
+
+# Lengths of the sweep: the dict's lengths at every corner, the others at
+# the leakage corners for the hold tables alone
+set leakage_corner [lindex [dict get $design targets leakage corners] 0]
+set other_corner [lindex [lmap corner [dict keys [dict get $design corners]] {
+    expr {$corner in [dict get $design targets leakage corners] ? [continue] : $corner}}] 0]
+set grid_lengths [dict get $design grid pd l]
+set every [dict get $design sweep lengths]
+set cases [list \
+    pd     $leakage_corner $grid_lengths \
+    axoff  $leakage_corner $grid_lengths \
+    pu2on  $leakage_corner $grid_lengths \
+    pu2off $leakage_corner $every \
+    axon   $leakage_corner $every \
+    pd     $other_corner   $every \
+    axoff  $other_corner   $every]
+foreach {table corner expected} $cases {
+    set got [olax::sweep::lengths $design $corner $table]
+    harness::record engine lengths_${table}_$corner [expr {$got eq $expected}] "$table at $corner: $got, expected $expected"
+}
+
+# The deck of a corner outside the leakage row sweeps no other length, and
+# Q3 with VDD2 on reads the devices of Q2
+lassign [olax::sweep::deck $design $other_corner] text sense parts
+set map [dict get $parts sweep.raw]
+set short [lsearch -all -inline -regexp [dict keys $map] {_l0\.}]
+set pu_key [olax::sweep::key pu 1.25 1.00]
+set pu2on_key [olax::sweep::key pu2on 1.25 1.00]
+harness::record engine deck_other_corner [expr {![llength $short] && [dict exists $map $pu2on_key] &&
+    [lindex [dict get $map $pu2on_key] 0] eq [lindex [dict get $map $pu_key] 0] && ![string match "*\n* pu2on*" $text]}] \
+    "[dict size $map] tables at $other_corner, [llength $short] of another length, pu2on from [lindex [dict get $map $pu2on_key] 0]"
 
 # a deck that ngspice cannot read
 write_file [file join $scratch deck broken.sp] "broken deck\nR1 a 0 nonsense\n.control\nop\n.endc\n.end\n"

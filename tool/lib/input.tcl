@@ -255,6 +255,22 @@ proc olax::input::check {design limits} {
         error "design dict: sweep points give a step over 25 mV"
     }
     number [require $design {sweep gmin} "the dict"] "sweep gmin" 1
+    set lengths [require $design {sweep lengths} "the dict"]
+    if {[catch {llength $lengths} size] || !$size} {
+        error "design dict: sweep lengths names no length"
+    }
+    foreach l $lengths {
+        number $l "sweep lengths"
+        set found 0
+        foreach grid [dict get $design grid pd l] {
+            if {abs($grid - $l) < 1e-9} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "design dict: sweep length $l um is not a length of the grid"
+        }
+    }
     set biases [require $design {sweep caps} "the dict"]
     if {![llength $biases]} {
         error "design dict: sweep caps is empty"

@@ -33,16 +33,22 @@
 # cgg, cdd and cgd (F) of every sense device, and cdd of the bitline end of
 # every access device (key axbl), go to caps.tcl under the table key.
 
+source [file join [file dirname [info script]] models.tcl]
+
 namespace eval olax::sweep {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable tables {
         pd      {role pd}
         pu      {role pu}
-        pu2on   {role pu}
+        pu2on   {role pu same pu}
         pu2off  {role pu}
         axon    {role ax}
         axoff   {role ax}
     }
+
+    # Tables of the hold state and its leakage. Lengths outside the dict's
+    # sweep lengths are swept for these alone, at the leakage corners.
+    variable hold_tables {pd pu pu2on axoff}
 
     # .spiceinit of each kind of run. Benches run in the mode that signoff
     # sets for its own runs, so a bench judged here is judged alike there.
@@ -79,12 +85,37 @@ proc olax::sweep::geometry {design role w {section grid}} {
 # Deck
 # ----------------------------------------------------------------------------
 
-# Swept device sets in deck order: {table section role context}
+# Lengths of a bit cell table at one corner. Only the leakage screen
+# reads lengths outside the dict's sweep lengths, so those are swept at
+# the leakage row's corners, and only for the hold tables.
+proc olax::sweep::lengths {design corner table} {
+    variable tables
+    variable hold_tables
+    set grid [dict get $design grid [dict get $tables $table role] l]
+    if {$table in $hold_tables && $corner in [dict get $design targets leakage corners]} {
+        return $grid
+    }
+    set swept {}
+    foreach l $grid {
+        foreach every [dict get $design sweep lengths] {
+            if {abs($l - $every) < 1e-9} {
+                lappend swept $l
+            }
+        }
+    }
+    return $swept
+}
+
+# Swept device sets in deck order: {table section role context}. A table
+# that is the same circuit as another (Q3 with VDD2 on is Q2) is not swept
+# again.
 proc olax::sweep::device_sets {design} {
     variable tables
     set sets {}
     dict for {table entry} $tables {
-        lappend sets [list $table grid [dict get $entry role] $table]
+        if {![dict exists $entry same]} {
+            lappend sets [list $table grid [dict get $entry role] $table]
+        }
     }
     foreach role $olax::input::sense_roles {
         lappend sets [list $role sense_grid $role [sense_context $design $role]]
@@ -103,7 +134,7 @@ proc olax::sweep::prelude {design corner title} {
     set vdd  [dict get $design vdd]
     set info [dict get $design corners $corner]
     list $title \
-        ".lib \"[olax::input::model_library $design]\" [dict get $info process]" \
+        ".include \"[olax::models::section $design [dict get $info process]]\"" \
         ".temp [dict get $info temp]" \
         ".option gmin=[dict get $design sweep gmin]" \
         "" \
@@ -160,6 +191,7 @@ proc olax::sweep::cap_parameters {gate} {
 # shared circuit, bit cell table points moved by up to 0.1 % and two
 # predicted hold SNMs by 0.1 mV.
 proc olax::sweep::deck {design corner} {
+    variable tables
     set vdd    [dict get $design vdd]
     set points [dict get $design sweep points]
     set step   [expr {$vdd / ($points - 1)}]
@@ -175,7 +207,8 @@ proc olax::sweep::deck {design corner} {
         lassign $group table section role context
         set model [dict get $design $section $role model]
         set lines [list "" "* $table"]
-        foreach l [dict get $design $section $role l] {
+        set swept [expr {$section eq "grid" ? [lengths $design $corner $table] : [dict get $design $section $role l]}]
+        foreach l $swept {
             foreach w [dict get $design $section $role w] {
                 incr index
                 set size "w=$w l=$l [geometry $design $role $w $section]"
@@ -226,14 +259,27 @@ proc olax::sweep::deck {design corner} {
         dict set circuits $section [concat [dict get $circuits $section] $lines]
     }
 
+    # tables read from another table's devices
+    dict for {table entry} $tables {
+        if {[dict exists $entry same]} {
+            set source [dict get $entry same]
+            foreach l [lengths $design $corner $table] {
+                foreach w [dict get $design grid [dict get $entry role] w] {
+                    dict set map grid [key $table $w $l] [dict get $map grid [key $source $w $l]]
+                }
+            }
+        }
+    }
+
     # The access devices' bitline end is their source in the ax tables, so
-    # each ax size is probed once more in the sense circuit, drawn the
-    # other way round and off, for the bitline capacitance of a column.
+    # each ax size of the sweep lengths is probed once more in the sense
+    # circuit, drawn the other way round and off, for the bitline
+    # capacitance of a column.
     set lines [list "" "* axbl"]
     set model [dict get $design grid ax model]
     lassign [dict get $design grid ax source] bitline_length bitline_share
     lassign [dict get $design grid ax drain] node_length node_share
-    foreach l [dict get $design grid ax l] {
+    foreach l [lengths $design $corner axon] {
         foreach w [dict get $design grid ax w] {
             incr index
             set size [format "w=%s l=%s ad=%.6g pd=%.6g as=%.6g ps=%.6g" $w $l \
@@ -256,10 +302,13 @@ proc olax::sweep::deck {design corner} {
     dict set saved shift {}
     dict set map shift {}
     dict set devices shift {}
+    # the shifted access tables serve the spread prediction alone, which
+    # runs at the mismatch corners
     set model [dict get $design grid ax model]
+    set shifted [expr {$corner in [dict get $design mismatch corners] ? [lengths $design $corner axon] : {}}]
     foreach table {axonlo axonhi} gate {wllo wlhi} {
         lappend lines "" "* $table"
-        foreach l [dict get $design grid ax l] {
+        foreach l $shifted {
             foreach w [dict get $design grid ax w] {
                 incr index
                 lappend lines "Vs$index b n$index 0" \
@@ -447,9 +496,15 @@ proc olax::sweep::pack_raw {design corner path map} {
     "] $values]
     unset values
 
+    # tables of one vector share its file
     set index {}
+    set written {}
     dict for {name entry} $map {
         lassign $entry vector sign w l
+        if {[dict exists $written $vector $sign]} {
+            dict set index $name [dict get $index [dict get $written $vector $sign]]
+            continue
+        }
         set column [lsearch -exact $names $vector]
         if {$column < 0} {
             error "sweep $corner: $vector is missing from the raw file"
@@ -465,6 +520,7 @@ proc olax::sweep::pack_raw {design corner path map} {
         write_binary [file join $folder $file] [binary format d* $table]
         dict set index $name [list file $file w $w l $l \
             min [tcl::mathfunc::min {*}$table] max [tcl::mathfunc::max {*}$table]]
+        dict set written $vector $sign $name
     }
     return $index
 }

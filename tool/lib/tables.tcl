@@ -63,7 +63,7 @@ proc olax::tables::key {table w l} {
     variable corner
     set name [format "%s_w%.3f_l%.3f" $table $w $l]
     if {![dict exists $meta tables $name]} {
-        error "corner $corner has no table $name: W $w um, L $l um is not in the sweep grid"
+        error "corner $corner has no table $name: W $w um, L $l um is not in the sweep of this corner"
     }
     return $name
 }
