@@ -42,6 +42,7 @@ Bb  xb.qr 0 V = v(in)*v(vdd)
 set floor = 0.010
 set resolve = 0.010
 set drv_ok = 1
+set low_0 = 0
 
 * the full supply, from the source as the deck sets it
 op
@@ -57,32 +58,42 @@ foreach pass 0 1
   option gmin = $gmin_now
 
 * the full supply must hold
-  alter @vvdd[dc] = $full
-  dc Vin -0.3 1.3 0.0025
-.include $ROOT/benches/resample.inc
-.include $ROOT/benches/lobes.inc
-  if resample_ok = 0 or snm_ok = 0 or ncross < 3 or snm le $floor
+  set middle = $full
+.include $ROOT/benches/retention_trial.inc
+  if $trial < 1
     echo "Error: retention, the lobes are not open at the full supply"
     set drv_ok = 0
   end
 
   set low = 0
   set high = $full
+
+* The second pass tries the first pass's last bracket first. When the
+* smaller gmin leaves its upper end open and its lower end closed, a full
+* bisection would end on the same bracket, so the search stops there.
+* Otherwise it bisects from the full supply as the first pass did.
+  if $pass = 1 and $low_0 > 0
+    set middle = $drv_0
+.include $ROOT/benches/retention_trial.inc
+    if $trial = 1
+      set middle = $low_0
+.include $ROOT/benches/retention_trial.inc
+      if $trial = 0
+        set low = $low_0
+        set high = $drv_0
+      end
+    end
+  end
+
   let width = $high - $low
   while width > $resolve
     let middle = ($low + $high) / 2
     set middle = "$&middle"
-    alter @vvdd[dc] = $middle
-    dc Vin -0.3 1.3 0.0025
-.include $ROOT/benches/resample.inc
-.include $ROOT/benches/lobes.inc
-    echo "retention trial $middle V: $&ncross crossings, smaller lobe $&snm V, largest gap $&gapmax V"
-    if resample_ok = 0
-      echo "Error: retention, no butterfly at $middle V"
-      set drv_ok = 0
+.include $ROOT/benches/retention_trial.inc
+    if $trial < 0
       set low = $high
     else
-      if snm_ok > 0 and ncross >= 3 and snm > $floor
+      if $trial = 1
         set high = $middle
       else
         set low = $middle
@@ -92,6 +103,7 @@ foreach pass 0 1
   end
   echo "retention at gmin $gmin_now: $high V"
   set drv_$pass = $high
+  set low_$pass = $low
 end
 
 let moved = abs($drv_0 - $drv_1)
