@@ -120,13 +120,12 @@ foreach {name by_corner want} {
 # ----------------------------------------------------------------------------
 # Sweeps
 # ----------------------------------------------------------------------------
+# the tt_27 sweep alone, which is all that figures_from reads
 proc copy_sweeps {name} {
     global sweeps scratch
     set copy [file join $scratch $name]
     file mkdir $copy
-    foreach corner [glob -directory $sweeps -tails *] {
-        file copy [file join $sweeps $corner] [file join $copy $corner]
-    }
+    file copy [file join $sweeps tt_27] [file join $copy tt_27]
     return $copy
 }
 
