@@ -549,6 +549,15 @@ proc olax::cost::map_score {path} {
     lindex $found 0
 }
 
+# Screen score of a grid row: the score over the screen corners, kept
+# apart for a row taken on to every corner; "" for a row with no score
+proc olax::cost::screen_score {row} {
+    if {[dict get $row stage] eq "full"} {
+        return [dict get $row screen_score]
+    }
+    expr {[dict exists $row score] ? [dict get $row score] : ""}
+}
+
 proc olax::cost::grid {design folder workers form} {
     lassign [corner_sets $design $form] screen full
     set rows [grid_search $design [cells $design $form] $screen $full $folder $workers]
@@ -559,8 +568,7 @@ proc olax::cost::grid {design folder workers form} {
     }
     set best ""
     foreach row $rows {
-        set score [expr {[dict get $row stage] eq "full" ? [dict get $row screen_score] :
-            ([dict exists $row score] ? [dict get $row score] : "")}]
+        set score [screen_score $row]
         if {$score ne "" && ($best eq "" || $score > $best)} {
             set best $score
         }
@@ -986,8 +994,7 @@ proc olax::cost::write_report {design build out} {
             "[llength $evaluations] cells x $screen_runs screen runs"]]
     set near_count 0
     foreach row [dict get $grid rows] {
-        set score [expr {[dict get $row stage] eq "full" ? [dict get $row screen_score] :
-            ([dict exists $row score] ? [dict get $row score] : "")}]
+        set score [screen_score $row]
         if {$score ne "" && $score >= [dict get $grid best_screen] - $tolerance - 1e-12} {
             incr near_count
         }

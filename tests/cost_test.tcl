@@ -253,7 +253,7 @@ harness::record cost count_tool [expr {[dict get $tool runs] == 3}] "[dict get $
 set grid [dict get $results grid]
 set scores {}
 foreach row [dict get $grid rows] {
-    lappend scores [expr {[dict get $row stage] eq "full" ? [dict get $row screen_score] : [dict get $row score]}]
+    lappend scores [olax::cost::screen_score $row]
 }
 set top [tcl::mathfunc::max {*}$scores]
 set within [llength [lmap score $scores {expr {$score >= $top - $tolerance - 1e-12 ? 1 : [continue]}}]]
@@ -277,7 +277,7 @@ foreach name {tool grid optimiser} {
 set simulated ""
 foreach row [dict get $grid rows] {
     if {[dict get $row sizes] eq [dict get $tool sizes]} {
-        set simulated [expr {[dict get $row stage] eq "full" ? [dict get $row screen_score] : [dict get $row score]}]
+        set simulated [olax::cost::screen_score $row]
     }
 }
 harness::record cost predicted_simulated [expr {$simulated ne "" && abs([dict get $tool score] - $simulated) <= 0.020}] \
@@ -290,7 +290,7 @@ foreach entry [dict get $optimiser evaluations] {
     set sizes [olax::cost::sizes_of $design short $cell]
     foreach row [dict get $grid rows] {
         if {[dict get $row sizes] eq $sizes} {
-            set reference [expr {[dict get $row stage] eq "full" ? [dict get $row screen_score] : [dict get $row score]}]
+            set reference [olax::cost::screen_score $row]
             if {abs($score - $reference) > 1e-6} {
                 set same 0
             }

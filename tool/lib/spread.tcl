@@ -166,8 +166,9 @@ proc olax::spread::predict {design sizes} {
 # Samples of the sign-off
 # ----------------------------------------------------------------------------
 
-# read.snm_v of every mismatch sample of the read bench at a corner, from
-# the run folders of a sign-off; exactly the given count, numbered 1 to it
+# One figure (snm_v of the read bench unless named) of every mismatch
+# sample of a bench at a corner, from the run folders of a sign-off;
+# exactly the given count, numbered 1 to it
 proc olax::spread::samples {folder corner count {figure snm_v} {bench read}} {
     set values {}
     for {set sample 1} {$sample <= $count} {incr sample} {
