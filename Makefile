@@ -113,10 +113,21 @@ define reproduced
 	@echo "$@: $(2) reproduced"
 endef
 
-test: unit bench-cost sweep size-check map-check sense-check sweep-tests layout layout-test array-check signoff column-check outline-check compare-check spread-check curves-test datasheet-check pending
+# The sign-off needs only the layouts, which draw from the committed sizes
+# files, so it is listed first and runs beside the sweeps and the sizing
+# checks, as many parts at once as JOBS allows. The reproduction checks
+# compare the sizes afterwards. Each part prints its output when it ends,
+# and the open items come last.
+CHECKS := signoff unit bench-cost sweep size-check map-check sense-check sweep-tests layout-test array-check \
+          column-check outline-check compare-check spread-check curves-test datasheet-check
+
+test:
+	$(MAKE) -j$(JOBS) --output-sync=target $(CHECKS)
+	@$(MAKE) --no-print-directory pending
 
 unit:
 	tclsh tests/snm_test.tcl
+	tclsh tests/models_test.tcl
 	tclsh tests/sizes_test.tcl
 	tclsh tests/dict_test.tcl
 	tclsh tests/engine_test.tcl
