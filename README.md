@@ -152,9 +152,9 @@ The tolerance exceeds the largest measured prediction error of the three scored 
 
 ### 5.2 Sweeps
 
-`olax sweep` writes one ngspice deck per corner into build/sweep/CORNER and runs it there with one thread. Every grid device of every table sits in that deck, and one nested DC sweep moves its two terminal voltages from 0 to VDD in 133 points (25 mV). gmin is 1e-17 S, because at -40 °C the default 1 pS carries more current than an off pull-up. Each terminal carries the diffusion area and perimeter of the layout: a contacted end reaches 0.29 µm past the gate, and a device owns half of a storage-node diffusion that it shares. In the extracted cell of the timed CI run of commit 35ac9d0 every terminal followed this rule but the VDD2 end of Q3, which Magic extracted 0.44 µm long. That junction sits at zero bias in hold.
+`olax sweep` writes one ngspice deck per corner into build/sweep/CORNER and runs it there with one thread. The grid devices of the tables sit in that deck, and one nested DC sweep moves their two terminal voltages from 0 to VDD in 133 points (25 mV). Every corner sweeps the lengths of the dict's `sweep lengths` (1.00 µm). Every cell of the shorter lengths lies over the leakage target, and `olax size` reaches a longer length only when no cell of the listed ones qualifies, so the other lengths are read by the leakage prediction alone. They are swept at the five 150 °C corners of the leakage row, and there only for the hold tables pd, pu and axoff, which the hold state and its leakage read. A prediction that needs a table that its corner lacks stops `olax size` and names the table. The table pu2on (Q3 with VDD2 on) is the same circuit as pu, so it is read from the pu devices and points at the same file. The access tables at a shifted gate are swept at the mismatch corners alone, and the bitline-end probes of the access devices at the listed lengths alone. gmin is 1e-17 S, because at -40 °C the default 1 pS carries more current than an off pull-up. Each terminal carries the diffusion area and perimeter of the layout: a contacted end reaches 0.29 µm past the gate, and a device owns half of a storage-node diffusion that it shares. In the extracted cell of the timed CI run of commit 35ac9d0 every terminal followed this rule but the VDD2 end of Q3, which Magic extracted 0.44 µm long. That junction sits at zero bias in hold.
 
-Every ngspice run of the project goes through one runner, `olax::sweep::ngspice`, which writes a .spiceinit into the run's folder. The sweeps run in ngspice's default mode. Every bench run outside `signoff` (the short benches of `olax size`, and the bench, SNM, sense and second-simulation tests) runs in the mode that `signoff` sets for its own runs: one thread, `ngbehavior=hsa`, `ng_nomodcheck`, `norefvalue` and `numdgt=10`. The hsa mode doubled the run time of a sweep deck (runs/ci-minutes.md). The table currents of the second simulations, taken in the hsa mode, lay within 0.011 % of the default-mode tables at tt_27 and sf_150, and the one-step offsets of runs/sense.md did not move by 0.01 mV at any corner.
+Every ngspice run of the project goes through one runner, `olax::sweep::ngspice`, which writes a .spiceinit into the run's folder. The decks of the project do not load the kit's whole model section. `olax::models::section` writes the section of the corner's process out into build/models/PROCESS.spice, with every parameter of the section and only the subcircuits and model cards that the two thick-oxide devices reach, each line as the kit has it. In the bench mode a whole section took ngspice 6 to 9 s to load, longer than most short benches, and the cut one takes about 0.1 s. The leakage bench printed the same figure to every digit from both (tests/models_test.tcl), as did a write bench and a sense offset bench at tt_27 in a trial of commit cba5244. `signoff` loads the kit's whole section for its own runs. The sweeps run in ngspice's default mode. Every bench run outside `signoff` (the short benches of `olax size`, and the bench, SNM, sense and second-simulation tests) runs in the mode that `signoff` sets for its own runs: one thread, `ngbehavior=hsa`, `ng_nomodcheck`, `norefvalue` and `numdgt=10`. The hsa mode doubled the run time of a sweep deck (runs/ci-minutes.md). The table currents of the second simulations, taken in the hsa mode, lay within 0.011 % of the default-mode tables at tt_27 and sf_150, and the one-step offsets of runs/sense.md did not move by 0.01 mV at any corner.
 
 The tables are given in the following table. A pull-up is stored in NMOS coordinates, with ID_N = -ID_P at VGS = VDD - V1 and VDS = VDD - V2, where V1 is the inverter's input and V2 its output.
 
@@ -253,7 +253,7 @@ The hold bench traces both half-cells in the 45° rotated frame. A behavioural s
 
 Every bench that needs a stored state sets it with a nodeset in hold mode and reaches the measuring mode by a DC sweep, so the solver carries the state over. The write bench sweeps one source through three phases: the wordlines rise, VDD2 falls to 0 V, and then the bitline of the stored 1 falls to 0 V. A side fails the run unless its first point holds the 1 by at least 90 % of VDD, exactly one crossing of QL - QR follows, and the last point holds the new data. The trip is the bitline voltage at that crossing, found by linear interpolation between the two points around it. The read current is taken while WL1 of a third instance rises. The run fails unless QL starts at 0 V by 90 % of VDD below QR and QR stays above QL at every point, because a weak pull-down may lift QL far above 0 V without a flip. The leakage bench holds each state in its own cell and fails unless both cells hold their states by 90 % of VDD.
 
-The retention bench builds its butterfly from open-loop transfer curves, each half-cell with its input driven from -0.3 to 1.3 times the supply. Curve B is interpolated to the rotated abscissa of curve A (benches/resample.inc), and benches/lobes.inc reads the lobes. At supplies near 0.4 V and -40 °C the node currents are femtoamperes, and the rotated loop of the hold bench gave isolated points off by millivolts, which split the lobes. The transfer sweeps gave monotonic curves there. A trial passes only when the butterfly is bistable with lobes of the right orientation and the smaller exceeds 10 mV, and any other trial counts as closed, which can only raise the figure. The bisection runs at gmin 1e-17 S and again at 1e-18 S, and the run fails when the two results differ by 10 mV or more. The leakage bench also runs at gmin 1e-17 S, as the sweeps do.
+The retention bench builds its butterfly from open-loop transfer curves, each half-cell with its input driven from -0.3 to 1.3 times the supply. Curve B is interpolated to the rotated abscissa of curve A (benches/resample.inc), and benches/lobes.inc reads the lobes. At supplies near 0.4 V and -40 °C the node currents are femtoamperes, and the rotated loop of the hold bench gave isolated points off by millivolts, which split the lobes. The transfer sweeps gave monotonic curves there. A trial passes only when the butterfly is bistable with lobes of the right orientation and the smaller exceeds 10 mV, and any other trial counts as closed, which can only raise the figure. The bisection runs at gmin 1e-17 S and again at 1e-18 S, and the run fails when the two results differ by 10 mV or more. Both passes halve the same range from 0 V to the full supply, so the second first tries the two ends of the first pass's last bracket (benches/retention_trial.inc holds one trial). When the upper end is still open and the lower end still closed at the smaller gmin, a bisection of its own would end on the same bracket, and the second pass stops there after two trials in place of nine. Otherwise it bisects from the full supply. The leakage bench also runs at gmin 1e-17 S, as the sweeps do.
 
 In the `signoff run` of the working tree of commit f0b1dc3 (the one that wrote runs/prediction.md), every bit cell row held at all its corners on the extracted cell. The worst values are given in the following table.
 
