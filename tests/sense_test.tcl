@@ -166,19 +166,19 @@ olax::sense::prepare $design
 # ----------------------------------------------------------------------------
 # With the target just under the chosen pair's worst sigma the tool must
 # take a wider pair; with it just over, the same pair. The search runs on
-# the grid's pair widths from the one below the chosen pair to the one
-# above it, which holds both answers, so it sizes three pairs and not the
-# whole grid.
+# the grid's pair widths from the one below the chosen pair to two above
+# it, which holds both answers and the step past the wider one that the
+# one-step offset reads, so it sizes three pairs and not the whole grid.
 lassign [olax::sense::worst $design $sweeps $sizes $cell sigma] corner chosen_sigma
 set chosen_mv [expr {$chosen_sigma * 1e3}]
 set pair_widths [dict get $design sense_grid pair w]
 set at [lsearch -real -exact $pair_widths [lindex [dict get $sizes pair] 0]]
-if {$at < 1 || $at >= [llength $pair_widths] - 1} {
-    error "the chosen pair width is at an end of the grid, so no step either side can be tried"
+if {$at < 1 || $at >= [llength $pair_widths] - 2} {
+    error "the chosen pair width lies too near an end of the grid for a step either side to be tried"
 }
 foreach {name offset} {just_past -0.01 just_inside 0.01} {
     set trial $design
-    dict set trial sense_grid pair w [lrange $pair_widths [expr {$at - 1}] [expr {$at + 1}]]
+    dict set trial sense_grid pair w [lrange $pair_widths [expr {$at - 1}] [expr {$at + 2}]]
     dict set trial targets sense_offset_sigma value [expr {$chosen_mv + $offset}]
     olax::sense::prepare $trial
     set failed [catch {olax::sense::choose $trial $sweeps $cell} picked]
