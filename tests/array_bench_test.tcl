@@ -232,7 +232,7 @@ set first [lindex [lsort -real $wave_times] 0]
 set last  [lindex [lsort -real $wave_times] end]
 set start [olax::array::wave_start $cycles]
 harness::record array_bench wave_stimulus \
-    [expr {[llength $wave_lines] == 5 * $count && $first == $start && $last == $start + 6.0}] \
+    [expr {[llength $wave_lines] == 5 * $count && $first == $start && $last == $start + 4.0}] \
     "[llength $wave_lines] points from $first to $last ns, the read of row 0 starting at $start ns"
 
 proc wave_points_right {points} {

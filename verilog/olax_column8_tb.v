@@ -9,18 +9,18 @@ module olax_column8_tb;
     // Cycle plan (ns), as olax::array::timing
     // ------------------------------------------------------------------------
     localparam real LEAD      = 2.0;
-    localparam real CYCLE     = 6.0;
-    localparam real WRITE_WL  = 0.5;
-    localparam real VDD2_OFF  = 1.0;
-    localparam real VDD2_ON   = 4.0;
-    localparam real WRITE_END = 4.5;
-    localparam real RELEASE   = 5.0;
-    localparam real READ_WL   = 0.5;
-    localparam real SAE_ON    = 2.0;
-    localparam real READ_END  = 2.0;
-    localparam real STROBE    = 4.0;
-    localparam real SAE_OFF   = 4.5;
-    localparam real PRECHARGE = 4.5;
+    localparam real CYCLE     = 4.0;
+    localparam real WRITE_WL  = 0.3;
+    localparam real VDD2_OFF  = 0.6;
+    localparam real VDD2_ON   = 2.6;
+    localparam real WRITE_END = 3.0;
+    localparam real RELEASE   = 3.3;
+    localparam real READ_WL   = 0.3;
+    localparam real SAE_ON    = 1.3;
+    localparam real READ_END  = 1.3;
+    localparam real STROBE    = 2.6;
+    localparam real SAE_OFF   = 3.0;
+    localparam real PRECHARGE = 3.0;
 
     localparam ROWS    = 8;
     localparam COLUMNS = 8;

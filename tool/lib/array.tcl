@@ -13,20 +13,20 @@ namespace eval olax::array {
     # which isolates the latch, before WL1 falls.
     variable timing {
         lead        2.0
-        cycle       6.0
+        cycle       4.0
         edge        0.1
         step        0.2
-        write_wl    0.5
-        vdd2_off    1.0
-        vdd2_on     4.0
-        write_end   4.5
-        release     5.0
-        read_wl     0.5
-        sae_on      2.0
-        read_end    2.0
-        strobe      4.0
-        sae_off     4.5
-        precharge   4.5
+        write_wl    0.3
+        vdd2_off    0.6
+        vdd2_on     2.6
+        write_end   3.0
+        release     3.3
+        read_wl     0.3
+        sae_on      1.3
+        read_end    1.3
+        strobe      2.6
+        sae_off     3.0
+        precharge   3.0
     }
 
     # Read waveform for the datasheet, sampled over the whole cycle of the

@@ -274,9 +274,9 @@ signoff samples read_snm_mc at tt_m40 only, while the specification asks for 40 
 
 The sense offset bench holds the higher bitline at VDD and the lower one a drop below it, both from ideal sources. Each trial is one transient of one SAE edge from its own operating point, in which the latch nodes have settled to the bitlines, and the decision is read 3 ns after SAE crosses 50 %. The two ends of the range are tried first and must give opposite decisions. The bisection then leaves an interval of 0.049 mV, and the figure is its middle, positive when BL must exceed BLB before Q goes high. A run fails when an output is high before SAE, when Q and QB are less than 0.8 VDD apart at the read, or when the flip lies outside the range. A run of the sign-off is one mismatch sample, so every trial of a run sees the same devices. The resolve bench senses with two amplifiers at once, one with BL and one with BLB 100 mV low. Each bitline floats from an initial condition with eight bit cells in hold on it, so under the sign-off the load is the extracted cell's own bitline wire and access junctions. The run fails unless each side ends 0.9 VDD apart in its own direction.
 
-The array bench drives the extracted olax_array8x8 from devices of the kit. Each row's WL1, WL2 and VDD2 come from an inverter of its own (VDD2 from one four times wider), each bitline has a PMOS pull-up for precharge and an NMOS pull-down for writes (both 4 µm wide), and SAE comes from one inverter for all eight amplifiers. Ideal sources drive only the inputs of these drivers. The stimulus comes from the vector file tests/cases/array_pattern.vec, one line for each cycle, which the column model's testbench also reads (section 8). `tool/array stimulus` turns it into benches/array_stimulus.inc, the driver inputs, the transient and the measures at each read, and `make array-stimulus` rewrites it. The stimulus also measures BL0, BLB0, SAE, Q0 and QB0 every 50 ps over the first read of row 0 (121 points each, named wave_NODE_INDEX), which `tool/array wave` writes out for the datasheet's figure. The run's time step is 0.2 ns, so most of these points are interpolated by ngspice. The vectors write rows 0 to 7 with the checkerboard, read rows 0 to 7, and repeat both for the inverse, 32 cycles of 6 ns after a 2 ns start.
+The array bench drives the extracted olax_array8x8 from devices of the kit. Each row's WL1, WL2 and VDD2 come from an inverter of its own (VDD2 from one four times wider), each bitline has a PMOS pull-up for precharge and an NMOS pull-down for writes (both 4 µm wide), and SAE comes from one inverter for all eight amplifiers. Ideal sources drive only the inputs of these drivers. The stimulus comes from the vector file tests/cases/array_pattern.vec, one line for each cycle, which the column model's testbench also reads (section 8). `tool/array stimulus` turns it into benches/array_stimulus.inc, the driver inputs, the transient and the measures at each read, and `make array-stimulus` rewrites it. The stimulus also measures BL0, BLB0, SAE, Q0 and QB0 every 50 ps over the first read of row 0 (81 points each, named wave_NODE_INDEX), which `tool/array wave` writes out for the datasheet's figure. The run's time step is 0.2 ns, so most of these points are interpolated by ngspice. The vectors write rows 0 to 7 with the checkerboard, read rows 0 to 7, and repeat both for the inverse, 32 cycles of 4 ns after a 2 ns start.
 
-The cycles follow the mode table of section 2. A write drives one bitline of each column low at the start of its cycle, raises WL1 and WL2 at 0.5 ns, drops VDD2 at 1.0 ns and restores it at 4.0 ns, lowers the wordlines at 4.5 ns and releases the bitlines to precharge at 5.0 ns. A read turns the precharge off at the start, raises WL1 alone at 0.5 ns, and at 2.0 ns raises SAE, which isolates the latch from the bitlines, and lowers WL1. The outputs are read at 4.0 ns, and SAE falls and the precharge returns at 4.5 ns. Every edge takes 0.1 ns. The run's time step is 0.2 ns, and the deck selects ngspice's KLU solver. The cycle, the step and the solver were set from timed runs at ss_m40 (runs/ci-minutes.md).
+The cycles follow the mode table of section 2. A write drives one bitline of each column low at the start of its cycle, raises WL1 and WL2 at 0.3 ns, drops VDD2 at 0.6 ns and restores it at 2.6 ns, lowers the wordlines at 3.0 ns and releases the bitlines to precharge at 3.3 ns. A read turns the precharge off at the start, raises WL1 alone at 0.3 ns, and at 1.3 ns raises SAE, which isolates the latch from the bitlines, and lowers WL1. The outputs are read at 2.6 ns, and SAE falls and the precharge returns at 3.0 ns. Every edge takes 0.1 ns. The run's time step is 0.2 ns, and the deck selects ngspice's KLU solver. The step and the solver were set from timed runs at ss_m40, and the cycle was then shortened from 6 ns to 4 ns, which leaves each phase two thirds of its former time and so makes the test harsher (runs/ci-minutes.md).
 
 After each run the bench's post step (`tool/array errors`) reads the values that the run printed and counts the amplifier outputs that differ from the data that the vectors expect. An output is right when Q is at least 0.9 VDD and QB at most 0.1 VDD for a 1, and the other way round for a 0. An output between those levels is undecided and counts as wrong. The step fails, and with it the run, when the vector file has a garbled line, reads a row before writing it or is missing, when benches/array_stimulus.inc is not the one that the vectors give, and when a read value is missing, repeated, not a number or not asked for. It also prints the number of reads and the least bitline difference at SAE in the direction of the expected data (split_mv), which the rows do not judge.
 
@@ -364,7 +364,7 @@ The model judges a write over the whole wordline pulse (review case C1), not at 
 | WL1 and WL2 high with VDD2 up (a read with WL2 high) | the row stores X, as in a write with VDD2 on |
 | SAE rises after a read with WL2 high or with two rows, with the precharge or the write driver on, or on a row that stores X | q is X |
 
-The testbench verilog/olax_column8_tb.v places eight columns on shared row lines and reads the vector file given by `+vectors=PATH` (tests/cases/array_pattern.vec by default). It refuses a file as olax::array::read_vectors does: a missing file, a line other than a comment, a blank line or exactly `W|R ROW DATA` with ROW 0 to 7 and DATA eight bits of 0 or 1, a read of a row not yet written, and a file without a read. It reads the file as bytes and so takes only ASCII spaces and digits, where Tcl's reader also takes other Unicode ones. A refusal stops the run with `$fatal`, which makes vvp 13 exit with status 1. The cycles are driven with the plan and times of the array bench (section 6), and at the strobe, 4.0 ns into each read, one line `R ROW DATA` is printed in the format of `tool/array reads`, DATA being the eight q bits of columns 0 to 7 as 0, 1 or X. The last line, `column testbench: N reads of M cycles`, is printed only by a run that reaches the end of the vectors.
+The testbench verilog/olax_column8_tb.v places eight columns on shared row lines and reads the vector file given by `+vectors=PATH` (tests/cases/array_pattern.vec by default). It refuses a file as olax::array::read_vectors does: a missing file, a line other than a comment, a blank line or exactly `W|R ROW DATA` with ROW 0 to 7 and DATA eight bits of 0 or 1, a read of a row not yet written, and a file without a read. It reads the file as bytes and so takes only ASCII spaces and digits, where Tcl's reader also takes other Unicode ones. A refusal stops the run with `$fatal`, which makes vvp 13 exit with status 1. The cycles are driven with the plan and times of the array bench (section 6), and at the strobe, 2.6 ns into each read, one line `R ROW DATA` is printed in the format of `tool/array reads`, DATA being the eight q bits of columns 0 to 7 as 0, 1 or X. The last line, `column testbench: N reads of M cycles`, is printed only by a run that reaches the end of the vectors.
 
 `tool/column reads` compiles the model and the testbench with `iverilog -g2005` into build/column/model, runs them with vvp and prints the read sequence. It fails when either tool is missing or fails, and when the output does not end in the closing line, holds any other line or counts a different number of reads. `tool/column compare MODEL SPICE` compares two read sequences bit by bit, an X matching only an X, and fails on any difference, on a missing or extra line and on an empty sequence. `make column-check` runs after the sign-off. It takes the read sequence of the array bench's tt_27 run with `tool/array reads -log build/signoff/olax/spec/array/tt_27/run.log -vdd 3.3`, the model's with `tool/column reads`, compares the two, and then runs the planted model bug against the same tt_27 sequence.
 
@@ -373,7 +373,7 @@ Two deliberate model bugs are kept as patches in tests/cases/column. tests/colum
 | Bug | Change | Caught by |
 |---|---|---|
 | write_instant | the write is judged at the instant its wordlines fall, the fault of review case C1; VDD2 has returned by then in a legal write, so every write stores X and every read of the vectors gives X | the comparison, against the ss_m40 run values of tests/cases/array in the unit suite and against the tt_27 run in `make column-check` |
-| ignore_sae | q follows the bitlines at every instant | the directed read case, which looks at q before SAE rises; the bitlines keep their split from the fall of WL1 at 2.0 ns until the precharge returns at 4.5 ns, after the strobe at 4.0 ns, so the read sequence of the vectors is unchanged and the comparison cannot see this bug |
+| ignore_sae | q follows the bitlines at every instant | the directed read case, which looks at q before SAE rises; the bitlines keep their split from the fall of WL1 at 1.3 ns until the precharge returns at 3.0 ns, after the strobe at 2.6 ns, so the read sequence of the vectors is unchanged and the comparison cannot see this bug |
 
 ## 9. Tests
 
