@@ -25,7 +25,7 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make spread` | after the sign-off, `olax spread` sets the predicted read SNM mean and sigma under mismatch beside the sign-off's samples and rewrites runs/spread.md |
 | `make cost-test` | the cost benchmark's scoring and reading tests, then the short form of its three searches (section 12) |
 | `tclsh runs/cost.tcl run -workers N` | the cost benchmark of section 12 outside CI: the tool from cold, a full-butterfly grid search and an optimiser, side by side; it rewrites runs/cost.md |
-| `make test` | unit tests, the cost benchmark's tests and short form on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction, spread and datasheet reproduction checks, then prints signoff/pending; the bench tests beside the cost short form, and the sense, second-simulation and spread tests, run two at a time (`make bench-cost` and `make sweep-tests`) |
+| `make test` | unit tests, the cost benchmark's tests and short form on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction, spread and datasheet reproduction checks, then prints signoff/pending. These checks run `JOBS` at a time, the sign-off first, so that it runs beside the sweeps and the sizing checks; the bench tests beside the cost short form, and the sense, second-simulation and spread tests, also run two at a time (`make bench-cost` and `make sweep-tests`) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -184,7 +184,7 @@ After each DC sweep, both swept terminals are set to every bias of `sweep caps`,
 
 `olax::tables::capacitance KEY PARAM BIAS` returns a value of the open corner, interpolated linearly between biases. It fails on a missing or garbled caps.tcl, an unknown key or parameter and a bias outside the listed range.
 
-Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 133 points, with an index of sizes and bounds in tables.tcl. A corner holds 335 tables, 38 of them at a shifted gate or body (section 5.7). The sweep fails when ngspice prints an error, when the raw file is missing or short, when its point count differs from the dict or its sweep order from the one the tables assume, and when a table is short. The engine opens one corner at a time, reads only the tables that a prediction needs, and refuses a lookup outside the swept range.
+Each table is stored as packed doubles (`binary format d*`), 141 kB for 133 × 133 points, with an index of sizes and bounds in tables.tcl. A corner outside the leakage and mismatch corners holds 111 tables in 99 files, 18 of them the pair at a biased body, and tt_150 holds the most, 263 tables in 203 files, 22 of them at a shifted gate or body (section 5.7). The 15 corners fill 275 MB, where every length at every corner had filled 690 MB. The sweep fails when ngspice prints an error, when the raw file is missing or short, when its point count differs from the dict or its sweep order from the one the tables assume, and when a table is short. The engine opens one corner at a time, reads only the tables that a prediction needs, and refuses a lookup outside the swept range.
 
 ### 5.3 Engine
 
