@@ -5,7 +5,7 @@ olax-ratio design review findings
 1. Findings
 ===========
 
-The plan was reviewed before design work began, for ordinary operation, for limits and mode changes, and for budgets. A second review of the plan added case C1. R13 to R18 come from the review of the sizing rule, and R19 to R23 from the review of the first release's close and the next release. Each finding below is stated in the project's terms with its fix and the test or run that covers it. Where that test does not exist yet, the entry names the step that will add it, and signoff/pending carries the open part.
+The plan was reviewed before design work began, for ordinary operation, for limits and mode changes, and for budgets. A second review of the plan added case C1. R13 to R18 come from the review of the sizing rule, R19 to R23 from the review of the first release's close and the next release, and R24 to R29 from the review of the budgets and the column. Each finding below is stated in the project's terms with its fix and the test or run that covers it. Where that test does not exist yet, the entry names the step that will add it, and signoff/pending carries the open part.
 
 The findings are given in the following table.
 
@@ -133,6 +133,36 @@ The findings are given in the following table.
      - A datasheet committed in commit C is generated before C exists, so a datasheet that names its commit differs from the one that CI regenerates at C on every landing.
      - The datasheet names the command and a digest of the committed inputs, never a commit, and CI compares it with cmp.
      - make datasheet-check, in make test, regenerates doc/olax_datasheet.md and its figures from the run's own sign-off and compares the text and every SVG with cmp. Each table and figure names its command and a 12-digit SHA-256 digest of its committed inputs (section 11 of the datasheet lists them), and the text holds no commit.
+   * - R24
+     - high
+     - The same make test took 3,327.5 s and 3,931.9 s on two runs, and commit 800081d took 53.3 and 80.9 minutes on two cores of two machines, so no fixed minute target holds across machines, and the 18 minutes planned for the next release left out its sizing and checks.
+     - The budget is a ratio to 800081d's two-core time on the same machine, at most 0.65 for the first release and 0.28 more for the next one.
+     - runs/ci-minutes.md: the baseline of 800081d and two runs of the final commit on two cores of one machine, with the budget per part before and after and the ratio of each run.
+   * - R25
+     - medium
+     - A larger replica depth k fires SAE earlier, so the least k that meets the 90 mV split is always k = 1, with the largest split and the longest access time.
+     - olax size-column takes the greatest k whose predicted split meets its target with its guard band at the worst corner.
+     - Not built yet. The tests of olax size-column and the column bench beside its predictions come with the column issue, and signoff/pending carries todo:next-column.
+   * - R26
+     - medium
+     - Both amplifier outputs rest low before SAE, so on a read of 0 only QB rises, and an access time taken on Q has no edge while a read of 0 counts as right when the latch never resolved.
+     - QB is a port of the column and the tile, the access time is taken on whichever output rises, and a read is right only when Q and QB both stand at their levels.
+     - Not built yet for the column and the tile; signoff/pending carries todo:next-column and todo:tile16x16. The array bench already counts a read as right only when Q and QB both stand at their levels (tool/array errors).
+   * - R27
+     - medium
+     - Writing the opposing background of the column row by row costs about 3.1 minutes a run, 23 minutes over 15 corners on two cores.
+     - The background comes from initial conditions in two transients of about five operations each.
+     - Not built yet. The column bench's timed run at ss_m40 comes with the column issue, and signoff/pending carries todo:next-column.
+   * - R28
+     - medium
+     - The cost benchmark running beside a timed CI run moves the result by more than the target's margin.
+     - The timed runs run on an otherwise idle machine, one after the other, with the load average recorded, and the cost benchmark runs after them, never beside them.
+     - runs/ci-minutes.md gives the load average before and after each timed run, and runs/cost.md says when its run was made.
+   * - R29
+     - low
+     - A replica cell with QL tied to VSS has no read bump and no pull-down in its path, so it draws 1.3 to 1.6 times a data cell's current.
+     - The replica cell ties QR to VDD, so QL holds 0 through the cell's own pull-down.
+     - Not built yet. The replica's discharge beside the prediction of its term comes with the column issue, and signoff/pending carries todo:next-column.
    * - C1
      - medium
      - The column model marks a write with VDD2 on as illegal, but the required order restores VDD2 before the wordlines fall, so a correct write reads back X. The forbidden order, with VDD2 dropped before the wordlines rise, passes.
