@@ -25,8 +25,8 @@ The predicted mean, sigma and mean minus three sigma of the read SNM are given b
 
 | Corner | Predicted lobes              | Mean, predicted | Mean, sampled | σ, predicted | σ, sampled | σ ratio | Mean error (σ) | Mean − 3σ, predicted | Mean − 3σ, sampled | Result  |
 |--------|------------------------------|-----------------|---------------|--------------|------------|---------|----------------|----------------------|--------------------|---------|
-| tt_m40 | 866.02 ± 5.99, 866.02 ± 5.99 | 861.74          | 861.88        | 4.19         | 5.19       | 0.807   | -0.03          | 849.18               | 846.31             | within  |
-| tt_27  | 837.17 ± 5.69, 837.17 ± 5.69 | 833.09          | 833.12        | 3.96         | 4.99       | 0.794   | -0.01          | 821.20               | 818.15             | within  |
+| tt_m40 | 866.04 ± 5.99, 866.04 ± 5.99 | 861.76          | 861.88        | 4.19         | 5.19       | 0.807   | -0.02          | 849.21               | 846.31             | within  |
+| tt_27  | 837.17 ± 5.69, 837.17 ± 5.69 | 833.09          | 833.12        | 3.96         | 4.99       | 0.794   | -0.01          | 821.21               | 818.15             | within  |
 | tt_150 | 784.00 ± 5.31, 784.00 ± 5.31 | 780.18          | 780.02        | 3.68         | 4.80       | 0.766   | +0.03          | 769.15               | 765.63             | outside |
 
 The prediction lies outside its band at tt_150, and each such corner is listed in signoff/pending as miss:spread/CORNER.
