@@ -1,70 +1,107 @@
 # olax-ratio CI minutes
 
-## 1. Run
+## 1. Runs
 
-Every part below was timed on one clean clone of commit 696193a with an empty HOME, pinned to two cores with `taskset -c 2,3` (nproc reports 2 inside the run). Wall time and peak resident memory were read with `/usr/bin/time -f "%e s %M kB"`, which gives the largest single process of a part. The machine has 8 cores. While the parts ran, the whole `.ci/run` of section 5 ran on two other cores, and short test runs of the working tree ran on the remaining ones. CI must end within 60 minutes on two cores.
+CI must end within 60 minutes, and the machine that runs it may have only two cores. Machines of the same kind differ by half as much again, so the budget is held as a ratio to the two-core time of commit 800081d on the same machine: the first release may take at most 0.65 of it before the column's layout lands.
 
-## 2. Parts of `make test`
+Every run below is a whole `.ci/run` from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 0,1` (nproc reports 2 inside the run) on one 8-core machine with no other work running, one run after the other. `runs/ci_profile.sh COMMIT FOLDER` makes such a run. It puts shims first on PATH that time every ngspice run with `/usr/bin/time`, gives make a SHELL that times every recipe line the same way, and samples the busy and idle counts of each core every 2 s. `python3 runs/ci_profile.py FOLDER` prints the tables of this file from what the run leaves. The baseline was taken with the same shims before they were committed. The runs are given in the following table. The load averages are those of /proc/loadavg just before and just after each run.
 
-Each part was run with `make PART` in test order. Parts whose make target names a phony part already run (map-check, outline-check, column-check and compare-check) were run with `make -o` on that part, so that they did their own work alone. The times are given in the following table.
+| Run | Commit | Load average before | Load average after | Wall time | CPU time (user + system) | Result |
+|---|---|---|---|---|---|---|
+| baseline | 800081d | 1.05 0.65 0.26 | 1.32 1.82 1.93 | 5834.2 s (97.2 min) | 10651 s | exit 0, SIGNOFF PASS |
+| first | ab28509 | 0.38 4.47 6.83 | 1.45 1.85 2.39 | 2940.9 s (49.0 min) | 5792 s | exit 0, SIGNOFF PASS |
+| second | ab28509 | 0.02 0.80 1.82 | 1.45 1.84 2.19 | 3316.3 s (55.3 min) | 6544 s | exit 0, SIGNOFF PASS |
 
-| Part            | What it runs                                                         | Wall time | Minutes | Peak memory |
-|-----------------|----------------------------------------------------------------------|-----------|---------|-------------|
-| `unit`          | SNM, sizes, dict, engine, short-bench, compare, array bench and column tests | 18.15 s | 0.30 | 14 MB |
-| `bench-test`    | bench tests (41) on the schematic                                    | 309.59 s  | 5.16    | 133 MB      |
-| `sweep`         | `olax sweep` at 15 corners, two at a time                            | 446.43 s  | 7.44    | 400 MB      |
-| `size-check`    | `olax size` with its short benches, compared with the sizes file     | 228.49 s  | 3.81    | 79 MB       |
-| `map-check`     | gnuplot draws the sizing map, compared with runs/sizing_map.svg      | 0.09 s    | 0.00    | 13 MB       |
-| `sense-check`   | `olax size-sense`, compared with its sizes file                      | 70.29 s   | 1.17    | 16 MB       |
-| `sense-test`    | sense sizing tests                                                   | 168.03 s  | 2.80    | 133 MB      |
-| `second-sim`    | second simulations                                                   | 93.36 s   | 1.56    | 79 MB       |
-| `layout`        | Magic draws both cells and the array, and writes GDS, LEF and the array schematic | 1.16 s | 0.02 | 72 MB |
-| `layout-test`   | labels, layout script and outline tests                              | 6.64 s    | 0.11    | 81 MB       |
-| `array-check`   | array schematic tests and its reproduction check                     | 0.01 s    | 0.00    | 5 MB        |
-| `signoff`       | `signoff run signoff/olax.toml`, all sections                        | 1355.98 s | 22.60   | 411 MB      |
-| `column-check`  | the column model's reads against the array bench's tt_27 run, and the planted model bug | 0.50 s | 0.01 | 11 MB |
-| `outline-check` | the outline area against the sign-off's                              | 1.48 s    | 0.02    | 78 MB       |
-| `compare-check` | `olax compare` into build/compare, then `cmp`                        | 0.12 s    | 0.00    | 7 MB        |
+The limit of 0.65 of the baseline is 3792 s (63.2 minutes) on this machine. The first run took 0.504 of the baseline and the second 0.568. The two runs did the same work, yet the second took 13 % more CPU time (6544 s against 5792 s, the array runs 2832 s against 2551 s), so the machine's speed alone moved them by 6 minutes. The 5- and 15-minute load averages before the first run still held a check run on all eight cores that had ended just before it; the 1-minute figure shows the machine idle at its start.
 
-The parts add up to 2700 s (45.0 minutes). The sign-off takes half of it, and the array bench, new in this commit range, about 12 minutes of the sign-off.
+The baseline's 97.2 minutes exceed the 80.9 minutes that commit 800081d took on the slower machine of the design review, so this machine is slower still. On two cores of it the whole first release now takes 49.0 to 55.3 minutes, inside the specification's hour, and the next release's 0.28 of 800081d would add about 27 minutes here, which would take it past the hour.
 
-Each sweep deck holds the bit cell's 245 devices, whose 265 currents are swept over 133 × 133 points, and then sources a second circuit of the 42 sense devices and 10 access probes, which is swept the same way and measured by small signals at 11 biases. The tables of all corners fill 612 MB under build/sweep. The sweep decks keep ngspice's default mode, because the hsa compatibility mode that `signoff` uses for its benches doubled the run time of a deck (65 s against 36 s, one deck timed both ways on one core, on commit 35ac9d0).
+## 2. Budget
 
-`olax size` made 8078 predictions, under the bound of 12000 in the design dict. The lengths 0.50, 0.60 and 0.80 µm cost 1080 predictions each, because all 216 cells of each lie over the leakage target, and 1.00 µm cost 4828, with 28 cells taken to all 15 corners. The part took 3.81 minutes on two cores, within the five minutes that the search was given, and holds one corner's tables at a time.
+The parts of `make test` are given in the following table, before (the baseline) and after (the first run of section 1; the second run's parts took between 13 % less and 32 % more CPU time each, with the same runs). A part's CPU time is that of its recipe lines with all their children, and its wall time is the sum of the lengths of those lines. In the baseline the parts ran one after the other, so their wall times add up to the whole. After the change the sign-off runs beside the other parts, so their wall times overlap and add up to more than the whole. The simulator runs are the ngspice runs that the shims counted in each part's folders, the sign-off's fault runs included.
 
-## 3. Sign-off sections
+| Part | Runs before | CPU s before | Minutes before | Runs after | CPU s after | Minutes after |
+|---|---|---|---|---|---|---|
+| install and tool checks | 0 | - | 0.5 | 0 | - | 0.0 |
+| unit | 30 | 56 | 0.9 | 32 | 32 | 0.9 |
+| bench-cost (bench tests beside the cost tests and short form) | 64 | 952 | 8.6 | 64 | 211 | 3.8 |
+| sweep | 15 | 2698 | 24.0 | 15 | 367 | 5.7 |
+| size-check and map-check | 6 | 650 | 6.1 | 6 | 569 | 9.9 |
+| sense-check | 0 | 137 | 2.3 | 0 | 155 | 5.2 |
+| sweep-tests (sense tests, second simulations, spread tests) | 26 | 659 | 7.5 | 26 | 132 | 3.1 |
+| layout, layout tests and array-check | 0 | 24 | 0.4 | 0 | 16 | 0.5 |
+| signoff | 370 | 5413 | 46.4 | 370 | 4274 | 44.6 |
+| checks after the sign-off | 7 | 29 | 0.5 | 7 | 33 | 0.6 |
+| whole `.ci/run` | 518 | 10651 | 97.2 | 520 | 5792 | 49.0 |
 
-The sections of the `signoff run` of section 2, as it printed them, are given in the following table. It rounds to whole seconds.
+The baseline installed gnuplot-nox and SciPy, which the machine then kept, so the later runs installed nothing. That step took 30 s of the baseline, and the later runs gain no more than that from it. The CPU time of `olax size` and `olax size-sense` rose a little in the run after the change, where they shared the two cores with the sign-off, and their wall times rose most, because they ran beside it. The unit tests gained the model section test (tests/models_test.tcl, two ngspice runs, one of them with the kit's whole section).
 
-| Section | Items | Seconds |
-|---------|-------|---------|
-| lef     | 6     | 0       |
-| rebuilt | 2     | 0       |
-| lock    | 3     | 0       |
-| drc     | 3     | 6       |
-| lvs     | 3     | 7       |
-| pex     | 3     | 11      |
-| spec    | 9     | 1242    |
-| faults  | 4     | 114     |
+## 3. Profile of the baseline
 
-The spec section makes 340 ngspice runs: hold, read, write and retention at 15 corners, leakage at the five 150 °C corners, 40 mismatch samples of the read bench at each typical corner, the sense offset at 15 corners with 40 samples at each typical corner, the sense resolve bench at 15 corners, and the array bench at the five corners of array_pattern. Against the sign-off in the whole `.ci/run` of commit 68fd5e1, before the array, the array added 8 s to pex, 4 s to LVS, 1 s to DRC and 710 s to the spec section in the `.ci/run` of section 5. The fault runs redraw the array with each patched cell, and the two layout faults repeat DRC or LVS of all three cells.
+### 3.1 Sign-off
 
-The bit cell and sense benches were last timed alone on earlier commits, as given in the following table (`signoff sim signoff/olax.toml BENCH`, pinned with `taskset -c 2,3`).
+The sections of the baseline's `signoff run`, as it printed them, took lock, lef and rebuilt 0 s, LVS 9 s, DRC 11 s, PEX 18 s, spec 2609 s and faults 172 s of wall time. Of the sign-off's 5413 s of CPU time, the spec section's ngspice runs took 5145 s and those of the fault runs 104 s, which leaves 164 s for DRC, LVS, PEX, the faults' layouts and checks and `signoff` itself, which the shims do not split further. The spec section's ngspice runs are given in the following table, with the CPU time of the shims.
 
-| Bench              | Runs | Wall time | Commit | Note |
-|--------------------|------|-----------|--------|------|
-| hold               | 15   | 8.8 s     | 5bf4d83 | |
-| read               | 15   | 10.6 s    | 5bf4d83 | `--samples 0` |
-| read with mismatch | 135  | 87.8 s    | 5bf4d83 | the 15 nominal runs and the 120 samples |
-| write              | 15   | 17.5 s    | 5bf4d83 | two DC sweeps of 1321 points a run |
-| retention          | 15   | 257.2 s   | 5bf4d83 | 20 DC sweeps a run, 9 bisection steps and the full supply at each of two gmin values |
-| leakage            | 5    | 1.5 s     | 5bf4d83 | one operating point a run |
-| sense_offset       | 135  | 100.8 s   | 27fcf43 | 15 corners and 120 samples, 14 transients a run, on the schematic amplifier |
-| sense_resolve      | 15   | 21.3 s    | 27fcf43 | on the schematic amplifier |
+| Bench | Runs | CPU s | Longest run |
+|---|---|---|---|
+| array | 5 | 3153 | 730.7 s (ss_m40) |
+| retention | 15 | 812 | 72.4 s (tt_m40) |
+| sense_offset | 135 | 618 | 6.8 s (tt_150, sample 7) |
+| read | 135 | 362 | 4.0 s (tt_m40, sample 28) |
+| fault runs | 30 | 104 | 6.4 s (ss_150) |
+| sense_resolve | 15 | 95 | 7.9 s (tt_150) |
+| write | 15 | 71 | 5.6 s (fs_27) |
+| hold | 15 | 32 | 2.5 s (ff_m40) |
+| leakage | 5 | 2 | 0.4 s (tt_150) |
 
-## 4. Array bench
+The five array runs took 539 to 731 s each, against 261 to 306 s in the run of commit 696193a on the faster machine. A hold run of the sign-off takes about 2.4 s, nearly all of it the loading of the kit's model section, so the 370 short runs of the sign-off spend about 15 minutes of CPU time on loading models.
 
-The array bench is the longest single run. The extracted olax_array8x8 holds 728 devices, 10378 resistors and 9160 capacitors. Its cycle, time step and solver were set from runs at ss_m40 on one core of the working tree between commits e5bc671 and 3fad8d9, given in the following table. The analysis time is ngspice's own (`.option acct`). The least split is the smallest bitline difference at SAE in the direction of the expected data over the 128 reads.
+### 3.2 Project's own runs
+
+Every ngspice run of the project's own decks loaded the kit's model library with `.lib` in the bench mode, which took 6 to 9 s a run, against about 2 s for the section that `signoff` writes out. The 41 runs of the bench tests took 480 s of CPU time, though a leakage run simulates for 0.1 s. Each sweep took 145 to 206 s, of which about 20 s went to packing its tables in Tcl, and the 15 sweeps 2698 s of CPU time. `olax size` took 650 s of CPU time in its own Tcl workers and `olax size-sense` 137 s.
+
+### 3.3 Idle core
+
+The stretches of 20 s or more in which the two cores were together less than 1.4 cores busy are given in the following table, 953 s in all.
+
+| From (s) | To (s) | Length (s) | What ran |
+|---|---|---|---|
+| 2 | 87 | 85 | the unit tests, one process at a time |
+| 525 | 602 | 76 | the bench tests alone, after the cost tests had ended |
+| 1861 | 2044 | 183 | the last sweep (fs_150) alone |
+| 2344 | 2545 | 201 | the end of `olax size` (its short benches, one at a time) and `olax size-sense`, one process |
+| 2759 | 3022 | 264 | the sense tests alone, after the second simulations and the spread tests had ended, then the layout tests |
+| 5628 | 5660 | 32 | the last fault runs of the sign-off |
+| 5682 | 5707 | 24 | the last fault runs of the sign-off |
+| 5747 | 5834 | 87 | the checks after the sign-off, one process at a time |
+
+## 4. Cuts
+
+The cuts are given below in the order of their saving. None takes out a row, corner, sample, fault or bench, none adds a time-out, and none gives a figure fewer points, cycles or bisection steps.
+
+1. Model sections. The project's decks include the kit's section written out with only what the two thick-oxide devices reach (README section 5.2). A leakage run of the bench tests fell from 8.3 s to 0.2 s and a write run from 9.2 s to 2.7 s, with every printed figure the same (a trial on the working tree of commit cba5244, taken while the baseline ran, one run at a time on a core of its own). The bench tests and the cost short form fell from 952 s to 211 s of CPU time in the first timed run, and the sense tests, second simulations and spread tests from 659 s to 132 s, the last with the sense tests' own cut (item 6).
+2. Sweeps. Lengths other than 1.00 µm are swept only at the five 150 °C corners and only for the hold tables, the table pu2on is read from the pu devices, and the shifted access tables are swept only at the three mismatch corners. A corner's deck fell from 335 devices to 103 (tt_27) or 191 (tt_150). The 15 sweeps fell from 2698 s to 367 s of CPU time in the first timed run, 16 s a corner outside the leakage corners and up to 41 s at them, against 145 to 206 s a corner before. The cost short form's own sweep at tt_27 fell with them. From those sweeps `olax size` and `olax size-sense` wrote both sizes files byte for byte as committed. Against the predictions of the baseline's sweeps, the hold SNM, write trip, retention voltage and leakage did not move at any corner and the read SNM moved by 0.2 mV at two corners (`olax size`'s build/size/predicted.tsv of both runs compared corner by corner), within the 1 mV that a sweep change may move them. One figure of build/size/sense.tsv moved in its last digit (78.5 to 78.4 at ff_150). The committed prediction, spread and datasheet reports were written again from a run of the final commit (section 5).
+3. Array bench. The cycle fell from 6 ns to 4 ns, each phase to two thirds of its time, so the run spans 130 ns in place of 194 ns. On the baseline's extracted array at its five corners, the 4 ns cycle read all 128 reads right at every corner. The least bitline split at SAE fell by about half, to between 628 and 1238 mV, which is still far above the amplifier's ±15 mV offset row, as given in the following table. Those runs shared the machine with other work, so their times are not compared here. In the first timed run the five array runs took 2551 s of CPU time against 3153 s, 19 % less, with the longest run at ss_m40 542 s against 731 s.
+
+| Corner | Wrong reads, 6 ns | Least split, 6 ns (mV) | Wrong reads, 4 ns | Least split, 4 ns (mV) |
+|---|---|---|---|---|
+| tt_27 | 0 | 1841.6 | 0 | 1010.5 |
+| ss_m40 | 0 | 2120.9 | 0 | 1128.3 |
+| ff_150 | 0 | 1422.1 | 0 | 751.0 |
+| sf_150 | 0 | 1327.3 | 0 | 627.8 |
+| fs_m40 | 0 | 2212.7 | 0 | 1238.0 |
+
+4. Retention bench. Both passes halve the same range, so the second pass first tries the two ends of the first pass's last bracket and stops there when they hold as they did (README section 6). The new bench, run on the baseline's extracted decks at all 15 corners, printed every corner's figure to the last digit as the baseline did, and both passes agreed at every corner. In the first timed run the retention runs took 395 s of CPU time against 812 s.
+5. Side by side. `make test` runs its checks JOBS at a time with the sign-off first, so the sign-off runs beside the unit tests, the bench tests, the sweeps and the sizing checks, and the one-process stretches of section 3.3 before the sign-off fill the other core. In the first timed run the two cores were together under 1.4 cores busy for 61 s, in two stretches at the end (the last fault runs and the checks after the sign-off), against 953 s in the baseline.
+6. Sense tests. The broken-sweep cases copy the tt_27 sweep alone in place of all 15 corners (612 MB four times), and the offset target's edge is searched over the grid's pair widths from one step below the chosen pair to two above it in place of the whole grid. The sense tests fell from 447 s to 86 s of CPU time in the first timed run, with the model sections of item 1.
+
+## 5. Reports written again
+
+The sweeps' read SNM moved by 0.2 mV and the array's cycle changed, so runs/prediction.md, runs/spread.md, runs/sizing_map.svg and the datasheet with its figures were written again by `make all`, `make spread` and `make sizing-map` from a clone of commit 6c5edec on all eight cores, and the timed runs reproduced them. `make spread` starts the sign-off again, which empties its folder, so runs/spread.md was written by `olax spread -samples` from the read bench's samples of the baseline's sign-off instead. The read bench, the extracted cell and the seeds are the same at both commits, and the spread-check of both timed runs reproduced the report from their own samples.
+
+## 6. Array bench timing study
+
+The array bench's time step and solver were set from runs at ss_m40 on one core of the working tree between commits e5bc671 and 3fad8d9, given in the following table. The analysis time is ngspice's own (`.option acct`). The least split is the smallest bitline difference at SAE in the direction of the expected data over the 128 reads.
 
 | Solver | Cycle | Step    | Span               | Analysis time | Wrong reads | Least split |
 |--------|-------|---------|--------------------|---------------|-------------|-------------|
@@ -78,50 +115,8 @@ The array bench is the longest single run. The extracted olax_array8x8 holds 728
 | KLU    | 6 ns  | 0.2 ns  | 194 ns             | 294.6 s       | 0           | 2109.5 mV |
 | KLU    | 6 ns  | 0.5 ns  | 194 ns             | 277.7 s       | 0           | 2075.9 mV |
 
-KLU gave the same value as Sparse at 20 ns to seven digits, with a fourteenth of the matrix factor time, which had been nine tenths of the run. The 6 ns cycle drives the wordlines, VDD2, SAE and the bitline drivers at fewer distinct instants than the 8 ns cycle. Halving the step from 0.2 to 0.1 ns moved no read and changed the least split by 19 mV, and doubling it to 0.5 ns saved 6 % of the time, so the bench runs at 6 ns and 0.2 ns. The split is far above the amplifier's ±15 mV offset row at every step, and a schematic run at ss_m40 with the same read timing gave 3260 mV.
+KLU gave the same value as Sparse at 20 ns to seven digits, with a fourteenth of the matrix factor time, which had been nine tenths of the run. Halving the step from 0.2 to 0.1 ns moved no read and changed the least split by 19 mV, and doubling it to 0.5 ns saved 6 % of the time, so the bench runs at 0.2 ns. The 4 ns cycle of section 4 keeps that step and solver.
 
-In the sign-off of section 2 the five array runs took 261 to 306 s each of analysis time (ss_m40 the longest), about 12 minutes on two cores.
+## 7. Earlier records
 
-## 5. Whole `.ci/run`
-
-The whole `.ci/run` of commit 696193a, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 2682 s (44.7 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while the parts of section 2 ran on two other cores. No apt package was missing, so the install step did no work. The whole `.ci/run` of commit 68fd5e1, before the array, took 1853 s in the same set-up.
-
-## 6. Crossing study
-
-The crossing study adds tests/crossings_test.tcl to the `unit` part. Timed alone on commit 51079d6 with `/usr/bin/time` and `taskset -c 6,7`, it took 12.82 s at a peak of 79 MB, most of it two ngspice runs of the hold bench. The study itself runs outside CI. Its run on a copy of commit 51079d6, with six ngspice runs at a time on the 8-core machine while other work shared it, took 22.7 minutes, of which the array bench at 16 corners took 914 s and the scaled-wire array bench at 5 corners most of the rest. Its run on a copy of commit a827bad, with the amplifier at 2.30 µm and four ngspice runs at a time while CI and other work shared the machine, took 37.0 minutes, of which the array bench at 16 corners took 1495 s.
-
-## 7. Spread prediction
-
-The spread prediction of commit 0015739 adds a third circuit to every sweep deck (the access tables at a shifted gate and the pair table at a body bias), the `spread-test` and `spread-check` parts, and more work to `sense-test`. Timed on commit 0015739 with `/usr/bin/time` and `taskset -c 6,7`, the parts that changed took the times given in the following table.
-
-| Part          | Before (section 2) | Commit 0015739 | Peak memory |
-|---------------|--------------------|----------------|-------------|
-| `sweep`       | 446.43 s           | 615.02 s       | 411 MB      |
-| `sense-check` | 70.29 s            | 95.48 s        | 17 MB       |
-| `sense-test`  | 168.03 s           | 270.05 s       | 133 MB      |
-| `spread-test` | none               | 14.25 s        | 79 MB       |
-
-Together they add 5.2 minutes to the 45.0 of section 2. `spread-check` reads the read bench's samples of the sign-off and makes no ngspice run; it was not timed alone.
-
-## 8. Datasheet
-
-The datasheet adds three suites and one reproduction check to `make test`. Timed alone on commit 278c0b9 with `/usr/bin/time` and `taskset -c 4,5`, while other work shared the machine, they took the times given in the following table.
-
-| Part or suite                    | Where             | Wall time | Peak memory |
-|----------------------------------|-------------------|-----------|-------------|
-| tests/datasheet_test.tcl         | `unit`            | 0.21 s    | 8 MB        |
-| tests/render_test.py             | `layout-test`     | 2.90 s    | 99 MB       |
-| tests/curves_test.tcl            | `curves-test`     | 2.02 s    | 38 MB       |
-| `olax datasheet` into build/     | `datasheet-check` | 9.87 s    | 99 MB       |
-
-The datasheet's own run reruns the hold, read and write decks once each at their worst corners and draws 13 SVG figures and 3 pictures. The array bench's 605 waveform measures added no time that could be told from the machine's noise (376 s for one run at tt_27 with them and 414 s without, on the same two cores with other work running).
-
-The whole `.ci/run` of commit 278c0b9, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 3054 s (50.9 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while a four-core benchmark run shared the machine on other cores. Its sign-off spent 1214 s in the spec section and 94 s on the faults. The `.ci/run` of commit a827bad before it, with the crossing study and a second sign-off sharing the machine, failed at spread-check after 3310 s, on the locale fault that commit 278c0b9 mends.
-
-## 9. Cost benchmark
-
-The cost benchmark adds `cost-test` to `make test`: tests/cost_evolution_test.py, the unit cases of tests/cost_test.tcl, and the short form of the three searches (one sweep at tt_27 and two benches for the tool, 11 bench runs for the grid search and 9 for the optimiser, two at a time). Timed alone on commit c3aef2d with `/usr/bin/time` and `taskset -c 6,7`, while the full benchmark ran six ngspice runs at a time on six other cores, `make cost-test` took 189.96 s at a peak of 410 MB. Of the short form, the tool took 106.6 s (nearly all of it the sweep), the grid search 54.4 s and the optimiser 26.9 s. The full benchmark, `tclsh runs/cost.tcl run`, runs outside CI.
-
-The whole `.ci/run` of commit c3aef2d, from a fresh clone with an empty HOME and `CI=true`, pinned with `taskset -c 6,7`, took 3327.53 s (55.5 minutes) and ended with exit status 0 and `SIGNOFF PASS`, while the full benchmark shared the machine on six other cores. It installed gnuplot-nox, which this machine lacked; SciPy was already in `PYTHON_EXE`, so its install step did no work.
-
-The whole `.ci/run` of commit 9cfb609, the same way but with the machine otherwise idle, took 3931.91 s (65.5 minutes), over the 60-minute limit, and ended with exit status 0 and `SIGNOFF PASS`. Every part ran slower than in the run of c3aef2d (the sign-off's spec section 1525 s against 1355 s, its faults 114 s against 86 s), so the machine's speed moves the total by several minutes. Commit 1822a40 therefore runs parts of `make test` that are one ngspice run at a time for most of their length two at a time with `make -j2 --output-sync=target`: `bench-cost` runs `bench-test` beside `cost-test`, and `sweep-tests` runs `sense-test`, `second-sim` and `spread-test` side by side after the sweeps. Timed on commit 9cfb609's build with the same make commands, `/usr/bin/time` and `taskset -c 0,1`, while CI ran on two other cores, the pair took 290.37 s at a peak of 410 MB, where `bench-test` alone took 309.59 s (section 2) and `cost-test` alone 189.96 s, and the three took 260.10 s at a peak of 132 MB, where they had taken 270.05, 93.36 and 14.25 s one after the other (sections 2 and 7). The whole `.ci/run` of commit 1822a40 and of the commit after it that adds this paragraph are timed in the closing note of the cost benchmark's issue, because they ended after this paragraph was committed.
+The extracted olax_array8x8 holds 728 devices, 10378 resistors and 9160 capacitors. `olax size` made 8078 predictions in the baseline, under the bound of 12000 in the design dict, and in the run of commit 696193a its peak resident memory was 79 MB, holding one corner's tables at a time. The cost benchmark's full run (runs/cost.md) was made on commit edcd5a2, before the sweeps and the model sections of section 4.
