@@ -22,7 +22,7 @@ SWEEPS  := $(CORNERS:%=build/sweep/%/tables.tcl)
 # the array bench's tt_27 run in the sign-off, which column-check reads
 ARRAY_RUN := build/signoff/olax/spec/array/tt_27/run.log
 
-.PHONY: bench-cost sweep-tests cost-test datasheet datasheet-check curves-test spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
+.PHONY: size-column column-schematic column-size-check bench-cost sweep-tests cost-test datasheet datasheet-check curves-test spread spread-test spread-check crossings all sweep size sizing-map size-sense array-stimulus layout signoff compare test unit bench-test size-check map-check sense-check sense-test second-sim layout-test array-check array-schematic column-check outline-check compare-check pending clean
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -48,6 +48,16 @@ sizing-map: size
 # the sense amplifier from the same sweeps, before any layout
 size-sense: sweep
 	$(OLAX) size-sense
+
+# the column's precharge, write stack and replica timer from the same sweeps
+size-column: sweep
+	$(OLAX) size-column
+
+# the column bench on the schematic at every corner beside its predictions,
+# outside CI; it rewrites runs/column.md. The column's rows join the
+# sign-off with its layout.
+column-schematic: sweep
+	tclsh runs/column.tcl -jobs $(JOBS)
 
 # the array bench's sources, from the vector file that the column model reads
 array-stimulus:
@@ -118,7 +128,7 @@ endef
 # checks, as many parts at once as JOBS allows. The reproduction checks
 # compare the sizes afterwards. Each part prints its output when it ends,
 # and the open items come last.
-CHECKS := signoff unit bench-cost sweep size-check map-check sense-check sweep-tests layout-test array-check \
+CHECKS := signoff unit bench-cost sweep size-check map-check sense-check column-size-check sweep-tests layout-test array-check \
           column-check outline-check compare-check spread-check curves-test datasheet-check
 
 test:
@@ -171,6 +181,17 @@ map-check: size-check
 sense-check: sweep
 	$(OLAX) size-sense -sizes build/size/olax_senseamp.sizes.tcl
 	$(call reproduced,build/size/olax_senseamp.sizes.tcl,design/olax_senseamp.sizes.tcl,olax size-sense)
+
+# the column's sizes, then its netlists typed from them, then its tests
+column-size-check: sweep
+	$(OLAX) size-column -sizes build/size/olax_column16.sizes.tcl
+	$(call reproduced,build/size/olax_column16.sizes.tcl,design/olax_column16.sizes.tcl,olax size-column)
+	rm -rf build/column16
+	mkdir -p build/column16
+	tclsh cells/column16_netlist.tcl -out build/column16
+	$(call reproduced,build/column16/olax_column16.spice,cells/olax_column16.spice,cells/column16_netlist.tcl)
+	$(call reproduced,build/column16/olax_replica16.spice,cells/olax_replica16.spice,cells/column16_netlist.tcl)
+	tclsh tests/column16_test.tcl
 
 # Pelgrom arithmetic, choice and predictions against the sense benches
 sense-test: sweep

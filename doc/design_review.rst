@@ -112,12 +112,12 @@ The findings are given in the following table.
      - high
      - About 15 minutes of CI remain on two cores, and the array's 12 minutes stay because array_pattern is a locked row. A full checkerboard of the 16x16 tile (about 3,000 devices, 64 operations) costs 36 to 42 minutes a corner at the array's rate, over signoff's 30-minute run limit.
      - The tile's pattern is trimmed to rows 0, 1, 14 and 15 before its row is locked, its extraction mode follows a timed comparison of "c" against "rc", and every new bench is timed on two cores before its row is locked.
-     - Not built yet. The column and tile issues add the timed runs to runs/ci-minutes.md, and signoff/pending carries todo:next-column and todo:tile16x16 until then.
+     - runs/ci-minutes.md section 8 gives two runs of the column bench on the schematic at ss_m40 pinned to two cores of an idle machine, its analysis time and the estimate for the extracted column from the array's rate, with the minutes of `olax size-column`, its reproduction check and its tests. The column's rows are not locked yet, and the tile is not built; signoff/pending carries todo:next-column and todo:tile16x16.
    * - R20
      - high
      - A column that takes SAE as an input measures the edge written into its bench, and at 1 to 3.5 V/ns of bitline slope the split exceeds a 90 mV floor for every replica depth, so a late SAE is never caught.
      - The column bench runs the replica timer beside the column with the SAE load of 16 amplifiers, the split is predicted as the replica term plus the bitline slope times the inverter and buffer delay, and an access-time row of 2.5 ns and a stretch row on the largest split are added.
-     - Not built yet. The column bench at 15 corners beside the predictions of olax size-column comes with the column issue, and signoff/pending carries todo:next-column.
+     - benches/column.sp runs olax_column16 with olax_replica16 beside it and 16 amplifiers on SAE, through kit-device drivers. runs/column.md gives it on the schematic at the 15 corners beside the predictions of `olax size-column -schematic`, term by term, and against the rows of the next release. tests/column16_test.tcl sets the bitline slope and the inverter and buffer delay beside a transient of one cell on the column's bitline and of the timer alone at tt_27. The extracted run waits for the column's layout (todo:next-column).
    * - R21
      - high
      - signoff applies a corner's res and cap settings by choosing the kit's passive-device sections, which the extracted R and C never use. Every sign-off corner therefore simulates nominal wires, the ss corners never saw high wires, and slow devices with heavy bitlines had never been simulated.
@@ -127,7 +127,7 @@ The findings are given in the following table.
      - medium
      - A replica column that abuts the data columns with full-width row lines joins row r's WL1, WL2 and VDD2 to replica cell r, which shorts a wordline driver, raises k data wordlines on every replica pulse and discharges the replica bitline on every write.
      - The replica cell stops WL1, WL2 and VDD2 short of both side edges, straps WL1 to RWL or VSS, WL2 to VSS and VDD2 to VDD, sits at the tile edge away from the row drivers, and its bitline load is confirmed by extraction.
-     - Not built yet. LVS of the replica timer and the tile and the extracted replica bitline capacitance come with the column and tile issues, and signoff/pending carries todo:next-column and todo:tile16x16.
+     - cells/olax_replica16.spice draws the replica cell as its own subcircuit with WL2 on VSS and VDD2 on VDD inside it and only BL, BLB, WL1, VDD and VSS as ports, so no row line reaches it, typed by cells/column16_netlist.tcl and checked in `make column-size-check`. LVS of the replica timer and the tile and the extracted replica bitline capacitance wait for their layout, and signoff/pending carries todo:next-column and todo:tile16x16.
    * - R23
      - medium
      - A datasheet committed in commit C is generated before C exists, so a datasheet that names its commit differs from the one that CI regenerates at C on every landing.
@@ -142,17 +142,17 @@ The findings are given in the following table.
      - medium
      - A larger replica depth k fires SAE earlier, so the least k that meets the 90 mV split is always k = 1, with the largest split and the longest access time.
      - olax size-column takes the greatest k whose predicted split meets its target with its guard band at the worst corner.
-     - Not built yet. The tests of olax size-column and the column bench beside its predictions come with the column issue, and signoff/pending carries todo:next-column.
+     - tests/column16_test.tcl picks the greatest k from unequal candidates in both orders and with the best not last, and a split at and just under its target. `olax size-column` prints the worst split of every k from 1 to 16 and chose k = 16, and says that the split is then set by the buffer's delay. runs/column.md gives the column bench at k = 16 on the schematic at the 15 corners.
    * - R26
      - medium
      - Both amplifier outputs rest low before SAE, so on a read of 0 only QB rises, and an access time taken on Q has no edge while a read of 0 counts as right when the latch never resolved.
      - QB is a port of the column and the tile, the access time is taken on whichever output rises, and a read is right only when Q and QB both stand at their levels.
-     - Not built yet for the column and the tile; signoff/pending carries todo:next-column and todo:tile16x16. The array bench already counts a read as right only when Q and QB both stand at their levels (tool/array errors).
+     - olax_column16 has Q and QB as ports. The column bench reads both data in rows 0 and 15, takes the access time on whichever output rises and counts a read as right only when Q and QB both stand at their levels (runs/column.md, 0 wrong reads at the 15 corners on the schematic). The tile is not built (todo:tile16x16). The array bench counts reads the same way (tool/array errors).
    * - R27
      - medium
      - Writing the opposing background of the column row by row costs about 3.1 minutes a run, 23 minutes over 15 corners on two cores.
      - The background comes from initial conditions in two transients of about five operations each.
-     - Not built yet. The column bench's timed run at ss_m40 comes with the column issue, and signoff/pending carries todo:next-column.
+     - benches/column.sp sets the background by initial conditions, changed between its two transients with alterparam and reset, and fails when a row does not hold its state at the start. runs/ci-minutes.md section 8 gives its timed run at ss_m40 on two cores.
    * - R28
      - medium
      - The cost benchmark running beside a timed CI run moves the result by more than the target's margin.
@@ -162,7 +162,7 @@ The findings are given in the following table.
      - low
      - A replica cell with QL tied to VSS has no read bump and no pull-down in its path, so it draws 1.3 to 1.6 times a data cell's current.
      - The replica cell ties QR to VDD, so QL holds 0 through the cell's own pull-down.
-     - Not built yet. The replica's discharge beside the prediction of its term comes with the column issue, and signoff/pending carries todo:next-column.
+     - The replica cell ties QR to VDD (cells/olax_replica16.spice). tests/column16_test.tcl sets the replica line's time to the inverter's switching point with one replica cell on RWL beside the prediction of one data cell's current (0.95 at tt_27). runs/column.md sets the replica term of the column bench beside its prediction at the 15 corners, where it is 2.2 to 2.6 times the prediction because of the precharge's and RWL's coupling onto the wire-less schematic line, a listed miss (column16/replica_time_bench_edges).
    * - C1
      - medium
      - The column model marks a write with VDD2 on as illegal, but the required order restores VDD2 before the wordlines fall, so a correct write reads back X. The forbidden order, with VDD2 dropped before the wordlines rise, passes.

@@ -137,6 +137,11 @@ if {[catch {load pair_step_at_4pct [with_value {sense_grid pair w} {1.20 1.25}]}
 } else {
     harness::record dict pair_step_at_4pct 1 "a step from 1.20 to 1.25 um (exactly 4 %) is accepted"
 }
+set without_buffer [olax::input::read_dict [write_case base.dict $committed]]
+dict unset without_buffer column_grid buf_p
+expect_refusal column_role_missing {the dict has no column_grid buf_p} $without_buffer
+expect_refusal column_width_under_rule {column_grid pre w 0.40 um is under the device rule of 0.42 um} \
+    [with_value {column_grid pre w} {0.40 1.00}]
 expect_refusal caps_garbled {sweep caps = 'l.2' is not a number} \
     [changed $committed {1.0 1.2 1.4} {1.0 l.2 1.4}]
 expect_refusal caps_above_vdd {sweep caps 3.4 V is outside 0 to vdd 3.3 V} \

@@ -17,6 +17,7 @@ namespace eval olax::input {
     variable targets {hold_snm read_snm write_trip retention_voltage leakage
                       sense_offset_sigma sense_resolve}
     variable sense_roles {pair latch tail iso out_n out_p}
+    variable column_roles {pre wd inv_n inv_p buf_n buf_p}
     variable pair_step   0.04
 }
 
@@ -181,6 +182,7 @@ proc olax::input::read_dict {path} {
 proc olax::input::check {design limits} {
     variable roles
     variable sense_roles
+    variable column_roles
     variable targets
 
     # kit and models
@@ -243,6 +245,7 @@ proc olax::input::check {design limits} {
     # device grids
     check_roles $design grid $roles
     check_roles $design sense_grid $sense_roles
+    check_roles $design column_grid $column_roles
     foreach role {pu ax} {
         if {[dict get $design grid $role l] ne [dict get $design grid pd l]} {
             error "design dict: grid $role lengths differ from grid pd, and the cell shares one length"

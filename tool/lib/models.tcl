@@ -45,7 +45,7 @@ proc olax::models::section {design process} {
 # The model names of every device of the dict's grids
 proc olax::models::device_models {design} {
     set names {}
-    foreach section {grid sense_grid} {
+    foreach section {grid sense_grid column_grid} {
         dict for {role entry} [dict get $design $section] {
             lappend names [string tolower [dict get $entry model]]
         }

@@ -22,7 +22,10 @@
 #   pairvsb sense pair         gate          drain         as pair, body at -vsb
 #
 # A sense table is named after its sense_grid role (pair, latch, tail, iso,
-# out_n, out_p) and takes the bias of pd or pu by the model's polarity.
+# out_n, out_p) and takes the bias of pd or pu by the model's polarity, as
+# does a column table after its column_grid role (pre, wd, inv_n, inv_p,
+# buf_n, buf_p). The column devices form a fourth circuit (column.sp),
+# sourced last.
 # The access tables at a shifted gate give the read-mode threshold shift
 # of section mismatch, and the pair at a source-body bias its body effect
 # on the tail node; both form a third circuit (shift.sp), so the tables of
@@ -120,12 +123,15 @@ proc olax::sweep::device_sets {design} {
     foreach role $olax::input::sense_roles {
         lappend sets [list $role sense_grid $role [sense_context $design $role]]
     }
+    foreach role $olax::input::column_roles {
+        lappend sets [list $role column_grid $role [sense_context $design $role column_grid]]
+    }
     return $sets
 }
 
-# Bias of a sense role: that of pd for an NMOS, of pu for a PMOS
-proc olax::sweep::sense_context {design role} {
-    set model [dict get $design sense_grid $role model]
+# Bias of a sense or column role: that of pd for an NMOS, of pu for a PMOS
+proc olax::sweep::sense_context {design role {section sense_grid}} {
+    set model [dict get $design $section $role model]
     expr {[olax::input::polarity $model] eq "n" ? "pd" : "pu"}
 }
 
@@ -196,14 +202,18 @@ proc olax::sweep::deck {design corner} {
     set points [dict get $design sweep points]
     set step   [expr {$vdd / ($points - 1)}]
     set circuits [dict create \
-        grid       [prelude $design $corner "olax sweep $corner"] \
-        sense_grid [prelude $design $corner "olax sweep $corner sense amplifier"]]
-    set saved   {grid {} sense_grid {}}
-    set map     {grid {} sense_grid {}}
-    set devices {grid {} sense_grid {}}
+        grid        [prelude $design $corner "olax sweep $corner"] \
+        sense_grid  [prelude $design $corner "olax sweep $corner sense amplifier"] \
+        column_grid [prelude $design $corner "olax sweep $corner column devices"]]
+    set saved   {grid {} sense_grid {} column_grid {}}
+    set map     {grid {} sense_grid {} column_grid {}}
+    set devices {grid {} sense_grid {} column_grid {}}
 
+    # The column devices are numbered after every other device, so the
+    # other circuits stay as they were before the column was swept.
     set index 0
-    foreach group [device_sets $design] {
+    set sets [device_sets $design]
+    foreach group [lsearch -all -inline -not -index 1 $sets column_grid] {
         lassign $group table section role context
         set model [dict get $design $section $role model]
         set lines [list "" "* $table"]
@@ -213,7 +223,7 @@ proc olax::sweep::deck {design corner} {
                 incr index
                 set size "w=$w l=$l [geometry $design $role $w $section]"
                 set node n$index
-                set gated [expr {$section eq "sense_grid"}]
+                set gated [expr {$section ne "grid"}]
                 switch -- $context {
                     pd {
                         if {$gated} {
@@ -251,7 +261,7 @@ proc olax::sweep::deck {design corner} {
                 if {$gated} {
                     dict lappend saved $section "vg$index#branch"
                 }
-                if {$section eq "sense_grid"} {
+                if {$gated} {
                     dict set devices $section $key [list [string tolower "m.x$index.m$model"] $index $gated]
                 }
             }
@@ -331,12 +341,39 @@ proc olax::sweep::deck {design corner} {
     }
     dict set circuits shift $lines
 
+    # column devices
+    foreach group [lsearch -all -inline -index 1 $sets column_grid] {
+        lassign $group table section role context
+        set model [dict get $design $section $role model]
+        set lines [list "" "* $table"]
+        foreach l [dict get $design $section $role l] {
+            foreach w [dict get $design $section $role w] {
+                incr index
+                set size "w=$w l=$l [geometry $design $role $w $section]"
+                set node n$index
+                if {$context eq "pd"} {
+                    lappend lines "Vs$index b $node 0" "Vg$index a g$index 0" \
+                        "X$index $node g$index 0 0 $model $size"
+                } else {
+                    lappend lines "Vs$index bd $node 0" "Vg$index ag g$index 0" \
+                        "X$index $node g$index vdd vdd $model $size"
+                }
+                set key [key $table $w $l]
+                dict lappend saved $section "vs$index#branch" "vg$index#branch"
+                dict set map $section $key [list i(vs$index) [expr {$context eq "pd" ? 1 : -1}] $w $l]
+                dict set devices $section $key [list [string tolower "m.x$index.m$model"] $index 1]
+            }
+        }
+        dict set circuits $section [concat [dict get $circuits $section] $lines]
+    }
+
     # sweep, then capacitances at operating points
     set sweep [format "%.9g" $step]
     set control [list "" ".control" "set num_threads=1" "set filetype=binary" "set numdgt=10"]
-    foreach section {grid sense_grid shift} raw {sweep.raw sense.raw shift.raw} {
+    set sources {sense_grid sense.sp shift shift.sp column_grid column.sp}
+    foreach section {grid sense_grid shift column_grid} raw {sweep.raw sense.raw shift.raw column.raw} {
         if {$section ne "grid"} {
-            lappend control "source [dict get {sense_grid sense.sp shift shift.sp} $section]"
+            lappend control "source [dict get $sources $section]"
         }
         lappend control "save [join [dict get $saved $section] { }]" \
             "dc Vb 0 $vdd $sweep Va 0 $vdd $sweep" "write $raw"
@@ -348,11 +385,12 @@ proc olax::sweep::deck {design corner} {
     set deck  [concat [dict get $circuits grid] $control [list ".end"]]
     set sense [concat [dict get $circuits sense_grid] [list ".end"]]
     set shifted [concat [dict get $circuits shift] [list ".end"]]
+    set column [concat [dict get $circuits column_grid] [list ".end"]]
     return [list "[join $deck \n]\n" "[join $sense \n]\n" \
         [list sweep.raw [dict get $map grid] sense.raw [dict get $map sense_grid] \
-            shift.raw [dict get $map shift]] \
-        [dict merge [dict get $devices grid] [dict get $devices sense_grid]] \
-        "[join $shifted \n]\n"]
+            shift.raw [dict get $map shift] column.raw [dict get $map column_grid]] \
+        [dict merge [dict get $devices grid] [dict get $devices sense_grid] [dict get $devices column_grid]] \
+        "[join $shifted \n]\n" "[join $column \n]\n"]
 }
 
 # ----------------------------------------------------------------------------
@@ -398,10 +436,11 @@ proc olax::sweep::run {design corner folder} {
     }
     file delete -force $folder
     file mkdir $folder
-    lassign [deck $design $corner] text sense parts devices shifted
+    lassign [deck $design $corner] text sense parts devices shifted column
     write_text [file join $folder sweep.sp] $text
     write_text [file join $folder sense.sp] $sense
     write_text [file join $folder shift.sp] $shifted
+    write_text [file join $folder column.sp] $column
     ngspice $folder sweep.sp "sweep $corner" sweep
     pack $design $corner $folder $parts
     foreach raw [dict keys $parts] {

@@ -19,13 +19,16 @@ The commands are given in the following table. Make runs as many corner sweeps a
 | `make` | sweeps, sizing, layout from the sizes file, `signoff run signoff/olax.toml`, then `olax compare` |
 | `make array-schematic` | draws the array when it is out of date and copies the schematic typed by its script to cells/olax_array8x8.spice |
 | `make column-check` | after the sign-off, compares the column model's reads of the vectors with those of the array bench's tt_27 run (section 8) |
+| `make size-column` | `olax size-column` sizes the column's precharge, write stack and replica timer, picks k and rewrites design/olax_column16.sizes.tcl (section 13) |
+| `tclsh cells/column16_netlist.tcl` | types cells/olax_column16.spice and cells/olax_replica16.spice from the sizes files |
+| `make column-schematic` | `tclsh runs/column.tcl` runs the column bench on the schematic at the 15 corners outside CI and rewrites runs/column.md |
 | `make compare` | `olax compare` sets the predictions beside the sign-off figures and rewrites runs/prediction.md |
 | `make crossings` | the corner crossing study of section 10 on a copy of the last commit, outside CI; it rewrites runs/crossings.md |
 | `make datasheet` | after `make`, `olax datasheet` writes doc/olax_datasheet.md and its figures in doc/figures from the sign-off run, the sizing outputs and the study reports (section 11) |
 | `make spread` | after the sign-off, `olax spread` sets the predicted read SNM mean and sigma under mismatch beside the sign-off's samples and rewrites runs/spread.md |
 | `make cost-test` | the cost benchmark's scoring and reading tests, then the short form of its three searches (section 12) |
 | `tclsh runs/cost.tcl run -workers N` | the cost benchmark of section 12 outside CI: the tool from cold, a full-butterfly grid search and an optimiser, side by side; it rewrites runs/cost.md |
-| `make test` | unit tests, the cost benchmark's tests and short form on the schematic, sweeps, the reproduction checks of both sizes files and of the map figure, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction, spread and datasheet reproduction checks, then prints signoff/pending. These checks run `JOBS` at a time, the sign-off first, so that it runs beside the sweeps and the sizing checks; the bench tests beside the cost short form, and the sense, second-simulation and spread tests, also run two at a time (`make bench-cost` and `make sweep-tests`) |
+| `make test` | unit tests, the cost benchmark's tests and short form on the schematic, sweeps, the reproduction checks of the three sizes files, of the column's two netlists and of the map figure, the column's tests, the sense sizing tests, the second simulations, layout, layout tests, the array schematic tests and reproduction check, the whole sign-off, the column model against the array bench's tt_27 run, the outline area against the sign-off's, the prediction, spread and datasheet reproduction checks, then prints signoff/pending. These checks run `JOBS` at a time, the sign-off first, so that it runs beside the sweeps and the sizing checks; the bench tests beside the cost short form, and the sense, second-simulation and spread tests, also run two at a time (`make bench-cost` and `make sweep-tests`) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the one list of what is not built or not met.
 
@@ -169,6 +172,8 @@ The tables are given in the following table. A pull-up is stored in NMOS coordin
 | axb | Q4, Q5 | G = 0, B = 0 | bitline | storage node | current out of the body |
 | pair, tail, out_n | sense NMOS | S = B = 0 | gate | drain | current into the drain |
 | latch, iso, out_p | sense PMOS | S = B = VDD | VDD - gate | VDD - drain | current out of the drain |
+| wd, inv_n, buf_n | column NMOS | S = B = 0 | gate | drain | current into the drain |
+| pre, inv_p, buf_p | column PMOS | S = B = VDD | VDD - gate | VDD - drain | current out of the drain |
 | axonlo, axonhi | Q4, Q5 | G = VDD - 25 mV, VDD + 25 mV, B = 0 | bitline | storage node | current into the node |
 | pairvsb | sense pair | S = 0, B = -0.15 V | gate | drain | current into the drain |
 
@@ -396,6 +401,7 @@ Two deliberate model bugs are kept as patches in tests/cases/column. tests/colum
 | compare | tests/compare_test.tcl | `olax compare` on hand-made sign-off runs: errors of 59.9, 60.0 and 60.1 mV, 11 and 12 corners within, the largest error first and second, a guard band just under and just over the largest error of a min row and a max row, the pending row in both proof states, and missing, truncated, garbled, duplicated or unmeasured inputs |
 | second_sim | tests/second_sim_test.tcl | predictions against direct ngspice runs, as given below |
 | spread | tests/spread_test.tcl | the minimum of two equal independent lobes against its hand mean μ - σ/√π and sigma, unequal lobes in both orders, a lobe far below the other and lobes that move as one; a covariance over the product of the sigmas, a negative sigma and a garbled mean, which must fail; the sample mean and sigma by hand; the sample reader with a missing, extra, garbled and failed sample, which must fail; the band with the sigma 22 % off either way and the mean one sigma off either way, inside and just past; the kit coefficient garbled or missing, which must fail, and Q1's sigma by hand; and the slope of the smaller read lobe to Q1L's threshold against the read bench with Q1L's gate behind a 25 mV source at tt_27, within a quarter |
+| column16 | tests/column16_test.tcl | `olax size-column`'s picks, refusals and second simulations (section 13.3) |
 | datasheet | tests/datasheet_test.tcl | the sign-off values with a row removed, a corner removed, a corner repeated, a garbled value, a short line, a wrong unit, a wrong header, a schematic value and no file, which must fail; the worst figure of a min row and of a two-sided row; margins at and just past a lower bound, an upper bound and either end of a window, and a negative margin printed; the worst place with unequal values in both orders for a min row and a window; the least-margin table of the crossing report, and a report without it or with a garbled line, which must fail; the LEF reader, a missing macro and a pin without USE, which must fail, and a LEF pin that the datasheet does not describe; the faults of a sign-off report, a fault not caught and a report without faults, which must fail; the digest against a one-byte change and in either order of patterns, and a pattern that matches nothing; and the offset sigma misses against the pending list, unlisted, stale and listed |
 | curves | tests/curves_test.tcl | the datasheet's curve readers on a behavioural hold run with a curve known by hand, a missing run folder, a garbled data line and a failed ngspice run, which must fail; and, after the sign-off, the read butterfly rerun at tt_27 against the engine's predicted curve at QL = 2.0 V within 5 mV, with the curve halved and the halves swapped, which must fall outside, and the engine's read current at ss_m40 against the sign-off's within 2 %, with QL taken at the high node, which must fall outside (in `make curves-test`) |
 | cost | tests/cost_test.tcl | the cost benchmark's score on set values, retention and leakage at their limits and 0.001 past them, a margin 1 mV under target and a cell without a write trip; the pick with unequal scores in both orders, two cells 5 mV apart with the smaller area first and second, and 10.1 mV apart; the cells sent to every corner with the best first and second; the grid's best in both orders and with no qualifying cell, which must fail; the tool's verdict at 9.9 and 10.1 mV from the best and for a cell failing a constraint; the row miss:cost/choice listed and not, with the choice within the tolerance and not, and no signoff/pending, which must fail; the runs the optimiser took to reach a score, in log order and reversed and 1 mV past the tolerance; the ratio text; worker values NaN, Inf, empty, with a unit and nowrite for a hold SNM, an optimiser log with a short cell, a skipped index, a NaN and no file, a garbled values file, a garbled jobs file, a bench log without or with a garbled figure, a missing result and one without its run count, and a grid index off the grid, which must fail; the ngspice counter on two starts; the CPU seconds of a child against the child's own from /proc; and the short form of the three searches (three cells at tt_27, two workers) with its runs against a hand count, its CPU seconds above zero and within two workers' share of its wall time, the tool's predicted score of its cell against the grid's simulated one within 20 mV, and the optimiser's scores against the grid's screen scores of the same cells |
@@ -514,3 +520,61 @@ The tool made 190 x fewer runs than the grid search and spent 19 x fewer CPU sec
 In that run the tool's chosen sizes kept the layout of the sizes file, so the every-corner check did not find them under the grid's keys and ran the tool's cell again at every corner (the 65 runs of runs/cost.md). Those 65 values, compared one by one with the grid search's values of the same cell, were equal. Commit 6b64ca0 makes the sizes plain so that later runs find them, and the searches were not run again after it.
 
 The benchmark runs outside CI (about 2.1 hours on six cores). `make cost-test` runs tests/cost_evolution_test.py and tests/cost_test.tcl (section 9), whose last part runs the short form, `tclsh runs/cost.tcl short`: the same three searches on three cells at tt_27 with two runs at once. Its counts are checked against the hand count: 3 runs for the tool (one sweep, the read and write benches), 9 for the grid's screen and 2 for each cell screened within the tolerance of the best, and 3 for each distinct cell in the optimiser's log.
+
+## 13. Column and replica timer
+
+The next release's column, olax_column16, stacks 16 bit cells on one bitline pair with the precharge and equaliser at the top and the write driver and sense amplifier at the foot. Its sense enable comes from the replica timer olax_replica16: a column of 16 replica cells, a threshold inverter and a two-stage SAE buffer, which drives the tails and isolation gates of 16 amplifiers. Both netlists are typed by cells/column16_netlist.tcl from design/olax_column16.sizes.tcl and design/olax_bitcell.sizes.tcl. They are listed in signoff/olax.toml with no layout, so the sign-off only notes them, and the column bench is run by `signoff sim` alone until the column is laid out. The column's ports are given in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| WL1_r, WL2_r, VDD2_r (r = 0 to 15) | input | row lines, as in the bit cell |
+| PREB | input | precharge and equalise, active low |
+| WE | input | write enable, active high |
+| D | input | write data; D = 0 pulls BL low and D = 1 pulls BLB low |
+| SAE | input | sense enable from the replica timer |
+| Q, QB | output | read data and its complement; both rest low before SAE |
+| VDD, VSS | supply | |
+
+The replica timer's ports are RWL, PREB, SAE (output), VDD and VSS. A replica cell is the bit cell with QR on VDD, WL2 on VSS and VDD2 on VDD inside the cell, so QL holds 0 through the cell's own pull-down and its read path is a data cell's. WL1 of the first k replica cells is on RWL and of the others on VSS. The replica bitline carries the same precharge, equaliser and write-stack drains as a data bitline, with the write stack's gates on VSS, and the threshold inverter's gate in place of the amplifier.
+
+### 13.1 Sizing
+
+`olax size-column` sizes the column from the same sweeps. Its devices are swept as the column grid of the dict (pre, wd, inv_n, inv_p, buf_n, buf_p, all 0.50 µm long) in a fourth circuit of the sweep deck, column.sp, sourced after the others. The tables and capacitances of the first three circuits came out byte for byte as before at tt_27 and tt_150, and the column circuit lengthened a sweep at tt_27 from 15.0 to 20.8 s of CPU time. The choices are made in the following order, each at the worst of the 15 corners.
+
+| Device | Rule |
+|---|---|
+| PRE, EQ | the smallest precharge that lifts a data bitline and the amplifier's latch node behind it from 0 V to 0.1 V under VDD within 0.6 ns, the precharge window after a write; the equaliser the first grid width of at least half of it |
+| WD | the smallest pair of series devices that pulls a precharged data bitline to 0.33 V within 0.6 ns, before VDD2 falls; the tables carry no body effect, so the top device's source above VSS is not counted |
+| BUF2P, BUF2N | the smallest last stage whose SAE rises from 10 to 90 % within 0.4 ns behind a step; NMOS half the PMOS |
+| BUF1P, BUF1N | one fanout (4) under the last stage |
+| INVN, INVP | an NMOS one fanout under the first stage, and the PMOS that puts the switching point nearest VDD/2 at tt_27 |
+| DINVN, DINVP | the data inverter of the write driver, the least NMOS and a PMOS twice its width |
+| k | the greatest number of replica cells on RWL whose worst split meets the split target of 150 mV |
+
+The read is integrated in steps of 5 ps from WL1 at 50 %, taken as a step. The data bitline falls by one cell's read current (QL solved where the access devices and the pull-down carry the same current, QR at VDD), and the replica bitline by k times it. The threshold inverter and both buffer stages are integrated from the tables behind it until SAE reaches 50 %. The replica term is the data split when the replica bitline crosses the inverter's switching point, and the delay term the split gained from there to SAE at 50 %. The access time adds the amplifier's resolve time of `olax size-sense`, shortened by τ ln(split / 100 mV) for the larger input.
+
+A data bitline carries 16 rows of the bit cell's extracted wire (1.38 fF) and two access drains, the precharge, equaliser and top write-stack drains off, and the amplifier's extracted wire on BL, its isolation drain and its latch node's wire. The latch node follows the bitline through the open isolation device, but in a read's small swing its devices move with the floating tail node, and in a write the PMOS isolation device stops passing the line once it falls under its threshold. Counted whole in the read, the node made the predicted slope half the simulated one, and in the write it made the predicted fall 1.8 times the simulated one, so only the precharge's lift carries it. SAE carries the buffer's drains and, for each of 16 amplifiers, its tail gate, two isolation gates, its extracted SAE wire (3.58 fF) and 1 fF of wire along the tile.
+
+The targets are the rows of the next release (architecture, section 7.5) with guard bands: a split of at least 150 mV (limit 90 mV), an access time of at most 2.0 ns (limit 2.5 ns) and a largest split of at most 100 mV (stretch limit 600 mV, reported only). On the schematic the split was predicted 82 to 482 mV low and never high, and the access time up to 0.111 ns short, which the guard bands cover. The tool stops when no k meets the split or when the access time misses. It says so when every replica cell is on RWL, because the split is then set by the buffer's delay rather than by the replica. It writes design/olax_column16.sizes.tcl and its predictions at every corner to build/size/column.tsv. With `-schematic` it predicts the committed sizes on loads without the extracted wire, for the schematic bench, into build/size/column_schematic.tsv. `make test` reruns it from fresh sweeps, fails unless the sizes file equals the committed one byte for byte, and retypes both netlists and compares them with the committed ones.
+
+With the committed sizes k is 16, and the tool predicts a split of 573 to 889 mV and an access time of at most 0.862 ns (ss_150) on the extracted loads. The largest split misses the stretch target.
+
+### 13.2 Column bench
+
+benches/column.sp runs the column with the replica timer beside it and 15 more amplifiers on SAE, 622 kit devices in all. Every row line, RWL, PREB, WE and D is driven through a kit-device inverter, and the RWL driver is k times a row driver. tool/column16 types the stimulus and the measures into benches/column_stimulus.inc. The bench runs two 21 ns transients, each from initial conditions with every row holding one background: it writes the other data into row 0, reads it, writes row 15, reads it and reads row 0 again, on the 4 ns cycle of the array bench. A read raises WL1 and RWL from 0.3 to 1.8 ns and precharges from 2.0 ns. SAE falls only once the precharge lifts the replica line, and the amplifier resets after it, so with the precharge from 3.0 ns an output still stood at 1.2 V when the next read began at ss_150. A read is right only when Q and QB both stand at their levels at 1.95 ns. The bench prints `errors`, `split_mv` (the bitlines' difference at SAE 50 %), `access_ns` (WL1 at 50 % to 90 % of VDD on whichever of Q and QB rises), the terms of section 13.1 for each read, the bitlines' largest rise above VDD when the precharge turns off and the outputs' largest excursion before SAE.
+
+`make column-schematic` runs `tclsh runs/column.tcl`, which runs the bench through `signoff sim` on the schematic at the 15 corners and writes runs/column.md beside the predictions on schematic loads. In the run of runs/column.md every read of every corner was right, the access time was 0.40 to 0.68 ns and the split 1.23 to 2.39 V, which misses the 600 mV stretch row at every corner (listed in signoff/pending). The schematic has no wire, so its bitlines fall at 2.8 to 6.1 V/ns and rise 0.47 to 0.56 V over VDD when the precharge turns off. The outputs stayed within 18 mV of VSS before SAE. The predicted slope lay within 15 % and the inverter and buffer delay within 6 % of the bench at every corner, but the replica term was 2.2 to 2.6 times its prediction, because the precharge's turn-off and RWL lift the wire-less replica line about 0.5 V over VDD before it falls, which the tool leaves out (the listed miss column16/replica_time_bench_edges). The split was predicted 6 to 31 % low and the access time 14 to 23 % short.
+
+### 13.3 Tests
+
+tests/column16_test.tcl runs in `make column-size-check`. It checks the greatest k with unequal candidates in both orders and with the best not last, a split at its target and just under it, the access time at its target and 1 ps over it, the largest split just inside and just past its target, the smallest width at, just inside and just past a limit, and refuses an empty, short or garbled candidate, a target looser than its limit, a missing or garbled setting, a missing column role, a sizes file with k = 17, a garbled width or no file, which the netlist script must refuse too, a missing sweep and a read span too short for SAE to fire. Second simulations at tt_27 on the schematic set each kind of predicted figure beside ngspice, within 25 %, as given in the following table (ratios of the run of the committed sizes).
+
+| Case | Second simulation | Simulated over predicted |
+|---|---|---|
+| bitline_slope | one cell reads 0 onto the column's own bitline, the other rows holding 1 | 1.20 |
+| inverter_buffer_delay | the timer alone with a stepped RWL and 16 amplifiers on SAE, from the switching point to SAE at 50 % | 1.03 |
+| replica_time_single | the same timer with one replica cell on RWL, from RWL at 50 % to the switching point | 0.95 |
+| precharge_time | the column's precharge lifting a bitline from 0 V to 0.1 V under VDD | 0.94 |
+| write_time | the column's write stack pulling a precharged bitline to 0.33 V | 0.91 |
+| sae_rise_step | the last buffer stage behind a step with 16 amplifiers on SAE, 10 to 90 % | 1.17 |
+| replica_time_bench_edges | the timer with PREB and RWL through the bench's drivers, from RWL at 50 % to the switching point | 2.96, a listed miss |

@@ -14,7 +14,7 @@ olax_bitcell is a ten-transistor static cell. Each side has a pull-down, a pull-
 | Q4     | access on WL1   | 0.42   | 1.00   |
 | Q5     | access on WL2   | 0.42   | 1.00   |
 
-Source: `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 olax_senseamp is a latch-type voltage sense amplifier with PMOS isolation devices. While SAE is low the latch nodes follow the bitlines. When SAE rises the tail switch enables the cross-coupled pair and the isolation devices open, so the latch resolves without discharging the bitlines. The sizes are given in the following table.
 
@@ -27,7 +27,7 @@ olax_senseamp is a latch-type voltage sense amplifier with PMOS isolation device
 | OUTN   | 0.42   | 0.50   |
 | OUTP   | 0.84   | 0.50   |
 
-Source: `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 olax_array8x8 tiles eight columns of eight bit cells with one amplifier at the foot of each column. Even rows are mirrored top to bottom and odd columns left to right, so neighbouring rows share their VDD rail and neighbouring columns face each other with their BL or their BLB tracks.
 
@@ -76,7 +76,7 @@ The ports of olax_array8x8 are given in the following table, grouped as its sche
 | VDD              | 1     | supply                               |
 | VSS              | 1     | ground                               |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3).
 
 ## 3. Operating modes and conditions
 
@@ -110,7 +110,7 @@ Every figure of this datasheet holds at the corners given in the following table
 | fs_27  | fs      | 27 °C       | 3.3 V | typical        |
 | fs_150 | fs      | 150 °C      | 3.3 V | typical        |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3).
 
 ## 4. Specification
 
@@ -135,37 +135,37 @@ The rows of the specification with the worst figure over their corners are given
 | sense_offset_sigma_tt_27  | stretch | ≤ 15 mV      | 9.47 mV      | tt_27, sigma of 40 samples       | 5.53 mV    | met    |
 | sense_offset_sigma_tt_150 | stretch | ≤ 15 mV      | 9.98 mV      | tt_150, sigma of 40 samples      | 5.02 mV    | met    |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3).
 
 Each row's figure at its corners is drawn against its bounds in the following figures.
 
 ![Figure 1. hold_snm at each corner](figures/corners_hold_snm.svg)
 
-Figure 1. hold_snm at each corner. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `gnuplot` (inputs a21162358780).
+Figure 1. hold_snm at each corner. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `gnuplot` (inputs a21162358780).
 
 ![Figure 2. read_snm at each corner](figures/corners_read_snm.svg)
 
-Figure 2. read_snm at each corner. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `gnuplot` (inputs a21162358780).
+Figure 2. read_snm at each corner. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `gnuplot` (inputs a21162358780).
 
 ![Figure 3. write_trip at each corner](figures/corners_write_trip.svg)
 
-Figure 3. write_trip at each corner. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `gnuplot` (inputs a21162358780).
+Figure 3. write_trip at each corner. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `gnuplot` (inputs a21162358780).
 
 ![Figure 4. retention_voltage at each corner](figures/corners_retention_voltage.svg)
 
-Figure 4. retention_voltage at each corner. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `gnuplot` (inputs a21162358780).
+Figure 4. retention_voltage at each corner. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `gnuplot` (inputs a21162358780).
 
 ![Figure 5. leakage at each corner](figures/corners_leakage.svg)
 
-Figure 5. leakage at each corner. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `gnuplot` (inputs a21162358780).
+Figure 5. leakage at each corner. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `gnuplot` (inputs a21162358780).
 
 ![Figure 6. sense_offset at each corner](figures/corners_sense_offset.svg)
 
-Figure 6. sense_offset at each corner. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `gnuplot` (inputs a21162358780).
+Figure 6. sense_offset at each corner. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `gnuplot` (inputs a21162358780).
 
 ![Figure 7. sense_resolve at each corner](figures/corners_sense_resolve.svg)
 
-Figure 7. sense_resolve at each corner. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `gnuplot` (inputs a21162358780).
+Figure 7. sense_resolve at each corner. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `gnuplot` (inputs a21162358780).
 
 ## 5. Predicted beside simulated
 
@@ -193,7 +193,7 @@ The hold SNM at each corner is given in the following table. The error is the pr
 | fs_27  | 1.2315        | 1.2318        | -0.3       | yes    |
 | fs_150 | 1.1206        | 1.1207        | -0.1       | yes    |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ### 5.2 Read SNM
 
@@ -217,7 +217,7 @@ The read SNM at each corner is given in the following table.
 | fs_27  | 0.8839        | 0.8841        | -0.2       | yes    |
 | fs_150 | 0.8198        | 0.8198        | 0.0        | yes    |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ### 5.3 Write trip
 
@@ -241,7 +241,7 @@ The write trip at each corner is given in the following table.
 | fs_27  | 1.0860        | 1.0882        | -2.2       | yes    |
 | fs_150 | 1.0860        | 1.0882        | -2.2       | yes    |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ### 5.4 Proof
 
@@ -255,13 +255,13 @@ The corners at which each figure is within 60 mV are counted in the following ta
 
 The proof is met.
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ### 5.5 Misses
 
 No prediction lies more than 60 mV from the simulated value.
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ### 5.6 Retention voltage
 
@@ -285,7 +285,7 @@ The retention voltage at each corner is given in the following table. It is not 
 | fs_27  | 0.1771        | 0.1740        | 3.1        |
 | fs_150 | 0.1578        | 0.1611        | -3.3       |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ### 5.7 Leakage
 
@@ -299,7 +299,7 @@ The leakage is specified at tt_150, ff_150, ss_150, sf_150 and fs_150 only, and 
 | sf_150 | 0.9158         | 0.9158         | 0.0000     |
 | fs_150 | 0.2423         | 0.2423         | 0.0000     |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ### 5.8 Guard bands
 
@@ -313,7 +313,7 @@ Each target of the design dict is its limit plus a guard band, which must be at 
 | Retention voltage | 1.0000 V  | 0.9000 V  | 100.0 mV   | 21.3 mV       | sf_27  | holds  |
 | Leakage           | 2.0000 nA | 1.5000 nA | 0.5000 nA  | 0.0011 nA     | ff_150 | holds  |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ### 5.9 Curves
 
@@ -321,15 +321,15 @@ The predicted curves are drawn dashed over the simulated ones, each at the corne
 
 ![Figure 8. Hold butterfly at ff_150](figures/curves_hold.svg)
 
-Figure 8. Hold butterfly at ff_150. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b), `gnuplot` (inputs a21162358780).
+Figure 8. Hold butterfly at ff_150. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83), `gnuplot` (inputs a21162358780).
 
 ![Figure 9. Read butterfly at sf_150](figures/curves_read.svg)
 
-Figure 9. Read butterfly at sf_150. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b), `gnuplot` (inputs a21162358780).
+Figure 9. Read butterfly at sf_150. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83), `gnuplot` (inputs a21162358780).
 
 ![Figure 10. Write sweep at fs_27](figures/curves_write.svg)
 
-Figure 10. Write sweep at fs_27. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b), `gnuplot` (inputs a21162358780).
+Figure 10. Write sweep at fs_27. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83), `gnuplot` (inputs a21162358780).
 
 ## 6. Mismatch
 
@@ -344,7 +344,7 @@ The read bench and the sense offset bench run 40 fixed-seed mismatch samples at 
 | sense offset | tt_27  |                 | 2.15          | 12.59        | 9.47       |                      |                    | outside |
 | sense offset | tt_150 |                 | 2.19          | 12.93        | 9.98       |                      |                    | outside |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 A prediction is within when its sigma lies inside ±22 % of the sampled sigma, the 95 % band of a sigma from 40 samples, and its mean (where it predicts one) inside one sampled sigma. The offset model predicts no mean. A corner outside its band stands in signoff/pending as miss:spread/CORNER for the read SNM and as miss:sense_sigma/CORNER for the offset.
 
@@ -361,11 +361,11 @@ On 400 samples the prediction lies inside the band of the schematic netlist and 
 
 ![Figure 11. Read SNM of 40 samples at tt_27 with the predicted normal curve](figures/histogram_read_snm.svg)
 
-Figure 11. Read SNM of 40 samples at tt_27 with the predicted normal curve. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b), `gnuplot` (inputs a21162358780).
+Figure 11. Read SNM of 40 samples at tt_27 with the predicted normal curve. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83), `gnuplot` (inputs a21162358780).
 
 ![Figure 12. Sense offset of 40 samples at tt_27 with the predicted normal curve about zero](figures/histogram_sense_offset.svg)
 
-Figure 12. Sense offset of 40 samples at tt_27 with the predicted normal curve about zero. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b), `gnuplot` (inputs a21162358780).
+Figure 12. Sense offset of 40 samples at tt_27 with the predicted normal curve about zero. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83), `gnuplot` (inputs a21162358780).
 
 ## 7. Crossing study
 
@@ -406,11 +406,11 @@ The cell's read current at ss_m40, the row's one corner, is 73.0 µA on the extr
 | fs_27  | 0.277          | 0.253          | +0.024     |
 | fs_150 | 0.372          | 0.362          | +0.010     |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `olax size` and `olax size-sense` (inputs a1b79634ff1b).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs 338badef5c83).
 
 ![Figure 13. Bitlines, SAE and outputs of column 0 around the first read of row 0 at tt_27, from the array bench's own output](figures/array_read.svg)
 
-Figure 13. Bitlines, SAE and outputs of column 0 around the first read of row 0 at tt_27, from the array bench's own output. Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed), `gnuplot` (inputs a21162358780).
+Figure 13. Bitlines, SAE and outputs of column 0 around the first read of row 0 at tt_27, from the array bench's own output. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `gnuplot` (inputs a21162358780).
 
 ## 9. Layout and views
 
@@ -422,25 +422,25 @@ The cells are drawn by Magic scripts from the sizes files. Their outlines are gi
 | olax_senseamp | 6.700      | 9.565       | 64.085     | 7                  |
 | olax_array8x8 |            |             | 3449.376   | 10                 |
 
-Source: `make layout` (inputs 2a08a698e6eb), `signoff run signoff/olax.toml` (inputs 99ee593ac3ed).
+Source: `make layout` (inputs 2a08a698e6eb), `signoff run signoff/olax.toml` (inputs 972de536b5a3).
 
 The bit cell pitch is its width across a row and its height down a column, and the amplifier is one bit cell wide. The views are the SPICE netlists in cells/, the Magic scripts in layout/, the LEF in lef/, the behavioural column model verilog/olax_column8.v and this datasheet. GDS and extracted netlists are built and not committed.
 
 ![Figure 14. olax_bitcell as drawn](figures/olax_bitcell.png)
 
-Figure 14. olax_bitcell as drawn. Source: `make layout` and `layout/render.py` (inputs 99ee593ac3ed). The picture is rendered by KLayout, and CI compares its image size only.
+Figure 14. olax_bitcell as drawn. Source: `make layout` and `layout/render.py` (inputs 972de536b5a3). The picture is rendered by KLayout, and CI compares its image size only.
 
 ![Figure 15. olax_senseamp as drawn](figures/olax_senseamp.png)
 
-Figure 15. olax_senseamp as drawn. Source: `make layout` and `layout/render.py` (inputs 99ee593ac3ed). The picture is rendered by KLayout, and CI compares its image size only.
+Figure 15. olax_senseamp as drawn. Source: `make layout` and `layout/render.py` (inputs 972de536b5a3). The picture is rendered by KLayout, and CI compares its image size only.
 
 ![Figure 16. olax_array8x8 as drawn](figures/olax_array8x8.png)
 
-Figure 16. olax_array8x8 as drawn. Source: `make layout` and `layout/render.py` (inputs 99ee593ac3ed). The picture is rendered by KLayout, and CI compares its image size only.
+Figure 16. olax_array8x8 as drawn. Source: `make layout` and `layout/render.py` (inputs 972de536b5a3). The picture is rendered by KLayout, and CI compares its image size only.
 
 ![Figure 17. Score of every cell of the sizing grid at the chosen length](../runs/sizing_map.svg)
 
-Figure 17. Score of every cell of the sizing grid at the chosen length. Source: `olax size` and `olax size-sense` (inputs a1b79634ff1b), `gnuplot` (inputs a21162358780).
+Figure 17. Score of every cell of the sizing grid at the chosen length. Source: `olax size` and `olax size-sense` (inputs 338badef5c83), `gnuplot` (inputs a21162358780).
 
 ## 10. Planted faults
 
@@ -453,7 +453,7 @@ The sign-off applies each planted fault to a copy of the project and must see th
 | shrink_pulldown     | spec:read_snm          | 0.2415505 V (at least 0.3) at sf_m40; 15 values from 0.24155 to 0.61048, 2 outside                                                                                                                                                                                                                                                                                                          |
 | sense_pair_mismatch | spec:sense_offset      | 16.38183 mV (at least -15, at most 15) at ss_150; 15 values from 12.72 to 16.382, 4 outside                                                                                                                                                                                                                                                                                                 |
 
-Source: `signoff run signoff/olax.toml` (inputs 99ee593ac3ed).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3).
 
 ## 11. Sources
 
@@ -461,8 +461,8 @@ The digest of a source is the first 12 hex digits of the SHA-256 over the names 
 
 | Source  | Command                                                  | Digest       | Files                                                                                                                                                                                     |
 |---------|----------------------------------------------------------|--------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| signoff | `signoff run signoff/olax.toml`                          | 99ee593ac3ed | signoff/olax.toml signoff/olax.limits.toml cells/*.spice benches/* layout/*.tcl design/olax_bitcell.sizes.tcl design/olax_senseamp.sizes.tcl tests/faults/* tests/cases/array_pattern.vec |
-| size    | `olax size` and `olax size-sense`                        | a1b79634ff1b | design/olax.dict signoff/olax.limits.toml tool/olax tool/lib/*.tcl design/olax_bitcell.sizes.tcl design/olax_senseamp.sizes.tcl                                                           |
+| signoff | `signoff run signoff/olax.toml`                          | 972de536b5a3 | signoff/olax.toml signoff/olax.limits.toml cells/*.spice benches/* layout/*.tcl design/olax_bitcell.sizes.tcl design/olax_senseamp.sizes.tcl tests/faults/* tests/cases/array_pattern.vec |
+| size    | `olax size` and `olax size-sense`                        | 338badef5c83 | design/olax.dict signoff/olax.limits.toml tool/olax tool/lib/*.tcl design/olax_bitcell.sizes.tcl design/olax_senseamp.sizes.tcl                                                           |
 | lef     | `make layout`                                            | 2a08a698e6eb | lef/*.lef                                                                                                                                                                                 |
 | study   | `tclsh runs/crossings.tcl` and `tclsh runs/sense_mc.tcl` | a256e1a1b997 | runs/crossings.md runs/sense_mc.md                                                                                                                                                        |
 | figures | `gnuplot`                                                | a21162358780 | doc/figures/*.gp runs/sizing_map.gp layout/render.py tool/array                                                                                                                           |

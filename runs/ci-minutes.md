@@ -120,3 +120,25 @@ KLU gave the same value as Sparse at 20 ns to seven digits, with a fourteenth of
 ## 7. Earlier records
 
 The extracted olax_array8x8 holds 728 devices, 10378 resistors and 9160 capacitors. `olax size` made 8078 predictions in the baseline, under the bound of 12000 in the design dict, and in the run of commit 696193a its peak resident memory was 79 MB, holding one corner's tables at a time. The cost benchmark's full run (runs/cost.md) was made on commit edcd5a2, before the sweeps and the model sections of section 4.
+
+## 8. Column of the next release
+
+The column bench (section 13 of the README) ran on the schematic at ss_m40 through `signoff sim signoff/olax.toml column --corner ss_m40 --schematic`, pinned with `taskset -c 0,1` on the 8-core machine of section 1 with nothing else running, twice one after the other. The bench holds 622 kit devices: the column 180, the replica timer 173, the 15 load amplifiers 165 and 52 drivers 104. It runs two transients of 21 ns at a largest step of 10 ps. The runs are given in the following table.
+
+| Run | Load average before | Load average after | Wall time | CPU time (user + system) |
+|---|---|---|---|---|
+| first | 0.98 3.66 5.00 | 0.99 3.25 4.79 | 54.3 s | 54.2 s |
+| second | 0.99 3.25 4.79 | 1.00 2.90 4.59 | 47.1 s | 47.3 s |
+
+The two runs did the same work and differ by 15 %, as the timed CI runs of section 1 did. A copy of the deck with the transients replaced by one operating point took 2.5 s, the kit's models and the netlist, so the analysis took 45 to 52 s, or 1.7 to 2.0 ms of one core per device and simulated nanosecond.
+
+The extracted column is not laid out yet, so its cost is estimated from the array's measured rate. In the first timed run of section 1, the array bench at ss_m40 took 542 s of CPU time for 728 devices over 130 ns on the "rc" extraction, 5.7 ms per device and simulated nanosecond, about three times the schematic column's rate. At that rate the extracted column bench takes about 149 s a corner, and its 15 corners about 2240 s of CPU time, or about 1120 s (18.7 minutes) on two cores kept busy. The next release may add 0.28 of the baseline, 1634 s (27.2 minutes) on this machine, so the column bench alone would take about 69 % of it, before the tile's trimmed pattern, DRC, LVS and extraction of the new cells and their faults. On the faster machine of the design review, where the baseline took 53.3 minutes, the same share is about 10 minutes. The whole next release, at 0.93 of the baseline, is about 90 minutes on two cores of this machine, past the specification's hour.
+
+The parts that CI runs now are given in the following table, each pinned to two cores of the same idle machine.
+
+| Part | Wall time | CPU time |
+|---|---|---|
+| `make column-size-check`: `olax size-column` from built sweeps, its reproduction check, both netlists typed again and compared, and tests/column16_test.tcl with its seven transients | 84.8 s | 84.4 s |
+| the column grid in each sweep: a sweep at tt_27 on one core, before and after the column circuit was added (two runs each, 15.0 and 14.9 s against 20.9 and 20.8 s) | about 6 s a corner | about 87 s over 15 corners |
+
+`make column-size-check` runs beside the other checks of `make test`, and the sweeps JOBS at a time, so on two cores the column adds about 1.5 minutes to CI until its bench joins the sign-off. CI was not timed on two cores after these changes.
