@@ -11,6 +11,7 @@ Every run below is a whole `.ci/run` from a fresh clone with an empty HOME and `
 | baseline | 800081d | 1.05 0.65 0.26 | 1.32 1.82 1.93 | 5834.2 s (97.2 min) | 10651 s | exit 0, SIGNOFF PASS |
 | first | ab28509 | 0.38 4.47 6.83 | 1.45 1.85 2.39 | 2940.9 s (49.0 min) | 5792 s | exit 0, SIGNOFF PASS |
 | second | ab28509 | 0.02 0.80 1.82 | 1.45 1.84 2.19 | 3316.3 s (55.3 min) | 6544 s | exit 0, SIGNOFF PASS |
+| column | db7343f | 0.37 4.59 6.18 | 1.73 2.03 2.69 | 2664.1 s (44.4 min) | 5275 s | exit 0, SIGNOFF PASS |
 
 The limit of 0.65 of the baseline is 3792 s (63.2 minutes) on this machine. The first run took 0.504 of the baseline and the second 0.568. The two runs did the same work, yet the second took 13 % more CPU time (6544 s against 5792 s, the array runs 2832 s against 2551 s), so the machine's speed alone moved them by 6 minutes. The 5- and 15-minute load averages before the first run still held a check run on all eight cores that had ended just before it; the 1-minute figure shows the machine idle at its start.
 
@@ -141,4 +142,6 @@ The parts that CI runs now are given in the following table, each pinned to two 
 | `make column-size-check`: `olax size-column` from built sweeps, its reproduction check, both netlists typed again and compared, and tests/column16_test.tcl with its seven transients | 84.8 s | 84.4 s |
 | the column grid in each sweep: a sweep at tt_27 on one core, before and after the column circuit was added (two runs each, 15.0 and 14.9 s against 20.9 and 20.8 s) | about 6 s a corner | about 87 s over 15 corners |
 
-`make column-size-check` runs beside the other checks of `make test`, and the sweeps JOBS at a time, so on two cores the column adds about 1.5 minutes to CI until its bench joins the sign-off. CI was not timed on two cores after these changes.
+The whole `.ci/run` of db7343f, the commit that adds the column, was timed on two cores as in section 1 (the row "column" of its table). It took 2664.1 s (44.4 minutes), 0.457 of the baseline, with 5275 s of CPU time. That is less than both runs of ab28509, although db7343f does more work: its array runs took 2167 s of CPU time against 2551 and 2832 s, so the machine ran faster than in either of them, as the runs of section 1 already differed by 13 %. The 5- and 15-minute load averages before it still held a check run on all eight cores that had ended just before; the 1-minute figure shows the machine idle at its start. In that run `olax size-column` took 36.2 s and tests/column16_test.tcl 29.2 s of CPU time, 65.4 s with the rest of `make column-size-check`, whose recipe lines spanned 131.0 s beside the sign-off. The 15 sweeps took 484 s of CPU time against 367 s in the first run of ab28509, of which about 87 s is the column grid by the comparison above and the rest the machine.
+
+`make column-size-check` runs beside the other checks of `make test`, and the sweeps JOBS at a time, so on two cores the column adds about 1.5 minutes to CI until its bench joins the sign-off.
