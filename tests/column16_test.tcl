@@ -175,11 +175,11 @@ olax::column16::prepare $design
 # alone, its RWL stepped with all 16 amplifiers on SAE, gives the time from
 # the inverter's switching point to SAE at 50 %, and with one replica cell
 # on RWL the replica line's time to that point. The schematic has no wire,
-# so the predictions are made on loads without it. Each must lie within
-# 25 % of its prediction, which a factor of 2 or a swapped edge cannot.
-set schematic [olax::column16::schematic $design]
-olax::column16::prepare $schematic
-set predicted [olax::column16::figures $schematic $sweeps tt_27 $sizes $cell $sense $k]
+# so the predictions carry none on the lines and SAE. Each must lie
+# within 25 % of its prediction, which a factor of 2 or a swapped edge
+# cannot.
+olax::column16::prepare $design 0.0
+set predicted [olax::column16::figures $design $sweeps tt_27 $sizes $cell $sense $k]
 set cells [lmap name {olax_bitcell olax_senseamp olax_column16 olax_replica16} {
     file join $root cells $name.spice
 }]
@@ -192,7 +192,7 @@ olax::sweep::write_text [file join $single olax_column16.sizes.tcl] [string map 
     [list "set olax_column16_k $k" "set olax_column16_k 1"] \
     [olax::input::slurp [file join $root design olax_column16.sizes.tcl] "sizes file"]]
 exec tclsh [file join $root cells column16_netlist.tcl] -sizes [file join $single olax_column16.sizes.tcl] -out $single
-set predicted_single [olax::column16::figures $schematic $sweeps tt_27 $sizes $cell $sense 1]
+set predicted_single [olax::column16::figures $design $sweeps tt_27 $sizes $cell $sense 1]
 
 proc figure {log name} {
     olax::size::bench_figure $log $name "second simulation"

@@ -20,7 +20,6 @@ namespace eval olax::column16 {
         BUF2N   buf_n
         BUF2P   buf_p
     }
-    variable wires   {bitline_wire amplifier_bl amplifier_sae sae_wire}
     variable numbers {bitline_wire amplifier_bl amplifier_sae sae_wire precharge_time
                       precharge_level write_time write_level eq_ratio threshold p_ratio
                       fanout sae_rise step span}
@@ -28,6 +27,10 @@ namespace eval olax::column16 {
     variable target_units {split 1.0 access 1e-9 split_max 1.0}
     variable settings {}
     variable known    {}
+
+    # share of the extracted wire that the loads carry: 1, or 0 for the
+    # schematic
+    variable wire_share 1.0
 }
 
 # ----------------------------------------------------------------------------
@@ -37,20 +40,13 @@ namespace eval olax::column16 {
 proc olax::column16::configure {design} {
     variable settings
     variable numbers
-    variable wires
     variable target_units
     set entry [olax::input::require $design column "the dict"]
     foreach key {rows amplifiers} {
         olax::input::count [olax::input::require $entry $key "column"] "column $key" 1
     }
     foreach key $numbers {
-        if {$key in $wires} {
-            if {[olax::input::number [olax::input::require $entry $key "column"] "column $key"] < 0} {
-                error "design dict: column $key is negative"
-            }
-        } else {
-            olax::input::number [olax::input::require $entry $key "column"] "column $key" 1
-        }
+        olax::input::number [olax::input::require $entry $key "column"] "column $key" 1
     }
     foreach key {threshold eq_ratio} {
         if {[dict get $entry $key] >= 1.0} {
@@ -128,6 +124,12 @@ proc olax::column16::key {role size} {
 proc olax::column16::current {role size a b} {
     set vdd [dict get $olax::tables::meta vdd]
     olax::sense::current [key $role $size] [expr {min(max($a, 0.0), $vdd)}] [expr {min(max($b, 0.0), $vdd)}]
+}
+
+# An extracted wire of VALUE fF, in F, as the loads carry it
+proc olax::column16::wire {value} {
+    variable wire_share
+    expr {$value * 1e-15 * $wire_share}
 }
 
 proc olax::column16::cap {role size parameter bias} {
@@ -227,15 +229,15 @@ proc olax::column16::line_common {sizes cell} {
     set vdd [dict get $olax::tables::meta vdd]
     set access [olax::tables::capacitance [format "axbl_w%.3f_l%.3f" {*}[cell_size $cell Q4]] cdd $vdd]
     set off [bias off]
-    expr {[setting rows] * ([setting bitline_wire] * 1e-15 + 2.0 * $access) +
+    expr {[setting rows] * ([wire [setting bitline_wire]] + 2.0 * $access) +
           [cap pre [dict get $sizes PRE] cdd $off] + [cap pre [dict get $sizes EQ] cdd $off] +
           [cap wd [dict get $sizes WD] cdd $off]}
 }
 
 proc olax::column16::data_line {sizes cell sense} {
-    expr {[line_common $sizes $cell] + [setting amplifier_bl] * 1e-15 +
+    expr {[line_common $sizes $cell] + [wire [setting amplifier_bl]] +
           [olax::tables::capacitance [olax::tables::key iso {*}[dict get $sense iso]] cdd [bias full]] +
-          [olax::sense::setting node_wire] * 1e-15}
+          [wire [olax::sense::setting node_wire]]}
 }
 
 proc olax::column16::replica_line {sizes cell} {
@@ -251,7 +253,7 @@ proc olax::column16::chain_loads {sizes sense} {
                      [cap buf_n [dict get $sizes BUF2N] cgg $half] + [cap buf_p [dict get $sizes BUF2P] cgg $half]}]
     set amplifier [expr {[olax::tables::capacitance [olax::tables::key tail {*}[dict get $sense tail]] cgg $half] +
                          2.0 * [olax::tables::capacitance [olax::tables::key iso {*}[dict get $sense iso]] cgg $half] +
-                         [setting amplifier_sae] * 1e-15 + [setting sae_wire] * 1e-15}]
+                         [wire [setting amplifier_sae]] + [wire [setting sae_wire]]}]
     set sae [expr {[cap buf_n [dict get $sizes BUF2N] cdd $half] + [cap buf_p [dict get $sizes BUF2P] cdd $half] +
                    [setting amplifiers] * $amplifier}]
     list $inverter $first $sae
@@ -736,22 +738,15 @@ proc olax::column16::read_sizes {path} {
     list $sizes $olax_column16_k
 }
 
-# The design with every extracted wire of the column and the amplifier
-# set to zero, for predictions set beside runs on the schematic
-proc olax::column16::schematic {design} {
-    foreach key $olax::column16::wires {
-        dict set design column $key 0.0
-    }
-    foreach key {bitline_wire node_wire} {
-        dict set design sense $key 0.0
-    }
-    return $design
-}
-
-proc olax::column16::prepare {design} {
+# SHARE 0 predicts the schematic, whose lines carry no extracted wire.
+# The amplifier's latch node and resolve time stay those that olax
+# size-sense predicts for the extracted amplifier.
+proc olax::column16::prepare {design {share 1.0}} {
     variable widths
     variable lengths
     variable known
+    variable wire_share
+    set wire_share $share
     olax::sense::prepare $design
     configure $design
     set known {}
@@ -800,8 +795,7 @@ proc olax::column16::run {design sweeps bitcell_path sense_path sizes_path tsv_p
 
 # Predictions of a sizes file on the schematic's loads, with no wire
 proc olax::column16::predict_schematic {design sweeps bitcell_path sense_path sizes_path tsv_path} {
-    set design [schematic $design]
-    prepare $design
+    prepare $design 0.0
     set cell [olax::size::read_sizes $bitcell_path]
     set sense [olax::sense::read_sizes $sense_path]
     lassign [read_sizes $sizes_path] sizes k

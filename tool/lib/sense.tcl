@@ -27,13 +27,8 @@ namespace eval olax::sense {
 proc olax::sense::configure {design} {
     variable settings
     set entry [olax::input::require $design sense "the dict"]
-    foreach key {latch_ratio tail_drop iso_tau input swing sae_edge} {
+    foreach key {latch_ratio tail_drop iso_tau input swing sae_edge bitline_wire node_wire} {
         olax::input::number [olax::input::require $entry $key "sense"] "sense $key" 1
-    }
-    foreach key {bitline_wire node_wire} {
-        if {[olax::input::number [olax::input::require $entry $key "sense"] "sense $key"] < 0} {
-            error "design dict: sense $key is negative"
-        }
     }
     olax::input::count [dict get $entry rows] "sense rows" 1
     olax::input::count [olax::input::require $entry solve_steps "sense"] "sense solve_steps" 20

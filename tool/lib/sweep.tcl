@@ -191,29 +191,14 @@ proc olax::sweep::cap_parameters {gate} {
     expr {$gate ? {cgg cdd cgd} : {cdd}}
 }
 
-# Returns the text of sweep.sp and sense.sp, the vectors of each raw file
-# and the capacitance devices. The sense devices stay out of the bit cell's
-# circuit, because a larger matrix changes the solver's iterations. In one
-# shared circuit, bit cell table points moved by up to 0.1 % and two
-# predicted hold SNMs by 0.1 mV.
-proc olax::sweep::deck {design corner} {
-    variable tables
-    set vdd    [dict get $design vdd]
-    set points [dict get $design sweep points]
-    set step   [expr {$vdd / ($points - 1)}]
-    set circuits [dict create \
-        grid        [prelude $design $corner "olax sweep $corner"] \
-        sense_grid  [prelude $design $corner "olax sweep $corner sense amplifier"] \
-        column_grid [prelude $design $corner "olax sweep $corner column devices"]]
-    set saved   {grid {} sense_grid {} column_grid {}}
-    set map     {grid {} sense_grid {} column_grid {}}
-    set devices {grid {} sense_grid {} column_grid {}}
-
-    # The column devices are numbered after every other device, so the
-    # other circuits stay as they were before the column was swept.
-    set index 0
-    set sets [device_sets $design]
-    foreach group [lsearch -all -inline -not -index 1 $sets column_grid] {
+# Device lines of the swept sets {table section role context}, appended
+# to each set's circuit, with the saved vectors, the map of tables to
+# vectors and the capacitance devices, numbered on from the variable
+# INDEX_NAME. Devices of the sense and column grids are driven through a
+# gate source.
+proc olax::sweep::add_devices {design corner groups index_name circuits_name saved_name map_name devices_name} {
+    upvar 1 $index_name index $circuits_name circuits $saved_name saved $map_name map $devices_name devices
+    foreach group $groups {
         lassign $group table section role context
         set model [dict get $design $section $role model]
         set lines [list "" "* $table"]
@@ -260,14 +245,38 @@ proc olax::sweep::deck {design corner} {
                 }
                 if {$gated} {
                     dict lappend saved $section "vg$index#branch"
-                }
-                if {$gated} {
                     dict set devices $section $key [list [string tolower "m.x$index.m$model"] $index $gated]
                 }
             }
         }
         dict set circuits $section [concat [dict get $circuits $section] $lines]
     }
+}
+
+# Returns the text of sweep.sp and sense.sp, the vectors of each raw file
+# and the capacitance devices. The sense devices stay out of the bit cell's
+# circuit, because a larger matrix changes the solver's iterations. In one
+# shared circuit, bit cell table points moved by up to 0.1 % and two
+# predicted hold SNMs by 0.1 mV.
+proc olax::sweep::deck {design corner} {
+    variable tables
+    set vdd    [dict get $design vdd]
+    set points [dict get $design sweep points]
+    set step   [expr {$vdd / ($points - 1)}]
+    set circuits [dict create \
+        grid        [prelude $design $corner "olax sweep $corner"] \
+        sense_grid  [prelude $design $corner "olax sweep $corner sense amplifier"] \
+        column_grid [prelude $design $corner "olax sweep $corner column devices"]]
+    set saved   {grid {} sense_grid {} column_grid {}}
+    set map     {grid {} sense_grid {} column_grid {}}
+    set devices {grid {} sense_grid {} column_grid {}}
+
+    # The column devices are numbered after every other device, so the
+    # other circuits stay as they were before the column was swept.
+    set index 0
+    set sets [device_sets $design]
+    add_devices $design $corner [lsearch -all -inline -not -index 1 $sets column_grid] \
+        index circuits saved map devices
 
     # tables read from another table's devices
     dict for {table entry} $tables {
@@ -342,30 +351,8 @@ proc olax::sweep::deck {design corner} {
     dict set circuits shift $lines
 
     # column devices
-    foreach group [lsearch -all -inline -index 1 $sets column_grid] {
-        lassign $group table section role context
-        set model [dict get $design $section $role model]
-        set lines [list "" "* $table"]
-        foreach l [dict get $design $section $role l] {
-            foreach w [dict get $design $section $role w] {
-                incr index
-                set size "w=$w l=$l [geometry $design $role $w $section]"
-                set node n$index
-                if {$context eq "pd"} {
-                    lappend lines "Vs$index b $node 0" "Vg$index a g$index 0" \
-                        "X$index $node g$index 0 0 $model $size"
-                } else {
-                    lappend lines "Vs$index bd $node 0" "Vg$index ag g$index 0" \
-                        "X$index $node g$index vdd vdd $model $size"
-                }
-                set key [key $table $w $l]
-                dict lappend saved $section "vs$index#branch" "vg$index#branch"
-                dict set map $section $key [list i(vs$index) [expr {$context eq "pd" ? 1 : -1}] $w $l]
-                dict set devices $section $key [list [string tolower "m.x$index.m$model"] $index 1]
-            }
-        }
-        dict set circuits $section [concat [dict get $circuits $section] $lines]
-    }
+    add_devices $design $corner [lsearch -all -inline -index 1 $sets column_grid] \
+        index circuits saved map devices
 
     # sweep, then capacitances at operating points
     set sweep [format "%.9g" $step]

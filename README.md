@@ -555,7 +555,7 @@ The read is integrated in steps of 5 ps from WL1 at 50 %, taken as a step. The d
 
 A data bitline carries 16 rows of the bit cell's extracted wire (1.38 fF) and two access drains, the precharge, equaliser and top write-stack drains off, and the amplifier's extracted wire on BL, its isolation drain and its latch node's wire. The latch node follows the bitline through the open isolation device, but in a read's small swing its devices move with the floating tail node, and in a write the PMOS isolation device stops passing the line once it falls under its threshold. Counted whole in the read, the node made the predicted slope half the simulated one, and in the write it made the predicted fall 1.8 times the simulated one, so only the precharge's lift carries it. SAE carries the buffer's drains and, for each of 16 amplifiers, its tail gate, two isolation gates, its extracted SAE wire (3.58 fF) and 1 fF of wire along the tile.
 
-The targets are the rows of the next release (architecture, section 7.5) with guard bands: a split of at least 150 mV (limit 90 mV), an access time of at most 2.0 ns (limit 2.5 ns) and a largest split of at most 100 mV (stretch limit 600 mV, reported only). On the schematic the split was predicted 82 to 482 mV low and never high, and the access time up to 0.111 ns short, which the guard bands cover. The tool stops when no k meets the split or when the access time misses. It says so when every replica cell is on RWL, because the split is then set by the buffer's delay rather than by the replica. It writes design/olax_column16.sizes.tcl and its predictions at every corner to build/size/column.tsv. With `-schematic` it predicts the committed sizes on loads without the extracted wire, for the schematic bench, into build/size/column_schematic.tsv. `make test` reruns it from fresh sweeps, fails unless the sizes file equals the committed one byte for byte, and retypes both netlists and compares them with the committed ones.
+The targets are the rows of the next release (architecture, section 7.5) with guard bands: a split of at least 150 mV (limit 90 mV), an access time of at most 2.0 ns (limit 2.5 ns) and a largest split of at most 100 mV (stretch limit 600 mV, reported only). On the schematic the split was predicted 82 to 482 mV low and never high, and the access time up to 0.056 ns short, which the guard bands cover. The tool stops when no k meets the split or when the access time misses. It says so when every replica cell is on RWL, because the split is then set by the buffer's delay rather than by the replica. It writes design/olax_column16.sizes.tcl and its predictions at every corner to build/size/column.tsv. With `-schematic` it predicts the committed sizes with no extracted wire on the bitlines and SAE, for the schematic bench, into build/size/column_schematic.tsv; the amplifier's latch node and resolve time stay those that `olax size-sense` predicts for the extracted amplifier. `make test` reruns it from fresh sweeps, fails unless the sizes file equals the committed one byte for byte, and retypes both netlists and compares them with the committed ones.
 
 With the committed sizes k is 16, and the tool predicts a split of 573 to 889 mV and an access time of at most 0.862 ns (ss_150) on the extracted loads. The largest split misses the stretch target.
 
@@ -563,7 +563,7 @@ With the committed sizes k is 16, and the tool predicts a split of 573 to 889 mV
 
 benches/column.sp runs the column with the replica timer beside it and 15 more amplifiers on SAE, 622 kit devices in all. Every row line, RWL, PREB, WE and D is driven through a kit-device inverter, and the RWL driver is k times a row driver. tool/column16 types the stimulus and the measures into benches/column_stimulus.inc. The bench runs two 21 ns transients, each from initial conditions with every row holding one background: it writes the other data into row 0, reads it, writes row 15, reads it and reads row 0 again, on the 4 ns cycle of the array bench. A read raises WL1 and RWL from 0.3 to 1.8 ns and precharges from 2.0 ns. SAE falls only once the precharge lifts the replica line, and the amplifier resets after it, so with the precharge from 3.0 ns an output still stood at 1.2 V when the next read began at ss_150. A read is right only when Q and QB both stand at their levels at 1.95 ns. The bench prints `errors`, `split_mv` (the bitlines' difference at SAE 50 %), `access_ns` (WL1 at 50 % to 90 % of VDD on whichever of Q and QB rises), the terms of section 13.1 for each read, the bitlines' largest rise above VDD when the precharge turns off and the outputs' largest excursion before SAE.
 
-`make column-schematic` runs `tclsh runs/column.tcl`, which runs the bench through `signoff sim` on the schematic at the 15 corners and writes runs/column.md beside the predictions on schematic loads. In the run of runs/column.md every read of every corner was right, the access time was 0.40 to 0.68 ns and the split 1.23 to 2.39 V, which misses the 600 mV stretch row at every corner (listed in signoff/pending). The schematic has no wire, so its bitlines fall at 2.8 to 6.1 V/ns and rise 0.47 to 0.56 V over VDD when the precharge turns off. The outputs stayed within 18 mV of VSS before SAE. The predicted slope lay within 15 % and the inverter and buffer delay within 6 % of the bench at every corner, but the replica term was 2.2 to 2.6 times its prediction, because the precharge's turn-off and RWL lift the wire-less replica line about 0.5 V over VDD before it falls, which the tool leaves out (the listed miss column16/replica_time_bench_edges). The split was predicted 6 to 31 % low and the access time 14 to 23 % short.
+`make column-schematic` runs `tclsh runs/column.tcl`, which runs the bench through `signoff sim` on the schematic at the 15 corners and writes runs/column.md beside the predictions on schematic loads. In the run of runs/column.md every read of every corner was right, the access time was 0.40 to 0.68 ns and the split 1.23 to 2.39 V, which misses the 600 mV stretch row at every corner (listed in signoff/pending). The schematic has no wire, so its bitlines fall at 2.8 to 6.1 V/ns and rise 0.47 to 0.56 V over VDD when the precharge turns off. The outputs stayed within 18 mV of VSS before SAE. The predicted slope lay within 15 % and the inverter and buffer delay within 6 % of the bench at every corner, but the replica term was 2.2 to 2.6 times its prediction, because the precharge's turn-off and RWL lift the wire-less replica line about 0.5 V over VDD before it falls, which the tool leaves out (the listed miss column16/replica_time_bench_edges). The split was predicted 6 to 31 % low and the access time 5 to 12 % short.
 
 ### 13.3 Tests
 
@@ -574,7 +574,7 @@ tests/column16_test.tcl runs in `make column-size-check`. It checks the greatest
 | bitline_slope | one cell reads 0 onto the column's own bitline, the other rows holding 1 | 1.20 |
 | inverter_buffer_delay | the timer alone with a stepped RWL and 16 amplifiers on SAE, from the switching point to SAE at 50 % | 1.03 |
 | replica_time_single | the same timer with one replica cell on RWL, from RWL at 50 % to the switching point | 0.95 |
-| precharge_time | the column's precharge lifting a bitline from 0 V to 0.1 V under VDD | 0.94 |
+| precharge_time | the column's precharge lifting a bitline from 0 V to 0.1 V under VDD | 0.83 |
 | write_time | the column's write stack pulling a precharged bitline to 0.33 V | 0.91 |
 | sae_rise_step | the last buffer stage behind a step with 16 amplifiers on SAE, 10 to 90 % | 1.17 |
 | replica_time_bench_edges | the timer with PREB and RWL through the bench's drivers, from RWL at 50 % to the switching point | 2.96, a listed miss |
