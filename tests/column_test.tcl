@@ -108,7 +108,8 @@ proc run_events {case events {source ""}} {
 
 # A write of DATA into ROW from START by the array bench's plan. Changes
 # move an edge (ns into the cycle), vdd2_down none keeps VDD2 up, and
-# data_at {TIME VALUE} drives new data.
+# data_at {TIME VALUE} drives new data. pre and pre_after are the
+# precharge's levels during the write and from the release.
 proc write_cycle {start row data {changes {}}} {
     set plan [dict merge {
         wl1_up    0.5
@@ -118,14 +119,16 @@ proc write_cycle {start row data {changes {}}} {
         wl1_down  4.5
         wl2_down  4.5
         release   5.0
+        pre       0
+        pre_after 1
     } $changes]
-    set steps [list {0 d 0 DATA} {0 we 0 1} {0 pre 0 0} \
+    set steps [list {0 d 0 DATA} {0 we 0 1} [list 0 pre 0 [dict get $plan pre]] \
         [list [dict get $plan wl1_up]   wl1 $row 1] \
         [list [dict get $plan wl2_up]   wl2 $row 1] \
         [list [dict get $plan wl1_down] wl1 $row 0] \
         [list [dict get $plan wl2_down] wl2 $row 0] \
         [list [dict get $plan release]  we 0 0] \
-        [list [dict get $plan release]  pre 0 1] \
+        [list [dict get $plan release]  pre 0 [dict get $plan pre_after]] \
         [list 5.5 stored $row]]
     if {[dict get $plan vdd2_down] ne "none"} {
         lappend steps [list [dict get $plan vdd2_down] vdd2 $row 0]
@@ -147,8 +150,9 @@ proc write_cycle {start row data {changes {}}} {
 }
 
 # A read of ROW from START by the array bench's plan, q probed at the
-# strobe; extra events are given in ns into the cycle.
-proc read_cycle {start row {extra {}}} {
+# strobe; extra events are given in ns into the cycle, and pre_after is
+# the precharge's level at the end of the read.
+proc read_cycle {start row {extra {}} {pre_after 1}} {
     set events [list \
         [list $start pre 0 0] \
         [list [expr {$start + 0.5}] wl1 $row 1] \
@@ -156,7 +160,7 @@ proc read_cycle {start row {extra {}}} {
         [list [expr {$start + 2.0}] wl1 $row 0] \
         [list [expr {$start + 4.0}] q] \
         [list [expr {$start + 4.5}] sae 0 0] \
-        [list [expr {$start + 4.5}] pre 0 1]]
+        [list [expr {$start + 4.5}] pre 0 $pre_after]]
     foreach event $extra {
         lset event 0 [expr {$start + [lindex $event 0]}]
         lappend events $event
@@ -203,6 +207,19 @@ expect_values read_two_rows [concat [write_cycle 0 2 1] [write_cycle 6 5 1] \
 expect_values read_driver_on [concat [write_cycle 0 2 1] [read_cycle 6 2 {{1.8 d 0 1} {1.8 we 0 1} {2.2 we 0 0}}]] {1 X}
 expect_values read_precharge_on [concat [write_cycle 0 2 1] [read_cycle 6 2 {{1.8 pre 0 1}}]] {1 X}
 expect_values read_unwritten [read_cycle 0 4] {X}
+
+# bitlines not precharged since the last write or read
+expect_values read_after_write_unprecharged [concat [write_cycle 0 4 0] [write_cycle 6 5 1 {pre_after 0}] \
+    [read_cycle 12 4]] {0 1 X}
+expect_values read_after_write_agrees [concat [write_cycle 0 4 0] [write_cycle 6 5 0 {pre_after 0}] \
+    [read_cycle 12 4]] {0 0 0}
+expect_values read_after_read_unprecharged [concat [write_cycle 0 2 1] [write_cycle 6 3 0] \
+    [read_cycle 12 2 {} 0] [read_cycle 18 3]] {1 0 1 X}
+
+# write driver against the precharge
+expect_values write_precharge_on [concat [write_cycle 0 6 0] [write_cycle 6 6 1 {pre 1}] [read_cycle 12 6]] {0 X X}
+expect_values write_precharge_released [concat [write_cycle 0 6 0] [write_cycle 6 6 1 {pre 1}] \
+    {{6.8 pre 0 0}} [read_cycle 12 6]] {0 1 1}
 
 # the deliberate SAE bug is seen by the directed read, whose q before SAE
 # must be X
