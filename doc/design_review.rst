@@ -168,3 +168,8 @@ The findings are given in the following table.
      - The column model marks a write with VDD2 on as illegal, but the required order restores VDD2 before the wordlines fall, so a correct write reads back X. The forbidden order, with VDD2 dropped before the wordlines rise, passes.
      - The model judges the whole wordline pulse. It gives X only when the final data was never driven while VDD2 was low, and X whenever VDD2 is low without both WL1 and WL2 high.
      - tests/column_test.tcl drives verilog/olax_column8.v with VDD2 falling after both wordlines rise, before them and between the rises of WL1 and WL2, returning before both fall, after them and between their falls, never falling, with new data while VDD2 is low, after it returns and released before it falls. Each legal order must store the data and each other order X. The planted bug write_instant judges the write at the instant the wordlines fall, and the comparison of read sequences must catch it against the ss_m40 run values in that suite and against the array bench's tt_27 run in make column-check.
+   * - C2
+     - low
+     - The column model read a row's bit over a split left by a write or read, and stored the data of a write against the precharge.
+     - Both give X.
+     - Five directed cases in tests/column_test.tcl.

@@ -23,6 +23,7 @@ module olax_column8 (
     reg [7:0] landed;       // that data was driven while VDD2 was low
     reg [7:0] spoiled;      // illegal state since the last clean hold
     reg       bitline;      // split held on the bitlines, x when none
+    reg       precharged;   // no split since the precharge was last on
     reg       sae_before;
     reg       pending;
 
@@ -40,6 +41,7 @@ module olax_column8 (
         landed     = 8'b0;
         spoiled    = 8'b0;
         bitline    = 1'bx;
+        precharged = 1'b0;
         sae_before = 1'b0;
         q          = 1'bx;
         pending   <= 1'b1;
@@ -81,8 +83,12 @@ module olax_column8 (
             end
 
             // New data on the bitlines must itself be driven while VDD2 is
-            // low before it counts as written.
-            if (window[row] && we !== 1'b0) begin
+            // low before it counts as written. Against the precharge the
+            // driver may or may not win, so that data is unknown.
+            if (window[row] && we !== 1'b0 && pre !== 1'b0) begin
+                data[row]   = 1'bx;
+                landed[row] = 1'b0;
+            end else if (window[row] && we !== 1'b0) begin
                 if (we !== 1'b1 || d !== data[row]) begin
                     data[row]   = we === 1'b1 ? d : 1'bx;
                     landed[row] = 1'b0;
@@ -109,17 +115,30 @@ module olax_column8 (
         end
 
         // bitlines
-        if (pre === 1'b1 && we === 1'b0)
-            bitline = 1'bx;
-        else if (pre === 1'b0 && we === 1'b1)
-            bitline = d;
-        else if (pre === 1'b0 && we === 1'b0) begin
-            if (selected > 1 || wl2_any || unknown)
-                bitline = 1'bx;
-            else if (selected == 1)
-                bitline = vdd2[reader] === 1'b1 ? stored[reader] : 1'bx;
-        end else
-            bitline = 1'bx;
+        // A split left by a write or an earlier read is too large for the
+        // read current to reverse before SAE, so only a row that agrees
+        // with it reads without a precharge between.
+        if (pre === 1'b1 && we === 1'b0) begin
+            bitline    = 1'bx;
+            precharged = 1'b1;
+        end else if (pre === 1'b0 && we === 1'b1) begin
+            bitline    = d;
+            precharged = 1'b0;
+        end else if (pre === 1'b0 && we === 1'b0) begin
+            if (selected > 1 || wl2_any || unknown) begin
+                bitline    = 1'bx;
+                precharged = 1'b0;
+            end else if (selected == 1) begin
+                if (vdd2[reader] === 1'b1 && (precharged || bitline === stored[reader]))
+                    bitline = stored[reader];
+                else
+                    bitline = 1'bx;
+                precharged = 1'b0;
+            end
+        end else begin
+            bitline    = 1'bx;
+            precharged = 1'b0;
+        end
 
         // sense amplifier
         if (sae === 1'b1 && sae_before !== 1'b1)

@@ -363,10 +363,12 @@ The model judges a write over the whole wordline pulse (review case C1), not at 
 | Condition | Result |
 |---|---|
 | WL1 and WL2 stop being both high, and the last data driven in the pulse was driven while VDD2 was low | the row stores that data |
+| The write driver is on with the precharge on while WL1 and WL2 are both high | the data driven then is X, so the row stores X unless data is driven again with the precharge off while VDD2 is low |
 | WL1 and WL2 stop being both high, and VDD2 never went low in the pulse, no data was driven, or the last data was driven only after VDD2 returned | the row stores X |
 | VDD2 low while WL1 and WL2 are not both high | the row stores X, and so does every write pulse until the row is back in hold (WL1 and WL2 low, VDD2 up) |
 | WL1 or WL2 high in two or more rows | every selected row stores X, and the bitlines carry no split |
 | WL1 and WL2 high with VDD2 up (a read with WL2 high) | the row stores X, as in a write with VDD2 on |
+| WL1 of one row rises with no precharge since the last write or the last read, and the split held on the bitlines is not that row's bit | the bitlines carry no split, so a read gives X |
 | SAE rises after a read with WL2 high or with two rows, with the precharge or the write driver on, or on a row that stores X | q is X |
 
 The testbench verilog/olax_column8_tb.v places eight columns on shared row lines and reads the vector file given by `+vectors=PATH` (tests/cases/array_pattern.vec by default). It refuses a file as olax::array::read_vectors does: a missing file, a line other than a comment, a blank line or exactly `W|R ROW DATA` with ROW 0 to 7 and DATA eight bits of 0 or 1, a read of a row not yet written, and a file without a read. It reads the file as bytes and so takes only ASCII spaces and digits, where Tcl's reader also takes other Unicode ones. A refusal stops the run with `$fatal`, which makes vvp 13 exit with status 1. The cycles are driven with the plan and times of the array bench (section 6), and at the strobe, 2.6 ns into each read, one line `R ROW DATA` is printed in the format of `tool/array reads`, DATA being the eight q bits of columns 0 to 7 as 0, 1 or X. The last line, `column testbench: N reads of M cycles`, is printed only by a run that reaches the end of the vectors.
@@ -391,7 +393,7 @@ Two deliberate model bugs are kept as patches in tests/cases/column. tests/colum
 | labels | tests/labels_test.py | port labels on pin shapes and the plain QL, QR, SL and SLB labels in the GDS of both cells; a missing QR, SLB or Q label, a VDD2 port without a label and SAE labelled but not made a port, which must be reported; a garbled or missing GDS |
 | array | tests/array_test.tcl | the committed array schematic's port order, its 64 bit cells and 8 amplifiers and the nets of each |
 | array_bench | tests/array_bench_test.tcl | the committed vectors (32 cycles, the second half the inverse of the first), the committed stimulus against the vectors, the mode order of the cycle plan; on the values of the ss_m40 run in tests/cases/array, no error, exactly one with one expected bit flipped either way or with a wrong Q or QB, outputs at 0.9 and 0.1 VDD and 1 mV inside them; vectors with a missing write, rewrite or read, a garbled op, row, data or field, a read before its row is written and no file, and run values missing, failed, repeated, extra or without a file, and a garbled supply, which must fail; the read sequence of the run, with an undecided output and with Q and QB agreeing, each of which must read X; the least bitline difference with unequal values in both orders; a row written as 08, which the vector reader itself must refuse; the read waveform of row 0 read back point by point from a log of the committed stimulus, the read values unaffected by it and the data file repeated byte for byte, a point missing, repeated, garbled, failed or extra and no log, which must fail, vectors that never read row 0, which the stimulus must refuse, and the figure drawn twice alike |
-| column | tests/column_test.tcl | directed runs of one column model (tests/cases/column/directed_tb.v): writes in the legal order, with WL1 and WL2 rising and falling apart, with new data while VDD2 is low and beside another row, which must store the data; VDD2 never low, falling before or between the wordline rises, returning after or between their falls, data changed after VDD2 returns, data released before VDD2 falls and two rows selected, which must store X; q X before SAE rises and after it falls and held while SAE is high; a read with WL2 high, with two rows, with the write driver or the precharge on at SAE and of an unwritten row, which must give X; the ignore_sae bug, which the directed read must see; the testbench's cycle plan against olax::array::timing and its reads of the committed vectors; vector files that the Tcl reader and the testbench must both refuse at the same line (no file, an empty file, no read, a garbled or lower-case op, row 8, 08 or +3, short, long or garbled data, X in the data, an extra, missing or joined field, NUL inside a line, trailing text, a read before its write) or both read alike (CR and CRLF line ends, tabs and leading zeros, no final newline, an indented comment); vvp's exit status on a refused file; testbench output without the closing line, with a wrong count or a stray line, and a model that does not compile, which must fail; the comparison of equal sequences, and of one bit, a row, a missing or extra line, an X for a 0 or a 1 and empty sequences, which must fail; the model against the read sequence of the ss_m40 run of tests/cases/array, which must be equal, and the write_instant bug against it, which must differ |
+| column | tests/column_test.tcl | directed runs of one column model (tests/cases/column/directed_tb.v): writes in the legal order, with WL1 and WL2 rising and falling apart, with new data while VDD2 is low and beside another row, which must store the data; VDD2 never low, falling before or between the wordline rises, returning after or between their falls, data changed after VDD2 returns, data released before VDD2 falls and two rows selected, which must store X; q X before SAE rises and after it falls and held while SAE is high; a read with WL2 high, with two rows, with the write driver or the precharge on at SAE and of an unwritten row, which must give X; a read with no precharge since a write or a read of the other data and a write with the precharge on, which must give X, and the same read after the same data and a write whose data is driven again once the precharge is off, which must not; the ignore_sae bug, which the directed read must see; the testbench's cycle plan against olax::array::timing and its reads of the committed vectors; vector files that the Tcl reader and the testbench must both refuse at the same line (no file, an empty file, no read, a garbled or lower-case op, row 8, 08 or +3, short, long or garbled data, X in the data, an extra, missing or joined field, NUL inside a line, trailing text, a read before its write) or both read alike (CR and CRLF line ends, tabs and leading zeros, no final newline, an indented comment); vvp's exit status on a refused file; testbench output without the closing line, with a wrong count or a stray line, and a model that does not compile, which must fail; the comparison of equal sequences, and of one bit, a row, a missing or extra line, an X for a 0 or a 1 and empty sequences, which must fail; the model against the read sequence of the ss_m40 run of tests/cases/array, which must be equal, and the write_instant bug against it, which must differ |
 | column_signoff | tests/column_test.tcl --signoff | the write_instant bug against the read sequence of the array bench's tt_27 run, which must differ (in `make column-check`) |
 | layout | tests/layout_test.py | each layout script stops on a width or a length off the 5 nm grid and on a zero, garbled or missing size, and the amplifier's also on a negative length and on a pair width that does not split into two fingers, each case leaving no GDS and no LEF; a width on the grid is drawn |
 | outline | tests/outline_test.py | the committed cell and two other grid cells drawn by Magic, whose LEF size and GDS outline must equal `olax::outline::size` to the nm, and a garbled size, which must be refused; with `--signoff`, the committed cell's area against the sign-off's olax_bitcell.area_um2, and a report that is missing, not JSON, without the figure or with a figure that is not a number, which must fail |
