@@ -173,3 +173,8 @@ The findings are given in the following table.
      - The column model read a row's bit over a split left by a write or read, and stored the data of a write against the precharge.
      - Both give X.
      - Five directed cases in tests/column_test.tcl.
+   * - C3
+     - medium
+     - VDD2 above VDD, also while the supplies ramp, forward-biases the sources of the pull-ups on VDD2 into the n-well on VDD.
+     - The datasheet forbids VDD2 above VDD.
+     - Datasheet section 3; no bench runs this state.

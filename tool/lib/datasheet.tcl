@@ -577,6 +577,7 @@ proc olax::datasheet::text {data} {
         {Read VDD 0 VDD "precharged, then floating" "0, then VDD to sense"}
         {Write VDD VDD "0 V, driven" "data and its complement" 0}
     }] "" [source_line $digests text] ""
+    lappend lines "VDD2 must never exceed VDD, also while the supplies ramp up or down, because the pull-ups on VDD2 sit in the n-well that VDD biases, so each row's VDD2 is driven from a driver supplied by VDD." ""
     lappend lines "Every figure of this datasheet holds at the corners given in the following table, on the extracted layouts. The wire settings choose the kit's passive-device sections, which the extracted wires do not use, so every corner runs nominal wires; the crossing study of section 7 scales the wires." ""
     set rows {}
     foreach corner [dict get $limits corner] {

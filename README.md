@@ -42,7 +42,7 @@ The ports of olax_bitcell are given in the following table.
 | WL1 | input | read and write wordline, horizontal |
 | WL2 | input | write wordline, horizontal |
 | VDD | supply | 3.3 V, n-well bias of all four PFETs |
-| VDD2 | supply | second pull-up supply, one per row |
+| VDD2 | supply | second pull-up supply, one per row, never above VDD |
 | VSS | supply | ground and p-substrate |
 
 The devices are named after the dissertation's Fig. 13: XQ1L and XQ1R are the pull-downs, XQ2 the pull-ups on VDD, XQ3 the pull-ups on VDD2, XQ4 the access devices on WL1 and XQ5 those on WL2. The storage nodes are QL and QR.

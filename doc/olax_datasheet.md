@@ -14,7 +14,7 @@ olax_bitcell is a ten-transistor static cell. Each side has a pull-down, a pull-
 | Q4     | access on WL1   | 0.42   | 1.00   |
 | Q5     | access on WL2   | 0.42   | 1.00   |
 
-Source: `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 olax_senseamp is a latch-type voltage sense amplifier with PMOS isolation devices. While SAE is low the latch nodes follow the bitlines. When SAE rises the tail switch enables the cross-coupled pair and the isolation devices open, so the latch resolves without discharging the bitlines. The sizes are given in the following table.
 
@@ -27,7 +27,7 @@ olax_senseamp is a latch-type voltage sense amplifier with PMOS isolation device
 | OUTN   | 0.42   | 0.50   |
 | OUTP   | 0.84   | 0.50   |
 
-Source: `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 olax_array8x8 tiles eight columns of eight bit cells with one amplifier at the foot of each column. Even rows are mirrored top to bottom and odd columns left to right, so neighbouring rows share their VDD rail and neighbouring columns face each other with their BL or their BLB tracks.
 
@@ -88,7 +88,9 @@ The operating modes of a row are given in the following table. Logic high is VDD
 | Read  | VDD | 0   | VDD         | precharged, then floating | 0, then VDD to sense |
 | Write | VDD | VDD | 0 V, driven | data and its complement   | 0                    |
 
-Source: `olax datasheet` (inputs 56200838161b).
+Source: `olax datasheet` (inputs 77e1fe38a82a).
+
+VDD2 must never exceed VDD, also while the supplies ramp up or down, because the pull-ups on VDD2 sit in the n-well that VDD biases, so each row's VDD2 is driven from a driver supplied by VDD.
 
 Every figure of this datasheet holds at the corners given in the following table, on the extracted layouts. The wire settings choose the kit's passive-device sections, which the extracted wires do not use, so every corner runs nominal wires; the crossing study of section 7 scales the wires.
 
@@ -193,7 +195,7 @@ The hold SNM at each corner is given in the following table. The error is the pr
 | fs_27  | 1.2315        | 1.2318        | -0.3       | yes    |
 | fs_150 | 1.1206        | 1.1207        | -0.1       | yes    |
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ### 5.2 Read SNM
 
@@ -217,7 +219,7 @@ The read SNM at each corner is given in the following table.
 | fs_27  | 0.8839        | 0.8841        | -0.2       | yes    |
 | fs_150 | 0.8198        | 0.8198        | 0.0        | yes    |
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ### 5.3 Write trip
 
@@ -241,7 +243,7 @@ The write trip at each corner is given in the following table.
 | fs_27  | 1.0860        | 1.0882        | -2.2       | yes    |
 | fs_150 | 1.0860        | 1.0882        | -2.2       | yes    |
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ### 5.4 Proof
 
@@ -255,13 +257,13 @@ The corners at which each figure is within 60 mV are counted in the following ta
 
 The proof is met.
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ### 5.5 Misses
 
 No prediction lies more than 60 mV from the simulated value.
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ### 5.6 Retention voltage
 
@@ -285,7 +287,7 @@ The retention voltage at each corner is given in the following table. It is not 
 | fs_27  | 0.1771        | 0.1740        | 3.1        |
 | fs_150 | 0.1578        | 0.1611        | -3.3       |
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ### 5.7 Leakage
 
@@ -299,7 +301,7 @@ The leakage is specified at tt_150, ff_150, ss_150, sf_150 and fs_150 only, and 
 | sf_150 | 0.9158         | 0.9158         | 0.0000     |
 | fs_150 | 0.2423         | 0.2423         | 0.0000     |
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ### 5.8 Guard bands
 
@@ -313,7 +315,7 @@ Each target of the design dict is its limit plus a guard band, which must be at 
 | Retention voltage | 1.0000 V  | 0.9000 V  | 100.0 mV   | 21.3 mV       | sf_27  | holds  |
 | Leakage           | 2.0000 nA | 1.5000 nA | 0.5000 nA  | 0.0011 nA     | ff_150 | holds  |
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ### 5.9 Curves
 
@@ -321,15 +323,15 @@ The predicted curves are drawn dashed over the simulated ones, each at the corne
 
 ![Figure 8. Hold butterfly at ff_150](figures/curves_hold.svg)
 
-Figure 8. Hold butterfly at ff_150. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16), `gnuplot` (inputs a21162358780).
+Figure 8. Hold butterfly at ff_150. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282), `gnuplot` (inputs a21162358780).
 
 ![Figure 9. Read butterfly at sf_150](figures/curves_read.svg)
 
-Figure 9. Read butterfly at sf_150. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16), `gnuplot` (inputs a21162358780).
+Figure 9. Read butterfly at sf_150. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282), `gnuplot` (inputs a21162358780).
 
 ![Figure 10. Write sweep at fs_27](figures/curves_write.svg)
 
-Figure 10. Write sweep at fs_27. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16), `gnuplot` (inputs a21162358780).
+Figure 10. Write sweep at fs_27. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282), `gnuplot` (inputs a21162358780).
 
 ## 6. Mismatch
 
@@ -344,7 +346,7 @@ The read bench and the sense offset bench run 40 fixed-seed mismatch samples at 
 | sense offset | tt_27  |                 | 2.15          | 12.59        | 9.47       |                      |                    | outside |
 | sense offset | tt_150 |                 | 2.19          | 12.93        | 9.98       |                      |                    | outside |
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 A prediction is within when its sigma lies inside ±22 % of the sampled sigma, the 95 % band of a sigma from 40 samples, and its mean (where it predicts one) inside one sampled sigma. The offset model predicts no mean. A corner outside its band stands in signoff/pending as miss:spread/CORNER for the read SNM and as miss:sense_sigma/CORNER for the offset.
 
@@ -361,11 +363,11 @@ On 400 samples the prediction lies inside the band of the schematic netlist and 
 
 ![Figure 11. Read SNM of 40 samples at tt_27 with the predicted normal curve](figures/histogram_read_snm.svg)
 
-Figure 11. Read SNM of 40 samples at tt_27 with the predicted normal curve. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16), `gnuplot` (inputs a21162358780).
+Figure 11. Read SNM of 40 samples at tt_27 with the predicted normal curve. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282), `gnuplot` (inputs a21162358780).
 
 ![Figure 12. Sense offset of 40 samples at tt_27 with the predicted normal curve about zero](figures/histogram_sense_offset.svg)
 
-Figure 12. Sense offset of 40 samples at tt_27 with the predicted normal curve about zero. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16), `gnuplot` (inputs a21162358780).
+Figure 12. Sense offset of 40 samples at tt_27 with the predicted normal curve about zero. Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282), `gnuplot` (inputs a21162358780).
 
 ## 7. Crossing study
 
@@ -406,7 +408,7 @@ The cell's read current at ss_m40, the row's one corner, is 73.0 µA on the extr
 | fs_27  | 0.277          | 0.253          | +0.024     |
 | fs_150 | 0.372          | 0.362          | +0.010     |
 
-Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs afb6ec6d4b16).
+Source: `signoff run signoff/olax.toml` (inputs 972de536b5a3), `olax size` and `olax size-sense` (inputs b57cb1780282).
 
 ![Figure 13. Bitlines, SAE and outputs of column 0 around the first read of row 0 at tt_27, from the array bench's own output](figures/array_read.svg)
 
@@ -440,7 +442,7 @@ Figure 16. olax_array8x8 as drawn. Source: `make layout` and `layout/render.py` 
 
 ![Figure 17. Score of every cell of the sizing grid at the chosen length](../runs/sizing_map.svg)
 
-Figure 17. Score of every cell of the sizing grid at the chosen length. Source: `olax size` and `olax size-sense` (inputs afb6ec6d4b16), `gnuplot` (inputs a21162358780).
+Figure 17. Score of every cell of the sizing grid at the chosen length. Source: `olax size` and `olax size-sense` (inputs b57cb1780282), `gnuplot` (inputs a21162358780).
 
 ## 10. Planted faults
 
@@ -462,8 +464,8 @@ The digest of a source is the first 12 hex digits of the SHA-256 over the names 
 | Source  | Command                                                  | Digest       | Files                                                                                                                                                                                     |
 |---------|----------------------------------------------------------|--------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | signoff | `signoff run signoff/olax.toml`                          | 972de536b5a3 | signoff/olax.toml signoff/olax.limits.toml cells/*.spice benches/* layout/*.tcl design/olax_bitcell.sizes.tcl design/olax_senseamp.sizes.tcl tests/faults/* tests/cases/array_pattern.vec |
-| size    | `olax size` and `olax size-sense`                        | afb6ec6d4b16 | design/olax.dict signoff/olax.limits.toml tool/olax tool/lib/*.tcl design/olax_bitcell.sizes.tcl design/olax_senseamp.sizes.tcl                                                           |
+| size    | `olax size` and `olax size-sense`                        | b57cb1780282 | design/olax.dict signoff/olax.limits.toml tool/olax tool/lib/*.tcl design/olax_bitcell.sizes.tcl design/olax_senseamp.sizes.tcl                                                           |
 | lef     | `make layout`                                            | 2a08a698e6eb | lef/*.lef                                                                                                                                                                                 |
 | study   | `tclsh runs/crossings.tcl` and `tclsh runs/sense_mc.tcl` | a256e1a1b997 | runs/crossings.md runs/sense_mc.md                                                                                                                                                        |
 | figures | `gnuplot`                                                | a21162358780 | doc/figures/*.gp runs/sizing_map.gp layout/render.py tool/array                                                                                                                           |
-| text    | `olax datasheet`                                         | 56200838161b | tool/lib/datasheet.tcl tool/lib/report.tcl                                                                                                                                                |
+| text    | `olax datasheet`                                         | 77e1fe38a82a | tool/lib/datasheet.tcl tool/lib/report.tcl                                                                                                                                                |
